@@ -1,0 +1,7 @@
+# What the spec check must find measured: one entry per {row dut corner-set}.
+# corner-set: "ci" (spec/corners.tcl CI set), "est" (hand estimate, release 1), or a list.
+# A required entry with no measurement is NOT MEASURED = FAIL. This list only grows:
+# each release appends what it measures (tests/test_spec.tcl checks it never shrinks).
+namespace eval spec {
+    variable required {}
+}

@@ -1,0 +1,151 @@
+# sentry-ring shared bench library: decks from templates, ngspice in parallel batch,
+# measured values read from the file each deck writes, failures turned into FAIL rows.
+#
+#   bench::deck  template_file out_deck corner ?subs?      -> writes the deck
+#   bench::run   jobs ?-jobs N? ?-timeout s?                -> runs decks, returns dict job -> result
+#   bench::record rowsfile row dut corner value note        -> one measured figure for the spec check
+#
+# A job is a dict {name .. bench .. corner .. deck .. meas .. keys {..}}; its result a dict
+# {status PASS|FAIL values {key val ..} cause "..."}.
+# Placeholders in templates: @LIB@ @TEMP@ @VDD@ @CORNER@ @MEAS@ @ROOT@ @PDK_ROOT@ @MODELS@
+# and any key of the subs dict, written @KEY@.
+package require Tcl 8.6
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable results [file join $root build results]
+    source [file join $root spec corners.tcl]
+}
+
+proc bench::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        error "PDK_ROOT is not set or has no sky130A: the benches need the SKY130 kit"
+    }
+    return $::env(PDK_ROOT)
+}
+proc bench::models {} { return [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice] }
+
+# Write a deck from a template with corner and parameter substitution.
+proc bench::deck {template out corner {subs {}}} {
+    variable root
+    set c [corners::parse $corner]
+    set f [open $template]; set text [read $f]; close $f
+    set map [list @LIB@ [dict get $c lib] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
+                 @CORNER@ $corner @ROOT@ $root @MODELS@ [models] \
+                 @MEAS@ [file rootname $out].meas @PDK_ROOT@ [pdk_root]]
+    dict for {k v} $subs { lappend map @[string toupper $k]@ $v }
+    set text [string map $map $text]
+    if {[regexp {@[A-Z_0-9]+@} $text left]} { error "bench::deck: $template: placeholder $left not substituted" }
+    file mkdir [file dirname $out]
+    # one ngspice thread per process: several processes run in parallel instead
+    set f [open [file join [file dirname $out] .spiceinit] w]; puts $f "set num_threads=1"; close $f
+    set f [open $out w]; puts -nonewline $f $text; close $f
+    file delete -force [file rootname $out].meas
+    return $out
+}
+
+proc bench::ncores {} {
+    if {[info exists ::env(JOBS)]} { return $::env(JOBS) }
+    if {![catch {exec nproc} n]} { return $n }
+    return 2
+}
+
+# Causes found in an ngspice log that make a run a failure even if it exited 0.
+proc bench::log_cause {log} {
+    foreach {pat cause} {
+        {[Tt]imestep too small}          "did not converge (timestep too small)"
+        {[Nn]o convergence}              "did not converge"
+        {[Gg]min stepping failed}        "operating point did not converge"
+        {source stepping failed}         "operating point did not converge"
+        {simulation\(s\) aborted}        "simulation aborted"
+        {[Cc]ould not find include file} "missing include file"
+        {[Uu]nknown subckt}              "unknown subcircuit"
+        {[Uu]nable to find definition}   "unknown model or subcircuit"
+        {[Ee]rror on line}               "netlist error"
+    } { if {[regexp -line -- $pat $log m]} { return "$cause: [string trim [lindex [regexp -inline -line -- "^.*$pat.*$" $log] 0]]" } }
+    return ""
+}
+
+# Parse the measure file "key value" lines; empty/non-numeric values are reported.
+proc bench::read_meas {file keys} {
+    set vals {}; set missing {}
+    if {[file exists $file]} {
+        set f [open $file]
+        foreach line [split [read $f] \n] {
+            set line [string trim $line]; if {$line eq ""} continue
+            set k [lindex $line 0]; set v [lrange $line 1 end]
+            if {[llength $v] == 1 && [string is double -strict $v]} { dict set vals $k $v }
+        }
+        close $f
+    }
+    foreach k $keys { if {![dict exists $vals $k]} { lappend missing $k } }
+    return [list $vals $missing]
+}
+
+# Run jobs, at most N ngspice processes at once. Returns dict name -> result.
+proc bench::run {jobs args} {
+    set opt [dict merge [dict create -jobs [ncores] -timeout 3600 -quiet 0] $args]
+    variable state; array unset state
+    set queue $jobs; set running 0; set results {}
+    set ::bench::done 0
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < [dict get $opt -jobs]} {
+            set j [lindex $queue 0]; set queue [lrange $queue 1 end]
+            set name [dict get $j name]
+            set deck [dict get $j deck]
+            set log [file rootname $deck].log
+            set dir [file dirname $deck]
+            set cmd [list | sh -c "cd [list $dir] && timeout [dict get $opt -timeout] ngspice -b [list [file tail $deck]] > [list $log] 2>&1; echo rc=\$?"]
+            set ch [open $cmd r]; fconfigure $ch -blocking 0
+            set state($ch) [list $j [clock milliseconds] ""]
+            fileevent $ch readable [list bench::_collect $ch]
+            incr running
+        }
+        vwait ::bench::done
+        foreach ch [array names state] {
+            lassign $state($ch) j t0 out
+            if {$out eq "" || ![string match *EOF* $out]} continue
+            unset state($ch); incr running -1
+            set r [_judge $j [string map {EOF ""} $out] [expr {([clock milliseconds]-$t0)/1000.0}]]
+            dict set results [dict get $j name] $r
+            if {![dict get $opt -quiet]} {
+                puts [format "  %-34s %-14s %s %s" [dict get $j bench] [dict get $j corner] [dict get $r status] \
+                          [expr {[dict get $r status] eq "PASS" ? "([dict get $r secs] s)" : [dict get $r cause]}]]
+            }
+        }
+    }
+    return $results
+}
+proc bench::_collect {ch} {
+    variable state
+    lassign $state($ch) j t0 out
+    append out [read $ch]
+    if {[eof $ch]} { catch {close $ch}; append out EOF }
+    set state($ch) [list $j $t0 $out]
+    incr ::bench::done
+}
+proc bench::_judge {j out secs} {
+    set deck [dict get $j deck]; set log [file rootname $deck].log
+    set rc 1; regexp {rc=([0-9]+)} $out -> rc
+    set text ""; if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
+    set where "[dict get $j bench] @ [dict get $j corner]"
+    set keys [expr {[dict exists $j keys] ? [dict get $j keys] : {}}]
+    lassign [read_meas [file rootname $deck].meas $keys] vals missing
+    set cause [log_cause $text]
+    if {$rc == 124} { set cause "timed out" } elseif {$rc != 0 && $cause eq ""} { set cause "ngspice exited $rc" }
+    if {$cause eq "" && [llength $missing]} { set cause "measure returned nothing: [join $missing {, }]" }
+    if {$cause ne ""} {
+        return [dict create status FAIL values $vals cause "$where: $cause (log $log)" secs $secs]
+    }
+    return [dict create status PASS values $vals cause "" secs $secs]
+}
+
+# One measured figure for the spec check. Value "" means the bench failed: note says why.
+# Format (tab separated): row dut corner value note
+proc bench::record {rowsfile row dut corner value {note ""}} {
+    file mkdir [file dirname $rowsfile]
+    set f [open $rowsfile a]
+    puts $f [join [list $row $dut $corner $value [string map {\t " " \n " "} $note]] \t]
+    close $f
+}
+proc bench::rowsfile {name} { variable results; return [file join $results $name.rows.tsv] }
+proc bench::reset {name} { file delete -force [rowsfile $name] }

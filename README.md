@@ -1,0 +1,45 @@
+# sentry-ring
+
+sentry-ring answers, with sized and laid-out circuits, whether an inductorless ring-VCO PLL can
+replace the last inductor of a radio test chip (the LO), and which loop costs least area. Three
+rivals are held to one specification (`spec/spec.tcl`) and ranked by area: (A) XOR phase
+detector + master-slave sampling filter (type-I, after Kong/Razavi, `docs/refs/`), (B) the same
+loop with a single sampling switch, (C) PFD + charge pump + second-order RC filter (type-II).
+All drive one three-stage current-starved ring VCO (`blocks/vco_csr3`) and a divide-by-48
+(`blocks/div48`) from a 20 MHz reference: 960 MHz out, SKY130 at 1.8 V (SG13G2 port later).
+
+What you get: the specification table with the brief's figure beside each limit, a Tcl loop
+calculator and sizing report (`reports/sizing.md`), transistor-level benches over PVT corners
+and Monte Carlo, the specification check (`reports/spec-check.md`) and the area ranking
+(`reports/ranking.md`). Later releases add layout (DRC/LVS/PEX), the winner's hand-over views
+and a datasheet.
+
+## Two commands on a fresh machine
+
+    make          # main job: specification, calculator, benches, spec check, ranking report
+    make test     # the test suite (what .ci/run runs); ends with "N passed, N failed"
+
+Both first run `make deps` (`tools/deps.sh`), which stops with a clear message if `$PDK_ROOT`
+or the SKY130 kit is missing, and installs what is missing:
+
+| package | from | used for |
+|---|---|---|
+| numpy | PyPI (pip) | FFT and edge-timing arithmetic (spur, jitter benches) |
+| gnuplot-nox | Debian (apt-get) | PNG plots in `reports/` |
+
+Expected on PATH, not installed by the project: tclsh 8.6, ngspice (45), magic, netgen, klayout.
+Every package named in the brief is served here; none is substituted.
+
+`make help` lists the other targets (spec, calc, benches, benches-long, check, ranking, signoff,
+refs, clean). Generated files go to `build/` (git-ignored). `JOBS=N` limits parallel ngspice
+processes (default: the core count; each runs one thread).
+
+## Layout of the repository
+
+- `spec/` the specification table (`spec.tcl`), the corners (`corners.tcl`), what is measured so far (`measured.tcl`)
+- `tcl/` the shared bench library (`bench.tcl`), the spec check (`speccheck.tcl`), the ranking (`ranking.tcl`)
+- `calc/` the loop calculator (release 1)
+- `blocks/<name>/` one folder per block: netlist, benches, layout script
+- `tests/` the runner (`run.tcl`), tests `test_*.tcl`, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`)
+- `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line
+- `reports/` generated reports, committed
