@@ -23,8 +23,10 @@ refs: ## copy ../shared/refs into docs/refs unchanged (commit the copies)
 spec: ## print the specification table, the brief's figure beside each limit
 	@$(TCLSH) spec/print.tcl
 
-calc: ## release 1: loop calculator proofs and reports/sizing.md
-	@if [ -f calc/sizing.tcl ]; then $(TCLSH) calc/sizing.tcl reports/sizing.md; else echo "calc: not landed yet"; fi
+calc: ## release 1: loop calculator proofs, reports/sizing.md, estimated areas
+	@$(TCLSH) tests/run.tcl tests/test_calc.tcl
+	@$(TCLSH) calc/sizing.tcl reports/sizing.md
+	@$(TCLSH) calc/record_area.tcl
 
 benches: deps ## short form of every bench at the CI corners (results in build/results)
 	@for b in $(wildcard blocks/*/bench.tcl); do echo "== $$b"; $(TCLSH) $$b ci || exit 1; done

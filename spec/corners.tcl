@@ -18,10 +18,16 @@ proc corners::signoff {} {
     return $l
 }
 proc corners::ci {} { variable ci; return $ci }
-# split a corner name into a dict {lib tt temp 27 vdd 1.80}
+# split a corner name into a dict {lib tt temp 27 vdd 1.80 seed 0}.
+# Monte Carlo corners are named mcS_T_V (e.g. mc11_27_1.80): kit section "mc" (process)
+# with mismatch switched on too, seed S.
 proc corners::parse {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs|mc|tt_mm)_(-?[0-9]+)_([0-9.]+)$} $name -> p t v]} {
-        error "corners: bad corner name '$name'"
+    if {[regexp {^(tt|ss|ff|sf|fs)_(-?[0-9]+)_([0-9.]+)$} $name -> p t v]} {
+        return [dict create lib $p temp $t vdd $v seed 0]
     }
-    return [dict create lib $p temp $t vdd $v]
+    if {[regexp {^mc([0-9]+)_(-?[0-9]+)_([0-9.]+)$} $name -> s t v]} {
+        return [dict create lib mc temp $t vdd $v seed $s]
+    }
+    error "corners: bad corner name '$name'"
 }
+proc corners::mc {seeds {temp 27} {vdd 1.80}} { set l {}; foreach s $seeds { lappend l mc${s}_${temp}_$vdd }; return $l }

@@ -1,7 +1,11 @@
 # What the spec check must find measured: one entry per {row dut corner-set}.
 # corner-set: "ci" (spec/corners.tcl CI set), "est" (hand estimate, release 1), or a list.
 # A required entry with no measurement is NOT MEASURED = FAIL. This list only grows:
-# each release appends what it measures (tests/test_spec.tcl checks it never shrinks).
+# each release appends what it measures (tests/test_spec.tcl checks the entries below stay).
 namespace eval spec {
-    variable required {}
+    variable required {
+        {area loop_a est}
+        {area loop_b est}
+        {area loop_c est}
+    }
 }

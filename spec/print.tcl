@@ -9,5 +9,6 @@ foreach r $spec::rows {
               [spec::fmt_limit $r limit] [dict get $r quantity]]
     puts [format "%-44s checked at: %s" "" [dict get $r cond]]
     if {[dict get $r reason] ne ""} { puts [format "%-44s REVISED: %s" "" [dict get $r reason]] }
+    if {[dict exists $r review]} { puts [format "%-44s milestone 1: %s" "" [dict get $r review]] }
 }
 puts "[llength $spec::rows] rows"

@@ -7,7 +7,7 @@
 #
 # A job is a dict {name .. bench .. corner .. deck .. meas .. keys {..}}; its result a dict
 # {status PASS|FAIL values {key val ..} cause "..."}.
-# Placeholders in templates: @LIB@ @TEMP@ @VDD@ @CORNER@ @MEAS@ @ROOT@ @PDK_ROOT@ @MODELS@
+# Placeholders in templates: @LIB@ @TEMP@ @VDD@ @CORNER@ @SEED@ @MEAS@ @ROOT@ @PDK_ROOT@ @MODELS@
 # and any key of the subs dict, written @KEY@.
 package require Tcl 8.6
 namespace eval bench {
@@ -23,6 +23,14 @@ proc bench::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 proc bench::models {} { return [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice] }
+# The model lines a deck starts with for a corner: process section, and for Monte Carlo
+# the mismatch switch and the fixed seed (same seed, same result).
+proc bench::model_lines {corner} {
+    set c [corners::parse $corner]
+    set l ".lib [models] [dict get $c lib]"
+    if {[dict get $c lib] eq "mc"} { append l "\n.param mc_mm_switch=1\n.option seed=[dict get $c seed]" }
+    return $l
+}
 
 # Write a deck from a template with corner and parameter substitution.
 proc bench::deck {template out corner {subs {}}} {
@@ -30,8 +38,9 @@ proc bench::deck {template out corner {subs {}}} {
     set c [corners::parse $corner]
     set f [open $template]; set text [read $f]; close $f
     set map [list @LIB@ [dict get $c lib] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
-                 @CORNER@ $corner @ROOT@ $root @MODELS@ [models] \
+                 @CORNER@ $corner @SEED@ [dict get $c seed] @ROOT@ $root @MODELS@ [models] \
                  @MEAS@ [file rootname $out].meas @PDK_ROOT@ [pdk_root]]
+    lappend map @MODEL_LINES@ [string map {\\n \n} [model_lines $corner]]
     dict for {k v} $subs { lappend map @[string toupper $k]@ $v }
     set text [string map $map $text]
     if {[regexp {@[A-Z_0-9]+@} $text left]} { error "bench::deck: $template: placeholder $left not substituted" }
@@ -72,8 +81,11 @@ proc bench::read_meas {file keys} {
         set f [open $file]
         foreach line [split [read $f] \n] {
             set line [string trim $line]; if {$line eq ""} continue
-            set k [lindex $line 0]; set v [lrange $line 1 end]
-            if {[llength $v] == 1 && [string is double -strict $v]} { dict set vals $k $v }
+            # "a b c VALUE": the last token is the value, the others joined by _ the key
+            # (ngspice's echo cannot glue loop variables together, so decks write them spaced)
+            if {[llength $line] < 2} continue
+            set k [join [lrange $line 0 end-1] _]; set v [lindex $line end]
+            if {[string is double -strict $v]} { dict set vals $k $v }
         }
         close $f
     }

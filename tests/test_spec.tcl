@@ -81,3 +81,29 @@ test "corners: 45 sign-off PVT points and the CI set inside them" {
     foreach c [corners::ci] { assert {$c in [corners::signoff]} }
     assert {[llength $corners::mc_seeds_full] == 30}
 }
+source [file join $root spec freeze.tcl]
+test "spec table frozen at milestone 1: no limit, brief, op or reason changed, no row removed" {
+    assert {[llength $spec::rows] >= [llength $spec::frozen]}
+    foreach fr $spec::frozen {
+        set id [lindex $fr 0]
+        set r [spec::row $id]
+        assert {[spec::frozen_part $r] eq $fr} "row $id changed after the freeze: [spec::frozen_part $r] vs $fr"
+    }
+}
+test "every row carries its milestone-1 review" {
+    foreach r $spec::rows { assert {[dict exists $r review] && [string match confirmed* [dict get $r review]] || [dict get $r reason] ne ""} "row [dict get $r id]" }
+}
+test "freeze check catches a changed limit (planted: spur limit -40 -> -30)" {
+    set r [dict replace [spec::row spur] limit -30]
+    assert {[spec::frozen_part $r] ne [lsearch -inline -index 0 $spec::frozen spur]}
+    assert {[spec::frozen_part [spec::row spur]] eq [lsearch -inline -index 0 $spec::frozen spur]}
+}
+test "required-measurement list only grows (release 1 entries present)" {
+    foreach e {{area loop_a est} {area loop_b est} {area loop_c est}} { assert {$e in $spec::required} "missing $e" }
+}
+test "ranking: a loop failing a row ranks below a larger loop that passes" {
+    exec tclsh $root/tcl/ranking.tcl $root/build/tests/ranking.md $root/tests/cases/ranking {}
+    set f [open $root/build/tests/ranking.md]; set t [read $f]; close $f
+    assert {[regexp -line {^\| 1 \| loop_a \|.*\| 0.02 \| layout \| passes \|} $t]} $t
+    assert {[regexp -line {^\| 3 \| loop_c \|.*\| FAILS \| spur@tt_27_1.80 \|} $t]} $t
+}
