@@ -99,11 +99,13 @@ dict for {r d} $all {
     w "| $r | [M [dict get $d kvco]] | [M [dict get $d bands band_range]] | [dict get $d bands n_bands] |"
 }
 w ""
+set nbits [expr {int(ceil(log([dict get $all C bands n_bands])/log(2)))}]
 w "With the input KVCO of [M [dict get $in kvco]] MHz/V a band spans [M [dict get $all C bands band_range]] MHz and"
-w "[dict get $all C bands n_bands] bands cover the span: this is the reason for 4 coarse bands. Loops A and B cannot use that"
-w "KVCO at N = [dict get $in n]: the XOR+sampling-switch gain (eq. 3.5, $REF:783-804) is at least about VDD/pi"
+w "[dict get $all C bands n_bands] bands cover the span: the VCO therefore carries a $nbits-bit coarse code ([expr {1<<$nbits}] bands)."
+w "A steeper single range is not used: the type-I loops cannot take a higher KVCO at N = [dict get $in n]. The"
+w "XOR+sampling-switch gain (eq. 3.5, $REF:783-804) is at least about VDD/pi"
 w "over the valid range, so KPD x KVCO / N puts f_UGB above fREF/4 and the phase margin below 45 deg (eq. 3.6,"
-w "$REF:887-907). The search in `sizing::search_sampled` lowers KVCO per band until the fast corner keeps"
+w "$REF:887-907). The search in `sizing::search_sampled` lowers KVCO per band from the input value until the fast corner keeps"
 w "PM >= [dict get $in pm_worst_min] deg; the VCO then needs the band count shown (or a reduced-gain fine-tune port)."
 w ""
 

@@ -13,8 +13,8 @@ package require Tcl 8.6
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable results [file join $root build results]
-    source [file join $root spec corners.tcl]
 }
+source [file join $bench::root spec corners.tcl]
 
 proc bench::pdk_root {} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
@@ -40,9 +40,10 @@ proc bench::deck {template out corner {subs {}}} {
     set map [list @LIB@ [dict get $c lib] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
                  @CORNER@ $corner @SEED@ [dict get $c seed] @ROOT@ $root @MODELS@ [models] \
                  @MEAS@ [file rootname $out].meas @PDK_ROOT@ [pdk_root]]
-    lappend map @MODEL_LINES@ [string map {\\n \n} [model_lines $corner]]
-    dict for {k v} $subs { lappend map @[string toupper $k]@ $v }
-    set text [string map $map $text]
+    lappend map @MODEL_LINES@ [model_lines $corner]
+    # the caller's substitutions first, so that their text may use the standard placeholders
+    set umap {}; dict for {k v} $subs { lappend umap @[string toupper $k]@ $v }
+    set text [string map $map [string map $umap $text]]
     if {[regexp {@[A-Z_0-9]+@} $text left]} { error "bench::deck: $template: placeholder $left not substituted" }
     file mkdir [file dirname $out]
     # one ngspice thread per process: several processes run in parallel instead

@@ -132,3 +132,13 @@ foreach r {A B C} {
         assert {[dict get $d pm] > 40} "@R@ phase margin"
     }]
 }
+
+# reports/sizing.md is generated: the committed copy must equal a fresh regeneration
+test calc_sizing_report_is_generated {
+    set calcroot [file normalize [file join [file dirname [info script]] ..]]
+    file mkdir $calcroot/build/tests
+    exec tclsh $calcroot/calc/sizing.tcl $calcroot/build/tests/sizing.md
+    set a [open $calcroot/build/tests/sizing.md]; set ta [read $a]; close $a
+    set b [open $calcroot/reports/sizing.md]; set tb [read $b]; close $b
+    assert {$ta eq $tb} "reports/sizing.md is stale: run make calc"
+}

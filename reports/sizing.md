@@ -118,10 +118,11 @@ Required coverage: +-10.0 % around 960 MHz in every corner, with a
 | C | 175 | 140 | 11 |
 
 With the input KVCO of 175 MHz/V a band spans 140 MHz and
-11 bands cover the span: this is the reason for 4 coarse bands. Loops A and B cannot use that
-KVCO at N = 48: the XOR+sampling-switch gain (eq. 3.5, docs/refs/000_60f8d9d665645b71.txt:783-804) is at least about VDD/pi
+11 bands cover the span: the VCO therefore carries a 4-bit coarse code (16 bands).
+A steeper single range is not used: the type-I loops cannot take a higher KVCO at N = 48. The
+XOR+sampling-switch gain (eq. 3.5, docs/refs/000_60f8d9d665645b71.txt:783-804) is at least about VDD/pi
 over the valid range, so KPD x KVCO / N puts f_UGB above fREF/4 and the phase margin below 45 deg (eq. 3.6,
-docs/refs/000_60f8d9d665645b71.txt:887-907). The search in `sizing::search_sampled` lowers KVCO per band until the fast corner keeps
+docs/refs/000_60f8d9d665645b71.txt:887-907). The search in `sizing::search_sampled` lowers KVCO per band from the input value until the fast corner keeps
 PM >= 35.0 deg; the VCO then needs the band count shown (or a reduced-gain fine-tune port).
 
 ## Rival A: XOR + master-slave sampling filter (type I)
