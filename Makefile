@@ -6,9 +6,13 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all help deps refs spec calc benches benches-long check ranking signoff test clean
+.PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report check ranking signoff test clean
 
-all: deps spec calc benches check ranking ## main job: full comparison ending in reports/ranking.md
+all: deps spec calc benches ## main job: full comparison ending in reports/ranking.md
+	@# a rival failing a row is a result of the comparison, not a failure of the job: the
+	@# spec check's verdict is printed and written, and the ranking still follows
+	-@$(MAKE) --no-print-directory check
+	@$(MAKE) --no-print-directory ranking
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | column -t -s $$'\t'
@@ -24,15 +28,39 @@ spec: ## print the specification table, the brief's figure beside each limit
 	@$(TCLSH) spec/print.tcl
 
 calc: ## release 1: loop calculator proofs, reports/sizing.md, estimated areas
-	@$(TCLSH) tests/run.tcl tests/test_calc.tcl
+	@$(TCLSH) tests/run.tcl tests/test_2_calc.tcl
 	@$(TCLSH) calc/sizing.tcl reports/sizing.md
 	@$(TCLSH) calc/record_area.tcl
 
-benches: deps ## short form of every bench at the CI corners (results in build/results)
-	@for b in $(wildcard blocks/*/bench.tcl); do echo "== $$b"; $(TCLSH) $$b ci || exit 1; done
+benches: vco loops ## short form of every bench at the CI corners (results in build/results)
 
-benches-long: deps ## long form: all sign-off PVT corners and 30-run Monte Carlo; reports committed
-	@for b in $(wildcard blocks/*/bench.tcl); do echo "== $$b"; $(TCLSH) $$b long || exit 1; done
+benches-long: vco-long vco-report loops-long loops-report ## long form: sign-off corners, 30-run MC; reports committed
+
+vco: deps ## VCO tuning coverage (CI corners, 3-run MC) and divider range, short form
+	$(TCLSH) blocks/vco_csr3/bench.tcl ci
+	$(TCLSH) blocks/vco_csr3/bench.tcl mc-ci
+	$(TCLSH) blocks/div48/bench.tcl ci
+
+vco-long: deps ## VCO over all 45 PVT corners, 30-run MC, divider at every corner
+	$(TCLSH) blocks/vco_csr3/bench.tcl long
+	$(TCLSH) blocks/vco_csr3/bench.tcl mc-long
+	$(TCLSH) blocks/div48/bench.tcl long
+
+vco-fault: deps ## the planted VCO fault (ring pfet XMPR2 at half width) at the CI corners
+	echo 'source tcl/faults.tcl; fault::scale_param blocks/vco_csr3/vco_csr3.spice build/faults/vco_pfet_half.spice XMPR2 w 0.5' | $(TCLSH)
+	$(TCLSH) blocks/vco_csr3/bench.tcl ci -netlist build/faults/vco_pfet_half.spice -tag vco_fault_pfet
+
+vco-report: ## reports/vco.md and its pictures from the long-form results
+	$(TCLSH) blocks/vco_csr3/report.tcl reports/vco.md
+
+loops: vco ## the three loops closed at transistor level at the CI corners
+	$(TCLSH) blocks/loops/bench.tcl ci
+
+loops-long: deps ## the three loops at the sign-off corner set
+	$(TCLSH) blocks/loops/bench.tcl long
+
+loops-report: ## reports/loops.md and its pictures
+	$(TCLSH) blocks/loops/report.tcl reports/loops.md
 
 check: ## specification check over every measured figure -> reports/spec-check.md
 	@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md

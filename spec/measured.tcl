@@ -7,5 +7,10 @@ namespace eval spec {
         {area loop_a est}
         {area loop_b est}
         {area loop_c est}
+        {tuning vco ci}
+        {supply vco ci}
+        {lock loop_a ci}   {spur loop_a ci}   {power loop_a ci}   {bw loop_a tt_27_1.80}
+        {lock loop_b ci}   {spur loop_b ci}   {power loop_b ci}   {bw loop_b tt_27_1.80}
+        {lock loop_c ci}   {spur loop_c ci}   {power loop_c ci}   {bw loop_c tt_27_1.80}
     }
 }

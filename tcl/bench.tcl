@@ -160,5 +160,11 @@ proc bench::record {rowsfile row dut corner value {note ""}} {
     puts $f [join [list $row $dut $corner $value [string map {\t " " \n " "} $note]] \t]
     close $f
 }
-proc bench::rowsfile {name} { variable results; return [file join $results $name.rows.tsv] }
+# Rows of a planted-fault variant (tag containing "fault") are kept out of build/results: the
+# spec check and the ranking judge the design, the fault tests read their own file.
+proc bench::rowsfile {name} {
+    variable results; variable root
+    if {[string match *fault* $name]} { return [file join $root build faults results $name.rows.tsv] }
+    return [file join $results $name.rows.tsv]
+}
 proc bench::reset {name} { file delete -force [rowsfile $name] }

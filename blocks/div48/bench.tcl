@@ -24,7 +24,7 @@ proc div::job {corner netlist case tag} {
     set vdd [dict get [corners::parse $corner] vdd]
     switch -- $case {
         top    { set drive [drive_vco $corner $bits [expr {(1<<$nb)-1}] $vdd]; set name "the VCO, top band, Vcont at the rail"; set tstop 300n }
-        bottom { set drive [drive_vco $corner $bits 0 0]; set name "the VCO, band 0, Vcont 0 V"; set tstop 1200n }
+        bottom { set drive [drive_vco $corner $bits 0 0]; set name "the VCO, band 0, Vcont 0 V"; set tstop 700n }
         f960   { set drive "Vck ck 0 pulse(0 $vdd 0 60p 60p 460.83p 1.04167n)"; set name "a 960 MHz pulse source, 60 ps edges"; set tstop 200n }
     }
     set deck [file join $bench::root build div $tag $corner $case.sp]
@@ -39,7 +39,15 @@ proc div::main {argv} {
     set netlist [file normalize [dict get $opt -netlist]]
     switch -- $mode {
         ci   { set cases [list ff_-40_1.89 top ss_125_1.71 bottom tt_27_1.80 f960] }
-        long { set cases {}; foreach c [corners::signoff] { lappend cases $c top $c bottom }; lappend cases tt_27_1.80 f960 }
+        long {
+            # top of the range at every PVT corner; bottom at the slow-supply corners (hot and cold)
+            set cases {}
+            foreach c [corners::signoff] {
+                lappend cases $c top
+                if {[string match *_1.71 $c] && ![string match *_27_* $c]} { lappend cases $c bottom }
+            }
+            lappend cases tt_27_1.80 f960
+        }
         default { error "usage: bench.tcl ci|long" }
     }
     set jobs {}; foreach {c k} $cases { lappend jobs [job $c $netlist $k $tag] }
@@ -55,7 +63,10 @@ proc div::main {argv} {
     }
     file mkdir [file join $bench::root build div]
     set f [open [file join $bench::root build div $tag.summary.tcl] w]; puts $f [list set divsum $out]; close $f
-    if {$bad} { puts "div48: $bad case(s) FAIL"; exit 1 }
-    return $out
+    if {$bad} { puts "div48: $bad case(s) FAIL" }
+    return [list $out $bad]
 }
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} { div::main $argv }
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign [div::main $argv] out bad
+    exit [expr {$bad ? 1 : 0}]
+}

@@ -1,4 +1,4 @@
-# tests/test_calc.tcl -- proofs of calc/pll.tcl against the thesis, and checks on
+# tests/test_2_calc.tcl -- proofs of calc/pll.tcl against the thesis, and checks on
 # the sizing (calc/sizing_lib.tcl). Sourced by tests/run.tcl.
 set ::calc_dir [file join [file dirname [file dirname [file normalize [info script]]]] calc]
 source [file join $::calc_dir pll.tcl]

@@ -99,7 +99,7 @@ test "freeze check catches a changed limit (planted: spur limit -40 -> -30)" {
     assert {[spec::frozen_part [spec::row spur]] eq [lsearch -inline -index 0 $spec::frozen spur]}
 }
 test "required-measurement list only grows (release 1 entries present)" {
-    foreach e {{area loop_a est} {area loop_b est} {area loop_c est}} { assert {$e in $spec::required} "missing $e" }
+    foreach e {{area loop_a est} {area loop_b est} {area loop_c est} {tuning vco ci} {supply vco ci} {lock loop_a ci} {spur loop_a ci} {power loop_a ci}} { assert {$e in $spec::required} "missing $e" }
 }
 test "ranking: a loop failing a row ranks below a larger loop that passes" {
     exec tclsh $root/tcl/ranking.tcl $root/build/tests/ranking.md $root/tests/cases/ranking {}

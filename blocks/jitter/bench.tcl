@@ -1,0 +1,172 @@
+#!/usr/bin/env tclsh
+# Jitter bench (issue 6): ring-stage noise sized from .noise (noise_size.tcl), the trnoise sources
+# checked on a static stand-in against .noise (calib.tcl), then every loop locked at 960 MHz with
+# those sources on its ring nodes: rms absolute jitter (TIE) and period jitter over a 2 us record,
+# phase-noise estimate and FoM; the free-running VCO's accumulated jitter; the C2 = 0.1 pF fault.
+#   tclsh blocks/jitter/bench.tcl ci|long ?-loops L? ?-corners L? ?-tag T? ?-fault 0|1?
+# ci: tt only, the three loops, calibration, free-running VCO, the C2 fault in loop_a.
+# long: the CI corners (each with its own .noise sizing and calibration), the same set per corner.
+# Rows: jitter <loop> <corner> (ps) into bench::rowsfile jitter_<mode>; the fault's row goes to
+# build/jitter/<tag>/fault.rows.tsv (a planted fault is not a design result).
+set jithere [file dirname [file normalize [info script]]]
+source [file join $jithere .. .. tcl bench.tcl]
+source [file join $jithere .. loops bench.tcl]
+source [file join $jithere noise_size.tcl]
+namespace eval jit {
+    variable here $::jithere
+    variable fref 20e6
+    variable tlock 0.6e-6        ;# record starts here: Vcont preset near lock, lock ~0.3 us (loops bench)
+    variable trec 2.0e-6         ;# the spec's 2 us locked record
+    variable tfree0 0.2e-6       ;# free-running VCO: record start (start-up transient gone)
+    variable seed 5              ;# noise seed: the same for every loop and for the fault
+    variable fom_thesis -234     ;# thesis FoM (45 nm, 2.4 GHz; not like for like)
+    variable flicker 1           ;# diagnostic only (-flicker 0): white part alone, 1/f part off
+}
+source [file join $jithere calib.tcl]
+proc jit::noise_lines {sz prefix c} {
+    set na [dict get $sz na]; set nt [dict get $sz nt]; set al [dict get $sz mid alpha]; set namp [calib::namp $sz $c]
+    if {!$jit::flicker} { set namp 0.0 }
+    set t "* trnoise sources (bench elements) on the ring nodes of the VCO instance\n"
+    foreach n {n1 n2 n3} { append t [format "In_%s 0 %s.%s dc 0 trnoise(%.6g %g %.3f %.6g)\n" $n $prefix $n $na $nt $al $namp] }
+    return $t
+}
+proc jit::sizing_text {sz c} {
+    format "white NA = %.4g A rms every NT = %g s (S_i = %.3g A^2/Hz), 1/f NAMP = %.4g (alpha %.2f, corner %.3g MHz); .noise at Vin = %.3f V (output mid-rail)" \
+        [dict get $sz na] [dict get $sz nt] [dict get $sz mid white] [calib::namp $sz $c] [dict get $sz mid alpha] [expr {[dict get $sz mid fcorner]/1e6}] [dict get $sz vsw]
+}
+proc jit::bandsrc {vnet band vdd} {
+    set bits [vco::bandpins $vnet]; set nb [llength $bits]; set src ""; set i 0
+    foreach b $bits { set bit [expr {($band >> ($nb-1-$i)) & 1}]; incr i; append src "Vb_$b $b 0 [expr {$bit ? $vdd : 0}]\n" }
+    return [list $bits $src]
+}
+proc jit::loop_job {loop corner sz c tag {override {}} {name ""}} {
+    variable here; variable tlock; variable trec; variable fref; variable seed
+    if {$name eq ""} { set name $loop }
+    set inc [loops::includes $override]
+    set vnet [dict get $inc vco_csr3]
+    set vdd [dict get [corners::parse $corner] vdd]
+    set band [dict get $sz band]; set vc [dict get $sz vc]
+    lassign [bandsrc $vnet $band $vdd] bits src
+    set ics "v(vcont)=$vc v(xl.xvco.n1)=0"
+    switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc" } loop_c { append ics " v(xl.xf.nz)=$vc" } }
+    set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
+    set dir [file join $bench::root build jitter $tag $name $corner]
+    set deck [file join $dir tb_jitter.sp]
+    set tstop [expr {$tlock + $trec}]
+    set T [expr {1.0/$fref}]
+    set args [format "--vdd %s --t0 %.6e --t1 %.6e --series %s --pn %s" $vdd $tlock $tstop [file join $dir tie.txt] [file join $dir pn.txt]]
+    bench::deck [file join $here tb_jitter.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
+        sizing [sizing_text $sz $c] nseed $seed bandsrc $src bandpins $bits ics $ics noisesrc [noise_lines $sz xl.xvco $c] \
+        tref [format %.6e $T] trefh [format %.6e [expr {$T/2-100e-12}]] trec_us [expr {$trec*1e6}] \
+        tstop [format %.6e $tstop] trec0 [format %.6e $tlock] wave [file join $dir wave.txt] python [calib::py] args $args \
+        rmwave [loops::rmwave [file join $dir wave.txt]]]
+    return [dict create name $tag/$name/$corner bench jitter_$name corner $corner deck $deck loop $loop label $name dir $dir \
+                keys {power tie_ps per_ps fout_mhz vc_drift pn5 pn10} override $override]
+}
+proc jit::free_job {corner sz c tag} {
+    variable here; variable tfree0; variable trec; variable seed
+    set vnet [file join $bench::root blocks vco_csr3 vco_csr3.spice]
+    set vdd [dict get [corners::parse $corner] vdd]
+    lassign [bandsrc $vnet [dict get $sz band] $vdd] bits src
+    set dir [file join $bench::root build jitter $tag free $corner]
+    set deck [file join $dir tb_free.sp]
+    set tstop [expr {$tfree0 + $trec}]
+    set args [format "--vdd %s --t0 %.6e --t1 %.6e --free --acc %s --pn %s" $vdd $tfree0 $tstop [file join $dir acc.txt] [file join $dir pn.txt]]
+    bench::deck [file join $here tb_free.sp] $deck $corner [dict create vconet $vnet sizing [sizing_text $sz $c] nseed $seed vc [dict get $sz vc] \
+        bandsrc $src bandpins $bits noisesrc [noise_lines $sz xv $c] trec_us [expr {$trec*1e6}] tstop [format %.6e $tstop] \
+        trec0 [format %.6e $tfree0] wave [file join $dir wave.txt] python [calib::py] args $args rmwave [loops::rmwave [file join $dir wave.txt]]]
+    return [dict create name $tag/free/$corner bench jitter_free_vco corner $corner deck $deck dir $dir keys {acc_exp sig_1ns per_ps power pn10}]
+}
+# FoM = 10 log10((sigma / 1 s)^2 (P / 1 mW))
+proc jit::fom {tie_ps p_w} { expr {10*log10(($tie_ps*1e-12)**2 * ($p_w/1e-3))} }
+proc jit::c2_cut {} {
+    source [file join $bench::root tcl faults.tcl]
+    set a [expr {(-4*0.19 + sqrt((4*0.19)**2 + 4*2.0*100.0))/(2*2.0)}]
+    set f [fault::set_param $bench::root/blocks/mssf/mssf.spice $bench::root/build/faults/mssf_c2_0p1.spice XC2 w [format %.3f $a]]
+    return [fault::set_param $f $f XC2 l [format %.3f $a]]
+}
+proc jit::main {argv} {
+    set mode [lindex $argv 0]
+    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1] [lrange $argv 1 end]]
+    set jit::flicker [dict get $opt -flicker]
+    switch -- $mode { ci { set cs tt_27_1.80 } long { set cs [corners::ci] } default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" } }
+    if {[dict get $opt -corners] ne ""} { set cs [dict get $opt -corners] }
+    set tag [dict get $opt -tag]; if {$tag eq ""} { set tag jitter_$mode }
+    set t0 [clock seconds]
+    # 1. .noise sizing and the generator's unit scales, per corner
+    set szs {}; set cal {}
+    foreach c $cs {
+        dict set szs $c [nsize::main $c]
+        set uj [calib::unit_job [dict get $szs $c] $tag/$c]
+        set ur [dict get [bench::run [list $uj] -jobs 1] [dict get $uj name]]
+        if {[dict get $ur status] ne "PASS"} { error "jitter: unit calibration failed: [dict get $ur cause]" }
+        dict set cal $c unit [dict get $ur values]
+    }
+    # 2. calibration check + the locked loops + free-running VCO + fault, in one batch
+    set jobs {}
+    foreach c $cs {
+        set sz [dict get $szs $c]; set fc [dict get $cal $c unit flick_c]
+        set cj [calib::check_job $sz $fc $tag/$c]; dict set cal $c job $cj; lappend jobs $cj
+        foreach l [dict get $opt -loops] { lappend jobs [loop_job $l $c $sz $fc $tag] }
+        if {[dict get $opt -fault] && "loop_a" in [dict get $opt -loops]} {
+            lappend jobs [loop_job loop_a $c $sz $fc $tag [dict create mssf [c2_cut]] loop_a_c2cut]
+        }
+        if {[dict get $opt -free]} { lappend jobs [free_job $c $sz $fc $tag] }
+    }
+    set res [bench::run $jobs]
+    set rf [bench::rowsfile $tag]; bench::reset $tag
+    set ff [file join $bench::root build jitter $tag fault.rows.tsv]; file delete -force $ff
+    set summary [dict create tag $tag mode $mode corners $cs]
+    foreach c $cs {
+        set sz [dict get $szs $c]; set u [dict get $cal $c unit]
+        dict set summary $c sizing $sz
+        dict set summary $c unit $u
+        dict set summary $c namp [calib::namp $sz [dict get $u flick_c]]
+    }
+    foreach j $jobs {
+        set r [dict get $res [dict get $j name]]; set v [dict get $r values]; set c [dict get $j corner]
+        set ok [expr {[dict get $r status] eq "PASS"}]
+        switch -glob -- [dict get $j bench] {
+            calib_check {
+                dict set summary $c calib [dict create status [dict get $r status] cause [dict get $r cause] values $v \
+                    rs [dict get $j rs] cs [dict get $j cs] psd [dict get $j psd] tol $calib::tol]
+                if {$ok} { puts [format "  calibration %s: bands 1-10M %+.2f, 10-100M %+.2f, 100M-1G %+.2f, 1-2G %+.2f dB (worst %.2f, tol %.1f)" $c \
+                                    [dict get $v band_0] [dict get $v band_1] [dict get $v band_2] [dict get $v band_3] [dict get $v worst_db] $calib::tol] }
+            }
+            jitter_free_vco {
+                dict set summary $c free [dict create status [dict get $r status] cause [dict get $r cause] values $v dir [dict get $j dir]]
+                if {$ok} { puts [format "  free-running VCO %s: accumulated jitter ~ delay^%.3f, %.3f ps at 1 ns, %.2f ps at 100 ns; period jitter %.3f ps; L(10 MHz) %.1f dBc/Hz" $c \
+                                    [dict get $v acc_exp] [dict get $v sig_1ns] [dict get $v sig_100ns] [dict get $v per_ps] [dict get $v pn10]] }
+            }
+            default {
+                set l [dict get $j loop]; set lab [dict get $j label]
+                set fault [expr {$lab ne $l}]
+                set file [expr {$fault ? $ff : $rf}]
+                if {$ok} {
+                    set fom [fom [dict get $v tie_ps] [dict get $v power]]
+                    set note [format "TIE over %.1f us, seed %d; period jitter %.3f ps; f %.4f MHz; P %.3f mW; FoM %.1f dB (thesis %d dB, 45 nm 2.4 GHz: not like for like)" \
+                                  [expr {$jit::trec*1e6}] $jit::seed [dict get $v per_ps] [dict get $v fout_mhz] [expr {[dict get $v power]*1e3}] $fom $jit::fom_thesis]
+                    if {$fault} { append note "; PLANTED FAULT: MSSF C2 = 0.1 pF" }
+                    if {abs([dict get $v fout_mhz] - 960.0) > 0.1} {
+                        bench::record $file jitter $l $c "" "not locked at 960 MHz over the record (mean [dict get $v fout_mhz] MHz)"
+                    } else {
+                        bench::record $file jitter $l $c [dict get $v tie_ps] $note
+                    }
+                    puts [format "  %-13s %s: TIE %.3f ps rms (vs 960 MHz %.3f), period jitter %.3f ps, f %.4f MHz, Vc drift %.1f mV, L(5M) %.1f L(10M) %.1f dBc/Hz, P %.3f mW, FoM %.1f dB (thesis %d)" \
+                              $lab $c [dict get $v tie_ps] [dict get $v tie960_ps] [dict get $v per_ps] [dict get $v fout_mhz] [dict get $v vc_drift] \
+                              [dict get $v pn5] [dict get $v pn10] [expr {[dict get $v power]*1e3}] $fom $jit::fom_thesis]
+                    dict set v fom $fom
+                } else {
+                    bench::record $file jitter $l $c "" [dict get $r cause]
+                    puts "  $lab $c: [dict get $r cause]"
+                }
+                dict set summary $c loops $lab [dict create status [dict get $r status] cause [dict get $r cause] values $v dir [dict get $j dir]]
+            }
+        }
+    }
+    dict set summary secs [expr {[clock seconds]-$t0}]
+    puts "  jitter $mode: [dict get $summary secs] s"
+    set f [open [file join $bench::root build jitter $tag summary.tcl] w]; puts $f [list set jitsum $summary]; close $f
+    return $summary
+}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} { jit::main $argv }

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Edge-timing arithmetic for tb_jitter / tb_free (numpy only). Prints "key value" lines to --out.
+
+Edges: rising crossings of v(out) at Vdd/2, linear interpolation between simulator points.
+  tie_ps     rms absolute jitter: TIE of each edge against an ideal clock at the record's mean
+             frequency (period = span / number of periods), the mean removed; no drift fit
+  tie960_ps  the same against an exact 960 MHz clock (a locked loop: should agree)
+  per_ps     period jitter: rms of the period deviations
+  fout_mhz   mean frequency over the record
+  vc_drift   Vcont at the end of the record minus its start (mV): lock check
+  pn5/pn10   phase noise L(f) at 5 and 10 MHz offset, dBc/Hz, Welch PSD of the TIE phase sequence
+  --free: acc_exp  fitted exponent of the accumulated jitter sigma(delay) ~ delay^exp
+          sig_1ns / sig_100ns  accumulated jitter at 1 ns and 100 ns delay (ps)
+--series writes the TIE sequence (t_us tie_ps), --pn the phase-noise estimate, --acc sigma(delay).
+"""
+import argparse, builtins
+import numpy as np
+
+def rising(t, v, th):
+    i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("wave")
+    ap.add_argument("--vdd", type=float, required=True)
+    ap.add_argument("--t0", type=float, required=True)
+    ap.add_argument("--t1", type=float, required=True)
+    ap.add_argument("--free", action="store_true")
+    ap.add_argument("--series"); ap.add_argument("--pn"); ap.add_argument("--acc")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    def out(*s):
+        with open(a.out, "a") as f:
+            builtins.print(*s, file=f)
+    d = np.loadtxt(a.wave, skiprows=1)
+    t, vo = d[:, 0], d[:, 1]
+    e = rising(t, vo, a.vdd / 2)
+    e = e[(e >= a.t0) & (e <= a.t1)]
+    if len(e) < 100:
+        return
+    n = len(e) - 1
+    T = (e[-1] - e[0]) / n
+    k = np.arange(len(e))
+    tie = e - e[0] - k * T
+    tie -= tie.mean()
+    out("tie_ps %.6g" % (1e12 * np.sqrt(np.mean(tie ** 2))))
+    t960 = e - k / 960e6
+    t960 -= t960.mean()
+    out("tie960_ps %.6g" % (1e12 * np.sqrt(np.mean(t960 ** 2))))
+    per = np.diff(e)
+    out("per_ps %.6g" % (1e12 * per.std()))
+    out("fout_mhz %.8g" % (1e-6 / T))
+    out("nedges %d" % len(e))
+    if d.shape[1] > 2:
+        vc = d[:, 2]
+        m0 = (t >= a.t0) & (t < a.t0 + 50e-9); m1 = (t > a.t1 - 50e-9)
+        out("vc_drift %.6g" % (1e3 * (vc[m1].mean() - vc[m0].mean())))
+    if a.series:
+        np.savetxt(a.series, np.column_stack([(e - a.t0) * 1e6, tie * 1e12]), fmt="%.6e")
+    # phase noise from the TIE sequence: phi_k = 2 pi f0 tie_k sampled once per period
+    f0 = 1.0 / T
+    phi = 2 * np.pi * f0 * tie
+    nper = max(64, len(phi) // 4)
+    w = np.hanning(nper); acc = 0; ns = 0
+    for s in range(0, len(phi) - nper + 1, nper // 2):
+        seg = phi[s:s + nper] - phi[s:s + nper].mean()
+        acc = acc + np.abs(np.fft.rfft(seg * w)) ** 2; ns += 1
+    S = 2 * acc / ns / (f0 * np.sum(w ** 2))           # one-sided S_phi, rad^2/Hz
+    f = np.fft.rfftfreq(nper, 1 / f0)
+    L = 10 * np.log10(S[1:] / 2)
+    f = f[1:]
+    for fo in (5e6, 10e6):
+        i = np.argmin(np.abs(f - fo))
+        out("pn%d %.5g" % (int(fo / 1e6), L[i]))
+    if a.pn:
+        np.savetxt(a.pn, np.column_stack([f, L]), fmt="%.6e")
+    if a.free:
+        ms = np.unique(np.round(np.logspace(0, np.log10(n // 4), 40)).astype(int))
+        sig = np.array([np.std(e[m:] - e[:-m] - m * T) for m in ms])
+        dl = ms * T
+        out("acc_exp %.5g" % np.polyfit(np.log(dl), np.log(sig), 1)[0])
+        out("sig_1ns %.6g" % (1e12 * np.interp(1e-9, dl, sig)))
+        out("sig_100ns %.6g" % (1e12 * np.interp(100e-9, dl, sig)))
+        if a.acc:
+            np.savetxt(a.acc, np.column_stack([dl, sig]), fmt="%.6e")
+
+if __name__ == "__main__":
+    main()

@@ -28,10 +28,14 @@ or the SKY130 kit is missing, and installs what is missing:
 | gnuplot-nox | Debian (apt-get) | PNG plots in `reports/` |
 
 Expected on PATH, not installed by the project: tclsh 8.6, ngspice (45), magic, netgen, klayout.
+The charge pump's bias and the loop-C filter use `res_high_po_0p69`, the kit's fixed-width
+(0.69 um) variant of res_high_po.
 Every package named in the brief is served here; none is substituted.
 
-`make help` lists the other targets (spec, calc, benches, benches-long, check, ranking, signoff,
-refs, clean). Generated files go to `build/` (git-ignored). `JOBS=N` limits parallel ngspice
+`make help` lists the other targets (spec, calc, vco, vco-long, vco-fault, vco-report, loops,
+loops-long, loops-report, benches, benches-long, check, ranking, signoff, refs, clean). The long
+forms (all 45 PVT corners, 30-run Monte Carlo, the loops over the sign-off set) are `make
+benches-long`; their reports (`reports/vco.md`, `reports/loops.md`) are committed. Generated files go to `build/` (git-ignored). `JOBS=N` limits parallel ngspice
 processes (default: the core count; each runs one thread).
 
 ## Layout of the repository
@@ -39,7 +43,12 @@ processes (default: the core count; each runs one thread).
 - `spec/` the specification table (`spec.tcl`), the corners (`corners.tcl`), what is measured so far (`measured.tcl`)
 - `tcl/` the shared bench library (`bench.tcl`), the spec check (`speccheck.tcl`), the ranking (`ranking.tcl`)
 - `calc/` the loop calculator (release 1)
-- `blocks/<name>/` one folder per block: netlist, benches, layout script
+- `blocks/<name>/` one folder per block: netlist, NOTES.md (design reasons), benches:
+  `vco_csr3` (3-stage current-starved ring, 4-bit coarse band code b3..b0, fine tune vcont),
+  `div48` (TSPC /3 then four /2, 50 % duty), `xor_pd`, `nonoverlap`, `mssf`, `ssf`, `pfd`,
+  `cp` (current-steering, follower-held dummy), `rcfilt`; the loop tops `loop_a`, `loop_b`,
+  `loop_c`; `loops/` holds the closed-loop benches shared by the three loops.
+- `tcl/faults.tcl` planted faults: netlist variants generated from the design by command
 - `tests/` the runner (`run.tcl`), tests `test_*.tcl`, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`)
 - `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line
 - `reports/` generated reports, committed

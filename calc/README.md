@@ -9,7 +9,7 @@ Pure Tcl 8.6, no simulator.
 | `sizing.tcl` | `tclsh calc/sizing.tcl ?out.md?` writes `reports/sizing.md`; every number in it is computed |
 
 Thesis = `docs/refs/000_60f8d9d665645b71.txt` (Kong/Razavi). Units: SI; KVCO in Hz/V (x 2 pi inside),
-KPD in V/rad, angles in degrees. Tests: `tclsh tests/run.tcl tests/test_calc.tcl`.
+KPD in V/rad, angles in degrees. Tests: `tclsh tests/run.tcl tests/test_2_calc.tcl`.
 
 ## Procs (each returns a dict)
 

@@ -6,16 +6,51 @@ Margin is positive when the row passes. The brief's figure is printed beside the
 
 | row | dut | corner | brief | limit | measured | margin | verdict |
 |---|---|---|---|---|---|---|---|
-| supply | - | - | 1.71..1.89 | 1.71..1.89 | NOT MEASURED | - | pending (release 2) |
-| tuning | - | - | >= 10 | >= 10 | NOT MEASURED | - | pending (release 2) |
-| bw | - | - | >= 2 | >= 2 | NOT MEASURED | - | pending (release 2) |
-| spur | - | - | <= -40 | <= -40 | NOT MEASURED | - | pending (release 2) |
-| lock | - | - | <= 2 | <= 2 | NOT MEASURED | - | pending (release 2) |
-| jitter | - | - | <= 5 | <= 5 | NOT MEASURED | - | pending (release 2) |
-| power | - | - | <= 3 | <= 3 | NOT MEASURED | - | pending (release 2) |
+| supply | vco | tt_27_1.80 | 1.71..1.89 | 1.71..1.89 | 1.8 | 0.09 | PASS |
+| supply | vco | ss_125_1.71 | 1.71..1.89 | 1.71..1.89 | 1.71 | 0 | PASS |
+| supply | vco | ff_-40_1.89 | 1.71..1.89 | 1.71..1.89 | 1.89 | 0 | PASS |
+| tuning | vco | tt_27_1.80 | >= 10 | >= 10 | 43.1 | 33.1 | PASS |
+| tuning | vco | ss_125_1.71 | >= 10 | >= 10 | 33.47 | 23.47 | PASS |
+| tuning | vco | ff_-40_1.89 | >= 10 | >= 10 | 43.94 | 33.94 | PASS |
+| tuning | vco | mc11_27_1.80 | >= 10 | >= 10 | 44.77 | 34.77 | PASS |
+| tuning | vco | mc12_27_1.80 | >= 10 | >= 10 | 39.21 | 29.21 | PASS |
+| tuning | vco | mc13_27_1.80 | >= 10 | >= 10 | 36.3 | 26.3 | PASS |
+| bw | loop_a | tt_27_1.80 | >= 2 | >= 2 | 3.773 | 1.773 | PASS |
+| bw | loop_b | tt_27_1.80 | >= 2 | >= 2 | 3.328 | 1.328 | PASS |
+| bw | loop_c | tt_27_1.80 | >= 2 | >= 2 | 4.328 | 2.328 | PASS |
+| spur | loop_a | tt_27_1.80 | <= -40 | <= -40 | -66.32 | 26.32 | PASS |
+| spur | loop_a | ss_125_1.71 | <= -40 | <= -40 | -68.95 | 28.95 | PASS |
+| spur | loop_a | ff_-40_1.89 | <= -40 | <= -40 | -55.99 | 15.99 | PASS |
+| spur | loop_b | tt_27_1.80 | <= -40 | <= -40 | 5.277 | -45.28 | FAIL |
+| spur | loop_b | ss_125_1.71 | <= -40 | <= -40 | -6.881 | -33.12 | FAIL |
+| spur | loop_b | ff_-40_1.89 | <= -40 | <= -40 | -4.359 | -35.64 | FAIL |
+| spur | loop_c | tt_27_1.80 | <= -40 | <= -40 | -69.82 | 29.82 | PASS |
+| spur | loop_c | ss_125_1.71 | <= -40 | <= -40 | -58.87 | 18.87 | PASS |
+| spur | loop_c | ff_-40_1.89 | <= -40 | <= -40 | -84.26 | 44.26 | PASS |
+| lock | loop_a | tt_27_1.80 | <= 2 | <= 2 | 0.3096 | 1.69 | PASS |
+| lock | loop_a | ss_125_1.71 | <= 2 | <= 2 | 0.3589 | 1.641 | PASS |
+| lock | loop_a | ff_-40_1.89 | <= 2 | <= 2 | 0.2047 | 1.795 | PASS |
+| lock | loop_b | tt_27_1.80 | <= 2 | <= 2 | 0.5127 | 1.487 | PASS |
+| lock | loop_b | ss_125_1.71 | <= 2 | <= 2 | 0.6608 | 1.339 | PASS |
+| lock | loop_b | ff_-40_1.89 | <= 2 | <= 2 | 0.3083 | 1.692 | PASS |
+| lock | loop_c | tt_27_1.80 | <= 2 | <= 2 | 0.6499 | 1.35 | PASS |
+| lock | loop_c | ss_125_1.71 | <= 2 | <= 2 | 0.9 | 1.1 | PASS |
+| lock | loop_c | ff_-40_1.89 | <= 2 | <= 2 | 0.5 | 1.5 | PASS |
+| jitter | loop_a | tt_27_1.80 | <= 5 | <= 5 | 15.98 | -10.98 | FAIL |
+| jitter | loop_b | tt_27_1.80 | <= 5 | <= 5 | 206.6 | -201.6 | FAIL |
+| jitter | loop_c | tt_27_1.80 | <= 5 | <= 5 | no value: not locked at 960 MHz over the record (mean 960.19559 MHz) | - | FAIL |
+| power | loop_a | tt_27_1.80 | <= 3 | <= 3 | 0.7766 | 2.223 | PASS |
+| power | loop_a | ss_125_1.71 | <= 3 | <= 3 | 0.699 | 2.301 | PASS |
+| power | loop_a | ff_-40_1.89 | <= 3 | <= 3 | 0.7521 | 2.248 | PASS |
+| power | loop_b | tt_27_1.80 | <= 3 | <= 3 | 0.601 | 2.399 | PASS |
+| power | loop_b | ss_125_1.71 | <= 3 | <= 3 | 0.5692 | 2.431 | PASS |
+| power | loop_b | ff_-40_1.89 | <= 3 | <= 3 | 0.644 | 2.356 | PASS |
+| power | loop_c | tt_27_1.80 | <= 3 | <= 3 | 0.7577 | 2.242 | PASS |
+| power | loop_c | ss_125_1.71 | <= 3 | <= 3 | 0.7234 | 2.277 | PASS |
+| power | loop_c | ff_-40_1.89 | <= 3 | <= 3 | 0.8117 | 2.188 | PASS |
 | area | loop_a | est | <= 0.025 | <= 0.025 | 0.01029 | 0.01471 | PASS |
 | area | loop_b | est | <= 0.025 | <= 0.025 | 0.007378 | 0.01762 | PASS |
 | area | loop_c | est | <= 0.025 | <= 0.025 | 0.007747 | 0.01725 | PASS |
 
 
-spec check: 10 lines, 0 failing (0 not measured)
+spec check: 45 lines, 6 failing (0 not measured)
