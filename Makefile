@@ -6,7 +6,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report check ranking signoff test clean
+.PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report jitter check ranking signoff test clean
 
 all: deps spec calc benches ## main job: full comparison ending in reports/ranking.md
 	@# a rival failing a row is a result of the comparison, not a failure of the job: the
@@ -32,9 +32,9 @@ calc: ## release 1: loop calculator proofs, reports/sizing.md, estimated areas
 	@$(TCLSH) calc/sizing.tcl reports/sizing.md
 	@$(TCLSH) calc/record_area.tcl
 
-benches: vco loops ## short form of every bench at the CI corners (results in build/results)
+benches: vco loops jitter ## short form of every bench at the CI corners (results in build/results)
 
-benches-long: vco-long vco-report loops-long loops-report ## long form: sign-off corners, 30-run MC; reports committed
+benches-long: vco-long vco-fault vco-report loops-long loops-report ## long form: sign-off corners, 30-run MC; reports committed
 
 vco: deps ## VCO tuning coverage (CI corners, 3-run MC) and divider range, short form
 	$(TCLSH) blocks/vco_csr3/bench.tcl ci
@@ -61,6 +61,10 @@ loops-long: deps ## the three loops at the sign-off corner set
 
 loops-report: ## reports/loops.md and its pictures
 	$(TCLSH) blocks/loops/report.tcl reports/loops.md
+
+jitter: deps ## jitter bench at tt (noise sizing, calibration, three loops, C2 fault; ~30 min on 2 cores) -> reports/jitter.md
+	$(TCLSH) blocks/jitter/bench.tcl ci
+	$(TCLSH) blocks/jitter/report.tcl reports/jitter.md
 
 check: ## specification check over every measured figure -> reports/spec-check.md
 	@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md

@@ -15,9 +15,41 @@ Margin is positive when the row passes. The brief's figure is printed beside the
 | tuning | vco | mc11_27_1.80 | >= 10 | >= 10 | 44.77 | 34.77 | PASS |
 | tuning | vco | mc12_27_1.80 | >= 10 | >= 10 | 39.21 | 29.21 | PASS |
 | tuning | vco | mc13_27_1.80 | >= 10 | >= 10 | 36.3 | 26.3 | PASS |
+| tuning | vco | mc11_27_1.80 | >= 10 | >= 10 | 44.77 | 34.77 | PASS |
+| tuning | vco | mc12_27_1.80 | >= 10 | >= 10 | 39.21 | 29.21 | PASS |
+| tuning | vco | mc13_27_1.80 | >= 10 | >= 10 | 36.3 | 26.3 | PASS |
+| tuning | vco | mc14_27_1.80 | >= 10 | >= 10 | 51.07 | 41.07 | PASS |
+| tuning | vco | mc15_27_1.80 | >= 10 | >= 10 | 51.82 | 41.82 | PASS |
+| tuning | vco | mc16_27_1.80 | >= 10 | >= 10 | 51.09 | 41.09 | PASS |
+| tuning | vco | mc17_27_1.80 | >= 10 | >= 10 | 42.91 | 32.91 | PASS |
+| tuning | vco | mc18_27_1.80 | >= 10 | >= 10 | 48.85 | 38.85 | PASS |
+| tuning | vco | mc19_27_1.80 | >= 10 | >= 10 | 43.36 | 33.36 | PASS |
+| tuning | vco | mc20_27_1.80 | >= 10 | >= 10 | 47.39 | 37.39 | PASS |
+| tuning | vco | mc21_27_1.80 | >= 10 | >= 10 | 50.97 | 40.97 | PASS |
+| tuning | vco | mc22_27_1.80 | >= 10 | >= 10 | 43.62 | 33.62 | PASS |
+| tuning | vco | mc23_27_1.80 | >= 10 | >= 10 | 44.33 | 34.33 | PASS |
+| tuning | vco | mc24_27_1.80 | >= 10 | >= 10 | 44.22 | 34.22 | PASS |
+| tuning | vco | mc25_27_1.80 | >= 10 | >= 10 | 39.35 | 29.35 | PASS |
+| tuning | vco | mc26_27_1.80 | >= 10 | >= 10 | 43.29 | 33.29 | PASS |
+| tuning | vco | mc27_27_1.80 | >= 10 | >= 10 | 48.26 | 38.26 | PASS |
+| tuning | vco | mc28_27_1.80 | >= 10 | >= 10 | 44.83 | 34.83 | PASS |
+| tuning | vco | mc29_27_1.80 | >= 10 | >= 10 | 44.22 | 34.22 | PASS |
+| tuning | vco | mc30_27_1.80 | >= 10 | >= 10 | 43.39 | 33.39 | PASS |
+| tuning | vco | mc31_27_1.80 | >= 10 | >= 10 | 44.85 | 34.85 | PASS |
+| tuning | vco | mc32_27_1.80 | >= 10 | >= 10 | 51.33 | 41.33 | PASS |
+| tuning | vco | mc33_27_1.80 | >= 10 | >= 10 | 43.18 | 33.18 | PASS |
+| tuning | vco | mc34_27_1.80 | >= 10 | >= 10 | 40.97 | 30.97 | PASS |
+| tuning | vco | mc35_27_1.80 | >= 10 | >= 10 | 44.92 | 34.92 | PASS |
+| tuning | vco | mc36_27_1.80 | >= 10 | >= 10 | 45.96 | 35.96 | PASS |
+| tuning | vco | mc37_27_1.80 | >= 10 | >= 10 | 50.84 | 40.84 | PASS |
+| tuning | vco | mc38_27_1.80 | >= 10 | >= 10 | 47.03 | 37.03 | PASS |
+| tuning | vco | mc39_27_1.80 | >= 10 | >= 10 | 37.04 | 27.04 | PASS |
+| tuning | vco | mc40_27_1.80 | >= 10 | >= 10 | 45.09 | 35.09 | PASS |
 | bw | loop_a | tt_27_1.80 | >= 2 | >= 2 | 3.773 | 1.773 | PASS |
 | bw | loop_b | tt_27_1.80 | >= 2 | >= 2 | 3.328 | 1.328 | PASS |
 | bw | loop_c | tt_27_1.80 | >= 2 | >= 2 | 4.328 | 2.328 | PASS |
+| spur | loop_a | ss_125_1.71 | <= -40 | <= -40 | -44.44 | 4.441 | PASS |
+| spur | loop_a | ff_-40_1.89 | <= -40 | <= -40 | -34.13 | -5.867 | FAIL |
 | spur | loop_a | tt_27_1.80 | <= -40 | <= -40 | -66.32 | 26.32 | PASS |
 | spur | loop_a | ss_125_1.71 | <= -40 | <= -40 | -68.95 | 28.95 | PASS |
 | spur | loop_a | ff_-40_1.89 | <= -40 | <= -40 | -55.99 | 15.99 | PASS |
@@ -27,6 +59,8 @@ Margin is positive when the row passes. The brief's figure is printed beside the
 | spur | loop_c | tt_27_1.80 | <= -40 | <= -40 | -69.82 | 29.82 | PASS |
 | spur | loop_c | ss_125_1.71 | <= -40 | <= -40 | -58.87 | 18.87 | PASS |
 | spur | loop_c | ff_-40_1.89 | <= -40 | <= -40 | -84.26 | 44.26 | PASS |
+| lock | loop_a | ss_125_1.71 | <= 2 | <= 2 | 0.2547 | 1.745 | PASS |
+| lock | loop_a | ff_-40_1.89 | <= 2 | <= 2 | 0.5527 | 1.447 | PASS |
 | lock | loop_a | tt_27_1.80 | <= 2 | <= 2 | 0.3096 | 1.69 | PASS |
 | lock | loop_a | ss_125_1.71 | <= 2 | <= 2 | 0.3589 | 1.641 | PASS |
 | lock | loop_a | ff_-40_1.89 | <= 2 | <= 2 | 0.2047 | 1.795 | PASS |
@@ -39,6 +73,8 @@ Margin is positive when the row passes. The brief's figure is printed beside the
 | jitter | loop_a | tt_27_1.80 | <= 5 | <= 5 | 15.98 | -10.98 | FAIL |
 | jitter | loop_b | tt_27_1.80 | <= 5 | <= 5 | 206.6 | -201.6 | FAIL |
 | jitter | loop_c | tt_27_1.80 | <= 5 | <= 5 | no value: not locked at 960 MHz over the record (mean 960.19559 MHz) | - | FAIL |
+| power | loop_a | ss_125_1.71 | <= 3 | <= 3 | 0.7697 | 2.23 | PASS |
+| power | loop_a | ff_-40_1.89 | <= 3 | <= 3 | 0.7965 | 2.203 | PASS |
 | power | loop_a | tt_27_1.80 | <= 3 | <= 3 | 0.7766 | 2.223 | PASS |
 | power | loop_a | ss_125_1.71 | <= 3 | <= 3 | 0.699 | 2.301 | PASS |
 | power | loop_a | ff_-40_1.89 | <= 3 | <= 3 | 0.7521 | 2.248 | PASS |
@@ -53,4 +89,4 @@ Margin is positive when the row passes. The brief's figure is printed beside the
 | area | loop_c | est | <= 0.025 | <= 0.025 | 0.007747 | 0.01725 | PASS |
 
 
-spec check: 45 lines, 6 failing (0 not measured)
+spec check: 81 lines, 7 failing (0 not measured)
