@@ -52,3 +52,13 @@ processes (default: the core count; each runs one thread).
 - `tests/` the runner (`run.tcl`), tests `test_*.tcl`, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`)
 - `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line
 - `reports/` generated reports, committed
+
+## Status (see the reports for every figure)
+
+- Release 1 (calculator, sizing, milestone-1 review and freeze): landed.
+- Release 2 (schematic): VCO, divider and the three loops closed at transistor level; lock, spur,
+  bandwidth and power at the CI corners (`reports/loops.md`), VCO over 45 PVT corners and 30-run
+  Monte Carlo (`reports/vco.md`). The jitter bench (`make jitter`, `reports/jitter.md`) runs but the
+  jitter row fails today; its tests wait in `tests/pending/` and are not part of `make test` until
+  the design meets the row. `reports/ranking.md` marks every loop that fails a row.
+- Release 3 onward (layout, DRC/LVS/PEX, hand-over views): not started.
