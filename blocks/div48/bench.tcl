@@ -12,8 +12,7 @@ namespace eval div {
 }
 proc div::drive_vco {corner bits code vc} {
     set vdd [dict get [corners::parse $corner] vdd]
-    set t "Vc vcont 0 $vc\n"; set nb [llength $bits]; set i 0
-    foreach b $bits { set bit [expr {($code >> ($nb-1-$i)) & 1}]; incr i; append t "Vb_$b $b 0 [expr {$bit ? $vdd : 0}]\n" }
+    set t "Vc vcont 0 $vc\n[vco::band_sources $bits $code $vdd]"
     append t "Xvco vdd 0 vcont $bits ck vco_csr3\n.ic v(xvco.n1)=0"
     return $t
 }

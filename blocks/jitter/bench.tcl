@@ -35,9 +35,8 @@ proc jit::sizing_text {sz c} {
         [dict get $sz na] [dict get $sz nt] [dict get $sz mid white] [calib::namp $sz $c] [dict get $sz mid alpha] [expr {[dict get $sz mid fcorner]/1e6}] [dict get $sz vsw]
 }
 proc jit::bandsrc {vnet band vdd} {
-    set bits [vco::bandpins $vnet]; set nb [llength $bits]; set src ""; set i 0
-    foreach b $bits { set bit [expr {($band >> ($nb-1-$i)) & 1}]; incr i; append src "Vb_$b $b 0 [expr {$bit ? $vdd : 0}]\n" }
-    return [list $bits $src]
+    set bits [vco::bandpins $vnet]
+    return [list $bits [vco::band_sources $bits $band $vdd]]
 }
 proc jit::loop_job {loop corner sz c tag {override {}} {name ""}} {
     variable here; variable tlock; variable trec; variable fref; variable seed

@@ -68,8 +68,7 @@ proc nsize::job {corner} {
     set bits [stage_netlist $vconet $snet]
     lassign [bias $corner] band vc
     set vdd [dict get [corners::parse $corner] vdd]
-    set src ""; set i 0; set nb [llength $bits]
-    foreach b $bits { set bit [expr {($band >> ($nb-1-$i)) & 1}]; incr i; append src "Vb_$b $b 0 [expr {$bit ? $vdd : 0}]\n" }
+    set src [vco::band_sources $bits $band $vdd]
     set pts ""; set k 0
     foreach {name vin vt} [list mid {$vswv} [expr {$vdd/2.0}] lo 0 {$vhiv} hi $vdd {$vlov}] {
         append pts "* --- point $name\nalter vin dc=$vin\nalter vterm dc=$vt\nop\nlet vo=v(n1)\nlet iq=-i(vdd)\n"

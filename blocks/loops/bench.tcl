@@ -92,10 +92,9 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}}} {
     set vnet [dict get $inc vco_csr3]
     set s [schedule $phase]
     set vdd [dict get [corners::parse $corner] vdd]
-    set bits [vco::bandpins $vnet]; set nb [llength $bits]
+    set bits [vco::bandpins $vnet]
     lassign [band_for $corner] band vc0
-    set src ""; set i 0
-    foreach b $bits { set bit [expr {($band >> ($nb-1-$i)) & 1}]; incr i; append src "Vb_$b $b 0 [expr {$bit ? $vdd : 0}]\n" }
+    set src [vco::band_sources $bits $band $vdd]
     set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc0" } loop_c { append ics " v(xl.xf.nz)=$vc0" } }
     set divnote "transistor-level div48"
@@ -119,10 +118,9 @@ proc loops::floor_job {corner tag {vnet ""}} {
     if {$vnet eq ""} { set vnet [file join $bench::root blocks vco_csr3 vco_csr3.spice] }
     set vnet [file normalize $vnet]
     set vdd [dict get [corners::parse $corner] vdd]
-    set bits [vco::bandpins $vnet]; set nb [llength $bits]
+    set bits [vco::bandpins $vnet]
     lassign [band_for $corner] band vc0
-    set src ""; set i 0
-    foreach b $bits { set bit [expr {($band >> ($nb-1-$i)) & 1}]; incr i; append src "Vb_$b $b 0 [expr {$bit ? $vdd : 0}]\n" }
+    set src [vco::band_sources $bits $band $vdd]
     set dir [file join $bench::root build loops $tag floor $corner]
     set deck [file join $dir tb_floor.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]

@@ -21,16 +21,23 @@ proc vco::bandpins {netlist} {
     set b {}; foreach p $pins { if {[regexp {^b[0-9]+$} $p]} { lappend b $p } }
     return [lsort -decreasing -dictionary $b]
 }
+# The band code as pin levels: {pin volts ...}, MSB first, for a code 0..2^n-1 and a supply.
+proc vco::band_levels {bits code vdd} {
+    set nb [llength $bits]; set i 0; set l {}
+    foreach b $bits { lappend l $b [expr {(($code >> ($nb-[incr i])) & 1) ? $vdd : 0}] }
+    return $l
+}
+# Bench sources holding the band pins at a code (ideal: bench stimulus).
+proc vco::band_sources {bits code vdd} {
+    set t ""; foreach {b v} [band_levels $bits $code $vdd] { append t "Vb_$b $b 0 $v\n" }
+    return $t
+}
 proc vco::sweep_text {corner bits vconts} {
     set vdd [dict get [corners::parse $corner] vdd]
     set nb [llength $bits]; set t ""
     append t "op\nlet vsup = v(vdd)\necho \"vsup\" \$&vsup >> @MEAS@\ndestroy all\n"
     for {set code 0} {$code < (1<<$nb)} {incr code} {
-        set i 0
-        foreach b $bits {
-            set bit [expr {($code >> ($nb-1-$i)) & 1}]; incr i
-            append t "alter vb_$b dc=[expr {$bit ? $vdd : 0}]\n"
-        }
+        foreach {b v} [band_levels $bits $code $vdd] { append t "alter vb_$b dc=$v\n" }
         foreach vc $vconts {
             append t "alter vc dc=$vc\ntran 10p 100n uic\n"
             append t "meas tran t20 trig v(out) val=[expr {$vdd/2}] rise=6 targ v(out) val=[expr {$vdd/2}] rise=26\n"
