@@ -6,7 +6,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report jitter check ranking signoff test clean
+.PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report jitter check ranking signoff signoff-pex signoff-test layout-report jitter-study test clean
 
 all: deps spec calc benches ## main job: full comparison ending in reports/ranking.md
 	@# a rival failing a row is a result of the comparison, not a failure of the job: the
@@ -66,14 +66,30 @@ jitter: deps ## jitter bench at tt (noise sizing, calibration, three loops, C2 f
 	$(TCLSH) blocks/jitter/bench.tcl ci
 	$(TCLSH) blocks/jitter/report.tcl reports/jitter.md
 
+jitter-study: deps ## jitter design study at tt: 1/f off, VCO x4 and x8, loop_c settled longer -> reports/jitter_study.md (~35 min, 4 processes)
+	$(TCLSH) blocks/jitter/study.tcl run
+	$(TCLSH) blocks/jitter/study.tcl report reports/jitter_study.md
+
 check: ## specification check over every measured figure -> reports/spec-check.md
 	@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md
 
 ranking: ## area ranking of the three rivals -> reports/ranking.md
 	@$(TCLSH) tcl/ranking.tcl reports/ranking.md
 
-signoff: ## layout DRC/LVS/PEX (release 3)
-	@echo "signoff: layout flow not landed yet (release 3)"
+LAYOUT_BLOCKS := vco_csr3 div48
+
+signoff: ## layout: draw, DRC (drc(full)), LVS, RC extraction and area of vco_csr3 and div48 -> build/layout/
+	@for b in $(LAYOUT_BLOCKS); do echo "== $$b"; $(TCLSH) tcl/signoff.tcl $$b all || exit 1; done
+
+signoff-pex: signoff ## VCO coverage and divider range re-simulated on the extracted netlists (CI corners)
+	$(TCLSH) blocks/vco_csr3/bench.tcl ci -netlist build/layout/vco_csr3/vco_csr3_pex.spice -tag vco_pex -dut vco_pex
+	$(TCLSH) blocks/div48/bench.tcl ci -netlist build/layout/div48/div48_pex.spice -tag div_pex
+
+layout-report: ## reports/layout.md: DRC/LVS/area and schematic vs extracted figures (after make vco signoff-pex)
+	$(TCLSH) tcl/layout_report.tcl reports/layout.md
+
+signoff-test: deps ## the layout tests only (tests/test_5_layout.tcl)
+	@$(TCLSH) tests/run.tcl tests/test_5_layout.tcl
 
 test: deps ## the test suite (CI short form)
 	@$(TCLSH) tests/run.tcl

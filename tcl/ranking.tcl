@@ -28,15 +28,17 @@ dict for {dut name} $loops {
     foreach l [dict get $res lines] {
         lassign $l row d corner brief lim v mg verdict
         # rows of the shared VCO/divider (dut "vco") hold for every loop
-        if {$d ne $dut && $d ne "vco"} continue
+        # (vco_pex: the same rows re-simulated on the extracted VCO; they hold for every loop too)
+        if {$d ne $dut && ![string match vco* $d]} continue
+        set tagc [expr {$d eq $dut ? $corner : "$corner ($d)"}]
         if {$d eq $dut && $row eq "area" && [string is double -strict $v]} {
             if {$asrc ne "layout"} { set area $v; set asrc [expr {$corner eq "est" ? "estimate" : "layout"}] }
         }
-        if {$verdict eq "PASS"} { lappend pass "$row@$corner ($mg)" } elseif {$verdict eq "FAIL"} { lappend fail "$row@$corner" }
+        if {$verdict eq "PASS"} { lappend pass "$row@$tagc ($mg)" } elseif {$verdict eq "FAIL"} { lappend fail "$row@$tagc" }
     }
     foreach r [spec::ids] {
         set seen 0
-        foreach l [dict get $res lines] { if {[lindex $l 0] eq $r && [lindex $l 1] in [list $dut vco] && [lindex $l 7] in {PASS FAIL}} { set seen 1 } }
+        foreach l [dict get $res lines] { if {[lindex $l 0] eq $r && ([lindex $l 1] eq $dut || [string match vco* [lindex $l 1]]) && [lindex $l 7] in {PASS FAIL}} { set seen 1 } }
         if {!$seen} { lappend nm $r }
     }
     set status [expr {[llength $fail] ? "FAILS" : ([llength $nm] ? "unverified" : "passes")}]
@@ -71,6 +73,22 @@ foreach t $table {
     lassign $t dut name area asrc status pass fail nm ef
     puts $f "| [incr i] | $dut | $name | [expr {$area eq "" ? "-" : [speccheck::fmtnum $area]}] | [expr {$asrc eq "" ? "-" : $asrc}] | $status | [expr {[llength $fail] ? [join $fail {, }] : "-"}] | [expr {[llength $nm] ? [join $nm {, }] : "-"}] | [expr {[llength $ef] ? [join $ef {, }] : "none"}] |"
 }
+# drawn blocks so far (tcl/signoff.tcl area -> build/layout/BLK/BLK.bbox)
+set drawn {}
+foreach bb [lsort [glob -nocomplain -directory [file join $root build layout] */*.bbox]] {
+    set blk [file rootname [file tail $bb]]
+    if {$blk ne [file tail [file dirname $bb]]} continue
+    set c [open $bb]; lassign [read $c] x0 y0 x1 y1; close $c
+    set w [expr {($x1-$x0)*0.005}]; set h [expr {($y1-$y0)*0.005}]
+    lappend drawn [format "| %s | %.2f x %.2f | %.1f | %.5f |" $blk $w $h [expr {$w*$h}] [expr {$w*$h*1e-6}]]
+}
+puts $f "\n## Drawn layout areas (bounding boxes, tcl/signoff.tcl)\n"
+if {[llength $drawn]} {
+    puts $f "Blocks laid out so far; the loops' own detectors and filters are not drawn yet, so the area column"
+    puts $f "above stays the hand estimate until they are.\n"
+    puts $f "| block | w x h (um) | um2 | mm2 |\n|---|---|---|---|"
+    foreach l $drawn { puts $f $l }
+} else { puts $f "None drawn in this build (run make signoff)." }
 puts $f "\n## Rows passing, with margin\n"
 foreach t $table { puts $f "- [lindex $t 0]: [expr {[llength [lindex $t 5]] ? [join [lindex $t 5] {; }] : "none measured"}]" }
 close $f

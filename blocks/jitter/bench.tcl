@@ -3,7 +3,7 @@
 # checked on a static stand-in against .noise (calib.tcl), then every loop locked at 960 MHz with
 # those sources on its ring nodes: rms absolute jitter (TIE) and period jitter over a 2 us record,
 # phase-noise estimate and FoM; the free-running VCO's accumulated jitter; the C2 = 0.1 pF fault.
-#   tclsh blocks/jitter/bench.tcl ci|long ?-loops L? ?-corners L? ?-tag T? ?-fault 0|1?
+#   tclsh blocks/jitter/bench.tcl ci|long ?-loops L? ?-corners L? ?-tag T? ?-fault 0|1? ?-vco FILE? ?-tlock S? ?-record 0|1?
 # ci: tt only, the three loops, calibration, free-running VCO, the C2 fault in loop_a.
 # long: the CI corners (each with its own .noise sizing and calibration), the same set per corner.
 # Rows: jitter <loop> <corner> (ps) into bench::rowsfile jitter_<mode>; the fault's row goes to
@@ -41,6 +41,7 @@ proc jit::bandsrc {vnet band vdd} {
 proc jit::loop_job {loop corner sz c tag {override {}} {name ""}} {
     variable here; variable tlock; variable trec; variable fref; variable seed
     if {$name eq ""} { set name $loop }
+    if {$nsize::vconet ne "" && ![dict exists $override vco_csr3]} { dict set override vco_csr3 $nsize::vconet }
     set inc [loops::includes $override]
     set vnet [dict get $inc vco_csr3]
     set vdd [dict get [corners::parse $corner] vdd]
@@ -64,7 +65,7 @@ proc jit::loop_job {loop corner sz c tag {override {}} {name ""}} {
 }
 proc jit::free_job {corner sz c tag} {
     variable here; variable tfree0; variable trec; variable seed
-    set vnet [file join $bench::root blocks vco_csr3 vco_csr3.spice]
+    set vnet [expr {$nsize::vconet eq "" ? [file join $bench::root blocks vco_csr3 vco_csr3.spice] : $nsize::vconet}]
     set vdd [dict get [corners::parse $corner] vdd]
     lassign [bandsrc $vnet [dict get $sz band] $vdd] bits src
     set dir [file join $bench::root build jitter $tag free $corner]
@@ -86,8 +87,15 @@ proc jit::c2_cut {} {
 }
 proc jit::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1 -vco "" -tlock "" -record 1] [lrange $argv 1 end]]
+    # -tlock S: time before the record (default jit::tlock), for a loop that settles slowly
+    if {[dict get $opt -tlock] ne ""} { set jit::tlock [dict get $opt -tlock] }
     set jit::flicker [dict get $opt -flicker]
+    # -vco FILE: another vco_csr3 netlist (a sized variant, or the extracted view) for sizing, loops and free run
+    if {[dict get $opt -vco] ne ""} {
+        set nsize::vconet [file normalize [dict get $opt -vco]]
+        set nsize::ntag [file rootname [file tail $nsize::vconet]]
+    }
     switch -- $mode { ci { set cs tt_27_1.80 } long { set cs [corners::ci] } default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" } }
     if {[dict get $opt -corners] ne ""} { set cs [dict get $opt -corners] }
     set tag [dict get $opt -tag]; if {$tag eq ""} { set tag jitter_$mode }
@@ -113,7 +121,8 @@ proc jit::main {argv} {
         if {[dict get $opt -free]} { lappend jobs [free_job $c $sz $fc $tag] }
     }
     set res [bench::run $jobs]
-    set rf [bench::rowsfile $tag]; bench::reset $tag
+    # -record 0 (design studies: variants of the design, not results) keeps rows out of build/results
+    if {[dict get $opt -record]} { set rf [bench::rowsfile $tag]; bench::reset $tag } else { set rf [file join $bench::root build jitter $tag rows.tsv]; file delete -force $rf }
     set ff [file join $bench::root build jitter $tag fault.rows.tsv]; file delete -force $ff
     set summary [dict create tag $tag mode $mode corners $cs]
     foreach c $cs {

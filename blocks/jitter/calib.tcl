@@ -30,7 +30,7 @@ proc calib::unit_job {sz tag} {
 # NAMP for the 1/f part: K / f^alpha = c NAMP^2 / f^alpha
 proc calib::namp {sz c} { expr {[dict get $sz flicker_matters] ? sqrt([dict get $sz mid kflicker]/$c) : 0.0} }
 proc calib::standin {sz} {
-    set dir [file join $bench::root build jitter noise [dict get $sz corner]]
+    set dir [file join $bench::root build jitter noise {*}$nsize::ntag [dict get $sz corner]]
     set z [nsize::readdat [file join $dir z_mid.txt]]
     foreach r $z { lassign $r f re im; if {$f >= 1e9} break }
     set ym [expr {$re*$re+$im*$im}]

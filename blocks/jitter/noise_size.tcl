@@ -19,6 +19,8 @@ namespace eval nsize {
     variable rterm 1e3          ;# noiseless termination, << stage output resistance? no need: Z is measured
     variable nt 20e-12          ;# trnoise sample interval (>= the 10 ps step; white to 1/(2 NT) = 25 GHz)
     variable fwhite {100e6 2e9} ;# top of the fitted band: 2 GHz (the ring's transitions, below the node pole)
+    variable vconet ""           ;# VCO netlist sized ("" = blocks/vco_csr3/vco_csr3.spice; jitter bench -vco)
+    variable ntag ""             ;# sub-folder of build/jitter/noise for a non-default VCO
     variable fjit 500e3         ;# lowest offset a 2 us record sees: 1/f matters if its corner is above this
     # device lines of the VCO that make one stage at its operating point
     variable keep {XMVC XRVC XRB XMSB XRB0 XMS0 XRB1 XMS1 XRB2 XMS2 XRB3 XMS3 XMPD XMPM XMND
@@ -62,8 +64,9 @@ proc nsize::bias {corner} {
 }
 proc nsize::job {corner} {
     variable here; variable rterm
-    set dir [file join $bench::root build jitter noise $corner]
-    set vconet [file join $bench::root blocks vco_csr3 vco_csr3.spice]
+    variable vconet; variable ntag
+    set dir [file join $bench::root build jitter noise {*}$ntag $corner]
+    if {$vconet eq ""} { set vconet [file join $bench::root blocks vco_csr3 vco_csr3.spice] }
     set snet [file join $dir vco_stage.spice]
     set bits [stage_netlist $vconet $snet]
     lassign [bias $corner] band vc

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # vco_csr3 benches: tuning curves of every coarse band over corners, coverage of
 # 960 MHz +-10 % (spec row "tuning"), KVCO and power at 960 MHz, Monte Carlo of the band edges.
-#   tclsh blocks/vco_csr3/bench.tcl ci|long|mc-ci|mc-long ?-netlist FILE? ?-tag NAME? ?-corners LIST?
+#   tclsh blocks/vco_csr3/bench.tcl ci|long|mc-ci|mc-long ?-netlist FILE? ?-tag NAME? ?-corners LIST? ?-dut NAME (rows' device name: vco, vco_pex)?
 # Results: build/results/<tag>.rows.tsv (spec rows) and build/vco/<tag>/summary.tcl (tables).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tcl bench.tcl]
@@ -106,11 +106,15 @@ proc vco::analyse {vals nbands vconts} {
             }
         }
     }
-    return [dict create curves $curves cover_pct $x cover_lo $lo cover_hi $hi at_fc $best]
+    # the whole measured span (also when fc is not reached: the extracted view)
+    set fs {}; dict for {b pts} $curves { foreach p $pts { lappend fs [lindex $p 1] } }
+    set fmin [expr {[llength $fs] ? [tcl::mathfunc::min {*}$fs] : ""}]
+    set fmax [expr {[llength $fs] ? [tcl::mathfunc::max {*}$fs] : ""}]
+    return [dict create curves $curves cover_pct $x cover_lo $lo cover_hi $hi at_fc $best fmin $fmin fmax $fmax]
 }
 proc vco::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -netlist [file join $vco::here vco_csr3.spice] -tag "" -corners ""] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -netlist [file join $vco::here vco_csr3.spice] -tag "" -corners "" -dut vco] [lrange $argv 1 end]]
     switch -- $mode {
         ci      { set corners [corners::ci];                     set vcs $vco::vconts_ci }
         long    { set corners [corners::signoff];                set vcs $vco::vconts_long }
@@ -130,11 +134,11 @@ proc vco::main {argv} {
         set a [analyse [dict get $r values] [dict get $j nbands] $vcs]
         dict set summary $c [dict merge $a [dict create status [dict get $r status] cause [dict get $r cause]]]
         if {[dict get $r status] ne "PASS"} {
-            bench::record $rf tuning vco $c "" [dict get $r cause]
+            bench::record $rf tuning [dict get $opt -dut] $c "" [dict get $r cause]
             continue
         }
-        bench::record $rf tuning vco $c [dict get $a cover_pct] "covered [expr {[dict get $a cover_lo]/1e6}]..[expr {[dict get $a cover_hi]/1e6}] MHz"
-        if {![string match mc* $c]} { bench::record $rf supply vco $c [dict get [dict get $r values] vsup] "op point" }
+        bench::record $rf tuning [dict get $opt -dut] $c [dict get $a cover_pct] [expr {[dict get $a cover_lo] ne "" ? "covered [expr {[dict get $a cover_lo]/1e6}]..[expr {[dict get $a cover_hi]/1e6}] MHz" : "960 MHz not reached: span [expr {[dict get $a fmin]/1e6}]..[expr {[dict get $a fmax]/1e6}] MHz"}]
+        if {![string match mc* $c]} { bench::record $rf supply [dict get $opt -dut] $c [dict get [dict get $r values] vsup] "op point" }
     }
     file mkdir [file join $bench::root build vco $tag]
     set f [open [file join $bench::root build vco $tag summary.tcl] w]; puts $f [list set summary $summary]; close $f

@@ -1,0 +1,124 @@
+# Layout sign-off (issue 7): every block in layout_blocks is drawn from its Magic Tcl script,
+# DRC-clean on the kit's full deck and LVS-matched (unique match, no property errors) against
+# the SPICE the benches simulate. For the VCO: the guard-ring rule (and its two ring faults),
+# the Vcont-open LVS fault, the spacing-cut DRC fault, and the tuning coverage re-simulated on
+# the RC-extracted netlist at the CI corners. All layout output goes to build/layout/<blk>/.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl bench.tcl]
+source [file join $root tcl speccheck.tcl]
+source [file join $root tcl signoff.tcl]
+source [file join $root blocks vco_csr3 guardring_check.tcl]
+source [file join $root blocks vco_csr3 bench.tcl]
+
+set layout_blocks {vco_csr3}
+if {[file exists [file join $root blocks div48 layout.tcl]]} { lappend layout_blocks div48 }
+
+proc layout_drawn {blk} {
+    if {![info exists ::layout_drawn($blk)]} { signoff::draw $blk; set ::layout_drawn($blk) 1 }
+    return [file join [signoff::dir $blk] $blk.mag]
+}
+proc layout_report {r} { set f [open [dict get $r report]]; set t [read $f]; close $f; return $t }
+
+foreach blk $layout_blocks {
+    test "$blk layout: drawn from blocks/$blk/layout.tcl into build/layout/$blk (mag + gds)" [string map [list @B@ $blk] {
+        set m [signoff::draw @B@]; set ::layout_drawn(@B@) 1
+        assert {[file exists $m] && [file exists [file rootname $m].gds]}
+        set a [signoff::area @B@]
+        puts -nonewline "(area [format %.1f [dict get $a um2]] um2) "
+        assert {[dict get $a um2] > 0}
+    }]
+    test "$blk layout: zero DRC errors on the kit's drc(full) deck" [string map [list @B@ $blk] {
+        layout_drawn @B@
+        set r [signoff::drc @B@]
+        assert {[dict get $r count] == 0} "DRC: [dict get $r count] errors: [dict get $r rules]"
+    }]
+    test "$blk layout: LVS against blocks/$blk/$blk.spice matches uniquely with no property errors" [string map [list @B@ $blk] {
+        layout_drawn @B@
+        set r [signoff::lvs @B@]
+        assert {[dict get $r unique]} "LVS: [dict get $r lines]"
+        assert {![dict get $r property_errors]} "LVS property errors: see [dict get $r report]"
+        assert {![regexp {black box} [regsub -all {cell sky130_fd_pr__\S+ (and Circuit 2 cell sky130_fd_pr__\S+ )?(are|is a placeholder, treated as a) black box(es)?} [layout_report $r] {}]]} "a black box other than a kit primitive"
+    }]
+}
+
+test "vco_csr3 guard rings: rule script passes the layout, fails it with the nfet ring removed and with the ring cut open" {
+    set m [layout_drawn vco_csr3]
+    set r [grc::check [file rootname $m].gds]
+    assert {[dict get $r pass]} "good layout: [dict get $r fails]"
+    # the rule proves each ring closed and contacted and every transistor inside one
+    assert {[llength [lsearch -all [dict get $r lines] {RING * closed and contacted*}]] >= 3} "rings found: [dict get $r lines]"
+    set v [signoff::ring_removed vco_csr3 pring_n]
+    set r [grc::check [file rootname $v].gds]
+    assert {![dict get $r pass]} "ring removed but the check passes"
+    assert {[lsearch -glob [dict get $r fails] {G1: * nfet gate(s) not inside*}] >= 0} "ring removed: [dict get $r fails]"
+    set v [signoff::ring_broken vco_csr3 pring_n]
+    set r [grc::check [file rootname $v].gds]
+    assert {![dict get $r pass]} "ring broken but the check passes"
+    assert {[lsearch -glob [dict get $r fails] {ring: open p tap structure*}] >= 0} "ring broken: [dict get $r fails]"
+    assert {[lsearch -glob [dict get $r fails] {G1: *}] >= 0} "ring broken: [dict get $r fails]"
+}
+
+test "vco_csr3 fault: Vcont net opened in the layout -> LVS fails on the vcont pin (good layout passes)" {
+    layout_drawn vco_csr3
+    assert {[dict get [signoff::lvs vco_csr3] pass]} "good layout does not pass LVS"
+    set v [signoff::pin_open vco_csr3 vcont]
+    set r [signoff::lvs vco_csr3 $v]
+    assert {![dict get $r pass]} "Vcont open not caught by LVS"
+    set t [layout_report $r]
+    assert {[regexp {disconnected node: vcont} $t]} "no 'disconnected node: vcont' in [dict get $r report]"
+    assert {[regexp -line {^vcont\s+\|\(no matching pin\)} $t] || [regexp -line {\|vcont\s*$} $t]} "vcont pin not reported unmatched"
+    assert {[regexp {failed pin matching|do not match} $t]} "LVS verdict: [dict get $r lines]"
+}
+
+test "vco_csr3 fault: metal2 spacing cut to 0.10 um -> DRC fails on met2.2 only (good layout has zero)" {
+    layout_drawn vco_csr3
+    assert {[dict get [signoff::drc vco_csr3] count] == 0}
+    lassign [signoff::spacing_cut vco_csr3] v desc
+    set r [signoff::drc vco_csr3 $v]
+    assert {[dict get $r count] > 0} "spacing cut ($desc) not caught"
+    assert {[dict get $r rules] eq {{Metal2 spacing < 0.14um (met2.2)}}} "rules: [dict get $r rules]"
+}
+
+# verdicts of the tuning row of one results file by corner: dict corner -> {PASS|FAIL value}
+proc layout_row_verdicts {tag row} {
+    set dir [file join $::root build tests rows_$tag]
+    file delete -force $dir; file mkdir $dir
+    file copy -force [bench::rowsfile $tag] $dir
+    set v {}
+    foreach l [dict get [speccheck::check $dir {}] lines] {
+        if {[lindex $l 0] eq $row} { dict set v [lindex $l 2] [list [lindex $l 7] [lindex $l 5]] }
+    }
+    return $v
+}
+# The post-layout figures are design results: the rows go to the spec check (dut vco_pex) and
+# the ranking, PASS or FAIL. The test asserts that they were measured, at every CI corner, on
+# the extracted netlist, and that extraction slowed the ring (a pex netlist that ran as fast as
+# the schematic would mean the parasitics were lost).
+source [file join $root blocks div48 bench.tcl]
+test "vco_csr3 extracted (RC): tuning coverage re-simulated at every CI corner and recorded as post-layout rows (vco_pex)" {
+    layout_drawn vco_csr3
+    set p [signoff::pex vco_csr3]
+    assert {[dict get $p mode] eq "RC"} "RC extraction failed, fell back to [dict get $p mode]"
+    set s [vco::main [list ci -netlist [dict get $p file] -tag vco_pex -dut vco_pex]]
+    set sch [file join $::root build vco vco_ci summary.tcl]
+    assert {[file exists $sch]} "no schematic tuning results to compare with (run the vco tests first)"
+    source $sch; set ssum $summary
+    set v [layout_row_verdicts vco_pex tuning]
+    set msg {}
+    foreach c [corners::ci] {
+        assert {[dict exists $s $c]} "no extracted result at $c"
+        assert {[dict exists $v $c] && [lindex [dict get $v $c] 0] in {PASS FAIL}} "tuning row at $c not measured: [expr {[dict exists $v $c] ? [dict get $v $c] : {none}}]"
+        set hi_pex [dict get $s $c fmax]; set hi_sch [dict get $ssum $c fmax]
+        lappend msg [format "%s %+.1f %% (%s, highest %.0f MHz vs schematic %.0f)" $c [dict get $s $c cover_pct] [lindex [dict get $v $c] 0] [expr {$hi_pex/1e6}] [expr {$hi_sch/1e6}]]
+        assert {$hi_pex < $hi_sch} "extracted VCO not slower than the schematic at $c: parasitics lost?"
+    }
+    puts -nonewline "(extracted: [join $msg {; }]) "
+}
+test "div48 extracted (RC): divides by exactly 48 at the top (ff, -40 C, 1.89 V) and bottom (ss, 125 C, 1.71 V) of the VCO range" {
+    layout_drawn div48
+    set p [signoff::pex div48]
+    assert {[dict get $p mode] eq "RC"} "RC extraction failed, fell back to [dict get $p mode]"
+    lassign [div::main [list ci -netlist [dict get $p file] -tag div_pex]] out bad
+    assert {$bad == 0} "extracted divider cases failing: $out"
+    foreach l $out { lassign $l c k st v; if {$k eq "top"} { assert {[dict get $v fin] > 1.2e9} "top case not at the top of the range: [dict get $v fin]" } }
+}
