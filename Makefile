@@ -32,7 +32,7 @@ calc: ## release 1: loop calculator proofs, reports/sizing.md, estimated areas
 	@$(TCLSH) calc/sizing.tcl reports/sizing.md
 	@$(TCLSH) calc/record_area.tcl
 
-benches: vco loops jitter ## short form of every bench at the CI corners (results in build/results)
+benches: vco loops jitter signoff-pex ## short form of every bench at the CI corners, layout sign-off and post-layout re-simulation (results in build/results)
 
 benches-long: vco-long vco-fault vco-report loops-long loops-report ## long form: sign-off corners, 30-run MC; reports committed
 
@@ -53,11 +53,15 @@ vco-fault: deps ## the planted VCO fault (ring pfet XMPR2 at half width) at the 
 vco-report: ## reports/vco.md and its pictures from the long-form results
 	$(TCLSH) blocks/vco_csr3/report.tcl reports/vco.md
 
-loops: vco ## the three loops closed at transistor level at the CI corners
+loops: vco ## the three loops closed at transistor level at the CI corners; loop_a static phase error and capture (tt)
 	$(TCLSH) blocks/loops/bench.tcl ci
+	$(TCLSH) blocks/loops/bench.tcl phase ci
+	$(TCLSH) blocks/loops/bench.tcl capture ci
 
-loops-long: deps ## the three loops at the sign-off corner set
+loops-long: deps ## the three loops at the sign-off corner set, static phase error and capture range (long forms)
 	$(TCLSH) blocks/loops/bench.tcl long
+	$(TCLSH) blocks/loops/bench.tcl phase long
+	$(TCLSH) blocks/loops/bench.tcl capture long
 
 loops-report: ## reports/loops.md and its pictures
 	$(TCLSH) blocks/loops/report.tcl reports/loops.md

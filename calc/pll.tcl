@@ -311,6 +311,32 @@ proc pll::kpd_mssf {vdd tau tref v1} {
     dict create dphi $dphi dphi_deg [deg $dphi] kpd $kpd v1_eq33 $v1chk
 }
 
+# dphi_window: eq. 3.3 solved for dphi (as eq. 3.4) when S1's tracking window is not exactly the
+# half period ending on the divider edge: S1 is on for win, the XOR is high for the last
+# dphi T/2pi of it except that S1 stays on for tail after the XOR falls (tail > 0 discharges C1
+# again). Periodic steady state VA = V1 at the end of each window:
+#   V1 = VDD (1 - exp(-dt/tau)) exp(-tail/tau) / (1 - exp(-win/tau)),  dt = dphi T/(2 pi)
+# win = T/2, tail = 0 gives eq. 3.3/3.4 (docs/refs/000_60f8d9d665645b71.txt:749-792).
+proc pll::dphi_window {vdd tau tref v1 win tail} {
+    set arg [expr {1 - $v1/$vdd*(1-exp(-$win/$tau))*exp($tail/$tau)}]
+    if {$arg <= 0} { error "pll::dphi_window: V1 out of range" }
+    set dt [expr {-$tau*log($arg)}]
+    expr {360.0*$dt/$tref}
+}
+# tau_from_dphi: the tau1 = R1 C1 for which eq. 3.4 gives a measured static phase error dphi_deg
+# at V1 (eq. 3.4 rises monotonically with tau toward pi V1/VDD); "" when no tau reproduces it.
+# Used by the loop benches to state the effective tau a measured point implies.
+proc pll::tau_from_dphi {vdd tref v1 dphi_deg} {
+    set lim [expr {180.0*$v1/$vdd}]
+    if {$dphi_deg <= 0 || $dphi_deg >= $lim} { return "" }
+    set lo 1e-13; set hi 1e-4
+    for {set k 0} {$k < 200} {incr k} {
+        set m [expr {sqrt($lo*$hi)}]
+        if {[dict get [kpd_mssf $vdd $m $tref $v1] dphi_deg] < $dphi_deg} { set lo $m } else { set hi $m }
+    }
+    expr {sqrt($lo*$hi)}
+}
+
 # eq. 3.7/3.8 (docs/refs/000_60f8d9d665645b71.txt:1046-1081): 2/3 fREF < f1/N < 2 fREF
 proc pll::capture {n fref} {
     set f0 [expr {$n*$fref}]

@@ -126,10 +126,12 @@ proc signoff::lvs {blk {mag ""}} {
 # capacitors on vdd (div48: -0.62 fF) and ngspice stopped with "timestep too small"; the rails'
 # IR drop belongs to a power-grid check of the finished tile, not to this block re-simulation.
 # The .subckt gets the schematic's name and pin order.
-proc signoff::pex {blk} {
+# want C: capacitance only (the CI short form: the RC netlist of the VCO simulates ~6x slower).
+proc signoff::pex {blk {want RC}} {
     variable root
     set d [dir $blk]
-    set x [file join $d pex]; file delete -force $x; file mkdir $x
+    set sfx [expr {$want eq "C" ? "pexc" : "pex"}]
+    set x [file join $d $sfx]; file delete -force $x; file mkdir $x
     set mode RC
     set rc_script [string map [list @C@ $blk @X@ $x] {
         load @C@ -dereference
@@ -153,7 +155,7 @@ proc signoff::pex {blk} {
         ext2spice extresist on
         ext2spice -o @C@_pex.spice
     }]
-    if {[catch {magic $d pex $rc_script} e] || ![file exists [file join $x ${blk}_pex.spice]]} {
+    if {$want eq "C" || [catch {magic $d pex $rc_script} e] || ![file exists [file join $x ${blk}_pex.spice]]} {
         set mode C
         magic $d pexc [string map [list @C@ $blk @X@ $x] {
             load @C@ -dereference
@@ -177,8 +179,8 @@ proc signoff::pex {blk} {
     foreach p $spins { if {$p ni $lpins} { error "signoff: pex netlist of $blk lacks pin $p (has: $lpins)" } }
     set t [regsub -line "^\\.subckt\\s+$blk\\s+.*\$" $t ".subckt $blk [string trim $spins]"]
     set t "* $blk extracted by tcl/signoff.tcl ($mode extraction, Magic, sky130A)\n$t"
-    wr [file join $d ${blk}_pex.spice] $t
-    return [dict create file [file join $d ${blk}_pex.spice] mode $mode]
+    wr [file join $d ${blk}_$sfx.spice] $t
+    return [dict create file [file join $d ${blk}_$sfx.spice] mode $mode]
 }
 proc signoff::area {blk {mag ""}} {
     set d [dir $blk]

@@ -90,20 +90,21 @@ proc layout_row_verdicts {tag row} {
     }
     return $v
 }
-# The post-layout figures are design results: the rows go to the spec check (dut vco_pex) and
+# CI short form: capacitance-only extraction (the RC netlist of the VCO simulates about 6x slower:
+# ~16 min per corner; C only: -42.7 % at tt against -43.6 % with RC); `make signoff-pex` runs RC.
+# The post-layout figures are design results: the rows go to the spec check (dut vco_pexc) and
 # the ranking, PASS or FAIL. The test asserts that they were measured, at every CI corner, on
 # the extracted netlist, and that extraction slowed the ring (a pex netlist that ran as fast as
 # the schematic would mean the parasitics were lost).
 source [file join $root blocks div48 bench.tcl]
-test "vco_csr3 extracted (RC): tuning coverage re-simulated at every CI corner and recorded as post-layout rows (vco_pex)" {
+test "vco_csr3 extracted (C): tuning coverage re-simulated at every CI corner and recorded as post-layout rows (vco_pexc)" {
     layout_drawn vco_csr3
-    set p [signoff::pex vco_csr3]
-    assert {[dict get $p mode] eq "RC"} "RC extraction failed, fell back to [dict get $p mode]"
-    set s [vco::main [list ci -netlist [dict get $p file] -tag vco_pex -dut vco_pex]]
+    set p [signoff::pex vco_csr3 C]
+    set s [vco::main [list ci -netlist [dict get $p file] -tag vco_pexc -dut vco_pexc]]
     set sch [file join $::root build vco vco_ci summary.tcl]
     assert {[file exists $sch]} "no schematic tuning results to compare with (run the vco tests first)"
     source $sch; set ssum $summary
-    set v [layout_row_verdicts vco_pex tuning]
+    set v [layout_row_verdicts vco_pexc tuning]
     set msg {}
     foreach c [corners::ci] {
         assert {[dict exists $s $c]} "no extracted result at $c"

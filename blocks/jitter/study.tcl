@@ -79,7 +79,13 @@ proc study::report {out} {
     puts $o "\nEach figure is one seed over 2 us; the loop's wander has a correlation time of a few hundred ns, so a"
     puts $o "single TIE figure carries a statistical spread of the order of +-25 %. Widening the ring K times"
     puts $o "divides the free-running accumulated jitter by about sqrt(K) (column 8) and multiplies its power by K."
-    if {($pa+$pb*$k5)*1e3 > 3.0} {
+    # the ideal law (TIE ~ 1/sqrt(K), as the free-running VCO shows) from the design point
+    lassign [lindex $pts 0] k1 t1 p1
+    set kid [expr {($t1/5.0)**2}]
+    puts $o [format "With the ideal law TIE ~ 1/sqrt(K) from the design point instead: K = %.1f, loop power %.2f mW." $kid [expr {($pa+$pb*$kid)*1e3}]]
+    lassign [lindex $pts end] kx tx px
+    puts $o [format "Measured at the widest ring (K = %d): TIE %.2f ps (row 5 ps) at a loop power of %.3f mW (row 3 mW)." $kx $tx [expr {$px*1e3}]]
+    if {$tx > 5.0 && $px*1e3 > 3.0} {
         puts $o "Conclusion: widening this current-starved ring cannot meet the jitter row inside the power row at the"
         puts $o "present loop bandwidth; it needs a VCO with less jitter per mW or a wider loop (a design change)."
     } else {

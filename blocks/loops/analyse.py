@@ -12,6 +12,13 @@ Input: ngspice wrdata file (single time scale): time v(ref) v(fb) v(vcont) v(out
               Blackman-Harris window (leakage far below the -40 dBc limit)
   bw_mhz      closed-loop -3 dB bandwidth from the reference phase-step response
               (impulse response sampled once per reference period -> |H(e^jwT)|)
+--capture (tb_lock from a preset start, constant reference):
+  locked        1 if, over the last --nlast reference periods, every divider period is within
+                --ftol of the reference and the phase stays within --ptol of its mean; else 0
+  lock_us       (locked only) time from t = 0 after which every divider edge meets that test
+  fstart_mhz    VCO frequency at the start: mean of the v(out) periods from 5 to 25 ns
+  fdiv_end_mhz  mean divided frequency over the last --nlast reference periods
+  vcont_end     mean Vcont over the same window
 A quantity that cannot be computed is not printed: the bench then reports the measure as
 missing (a FAIL), never a pass.
 """
@@ -61,6 +68,73 @@ def spur(t, v, t0, nref, fref, n, osr=32):
             worst = max(worst, 20*np.log10(max(X[b-1:b+2].max(), 1e-30) / c))
     return worst
 
+def falling(t, v, th):
+    i = np.nonzero((v[:-1] >= th) & (v[1:] < th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+def s1_window(t, vxo, vp1, fbe, th):
+    """loop A, locked record: S1 (gate p1, at VDD/2) on-time per period (s1_win_ns) and how long it
+    stays on after the XOR output falls at the divider's rising edge (s1_tail_ns; negative: S1
+    opens before the XOR falls)"""
+    xf, pr, pf = falling(t, vxo, th), rising(t, vp1, th), falling(t, vp1, th)
+    tails, wins = [], []
+    for e in fbe:
+        x = xf[(xf > e - 2e-9) & (xf < e + 10e-9)]
+        f = pf[(pf > e - 5e-9) & (pf < e + 10e-9)]
+        if len(x) and len(f):
+            tails.append(f[0] - x[0])
+            r = pr[pr < f[0]]
+            if len(r):
+                wins.append(f[0] - r[-1])
+    if len(tails) >= 3 and len(wins) >= 3:
+        print("s1_tail_ns %.6g" % (1e9 * np.mean(tails)))
+        print("s1_win_ns %.6g" % (1e9 * np.mean(wins)))
+    else:
+        print("# S1 window not found around the divider edges", file=sys.stderr)
+
+def capture(a, t, vref, vfb, vc, vout, th):
+    """acquisition from a preset start: did the loop lock by the end of the record?"""
+    if a.trace:
+        tg = np.linspace(t[0], t[-1], 2000)
+        np.savetxt(a.trace, np.column_stack([tg * 1e6, np.interp(tg, t, vc)]), fmt="%.5g")
+    eo = rising(t, vout, th)
+    e0 = eo[(eo >= 5e-9) & (eo <= 25e-9)]
+    if len(e0) >= 3:
+        print("fstart_mhz %.6g" % (1e-6 / np.mean(np.diff(e0))))
+    else:
+        print("# VCO not oscillating in the first 25 ns", file=sys.stderr)
+        print("fstart_mhz 0")
+    Tr = 1.0 / a.fref1
+    tr, tf = rising(t, vref, th), rising(t, vfb, th)
+    t0 = a.tend - a.nlast * Tr
+    m = t >= t0
+    print("vcont_end %.6g" % np.mean(vc[m]))
+    last = tf[tf >= t0]
+    if len(last) < 2:
+        print("# no divider edges in the last window: not locked", file=sys.stderr)
+        print("fdiv_end_mhz 0")
+        print("locked 0")
+        return
+    print("fdiv_end_mhz %.6g" % (1e-6 / np.mean(np.diff(last))))
+    fb = tf[tf > 2 * Tr]
+    per = np.diff(fb)
+    fbad = np.abs(per - Tr) / Tr > a.ftol
+    idx = np.searchsorted(tr, fb[1:]) - 1
+    ok = idx >= 0
+    ph = np.full(len(per), np.nan)
+    ph[ok] = (fb[1:][ok] - tr[idx[ok]]) / Tr
+    fin = (np.angle(np.nanmean(np.exp(2j*np.pi*ph[-a.nlast:]))) / (2*np.pi)) % 1.0
+    dev = np.abs((ph - fin + 0.5) % 1.0 - 0.5)
+    bad = fbad | ~(dev <= a.ptol)
+    inwin = fb[1:] >= t0
+    if inwin.sum() < a.nlast - 1 or bad[inwin].any():
+        print("locked 0")
+        return
+    nb = np.nonzero(bad)[0]
+    tl = fb[1:][nb[-1] + 1] if len(nb) else fb[1]
+    print("locked 1")
+    print("lock_us %.6g" % (tl * 1e6))
+
 def main():
     ap = argparse.ArgumentParser()
     for a in ("wave",):
@@ -68,8 +142,8 @@ def main():
     ap.add_argument("--vdd", type=float, required=True)
     ap.add_argument("--n", type=int, default=48)
     ap.add_argument("--fref1", type=float, required=True, help="reference after the step")
-    ap.add_argument("--tstep", type=float, required=True)
-    ap.add_argument("--tspur", type=float, required=True, help="start of locked record (ref edge)")
+    ap.add_argument("--tstep", type=float, default=0.0)
+    ap.add_argument("--tspur", type=float, default=0.0, help="start of locked record (ref edge)")
     ap.add_argument("--nspur", type=int, default=20)
     ap.add_argument("--tphase", type=float, default=0.0)
     ap.add_argument("--dphi", type=float, default=0.0, help="reference phase step, seconds")
@@ -82,6 +156,10 @@ def main():
     ap.add_argument("--out", help="append the figures to this file (the bench's measure file)")
     ap.add_argument("--trace", help="write a decimated Vcont(t) trace here (for the report's picture)")
     ap.add_argument("--spec", help="write the spectrum around the carrier here (offset MHz, dBc)")
+    ap.add_argument("--s1", action="store_true",
+                    help="columns 6, 7 are the XOR output and S1's gate p1 (loop A): time S1's window")
+    ap.add_argument("--capture", action="store_true", help="acquisition from a preset start (tb_lock)")
+    ap.add_argument("--nlast", type=int, default=10, help="capture: reference periods judged at the end")
     a = ap.parse_args()
     global OUT, SPEC
     OUT, SPEC = a.out, a.spec
@@ -100,6 +178,9 @@ def main():
         return
     t, vref, vfb, vc, vout = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
     th = a.vdd / 2
+    if a.capture:
+        capture(a, t, vref, vfb, vc, vout, th)
+        return
     if a.trace:
         tg = np.linspace(t[0], t[-1], 3000)
         np.savetxt(a.trace, np.column_stack([tg * 1e6, np.interp(tg, t, vc)]), fmt="%.5g")
@@ -143,6 +224,8 @@ def main():
         if s is not None:
             print("spur_dbc %.6g" % s)
         print("fout_mhz %.6g" % (a.n / np.mean(np.diff(fbp[rec])) / 1e6))
+        if a.s1 and d.shape[1] >= 7:
+            s1_window(t, d[:, 5], d[:, 6], fbp[rec], th)
     # --- bandwidth from the reference phase step
     if a.dphi > 0:
         e = tf[tf > a.tphase - 5 * Tr]

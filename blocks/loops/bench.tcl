@@ -3,6 +3,8 @@
 # (21 -> 20 MHz), locked record (reference spur by coherent FFT, static phase error, power),
 # and a reference phase step (closed-loop bandwidth). One transient per loop and corner.
 #   tclsh blocks/loops/bench.tcl ci|long ?-loops {loop_a ..}? ?-corners L? ?-tag T?
+#   tclsh blocks/loops/bench.tcl phase|capture ci|long ?-loops L? ?-corners L? ?-tag T?
+#     static phase error against Vcont / capture range (see the section near the end of this file)
 # ci: all three loops at the three CI corners. The transistor divider everywhere: an XSPICE
 # divider bench model was tried for the extremes and stopped ngspice ("timestep too small"
 # near 0.49 us, every loop), so the short form pays for the real divider.
@@ -184,4 +186,293 @@ proc loops::main {argv} {
     set f [open [file join $bench::root build loops $tag summary.tcl] w]; puts $f [list set loopsum $summary]; puts $f [list set floor $floor]; close $f
     return $summary
 }
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} { loops::main $argv }
+
+# ============================================================ static phase error and capture range
+# Both modes lock a loop from a preset start with the reference at one constant frequency
+# (tb_lock.sp), transistor-level divider throughout.
+#   phase   : the 960 MHz band of the corner, the reference stepped so that the locked Vcont lands
+#             at each of $phase_vc; mean phase of the divider edge after the reference edge over a
+#             locked record, against eq. 3.4 (calc pll::kpd_mssf, tau1 from calc's sizing) for loop A.
+#   capture : the VCO started at a range of frequencies (preset Vcont and filter capacitors, and a
+#             band-code offset, band 0, with the reference moved into that band) and whether it locks
+#             by the end of the record; loop A against eq. 3.7/3.8 (calc pll::capture).
+namespace eval loops {
+    variable phase_vc {0.6 0.8 1.0 1.3}        ;# target locked Vcont, long form (0.5 V: the tuning knee, see ci below)
+    variable phase_settle 0.8e-6               ;# record starts on the first reference edge after this (start-up kick + reacquisition ~0.6 us)
+    variable phase_nrec 8                      ;# locked record, reference periods
+    variable cap_tend 1.2e-6                   ;# capture record length
+    variable cap_nlast 8                       ;# lock judged over the last 8 reference periods (0.4 us)
+    variable cap_vinit {0.0 0.6 1.2 1.8}
+}
+proc loops::refpwl {f tend} {
+    variable trise
+    set T [expr {1.0/$f}]; set h [expr {$T/2}]; set pwl ""; set k 0
+    for {set i 0} {$i*$T < $tend + $T} {incr i} {
+        set t [expr {$i*$T}]
+        if {[incr k] % 4 == 0} { append pwl "\n+" }
+        append pwl [format " %.6e 0 %.6e @VDD@ %.6e @VDD@ %.6e 0" $t [expr {$t+$trise}] [expr {$t+$h}] [expr {$t+$h+$trise}]]
+    }
+    return $pwl
+}
+# VCO alone (tb_tuning of vco_csr3, Cload for the divider's input) at some bands over Vcont 0..VDD:
+# capture uses it for the reference of the widest starts.
+proc loops::tune_job {corner bands vconts tag {vnet ""}} {
+    if {$vnet eq ""} { set vnet [file join $bench::root blocks vco_csr3 vco_csr3.spice] }
+    set vnet [file normalize $vnet]
+    set vdd [dict get [corners::parse $corner] vdd]
+    set bits [vco::bandpins $vnet]
+    set src ""; foreach b $bits { append src "Vb_$b $b 0 0\n" }
+    set t ""; set keys {}
+    foreach code $bands {
+        foreach {b v} [vco::band_levels $bits $code $vdd] { append t "alter vb_$b dc=$v\n" }
+        foreach vc $vconts {
+            append t "alter vc dc=$vc\ntran 10p 100n uic\n"
+            append t "meas tran t20 trig v(out) val=[expr {$vdd/2}] rise=6 targ v(out) val=[expr {$vdd/2}] rise=26\n"
+            append t "let f = 20/t20\necho \"f $code $vc\" \$&f >> @MEAS@\ndestroy all\n"
+        }
+    }
+    set deck [file join $bench::root build loops $tag tune $corner tb_tuning.sp]
+    bench::deck [file join $bench::root blocks vco_csr3 tb_tuning.sp] $deck $corner \
+        [dict create netlist $vnet cload $vco::cload bandsrc $src bandpins $bits sweep $t]
+    return [dict create name $tag/tune/$corner bench vco_tune corner $corner deck $deck keys {} bands $bands vconts $vconts]
+}
+proc loops::finterp {pts vc} {
+    for {set i 0} {$i < [llength $pts]-1} {incr i} {
+        lassign [lindex $pts $i] v0 f0; lassign [lindex $pts $i+1] v1 f1
+        if {($v0-$vc)*($v1-$vc) <= 0 && $v1 != $v0} { return [expr {$f0 + ($vc-$v0)*($f1-$f0)/($v1-$v0)}] }
+    }
+    return ""
+}
+# one tb_lock run: loop at a band, constant reference fref, start Vcont vinit, record to tend
+proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse keys {override {}} {vnet ""}} {
+    variable here
+    if {$vnet ne ""} { dict set override vco_csr3 $vnet }
+    set inc [includes $override]
+    set vdd [dict get [corners::parse $corner] vdd]
+    set bits [vco::bandpins [dict get $inc vco_csr3]]
+    set src [vco::band_sources $bits $band $vdd]
+    set ics "v(vcont)=$vinit v(xl.xvco.n1)=0"
+    switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vinit" } loop_c { append ics " v(xl.xf.nz)=$vinit" } }
+    # loop A: the XOR output and S1's gate too (the phase analysis times S1's window against the XOR)
+    set saves ""; set s1arg ""
+    if {$loop eq "loop_a"} { set saves " v(xl.xo) v(xl.p1)"; set s1arg " --s1" }
+    set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
+    set dir [file join $bench::root build loops $tag $loop $corner $name]
+    set deck [file join $dir tb_lock.sp]
+    if {$loops::rejudge} {
+        # re-analyse: judge the results already on disk, write no deck (it would clear them)
+        return [dict create name $tag/$loop/$corner/$name bench $loop/$name corner $corner deck $deck keys $keys \
+                    loop $loop band $band fref $fref vinit $vinit]
+    }
+    set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    bench::deck [file join $here tb_lock.sp] $deck $corner [dict create includes $incl loop $loop \
+        loopnet [file join $bench::root blocks $loop $loop.spice] purpose $purpose band $band vinit $vinit \
+        divnote "transistor-level div48" \
+        schedule [format "%.6g MHz from t = 0 (period %.4f ns), record to %.3f us" [expr {$fref/1e6}] [expr {1e9/$fref}] [expr {$tend*1e6}]] \
+        refpwl [refpwl $fref $tend] bandsrc $src bandpins $bits ics $ics saves $saves tstop [format %.6e [expr {$tend + 5e-9}]] \
+        wave [file join $dir wave.txt] python $py \
+        args "--vdd $vdd --fref1 $fref --tend [format %.6e $tend] $analyse$s1arg --trace [file join $dir trace.txt]" \
+        rmwave [rmwave [file join $dir wave.txt]]]
+    return [dict create name $tag/$loop/$corner/$name bench $loop/$name corner $corner deck $deck keys $keys \
+                loop $loop band $band fref $fref vinit $vinit]
+}
+# tau1 = R_on(S1) C1 of loop A, as calc's sizing chose it (reports/sizing.md)
+proc loops::tau1 {} {
+    if {![info exists ::loops::_tau1]} {
+        uplevel #0 [list source [file join $bench::root calc sizing_lib.tcl]]
+        set ::loops::_tau1 [dict get [sizing::rival_A [sizing::inputs] [sizing::kit]] tau]
+    }
+    return $::loops::_tau1
+}
+# eq. 3.4: static phase error (deg) of the XOR + S1/C1 detector at a locked Vcont
+proc loops::dphi_eq34 {vdd vc fref} {
+    dict get [pll::kpd_mssf $vdd [tau1] [expr {1.0/$fref}] $vc] dphi_deg
+}
+namespace eval loops { variable rejudge 0 }
+proc loops::phase_main {opt} {
+    variable phase_vc; variable phase_settle; variable phase_nrec
+    set tag [dict get $opt -tag]
+    set jobs {}
+    foreach c [dict get $opt -corners] {
+        lassign [band_for $c] band
+        set curve [band_curve $c $band]
+        foreach l [dict get $opt -loops] {
+            foreach vc [dict get $opt -vc] {
+                set fo [finterp $curve $vc]
+                if {$fo eq ""} { error "loops phase: band $band at $c has no tuning point around Vcont $vc" }
+                set fref [expr {$fo/48.0}]; set T [expr {1.0/$fref}]
+                set tspur [expr {ceil($phase_settle/$T)*$T}]; set tend [expr {$tspur + $phase_nrec*$T}]
+                set an [format "--tstep 0 --tspur %.6e --nspur %d" $tspur $phase_nrec]
+                set j [lock_job $l $c $band $fref $vc $tend $tag vc$vc \
+                           "static phase error: reference set for a locked Vcont near $vc V; locked record of $phase_nrec periods from [format %.3f [expr {$tspur*1e6}]] us" \
+                           $an {lock_us spe_deg vcont_lock fout_mhz} [dict get $opt -override] [dict get $opt -vco]]
+                dict set j vc_target $vc
+                lappend jobs $j
+            }
+        }
+    }
+    if {$loops::rejudge} {
+        set res {}; foreach j $jobs { dict set res [dict get $j name] [bench::_judge $j "rc=0" 0] }
+    } else {
+        set res [bench::run $jobs]
+    }
+    set rows {}
+    puts [format "  %-7s %-12s %4s %8s %9s %8s %9s %9s %9s %8s %8s" loop corner band fREF/MHz Vcont/V lock/us meas/deg eq3.4/deg window/deg tail/ns tauimp/ns]
+    foreach j $jobs {
+        set r [dict get $res [dict get $j name]]; set v [dict get $r values]
+        set row [dict create loop [dict get $j loop] corner [dict get $j corner] band [dict get $j band] \
+                     fref [dict get $j fref] vc_target [dict get $j vc_target] status [dict get $r status] cause [dict get $r cause]]
+        if {[dict get $r status] eq "PASS"} {
+            set spe [dict get $v spe_deg]; set vc [dict get $v vcont_lock]
+            set vdd [dict get [corners::parse [dict get $j corner]] vdd]
+            # the XOR sees |phase| folded into 0..180 deg (eq. 3.4's dphi)
+            set dm [expr {abs($spe)}]; if {$dm > 180} { set dm [expr {360-$dm}] }
+            set pred [expr {[catch {dphi_eq34 $vdd $vc [dict get $j fref]} p] ? "" : $p}]
+            # eq. 3.3 with S1's measured window: on for win, still on for tail after the XOR
+            # falls at the divider edge (calc pll::dphi_window; tail = 0, win = T/2 is eq. 3.4)
+            set pwin ""; set win ""; set tail ""
+            if {[dict exists $v s1_win_ns] && [dict exists $v s1_tail_ns]} {
+                set win [dict get $v s1_win_ns]; set tail [dict get $v s1_tail_ns]
+                if {![catch {pll::dphi_window $vdd [tau1] [expr {1.0/[dict get $j fref]}] $vc [expr {$win*1e-9}] [expr {$tail*1e-9}]} p]} { set pwin $p }
+            }
+            set timp [pll::tau_from_dphi $vdd [expr {1.0/[dict get $j fref]}] $vc $dm]
+            dict set row dphi_window $pwin; dict set row s1_win_ns $win; dict set row s1_tail_ns $tail; dict set row tau_implied $timp
+            dict set row spe_deg $spe; dict set row dphi_meas $dm; dict set row vcont $vc; dict set row dphi_eq34 $pred
+            dict set row lock_us [dict get $v lock_us]; dict set row fout_mhz [dict get $v fout_mhz]
+            dict set row spur_dbc [expr {[dict exists $v spur_dbc] ? [dict get $v spur_dbc] : ""}]
+            puts [format "  %-7s %-12s %4d %8.4f %9.3f %8.3f %9.1f %9s %9s %8s %8s" [dict get $j loop] [dict get $j corner] [dict get $j band] \
+                      [expr {[dict get $j fref]/1e6}] $vc [dict get $v lock_us] $dm [expr {$pred eq "" ? "-" : [format %.1f $pred]}] \
+                      [expr {$pwin eq "" ? "-" : [format %.1f $pwin]}] [expr {$tail eq "" ? "-" : [format %.2f $tail]}] [expr {$timp eq "" ? "-" : [format %.1f [expr {$timp*1e9}]]}]]
+        } else {
+            puts [format "  %-7s %-12s %4d %8.4f FAIL %s" [dict get $j loop] [dict get $j corner] [dict get $j band] [expr {[dict get $j fref]/1e6}] [dict get $r cause]]
+        }
+        lappend rows $row
+    }
+    # merge with the points of earlier runs under the same tag (a later run of a point replaces it)
+    set pf [file join $bench::root build loops $tag phase.tcl]
+    set all {}
+    if {[file exists $pf]} {
+        set phase {}; source $pf
+        foreach o $phase {
+            set same 0
+            foreach r $rows {
+                if {[dict get $r loop] eq [dict get $o loop] && [dict get $r corner] eq [dict get $o corner] && [dict get $r vc_target] == [dict get $o vc_target]} { set same 1 }
+            }
+            if {!$same} { lappend all $o }
+        }
+    }
+    set all [concat $all $rows]
+    file mkdir [file dirname $pf]
+    set f [open $pf w]; puts $f [list set phase $all]; puts $f [list set tau1 [tau1]]; close $f
+    return $rows
+}
+# the lock band's tuning curve at a corner from the VCO bench summary (vco_ci, else vco_long)
+proc loops::band_curve {corner band} {
+    foreach tag {vco_ci vco_long} {
+        set f [file join $bench::root build vco $tag summary.tcl]
+        if {![file exists $f]} continue
+        source $f
+        if {![dict exists $summary $corner curves $band]} continue
+        set pts {}; foreach p [dict get $summary $corner curves $band] { lappend pts [lrange $p 0 1] }
+        return $pts
+    }
+    error "loops: no VCO tuning curve for band $band at $corner (run the vco bench first: make vco)"
+}
+# Capture: for each loop, starts in the 960 MHz band with the reference at 20 MHz (Vcont and the
+# filter preset over 0..VDD), plus starts as far below N fREF as this VCO allows: in one band the
+# frequency spans only about 1.5 x from Vcont = 0 to VDD (it is flat below ~0.45 V and above
+# ~1.5 V at tt), so a start below 2/3 N fREF from which the band can still reach N fREF does not
+# exist. The widest start: band 0 from Vcont = 0, the reference moved so that N fREF is band 0's
+# frequency at Vcont = -vt-wide (read from a VCO-alone run at that point).
+# The start frequency of each run is measured in the run itself (v(out), 5..25 ns).
+proc loops::capture_main {opt} {
+    variable cap_tend; variable cap_nlast
+    set tag [dict get $opt -tag]
+    set corners [dict get $opt -corners]
+    set vt [dict get $opt -vt-wide]
+    set targets {}
+    if {[dict get $opt -wide]} {
+        set tj {}; foreach c $corners { lappend tj [tune_job $c {0} [list $vt] $tag [dict get $opt -vco]] }
+        set tr [bench::run $tj]
+        foreach j $tj {
+            set c [dict get $j corner]; set r [dict get $tr [dict get $j name]]
+            set v [dict get $r values]
+            if {[dict get $r status] ne "PASS" || ![dict exists $v f_0_$vt]} { error "loops capture: VCO band 0 at Vcont $vt, $c: no frequency ([dict get $r cause])" }
+            dict set targets $c [dict get $v f_0_$vt]
+        }
+    }
+    set jobs {}
+    foreach c $corners {
+        lassign [band_for $c] band
+        set starts {}
+        foreach vi [dict get $opt -vinit] { lappend starts [list $band 20e6 $vi] }
+        if {[dict exists $targets $c]} {
+            foreach vi [dict get $opt -vinit-wide] { lappend starts [list 0 [expr {[dict get $targets $c]/48.0}] $vi] }
+        }
+        foreach l [dict get $opt -loops] {
+            foreach s $starts {
+                lassign $s b fref vi
+                set name [format "b%d_f%.3f_v%s" $b [expr {$fref/1e6}] $vi]
+                set an [format "--capture --nlast %d" $cap_nlast]
+                set j [lock_job $l $c $b $fref $vi $cap_tend $tag $name \
+                           "capture range: VCO started at band $b with Vcont and the filter preset to $vi V; lock judged over the last $cap_nlast reference periods" \
+                           $an {locked fstart_mhz fdiv_end_mhz vcont_end} [dict get $opt -override] [dict get $opt -vco]]
+                lappend jobs $j
+            }
+        }
+    }
+    set res [bench::run $jobs]
+    set rows {}
+    set cap [pll::capture 48 1.0]
+    puts [format "  %-7s %-12s %4s %8s %6s %10s %10s %7s %6s %s" loop corner band fREF/MHz Vinit fstart/MHz f/NfREF pred locked lock/us]
+    foreach j $jobs {
+        set r [dict get $res [dict get $j name]]; set v [dict get $r values]
+        set row [dict create loop [dict get $j loop] corner [dict get $j corner] band [dict get $j band] fref [dict get $j fref] \
+                     vinit [dict get $j vinit] status [dict get $r status] cause [dict get $r cause]]
+        set n0 [expr {48*[dict get $j fref]/1e6}]
+        set fs ""
+        if {[dict exists $v fstart_mhz] && [dict get $v fstart_mhz] > 0} { set fs [dict get $v fstart_mhz] }
+        set ratio [expr {$fs eq "" ? "" : $fs/$n0}]
+        set pred [expr {$ratio eq "" ? "" : ($ratio > 2.0/3.0 && $ratio < 2.0 ? "lock" : "no lock")}]
+        dict set row ratio $ratio; dict set row pred $pred; dict set row fstart $fs
+        if {[dict get $r status] eq "PASS"} {
+            foreach k {locked fstart_mhz fdiv_end_mhz vcont_end lock_us} { if {[dict exists $v $k]} { dict set row $k [dict get $v $k] } }
+            puts [format "  %-7s %-12s %4d %8.4f %6s %10s %10s %7s %6s %s" [dict get $j loop] [dict get $j corner] [dict get $j band] \
+                      [expr {[dict get $j fref]/1e6}] [dict get $j vinit] [expr {$fs eq "" ? "-" : [format %.1f $fs]}] [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}] $pred [expr {[dict get $v locked] ? "yes" : "no"}] \
+                      [expr {[dict exists $v lock_us] ? [format %.3f [dict get $v lock_us]] : "-"}]]
+        } else {
+            puts [format "  %-7s %-12s %4d %8.4f %6s FAIL %s" [dict get $j loop] [dict get $j corner] [dict get $j band] [expr {[dict get $j fref]/1e6}] [dict get $j vinit] [dict get $r cause]]
+        }
+        lappend rows $row
+    }
+    file mkdir [file join $bench::root build loops $tag]
+    set f [open [file join $bench::root build loops $tag capture.tcl] w]
+    puts $f [list set capture $rows]; puts $f [list set targets $targets]; close $f
+    return $rows
+}
+# tclsh bench.tcl phase|capture ci|long ?-loops L? ?-corners L? ?-tag T? ...
+proc loops::mode2 {mode argv} {
+    set form [lindex $argv 0]
+    if {$form ni {ci long}} { error "usage: bench.tcl $mode ci|long ?-loops L? ?-corners L? ?-tag T?" }
+    set d [dict create -tag loops_${mode}_$form -vco "" -override {} -corners {tt_27_1.80} \
+               -vc $loops::phase_vc -vinit $loops::cap_vinit -wide 1 -vinit-wide {0.0} -vt-wide 1.35]
+    if {$form eq "ci"} {
+        # CI short form: loop A only; phase at three Vcont points (0.6, 0.9, 1.3 V: 0.5 V sits on
+        # the tuning curve's knee at tt, where the loop crawls and had not locked by 0.45 us);
+        # capture from the two ends of the 960 MHz band (Vcont preset to 0 and to VDD)
+        dict set d -loops {loop_a}
+        dict set d -vc {0.6 0.9 1.3}
+        dict set d -vinit {0.0 1.8}
+        dict set d -wide 0
+    } else {
+        dict set d -loops $loops::loops
+    }
+    set opt [dict merge $d [lrange $argv 1 end]]
+    # -rejudge 1: analyse the lock runs already in build/ again (phase: the device tau1 run is redone)
+    if {[dict exists $opt -rejudge]} { set loops::rejudge [dict get $opt -rejudge] }
+    if {[info commands ::pll::kpd_mssf] eq ""} { uplevel #0 [list source [file join $bench::root calc pll.tcl]] }
+    expr {$mode eq "phase" ? [phase_main $opt] : [capture_main $opt]}
+}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] { phase - capture { loops::mode2 [lindex $argv 0] [lrange $argv 1 end] } default { loops::main $argv } }
+}

@@ -3,8 +3,10 @@
 # Vcont-against-time picture of the three loops and their locked spectra (gnuplot PNG).
 # Every figure comes from build/loops/<tag>/ written by blocks/loops/bench.tcl.
 #   tclsh blocks/loops/report.tcl ?out.md? ?tag ...?      (default tags: loops_long loops_ci)
+# Static phase error and capture range (bench.tcl phase|capture): build/loops/loops_{phase,capture}_{long,ci}/.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tcl bench.tcl]
+source [file join $here bench.tcl]
 source [file join $here .. .. spec spec.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $bench::root reports loops.md]}]
 set tags [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : {loops_long loops_ci}}]
@@ -68,6 +70,104 @@ foreach tag $tags {
         if {[llength $tr]} { w "!\[Vcont against time\](loops_${tag}_vcont.png)\n" }
         if {[llength $sp]} { w "!\[locked spectra\](loops_${tag}_spectrum.png)\n" }
     }
+}
+# ---- static phase error against Vcont and capture range (bench.tcl phase|capture)
+foreach tag {loops_phase_long loops_phase_ci} {
+    set f [file join $bench::root build loops $tag phase.tcl]
+    if {![file exists $f]} continue
+    source $f; incr any
+    w "## Static phase error against Vcont: $tag\n"
+    w "blocks/loops/bench.tcl phase: each loop locked from a preset start with the reference held at one"
+    w "frequency, chosen from the VCO tuning curve of the corner's 960 MHz band so that the locked Vcont"
+    w "lands near each target; phase = mean delay of the divider's rising edge after the reference's"
+    w "rising edge over the locked record, in degrees of the reference period (the XOR sees it folded"
+    w "into 0..180 deg). Transistor-level divider. Predictions for loop A, at the measured Vcont and the"
+    w "run's T_REF, with tau1 = R_on(S1) C1 = [format %.1f [expr {$tau1*1e9}]] ns (calc's sizing):"
+    w "- eq. 3.4 (docs/refs/000_60f8d9d665645b71.txt:783-792, calc pll::kpd_mssf): S1 tracks for exactly T/2"
+    w "  ending on the divider edge;"
+    w "- eq. 3.3 with S1's measured window (calc pll::dphi_window): S1's on-time (gate p1 at VDD/2) and"
+    w "  its tail, how long S1 stays on after the XOR output falls at the divider edge, both measured in"
+    w "  the run (the tail discharges C1 again, so a larger phase is needed for the same Vcont);"
+    w "- tau implied: the tau1 for which eq. 3.4 reproduces the measured phase (calc pll::tau_from_dphi).\n"
+    w "| loop | corner | band | fREF MHz | Vcont locked V | lock from start us | phase measured deg | eq. 3.4 deg | S1 window ns | S1 tail ns | eq. 3.3 with window deg | measured - window model deg | tau implied ns |"
+    w "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set pts {}
+    foreach r [lsort -command {apply {{a b} {
+            set c [string compare [dict get $a loop] [dict get $b loop]]
+            expr {$c != 0 ? $c : ([dict get $a vc_target] < [dict get $b vc_target] ? -1 : 1)} }}} $phase] {
+        if {[dict get $r status] ne "PASS"} {
+            w "| [dict get $r loop] | [dict get $r corner] | [dict get $r band] | [format %.4f [expr {[dict get $r fref]/1e6}]] | FAIL (target Vcont [dict get $r vc_target] V): [dict get $r cause] ||||||||"; continue
+        }
+        set isA [expr {[dict get $r loop] eq "loop_a"}]
+        set pr [dict get $r dphi_eq34]
+        set pw [expr {[dict exists $r dphi_window] ? [dict get $r dphi_window] : ""}]
+        set wi [expr {[dict exists $r s1_win_ns] ? [dict get $r s1_win_ns] : ""}]
+        set ta [expr {[dict exists $r s1_tail_ns] ? [dict get $r s1_tail_ns] : ""}]
+        set ti [expr {[dict exists $r tau_implied] ? [dict get $r tau_implied] : ""}]
+        set m [dict get $r dphi_meas]
+        w [format "| %s | %s | %d | %.4f | %.3f | %.3f | %.1f | %s | %s | %s | %s | %s | %s |" [dict get $r loop] [dict get $r corner] [dict get $r band] \
+               [expr {[dict get $r fref]/1e6}] [dict get $r vcont] [dict get $r lock_us] $m \
+               [expr {$isA && $pr ne "" ? [format %.1f $pr] : "-"}] \
+               [expr {$wi ne "" ? [format %.2f $wi] : "-"}] [expr {$ta ne "" ? [format %.2f $ta] : "-"}] \
+               [expr {$isA && $pw ne "" ? [format %.1f $pw] : "-"}] [expr {$isA && $pw ne "" ? [format %+.1f [expr {$m-$pw}]] : "-"}] \
+               [expr {$isA && $ti ne "" ? [format %.1f [expr {$ti*1e9}]] : "-"}]]
+        lappend pts [list [dict get $r loop] [dict get $r vcont] $m $pr]
+        if {$isA && $pr ne ""} { lappend dA [expr {$m-$pr}]; if {$ti ne ""} { lappend tA [expr {$ti*1e9}] }; if {$ta ne ""} { lappend tlA $ta } }
+    }
+    if {[info exists dA] && [llength $dA]} {
+        set dA [lsort -real $dA]
+        w "\nLoop A: the measured phase exceeds eq. 3.4 (sized tau1) by [format %.1f [lindex $dA 0]]..[format %.1f [lindex $dA end]] deg over these points[expr {[info exists tlA] && [llength $tlA] ? "; S1's measured tail after the XOR edge is [format %.2f [tcl::mathfunc::min {*}$tlA]]..[format %.2f [tcl::mathfunc::max {*}$tlA]] ns, so switch timing explains little of it" : ""}][expr {[info exists tA] && [llength $tA] ? "; the tau1 that reproduces the points is [format %.1f [tcl::mathfunc::min {*}$tA]]..[format %.1f [tcl::mathfunc::max {*}$tA]] ns against the sized [format %.1f [expr {$tau1*1e9}]] ns" : ""}]."
+        w "The CI test (tests/test_4_loops.tcl) asserts the bracket eq. 3.4(sized tau1) <= phase <= 180 Vcont/VDD and a phase rising with Vcont."
+    }
+    catch {unset dA}; catch {unset tA}; catch {unset tlA}
+    w ""
+    set gp [file join $bench::root build loops $tag phase.gp]
+    set plots {}
+    foreach l {loop_a loop_b loop_c} col {blue red black} {
+        set mine {}; foreach p [lsort -real -index 1 $pts] { if {[lindex $p 0] eq $l} { lappend mine $p } }
+        if {![llength $mine]} continue
+        set dat [file join $bench::root build loops $tag phase_$l.dat]
+        set g [open $dat w]; foreach p $mine { puts $g "[lindex $p 1] [lindex $p 2]" }; close $g
+        lappend plots "'$dat' with linespoints lc rgb '$col' title '$l measured'"
+    }
+    if {[llength $plots]} {
+        set g [open $gp w]
+        puts $g "set terminal pngcairo size 800,450 font 'sans,10' noenhanced\nset output '[file join $rdir loops_${tag}.png]'"
+        puts $g "set xlabel 'locked Vcont (V)'\nset ylabel 'static phase error (deg)'\nset grid\nset key left top"
+        puts $g "set title 'static phase error against Vcont, tt 27 C 1.80 V'\ntau=$tau1; T=50e-9; vdd=1.8"
+        puts $g "eq34(v) = -360.0*tau/T*log(1 - v/vdd*(1-exp(-T/(2*tau))))"
+        puts $g "plot [join $plots {, }], \[0.4:1.4\] eq34(x) with lines dt 2 lc rgb 'blue' title 'eq. 3.4, tau1 = [format %.0f [expr {$tau1*1e9}]] ns, T = 50 ns', \[0.4:1.4\] 180*x/vdd with lines dt 3 lc rgb 'gray' title '180 Vcont/VDD (tau1 -> inf)'"
+        close $g
+        exec gnuplot $gp 2>@1
+        w "!\[static phase error against Vcont\](loops_${tag}.png)\n"
+    }
+}
+foreach tag {loops_capture_long loops_capture_ci} {
+    set f [file join $bench::root build loops $tag capture.tcl]
+    if {![file exists $f]} continue
+    source $f; incr any
+    w "## Capture range: $tag\n"
+    w "blocks/loops/bench.tcl capture: each loop started with Vcont and its filter capacitor(s) preset"
+    w "(bench .ic), reference at one constant frequency; start frequency = the VCO's v(out) period"
+    w "measured in the run from 5 to 25 ns; locked = every divider period within 0.1 % of the"
+    w "reference and the phase within 1 % of a period of its mean over the last 8 reference periods"
+    w "(0.4 us) of a [format %.1f [expr {$loops::cap_tend*1e6}]] us record. Prediction (eq. 3.7/3.8, calc pll::capture, for loop A):"
+    w "lock for 2/3 < f_start/(N fREF) < 2. One band of this VCO spans about 1.5 x from Vcont = 0 to"
+    w "VDD (the curve is flat below ~0.45 V and above ~1.5 V), so no start below 2/3 N fREF exists from"
+    w "which the band can reach N fREF: the widest starts are band 0 from low Vcont with the reference"
+    w "moved so that N fREF is band 0's frequency at Vcont = 1.35 V. Transistor-level divider.\n"
+    w "| loop | corner | band | fREF MHz | Vcont start V | f start MHz | f start / N fREF | eq. 3.8 | locked | lock time us | f_div end MHz | Vcont end V |"
+    w "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach r $capture {
+        set head [format "| %s | %s | %d | %.4f | %s |" [dict get $r loop] [dict get $r corner] [dict get $r band] [expr {[dict get $r fref]/1e6}] [dict get $r vinit]]
+        if {[dict get $r status] ne "PASS"} { w "$head FAIL: [dict get $r cause] |||||||"; continue }
+        set fs [dict get $r fstart]; set ra [dict get $r ratio]
+        w [format "%s %s | %s | %s | %s | %s | %.4f | %.3f |" $head [expr {$fs eq "" ? "not oscillating" : [format %.1f $fs]}] \
+               [expr {$ra eq "" ? "-" : [format %.3f $ra]}] [expr {[dict get $r loop] eq "loop_a" ? [dict get $r pred] : "([dict get $r pred])"}] \
+               [expr {[dict get $r locked] ? "yes" : "**no**"}] [expr {[dict exists $r lock_us] ? [format %.3f [dict get $r lock_us]] : "-"}] \
+               [dict get $r fdiv_end_mhz] [dict get $r vcont_end]]
+    }
+    w ""
 }
 if {!$any} { w "No loop results yet: run `make loops`." }
 close $o

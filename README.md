@@ -33,7 +33,8 @@ The charge pump's bias and the loop-C filter use `res_high_po_0p69`, the kit's f
 Every package named in the brief is served here; none is substituted.
 
 `make help` lists the other targets (spec, calc, vco, vco-long, vco-fault, vco-report, loops,
-loops-long, loops-report, benches, benches-long, check, ranking, signoff, refs, clean). The long
+loops-long, loops-report, jitter, jitter-study, benches, benches-long, check, ranking, signoff,
+signoff-pex, layout-report, refs, clean). The long
 forms (all 45 PVT corners, 30-run Monte Carlo, the loops over the sign-off set) are `make
 benches-long`; their reports (`reports/vco.md`, `reports/loops.md`) are committed. Generated files go to `build/` (git-ignored). `JOBS=N` limits parallel ngspice
 processes (default: the core count; each runs one thread).
@@ -61,4 +62,12 @@ processes (default: the core count; each runs one thread).
   Monte Carlo (`reports/vco.md`). The jitter bench (`make jitter`, `reports/jitter.md`) runs but the
   jitter row fails today; its tests wait in `tests/pending/` and are not part of `make test` until
   the design meets the row. `reports/ranking.md` marks every loop that fails a row.
-- Release 3 onward (layout, DRC/LVS/PEX, hand-over views): not started.
+  `make jitter-study` (`reports/jitter_study.md`): widening the ring 8 times brings loop_a to 7.1 ps
+  at 3.24 mW, so the row needs a VCO with less jitter per mW or a wider loop. Static phase error
+  and capture range of loop_a: `bench.tcl phase|capture`, in `reports/loops.md`.
+- Release 3 groundwork (layout): `make signoff` draws vco_csr3 and div48 (Magic Tcl), checks DRC
+  (drc(full)), LVS (netgen) and the VCO's guard rings, and extracts RC; `make signoff-pex`
+  re-simulates both on the extracted netlists; `make layout-report` writes `reports/layout.md`.
+  Both blocks are DRC-clean and LVS-matched; the divider still divides by 48 after extraction,
+  but the extracted VCO does not reach 960 MHz (wiring on the ring nodes), so the VCO needs a
+  redesign (wider ring, compact core) before the loops are drawn.
