@@ -86,6 +86,8 @@ signoff: ## layout: draw, DRC (drc(full)), LVS, RC extraction and area of vco_cs
 	@for b in $(LAYOUT_BLOCKS); do echo "== $$b"; $(TCLSH) tcl/signoff.tcl $$b all || exit 1; done
 
 signoff-pex: signoff ## VCO coverage and divider range re-simulated on the extracted netlists (CI corners)
+	echo 'source tcl/signoff.tcl; signoff::pex vco_csr3 C' | $(TCLSH)
+	$(TCLSH) blocks/vco_csr3/bench.tcl ci -netlist build/layout/vco_csr3/vco_csr3_pexc.spice -tag vco_pexc -dut vco_pexc
 	$(TCLSH) blocks/vco_csr3/bench.tcl ci -netlist build/layout/vco_csr3/vco_csr3_pex.spice -tag vco_pex -dut vco_pex
 	$(TCLSH) blocks/div48/bench.tcl ci -netlist build/layout/div48/div48_pex.spice -tag div_pex
 

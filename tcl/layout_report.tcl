@@ -23,8 +23,11 @@ foreach b {vco_csr3 div48} {
            [expr {[dict get $l unique] ? "match uniquely" : "NO MATCH"}] [expr {[dict get $l property_errors] ? "YES" : "none"}]]
 }
 source [need [file join $root build vco vco_ci summary.tcl] "schematic VCO results"]; set sch $summary
-source [need [file join $root build vco vco_pex summary.tcl] "extracted VCO results"]; set pex $summary
-w "\n## vco_csr3: tuning coverage, schematic vs RC-extracted (spec row tuning: >= +-10 %)\n"
+source [need [file join $root build vco vco_pexc summary.tcl] "extracted VCO results"]; set pex $summary
+w "\n## vco_csr3: tuning coverage, schematic vs extracted (capacitance only; spec row tuning: >= +-10 %)\n"
+w "The VCO figures use the C-only extraction (tcl/signoff.tcl pex vco_csr3 C, as in CI). The RC path"
+w "(make signoff-pex, tag vco_pex) puts 14.8 fF on ring node n1 against 8.3 fF from the C-only path and"
+w "from an RC run without `select top cell`; until that difference is explained its figures are not used.\n"
 w "| corner | schematic coverage | extracted coverage | schematic highest f (band 15, Vc 1.3 V) | extracted highest f | row (extracted) |"
 w "|---|---|---|---|---|---|"
 foreach c [corners::ci] {
