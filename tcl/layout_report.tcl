@@ -43,12 +43,15 @@ w "| corner | case | f in (MHz) | ratio schematic | ratio extracted | P schemati
 w "|---|---|---|---|---|---|---|"
 foreach ls $dsch lp $dpex {
     lassign $ls c k st v; lassign $lp c2 k2 st2 v2
-    set r1 [expr {[dict exists $v ratio] ? [format %.3f [dict get $v ratio]] : "FAIL"}]
-    set r2 [expr {[dict exists $v2 ratio] ? [format %.3f [dict get $v2 ratio]] : "FAIL"}]
-    set p1 [expr {[dict exists $v pdiv] ? [format %.3f [expr {[dict get $v pdiv]*1e3}]] : "-"}]
-    set p2 [expr {[dict exists $v2 pdiv] ? [format %.3f [expr {[dict get $v2 pdiv]*1e3}]] : "-"}]
-    set fi [expr {[dict exists $v2 fin] ? [format %.1f [expr {[dict get $v2 fin]/1e6}]] : "-"}]
+    set r1 FAIL; set r2 FAIL; set p1 -; set p2 -; set fi -
+    if {[dict exists $v ratio]} { set r1 [format %.3f [dict get $v ratio]] }
+    if {[dict exists $v2 ratio]} { set r2 [format %.3f [dict get $v2 ratio]] }
+    if {[dict exists $v pdiv]} { set p1 [format %.3f [expr {[dict get $v pdiv]*1e3}]] }
+    if {[dict exists $v2 pdiv]} { set p2 [format %.3f [expr {[dict get $v2 pdiv]*1e3}]] }
+    if {[dict exists $v2 fin]} { set fi [format %.1f [expr {[dict get $v2 fin]/1e6}]] }
     w "| $c | $k | $fi | $r1 | $r2 | $p1 | $p2 |"
 }
+w "\nThe divider's RC netlist comes from the same RC path as above: its division is right, but its power may"
+w "be overstated by the same double-counted node capacitance."
 close $o
 puts "wrote $out"
