@@ -21,3 +21,15 @@ proc assert {cond {msg ""}} {
 proc assert_near {a b tol {msg ""}} {
     if {abs($a-$b) > $tol} { error "expected $b +- $tol, got $a $msg" }
 }
+# verdicts of one spec row over one results file (build/results/<tag>.rows.tsv), by corner:
+# dict corner -> {PASS|FAIL measured}. Needs tcl/bench.tcl and tcl/speccheck.tcl sourced and ::root set.
+proc row_verdicts {tag row} {
+    set dir [file join $::root build tests rows_$tag]
+    file delete -force $dir; file mkdir $dir
+    file copy -force [bench::rowsfile $tag] $dir
+    set v {}
+    foreach l [dict get [speccheck::check $dir {}] lines] {
+        if {[lindex $l 0] eq $row} { dict set v [lindex $l 2] [list [lindex $l 7] [lindex $l 5]] }
+    }
+    return $v
+}

@@ -9,17 +9,6 @@ source [file join $root blocks vco_csr3 bench.tcl]
 source [file join $root blocks div48 bench.tcl]
 set ::vco_fault_inst XMPR2     ;# the pfet switch of ring stage 2
 
-# verdicts of one row in one results file, by corner: dict corner -> PASS|FAIL
-proc row_verdicts {tag row} {
-    set dir [file join $::root build tests rows_$tag]
-    file delete -force $dir; file mkdir $dir
-    file copy -force [bench::rowsfile $tag] $dir
-    set v {}
-    foreach l [dict get [speccheck::check $dir {}] lines] {
-        if {[lindex $l 0] eq $row} { dict set v [lindex $l 2] [list [lindex $l 7] [lindex $l 5]] }
-    }
-    return $v
-}
 
 test "vco: tuning coverage row passes at every CI corner" {
     vco::main ci

@@ -79,17 +79,6 @@ test "vco_csr3 fault: metal2 spacing cut to 0.10 um -> DRC fails on met2.2 only 
     assert {[dict get $r rules] eq {{Metal2 spacing < 0.14um (met2.2)}}} "rules: [dict get $r rules]"
 }
 
-# verdicts of the tuning row of one results file by corner: dict corner -> {PASS|FAIL value}
-proc layout_row_verdicts {tag row} {
-    set dir [file join $::root build tests rows_$tag]
-    file delete -force $dir; file mkdir $dir
-    file copy -force [bench::rowsfile $tag] $dir
-    set v {}
-    foreach l [dict get [speccheck::check $dir {}] lines] {
-        if {[lindex $l 0] eq $row} { dict set v [lindex $l 2] [list [lindex $l 7] [lindex $l 5]] }
-    }
-    return $v
-}
 # CI short form: capacitance-only extraction (the RC netlist of the VCO simulates about 6x slower:
 # ~16 min per corner; C only: -42.7 % at tt against -43.6 % with RC); `make signoff-pex` runs RC.
 # The post-layout figures are design results: the rows go to the spec check (dut vco_pexc) and
@@ -104,7 +93,7 @@ test "vco_csr3 extracted (C): tuning coverage re-simulated at every CI corner an
     set sch [file join $::root build vco vco_ci summary.tcl]
     assert {[file exists $sch]} "no schematic tuning results to compare with (run the vco tests first)"
     source $sch; set ssum $summary
-    set v [layout_row_verdicts vco_pexc tuning]
+    set v [row_verdicts vco_pexc tuning]
     set msg {}
     foreach c [corners::ci] {
         assert {[dict exists $s $c]} "no extracted result at $c"
