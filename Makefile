@@ -54,25 +54,25 @@ vco-report: ## reports/vco.md and its pictures from the long-form results
 	$(TCLSH) blocks/vco_csr3/report.tcl reports/vco.md
 
 loops: vco ## the three loops closed at transistor level at the CI corners; loop_a static phase error and capture (tt)
-	$(TCLSH) blocks/loops/bench.tcl ci
-	$(TCLSH) blocks/loops/bench.tcl phase ci
-	$(TCLSH) blocks/loops/bench.tcl capture ci
+	$(TCLSH) benches/loops/bench.tcl ci
+	$(TCLSH) benches/loops/bench.tcl phase ci
+	$(TCLSH) benches/loops/bench.tcl capture ci
 
 loops-long: deps ## the three loops at the sign-off corner set, static phase error and capture range (long forms)
-	$(TCLSH) blocks/loops/bench.tcl long
-	$(TCLSH) blocks/loops/bench.tcl phase long
-	$(TCLSH) blocks/loops/bench.tcl capture long
+	$(TCLSH) benches/loops/bench.tcl long
+	$(TCLSH) benches/loops/bench.tcl phase long
+	$(TCLSH) benches/loops/bench.tcl capture long
 
 loops-report: ## reports/loops.md and its pictures
-	$(TCLSH) blocks/loops/report.tcl reports/loops.md
+	$(TCLSH) benches/loops/report.tcl reports/loops.md
 
 jitter: deps ## jitter bench at tt (noise sizing, calibration, three loops, C2 fault; ~30 min on 2 cores) -> reports/jitter.md
-	$(TCLSH) blocks/jitter/bench.tcl ci
-	$(TCLSH) blocks/jitter/report.tcl reports/jitter.md
+	$(TCLSH) benches/jitter/bench.tcl ci
+	$(TCLSH) benches/jitter/report.tcl reports/jitter.md
 
 jitter-study: deps ## jitter design study at tt: 1/f off, VCO x4 and x8, loop_c settled longer -> reports/jitter_study.md (~35 min, 4 processes)
-	$(TCLSH) blocks/jitter/study.tcl run
-	$(TCLSH) blocks/jitter/study.tcl report reports/jitter_study.md
+	$(TCLSH) benches/jitter/study.tcl run
+	$(TCLSH) benches/jitter/study.tcl report reports/jitter_study.md
 
 check: ## specification check over every measured figure -> reports/spec-check.md
 	@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md

@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl faults.tcl]
 source [file join $root tcl speccheck.tcl]
-source [file join $root blocks loops bench.tcl]
+source [file join $root benches loops bench.tcl]
 
 proc loop_rows {tag} {
     set dir [file join $::root build tests rows_$tag]

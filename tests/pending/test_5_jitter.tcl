@@ -3,7 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl speccheck.tcl]
-source [file join $root blocks jitter bench.tcl]
+source [file join $root benches jitter bench.tcl]
 
 # verdicts of the spec check over one rows file: dict dut corner row -> {verdict measured}
 proc jitter_rows {rowsfile} {

@@ -13,7 +13,7 @@ tran @STEP@ @TSTOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ @VECS@
-shell @PYTHON@ @ROOT@/blocks/jitter/psd.py @WAVE@ @ARGS@ --out @MEAS@
+shell @PYTHON@ @ROOT@/benches/jitter/psd.py @WAVE@ @ARGS@ --out @MEAS@
 @RMWAVE@
 .endc
 .end

@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(ref) v(fb) v(vcont) v(out)
-shell @PYTHON@ @ROOT@/blocks/loops/analyse.py @WAVE@ @ARGS@ --out @MEAS@
+shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ @ARGS@ --out @MEAS@
 * waves are large: deleted unless the bench ran with KEEP_WAVES=1
 @RMWAVE@
 .endc

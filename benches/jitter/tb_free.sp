@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(out)
-shell @PYTHON@ @ROOT@/blocks/jitter/jitter.py @WAVE@ @ARGS@ --out @MEAS@
+shell @PYTHON@ @ROOT@/benches/jitter/jitter.py @WAVE@ @ARGS@ --out @MEAS@
 @RMWAVE@
 .endc
 .end

@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(out) v(vcont) v(fb) v(ref)
-shell @PYTHON@ @ROOT@/blocks/jitter/jitter.py @WAVE@ @ARGS@ --out @MEAS@
+shell @PYTHON@ @ROOT@/benches/jitter/jitter.py @WAVE@ @ARGS@ --out @MEAS@
 @RMWAVE@
 .endc
 .end

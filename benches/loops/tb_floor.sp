@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(out) v(fb) v(vcont) v(out)
-shell @PYTHON@ @ROOT@/blocks/loops/analyse.py @WAVE@ --floor --vdd @VDD@ --fref1 20e6 --tstep 0 --tspur 0.1e-6 --tend @TSTOP@ --out @MEAS@
+shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ --floor --vdd @VDD@ --fref1 20e6 --tstep 0 --tspur 0.1e-6 --tend @TSTOP@ --out @MEAS@
 * waves are large: deleted unless the bench ran with KEEP_WAVES=1
 @RMWAVE@
 .endc

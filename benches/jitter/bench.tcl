@@ -3,7 +3,7 @@
 # checked on a static stand-in against .noise (calib.tcl), then every loop locked at 960 MHz with
 # those sources on its ring nodes: rms absolute jitter (TIE) and period jitter over a 2 us record,
 # phase-noise estimate and FoM; the free-running VCO's accumulated jitter; the C2 = 0.1 pF fault.
-#   tclsh blocks/jitter/bench.tcl ci|long ?-loops L? ?-corners L? ?-tag T? ?-fault 0|1? ?-vco FILE? ?-tlock S? ?-record 0|1?
+#   tclsh benches/jitter/bench.tcl ci|long ?-loops L? ?-corners L? ?-tag T? ?-fault 0|1? ?-vco FILE? ?-tlock S? ?-record 0|1?
 # ci: tt only, the three loops, calibration, free-running VCO, the C2 fault in loop_a.
 # long: the CI corners (each with its own .noise sizing and calibration), the same set per corner.
 # Rows: jitter <loop> <corner> (ps) into bench::rowsfile jitter_<mode>; the fault's row goes to

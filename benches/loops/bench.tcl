@@ -2,15 +2,15 @@
 # Closed-loop benches for loop_a, loop_b, loop_c: lock after a -5 % reference step
 # (21 -> 20 MHz), locked record (reference spur by coherent FFT, static phase error, power),
 # and a reference phase step (closed-loop bandwidth). One transient per loop and corner.
-#   tclsh blocks/loops/bench.tcl ci|long ?-loops {loop_a ..}? ?-corners L? ?-tag T?
-#   tclsh blocks/loops/bench.tcl phase|capture ci|long ?-loops L? ?-corners L? ?-tag T?
+#   tclsh benches/loops/bench.tcl ci|long ?-loops {loop_a ..}? ?-corners L? ?-tag T?
+#   tclsh benches/loops/bench.tcl phase|capture ci|long ?-loops L? ?-corners L? ?-tag T?
 #     static phase error against Vcont / capture range (see the section near the end of this file)
 # ci: all three loops at the three CI corners. The transistor divider everywhere: an XSPICE
 # divider bench model was tried for the extremes and stopped ngspice ("timestep too small"
 # near 0.49 us, every loop), so the short form pays for the real divider.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tcl bench.tcl]
-source [file join $here .. vco_csr3 bench.tcl]
+source [file join $here .. .. blocks vco_csr3 bench.tcl]
 namespace eval loops {
     variable here [file dirname [file normalize [info script]]]
     variable f1 20e6                   ;# reference after the step: the 960 MHz operating point

@@ -1,4 +1,4 @@
-# trnoise calibration on a static case (issue 6). Sourced by blocks/jitter/bench.tcl.
+# trnoise calibration on a static case (issue 6). Sourced by benches/jitter/bench.tcl.
 #  1. unit run: the generator's own scales. White: ngspice draws NA-rms samples every NT and
 #     interpolates, so the one-sided density should be 2 NA^2 NT (white_ratio ~ 1). 1/f: the
 #     generator's density is c NAMP^2 / f^alpha with c measured here (a simulator property).

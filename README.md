@@ -47,8 +47,8 @@ processes (default: the core count; each runs one thread).
 - `blocks/<name>/` one folder per block: netlist, NOTES.md (design reasons), benches:
   `vco_csr3` (3-stage current-starved ring, 4-bit coarse band code b3..b0, fine tune vcont),
   `div48` (TSPC /3 then four /2, 50 % duty), `xor_pd`, `nonoverlap`, `mssf`, `ssf`, `pfd`,
-  `cp` (current-steering, follower-held dummy), `rcfilt`; the loop tops `loop_a`, `loop_b`,
-  `loop_c`; `loops/` holds the closed-loop benches shared by the three loops.
+  `cp` (current-steering, follower-held dummy), `rcfilt`; the loop tops `loop_a`, `loop_b`, `loop_c`.
+- `benches/` the benches that span blocks: `loops/` (closed-loop lock, spur, bandwidth, power, phase, capture) and `jitter/` (trnoise jitter).
 - `tcl/faults.tcl` planted faults: netlist variants generated from the design by command
 - `tests/` the runner (`run.tcl`), tests `test_*.tcl`, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`)
 - `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line

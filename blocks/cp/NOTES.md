@@ -43,15 +43,15 @@ DC currents with static switches (tb_cp_dc.sp.in -> cp_results.txt; the follower
 - Mismatch over 0.5..1.3 V is at most 1.1 % at every corner.
 - ICP is about 2 % above v1 because the bias mirrors lost their replica switches. It is left as it is: 41 uA is still "~40 uA".
 
-## Measured: loop_c (blocks/loops/bench.tcl, tags cpfix1 (tt), cpfix2 (ss, ff); KEEP_WAVES waves)
+## Measured: loop_c (benches/loops/bench.tcl, tags cpfix1 (tt), cpfix2 (ss, ff); KEEP_WAVES waves)
 | corner | spur (dBc) | lock (us) | bw (MHz) / peaking | static phase error | Vcont | power |
 |---|---|---|---|---|---|---|
 | tt 27 C 1.80 V | -69.8 | 0.65 | 4.33 / 2.3 dB | +0.03 deg | 0.889 | 0.758 mW |
 | ss 125 C 1.71 V | -58.8 | 0.90 | (no phase step at this corner) | -0.09 deg | 0.747 | 0.723 mW |
 | ff -40 C 1.89 V | -76.3 | 0.50 (bench: 0.55) | (no phase step) | +0.15 deg | 0.644 | 0.812 mW |
 
-Bench note: the loop figures above were first read with a patched copy of blocks/loops/analyse.py;
+Bench note: the loop figures above were first read with a patched copy of benches/loops/analyse.py;
 both fixes (phase unwrapped around its final value; the record extended past the spur window)
-are now in blocks/loops/analyse.py, and `make loops` reproduces the figures (reports/loops.md).
+are now in benches/loops/analyse.py, and `make loops` reproduces the figures (reports/loops.md).
 
 Not done: tt_mm Monte Carlo of the steering pairs and the follower offset; sf/fs; layout.
