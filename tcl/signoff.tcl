@@ -4,8 +4,8 @@
 #   signoff::drc  BLK ?mag?      -> dict count N rules {message ...} (kit deck, drc(full), own session)
 #   signoff::extract BLK ?mag?   -> LVS netlist build/layout/BLK/BLK_lvs.spice (own session)
 #   signoff::lvs  BLK ?mag?      -> dict pass 0|1 match "..." property_errors 0|1 report file
-#   signoff::pex  BLK            -> build/layout/BLK/BLK_pex.spice, same .subckt name and pins as
-#                                   blocks/BLK/BLK.spice (RC: extresist; C only if RC fails)
+#   signoff::pex  BLK ?RC|C|RCraw? -> build/layout/BLK/BLK_pex.spice (RC) / BLK_pexc.spice (C only),
+#                                   same .subckt name and pins as blocks/BLK/BLK.spice
 #   signoff::area BLK ?mag?      -> dict um2 .. mm2 .. w .. h ..
 # Command line: tclsh tcl/signoff.tcl BLK ?draw|drc|lvs|pex|area|all? (default all)
 # Every Magic step is its own session: extracting after drc(full) in one session dropped the
@@ -121,66 +121,159 @@ proc signoff::lvs {blk {mag ""}} {
     set lines [regexp -all -inline -line {^(?:Circuits match uniquely|Netlists do not match|Circuits do not match|Property errors were found|Top level cell failed pin matching|Final result:).*$} $t]
     return [dict create pass [expr {$unique && !$perr}] unique $unique property_errors $perr lines $lines report $rep layout $lay]
 }
-# RC extraction; falls back to C only (cthresh 0) if the RC run fails. The supply nets vdd/vss
-# keep their capacitance but no resistance network: with it, Magic wrote small negative
-# capacitors on vdd (div48: -0.62 fF) and ngspice stopped with "timestep too small"; the rails'
-# IR drop belongs to a power-grid check of the finished tile, not to this block re-simulation.
+# RC and C-only extraction, one recipe (after the Magic author's, magic issue 528): flatten the
+# cell, give the flat copy the block's name back, `extract do unique`, extract with coupling
+# capacitance, then (RC) the resistance network by extresist on the flat cell, then ext2spice.
+#
+# The capacitance correction (why the RC netlist needs one): extresist reads every coupling
+# capacitor of a net it splits and adds its value to the net's capacitance "moving it to the
+# substrate" (resis/ResReadExt.c, magic issue 550), and distributes that sum over the sub-nodes
+# (rnode lines of the .res.ext) as grounded capacitors; ext2spice keeps the original coupling
+# capacitors as well (no killnode: a sub-node keeps the net's name) and the net's own grounded
+# capacitance on that name. Each split net thus carried its coupling capacitance twice
+# (n1: 8.3 fF in total by C-only extraction, 14.8 fF by RC; the whole excess, 6.48 fF, is n1's
+# coupling sum). It was not `select top cell` as such: without a selection the explicit
+# extresist did not run at all, so only the port nets (split by extract's built-in pass)
+# carried the excess. signoff::fixcap rewrites the files between extresist and ext2spice: the
+# sub-node capacitances of a split net are scaled so that they sum to the net's grounded
+# capacitance from the .ext, and that lumped value is removed from the net's node line. The
+# coupling capacitors stay as extracted (between the nets' named nodes); the grounded
+# capacitance is spread over the sub-nodes in extresist's own proportions (wire area). Total C
+# per net is then the C-only value; tcl/pexcheck.tcl proves it per node.
+#
+# Supplies vdd/vss: capacitance kept (grounded and coupling, lumped), no resistance network.
+# With it Magic wrote small negative sub-node capacitors on vdd (div48: -0.62 fF; the sign
+# error of extresist's one-breakpoint east-west case, magic issue 537) and ngspice stopped with
+# "timestep too small"; the rails are wide and short, their IR drop belongs to a power-grid
+# check of the finished tile, not to this block re-simulation.
 # The .subckt gets the schematic's name and pin order.
-# want C: capacitance only (the CI short form: the RC netlist of the VCO simulates ~6x slower).
+# want: RC (default), C (capacitance only: the CI short form), RCraw (RC without the correction:
+# the known double count, kept only so that the RC-vs-C check can be shown to catch it).
 proc signoff::pex {blk {want RC}} {
     variable root
     set d [dir $blk]
-    set sfx [expr {$want eq "C" ? "pexc" : "pex"}]
+    set sfx [dict get {RC pex C pexc RCraw pexraw} $want]
     set x [file join $d $sfx]; file delete -force $x; file mkdir $x
-    set mode RC
-    set rc_script [string map [list @C@ $blk @X@ $x] {
+    set head [string map [list @C@ $blk @X@ $x] {
         load @C@ -dereference
         flatten @C@_flat
         load @C@_flat
+        cellname delete @C@
+        cellname rename @C@_flat @C@
         select top cell
         cd @X@
+        extract do unique
         extract do capacitance
         extract do coupling
-        extract do resistance
+        extract no resistance
         extract all
+    }]
+    set tail [string map [list @C@ $blk @X@ $x] {
+        cd @X@
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
+        ext2spice cthresh 0
+        ext2spice rthresh 0
+        ext2spice extresist @R@
+        ext2spice -o @C@_pex.spice @C@
+    }]
+    set mode C; set fix {}
+    if {$want ne "C"} {
+        set mode RC
+        magic $d ${sfx}_ext "$head
         ext2sim labels on
         ext2sim
         extresist tolerance 10
         extresist ignore vdd
         extresist ignore vss
         extresist all
-        ext2spice lvs
-        ext2spice cthresh 0
-        ext2spice rthresh 0
-        ext2spice extresist on
-        ext2spice -o @C@_pex.spice
-    }]
-    if {$want eq "C" || [catch {magic $d pex $rc_script} e] || ![file exists [file join $x ${blk}_pex.spice]]} {
-        set mode C
-        magic $d pexc [string map [list @C@ $blk @X@ $x] {
-            load @C@ -dereference
-            flatten @C@_flat
-            load @C@_flat
-            cd @X@
-            extract do capacitance
-            extract do coupling
-            extract all
-            ext2spice lvs
-            ext2spice cthresh 0
-            ext2spice -o @C@_pex.spice
-        }]
+        "
+        if {![file exists [file join $x $blk.res.ext]]} { error "signoff: extresist of $blk wrote no $blk.res.ext" }
+        if {$want eq "RC"} { set fix [fixcap [file join $x $blk]] }
+        magic $d ${sfx}_spice [string map {@R@ on} $tail]
+    } else {
+        magic $d ${sfx}_ext "$head\n[string map {@R@ off} $tail]"
     }
     set t [rd [file join $x ${blk}_pex.spice]]
-    set t [string map [list ${blk}_flat $blk] $t]
     # schematic pin order
     set s [rd [file join $root blocks $blk $blk.spice]]
     regexp -line "^\\.subckt\\s+$blk\\s+(.*)\$" $s -> spins
     if {![regexp -line "^\\.subckt\\s+$blk\\s+(.*)\$" $t -> lpins]} { error "signoff: pex netlist has no .subckt $blk" }
     foreach p $spins { if {$p ni $lpins} { error "signoff: pex netlist of $blk lacks pin $p (has: $lpins)" } }
     set t [regsub -line "^\\.subckt\\s+$blk\\s+.*\$" $t ".subckt $blk [string trim $spins]"]
-    set t "* $blk extracted by tcl/signoff.tcl ($mode extraction, Magic, sky130A)\n$t"
+    set what [dict get {RC "RC extraction, sub-node C corrected by signoff::fixcap" C "C-only extraction" RCraw "RC extraction WITHOUT the C correction (double-counted coupling C: for checks only)"} $want]
+    set t "* $blk extracted by tcl/signoff.tcl ($what, Magic, sky130A)\n$t"
     wr [file join $d ${blk}_$sfx.spice] $t
-    return [dict create file [file join $d ${blk}_$sfx.spice] mode $mode]
+    return [dict create file [file join $d ${blk}_$sfx.spice] mode $mode fix $fix]
+}
+# The capacitance correction of an RC extraction (see signoff::pex): base = folder/cell of the
+# .ext and .res.ext. Returns dict net -> {ground_aF rnode_sum_aF_before}.
+proc signoff::fixcap {base} {
+    set ext [rd $base.ext]; set res [rd $base.res.ext]
+    # grounded C of every net from the .ext node lines: node "name" R C x y type ...
+    set gnd {}
+    foreach l [split $ext \n] {
+        if {[regexp {^node "([^"]+)" (\S+) (\S+) } $l -> n r c]} { dict set gnd $n $c }
+    }
+    # extresist names the sub-nodes of an unlabeled net a_X_Y# as a_X_Y.nK / .tK and kills the
+    # original node (killnode): its coupling capacitors would then float (ext2spice marks them
+    # "**FLOATING") and count for nothing. One sub-node (the first internal .nK, else the first)
+    # takes the original name back, as the labeled nets' main sub-node does.
+    set killed {}
+    foreach l [split $res \n] { if {[regexp {^killnode "([^"]+)"} $l -> n]} { dict set killed $n 1 } }
+    set subs {}
+    foreach l [split $res \n] {
+        if {[regexp {^rnode "([^"]+)" } $l -> rn]} { dict lappend subs [signoff::netof $rn $gnd] $rn }
+    }
+    set ren {}
+    dict for {n rl} $subs {
+        if {![dict exists $killed $n]} continue
+        set pick [lindex $rl 0]
+        foreach rn $rl { if {[regexp {\.n[0-9]+$} $rn]} { set pick $rn; break } }
+        dict set ren "\"$pick\"" "\"$n\""
+    }
+    set lines {}
+    foreach l [split $res \n] {
+        if {[regexp {^killnode "([^"]+)"} $l -> n] && [dict exists $subs $n]} continue
+        lappend lines [string map $ren $l]
+    }
+    # sub-node capacitance sums per net
+    set sum {}
+    foreach l $lines {
+        if {[regexp {^rnode "([^"]+)" \S+ (\S+) } $l -> rn c]} {
+            set n [signoff::netof $rn $gnd]
+            dict set sum $n [expr {([dict exists $sum $n] ? [dict get $sum $n] : 0.0) + $c}]
+        }
+    }
+    set out {}; set log {}
+    foreach l $lines {
+        if {[regexp {^(rnode "([^"]+)" \S+ )(\S+)( .*)$} $l -> pre rn c post]} {
+            set n [signoff::netof $rn $gnd]
+            set g [expr {[dict exists $gnd $n] ? [dict get $gnd $n] : 0.0}]
+            set s [dict get $sum $n]
+            # a net with no sub-node capacitance at all keeps its lumped C on its node line
+            if {$s != 0} { set l "$pre[format %.6g [expr {$c*$g/$s}]]$post" }
+        }
+        lappend out $l
+    }
+    set eout {}
+    foreach l [split $ext \n] {
+        if {[regexp {^(node "([^"]+)" \S+ )(\S+)( .*)$} $l -> pre n c post] && [dict exists $sum $n] && [dict get $sum $n] != 0} {
+            set l "${pre}0$post"
+            dict set log $n [list $c [dict get $sum $n]]
+        }
+        lappend eout $l
+    }
+    wr $base.res.ext [join $out \n]
+    wr $base.ext [join $eout \n]
+    return $log
+}
+# the .ext net of an extresist sub-node name (net.nK, net.tK, net; unlabeled nets lose their #)
+proc signoff::netof {rn gnd} {
+    regsub {\.[nt][0-9]+$} $rn {} n
+    if {![dict exists $gnd $n] && [dict exists $gnd $n#]} { return $n# }
+    return $n
 }
 proc signoff::area {blk {mag ""}} {
     set d [dir $blk]

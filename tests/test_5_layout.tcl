@@ -8,6 +8,7 @@ source [file join $root tcl bench.tcl]
 source [file join $root tcl speccheck.tcl]
 source [file join $root tcl signoff.tcl]
 source [file join $root blocks vco_csr3 guardring_check.tcl]
+source [file join $root tcl pexcheck.tcl]
 source [file join $root blocks vco_csr3 bench.tcl]
 
 set layout_blocks {vco_csr3}
@@ -77,6 +78,28 @@ test "vco_csr3 fault: metal2 spacing cut to 0.10 um -> DRC fails on met2.2 only 
     set r [signoff::drc vco_csr3 $v]
     assert {[dict get $r count] > 0} "spacing cut ($desc) not caught"
     assert {[dict get $r rules] eq {{Metal2 spacing < 0.14um (met2.2)}}} "rules: [dict get $r rules]"
+}
+
+# RC extraction trusted only where it agrees with C-only extraction: total C per node (grounded
+# + coupling, sub-nodes summed back) within 5 % for every node; and the check is shown to catch
+# the known fault, the RC netlist without signoff::fixcap (coupling C counted twice). ~25 s.
+foreach blk $layout_blocks {
+    test "$blk RC extraction: total C per node within 5 % of the C-only extraction, every node; the uncorrected RC netlist fails" [string map [list @B@ $blk] {
+        layout_drawn @B@
+        set rc [dict get [signoff::pex @B@ RC] file]; set c [dict get [signoff::pex @B@ C] file]
+        set raw [dict get [signoff::pex @B@ RCraw] file]
+        set f [open $rc]; set t [read $f]; close $f
+        assert {[regexp -all -line {^R\S* } $t] > 20} "RC netlist has no resistance network"
+        assert {![regexp -line {^C\S* \S+ \S+ -} $t]} "negative capacitor in the RC netlist"
+        set r [pexcheck::compare $rc $c 5.0]
+        set n [llength [lsearch -all -index 4 [dict get $r rows] ok]]
+        puts -nonewline [format "(%d nodes, worst %.2f %%) " $n [dict get $r worst]]
+        assert {[dict get $r pass]} "\n[pexcheck::table $r]"
+        assert {$n >= 10} "too few nodes compared"
+        set r2 [pexcheck::compare $raw $c 5.0]
+        assert {![dict get $r2 pass]} "the check does not catch the double-counted RC netlist"
+        puts -nonewline [format "(uncorrected: worst %.0f %%) " [dict get $r2 worst]]
+    }]
 }
 
 # CI short form: capacitance-only extraction (the RC netlist of the VCO simulates about 6x slower:
