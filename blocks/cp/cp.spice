@@ -19,6 +19,8 @@
 * Bias: Iref from vdd through Rb (res_high_po_0p69, l = 39.7 um, ~19.9 kohm) into a low-voltage
 *   cascode diode whose cascode gate sits Rc (l = 11.9 um, ~6.2 kohm) above the mirror gate
 *   (nbc = nbg + Iref Rc); an nfet copy of Iref feeds the pfet diode the same way (Rcp).
+* Layout dummies: XRDa (l of Rb) and XRDb (l of Rcp), res_high_po at both ends of the resistor
+*   row, all terminals on vss: no electrical effect, listed because they are devices for LVS.
 .subckt cp vdd vss up upb dn dnb out
 * ---- nfet reference branch: vdd - Rb - nbc - Rc - nbg - cascode - mirror - vss
 XRb  vdd nbc vss sky130_fd_pr__res_high_po_0p69 l=39.7
@@ -29,6 +31,8 @@ XN1  nx1 nbg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XN2C pbc nbc nx2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XN2  nx2 nbg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XRcp pbg pbc vss sky130_fd_pr__res_high_po_0p69 l=11.9
+XRDa vss vss vss sky130_fd_pr__res_high_po_0p69 l=39.7
+XRDb vss vss vss sky130_fd_pr__res_high_po_0p69 l=11.9
 XP1C pbg pbc px1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5
 XP1  px1 pbg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5
 * ---- UP source (always on): vdd - source - cascode - pc ; steering pair pc -> out / vdum

@@ -1,0 +1,4 @@
+# mssf layout: drawn from blocks/mssf/mssf.spice by lb::draw (tcl/layout_blocks.tcl); see LAYOUT.md
+source [file join [file dirname [file normalize [info script]]] .. .. tcl layout_blocks.tcl]
+lb::draw mssf
+quit -noprompt

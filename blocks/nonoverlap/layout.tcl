@@ -1,0 +1,4 @@
+# nonoverlap layout: drawn from blocks/nonoverlap/nonoverlap.spice by lb::draw (tcl/layout_blocks.tcl); see LAYOUT.md
+source [file join [file dirname [file normalize [info script]]] .. .. tcl layout_blocks.tcl]
+lb::draw nonoverlap
+quit -noprompt

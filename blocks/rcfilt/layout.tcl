@@ -1,0 +1,4 @@
+# rcfilt layout: drawn from blocks/rcfilt/rcfilt.spice by lb::draw (tcl/layout_blocks.tcl); see LAYOUT.md
+source [file join [file dirname [file normalize [info script]]] .. .. tcl layout_blocks.tcl]
+lb::draw rcfilt
+quit -noprompt

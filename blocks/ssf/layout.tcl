@@ -1,0 +1,4 @@
+# ssf layout: drawn from blocks/ssf/ssf.spice by lb::draw (tcl/layout_blocks.tcl); see LAYOUT.md
+source [file join [file dirname [file normalize [info script]]] .. .. tcl layout_blocks.tcl]
+lb::draw ssf
+quit -noprompt

@@ -1,0 +1,308 @@
+# sentry-ring: the loop blocks (xor_pd, nonoverlap, mssf, ssf, pfd, cp, rcfilt) drawn in Magic
+# from their schematic netlists. Sourced inside Magic (sky130A) by blocks/<blk>/layout.tcl:
+#     source tcl/layout_blocks.tcl ; lb::draw <blk> ?options?
+# Every size (W, L of each MOS, l of each resistor, w/l and count of the MIM units) is READ from
+# blocks/<blk>/<blk>.spice: a re-sizing is a re-run of the script, not a redraw.
+#
+# Floorplan (the VCO's, tcl/layoutlib.tcl): bottom to top
+#   R row : res_high_po resistors (the schematic's dummies, all terminals on vss, at both ends)
+#   N row : nfets inside a closed p-tap ring (vss)
+#   P row : pfets inside an n-well with a closed n-tap ring (vdd)
+#   an outer closed p-tap ring around all rows; metal2 channel tracks above/below each row,
+#   metal3 columns for nets that span channels (and for every MIM net and pin).
+#   MIM array (tcl/mimarray.tcl) above the outer ring: its metal3 plate is vss, joined to the
+#   outer ring's top-left corner; each capacitor net reaches its metal3 column through
+#   metal4 bus -> metal5 -> metal4 drop -> via3.
+# Options (lb::draw blk ?key value ...?):
+#   match {{A B ..} ..}  devices drawn as one interleaved group (units A B C C B A A B C ..:
+#                        common centroid for each), with a dummy poly stripe at both ends
+#   order {names}        row order of the devices (default: netlist order)
+#   array 0|1            MIM units as a common-centroid array with a dummy ring (default 1);
+#                        0: the units side by side without dummies (a lone reservoir cap)
+#   wmaxf um             widest drawn finger; wider devices are equal parallel units (2.5)
+source [file join [file dirname [file normalize [info script]]] layoutlib.tcl]
+source [file join [file dirname [file normalize [info script]]] mimarray.tcl]
+namespace eval lb {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable gapd 0.6
+    variable gapr 0.9
+}
+# Netlist of .subckt blk: dict pins {..} devs {{name model nets params} ..}
+proc lb::readnet {file blk} {
+    set f [open $file]; set t [read $f]; close $f
+    set t [regsub -all {\n\+} $t " "]
+    set in 0; set devs {}; set pins {}
+    foreach line [split $t \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> nm rest]} { if {$nm eq $blk} { set in 1; set pins $rest }; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {![regexp -nocase {^x} $line]} continue
+        set tok [regexp -all -inline {\S+} $line]
+        set nets {}; set params {}; set model ""
+        foreach x [lrange $tok 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $x -> k v]} { dict set params [string tolower $k] $v } elseif {$model eq "" && [string match sky130_* $x]} { set model $x } elseif {$model eq ""} { lappend nets $x }
+        }
+        if {[dict exists $params m] && [dict get $params m] != 1} { error "lb::readnet: $blk [lindex $tok 0]: m=[dict get $params m] not supported, write the units" }
+        lappend devs [dict create name [lindex $tok 0] model $model nets $nets params $params]
+    }
+    if {!$in} { error "lb::readnet: no .subckt $blk in $file" }
+    return [dict create pins $pins devs $devs]
+}
+# one schematic MOS as n equal parallel units no wider than wmaxf (netgen adds parallel widths)
+proc lb::units {d wmaxf} {
+    set w [dict get $d params w]; set l [dict get $d params l]
+    lassign [dict get $d nets] nd ng ns nb
+    set n [expr {int(ceil(double($w)/$wmaxf - 1e-9))}]
+    while {abs(round(200.0*$w/$n) - 200.0*$w/$n) > 1e-6} { incr n }
+    set gen [dict get $d model]
+    if {$n <= 1} { return [list [list [dict get $d name] $gen [list w $w l $l] [list $nd $ng $ns]]] }
+    set r {}
+    for {set i 0} {$i < $n} {incr i} { lappend r [list [dict get $d name]_$i $gen [list w [expr {double($w)/$n}] l $l] [list $nd $ng $ns]] }
+    return $r
+}
+# Row spec of a list of MOS devices: groups interleaved (A B C C B A ...), dummy poly at their ends
+proc lb::mosrow {devs match rail wmaxf} {
+    set byname {}; foreach d $devs { dict set byname [dict get $d name] $d }
+    set done {}; set spec {}
+    foreach d $devs {
+        set nm [dict get $d name]
+        if {$nm in $done} continue
+        set grp {}
+        foreach g $match { if {$nm in $g} { set grp [lmap x $g {expr {[dict exists $byname $x] ? $x : [continue]}}]; break } }
+        if {$grp eq ""} { lappend spec {*}[units $d $wmaxf]; lappend done $nm; continue }
+        set us {}; set hmax 0; set lg 0
+        foreach x $grp {
+            lappend us [units [dict get $byname $x] $wmaxf]; lappend done $x
+            set dd [dict get $byname $x]
+            set hmax [expr {max($hmax, min([dict get $dd params w], $wmaxf))}]
+            set lg [dict get $dd params l]
+        }
+        set dum [list DUM_$nm dummypoly [list l $lg h [expr {$hmax+0.26}]] [list $rail]]
+        lappend spec $dum
+        # round r: members forward on even rounds, backward on odd rounds
+        set k [tcl::mathfunc::max {*}[lmap u $us {llength $u}]]
+        for {set r 0} {$r < $k} {incr r} {
+            set idx [expr {$r % 2 ? [lreverse [lsearch -all $us *]] : [lsearch -all $us *]}]
+            foreach i $idx { set u [lindex $us $i $r]; if {$u ne ""} { lappend spec $u } }
+        }
+        lappend spec $dum
+    }
+    return $spec
+}
+# Resistor row: schematic order, all-rail resistors (dummies) split to both ends
+proc lb::resrow {devs} {
+    set dum {}; set act {}
+    foreach d $devs {
+        lassign [dict get $d nets] a b
+        set gen [dict get $d model]
+        set e [list [dict get $d name] [string map {sky130_fd_pr__ ""} $gen] [list w [lb::resw $gen] l [dict get $d params l]] [list $a $b]]
+        set e [lreplace $e 1 1 $gen]
+        if {$a eq $b} { lappend dum $e } else { lappend act $e }
+    }
+    set h [expr {[llength $dum]/2}]
+    return [concat [lrange $dum 0 [expr {$h-1}]] $act [lrange $dum $h end]]
+}
+proc lb::resw {gen} {
+    foreach {s w} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} { if {[string match *_$s $gen]} { return $w } }
+    error "lb: resistor model $gen: no fixed width known"
+}
+# A metal3 column for net n even if it stays in one channel (pins, MIM nets)
+proc lb::forcecol {n} {
+    if {[dict exists $ll::cols $n]} return
+    set xs {}
+    dict for {ch cd} $ll::plan_chans { lassign $cd row dir; dict for {m l} [ll::row_nets $row $dir] { if {$m eq $n} { lappend xs {*}$l } } }
+    if {$xs eq ""} { error "lb::forcecol: net $n has no terminal" }
+    set l [lsort -real $xs]; set xm [expr {round([lindex $l [expr {[llength $l]/2}]]/0.05)*0.05}]
+    set taken [dict values $ll::cols]
+    for {set k 0} {1} {incr k} {
+        set cand [expr {$xm + (($k%2) ? -1 : 1)*(($k+1)/2)*$ll::cpitch}]
+        set ok [expr {$cand >= 0.0}]; foreach t $taken { if {abs($t-$cand) < $ll::cpitch-1e-6} { set ok 0; break } }
+        if {$ok} break
+    }
+    dict set ll::cols $n $cand
+    foreach k [dict keys $ll::ivals *,$n] { lassign [dict get $ll::ivals $k] a b; dict set ll::ivals $k [list [expr {min($a,$cand)}] [expr {max($b,$cand)}]] }
+}
+
+proc lb::draw {blk args} {
+    variable root; variable gapd; variable gapr
+    set o [dict merge {match {} order {} array 1 wmaxf 2.5} $args]
+    set out [expr {[info exists ::env(SIGNOFF_OUT)] ? $::env(SIGNOFF_OUT) : [file join $root build layout $blk]}]
+    file mkdir $out; cd $out
+    set net [readnet [file join $root blocks $blk $blk.spice] $blk]
+    set pins [dict get $net pins]
+    set N {}; set P {}; set R {}; set C {}
+    set devs [dict get $net devs]
+    if {[dict get $o order] ne ""} {
+        set byn {}; foreach d $devs { dict set byn [dict get $d name] $d }
+        set devs [concat [lmap x [dict get $o order] {dict get $byn $x}] [lmap d $devs {expr {[dict get $d name] in [dict get $o order] ? [continue] : $d}}]]
+    }
+    foreach d $devs {
+        switch -glob -- [dict get $d model] {
+            *nfet_01v8 { if {[lindex [dict get $d nets] 3] ne "vss"} { error "$blk [dict get $d name]: nfet body must be vss" }; lappend N $d }
+            *pfet_01v8 { if {[lindex [dict get $d nets] 3] ne "vdd"} { error "$blk [dict get $d name]: pfet body must be vdd" }; lappend P $d }
+            *res_high_po* { if {[lindex [dict get $d nets] 2] ne "vss"} { error "$blk [dict get $d name]: resistor body must be vss" }; lappend R $d }
+            *cap_mim_m3_1 { if {[lindex [dict get $d nets] 1] ne "vss"} { error "$blk [dict get $d name]: MIM bottom plate must be vss" }; lappend C $d }
+            default { error "$blk: unsupported device [dict get $d model] ([dict get $d name])" }
+        }
+    }
+    ::magic::load $blk -force
+    ::magic::snap internal
+    ::magic::drc off
+    set rows {}
+    if {[llength $R]} { dict set rows R [ll::row $blk R [resrow $R] $gapr] }
+    if {[llength $N]} { dict set rows N [ll::row $blk N [mosrow $N [dict get $o match] vss [dict get $o wmaxf]] $gapd] }
+    if {[llength $P]} { dict set rows P [ll::row $blk P [mosrow $P [dict get $o match] vdd [dict get $o wmaxf]] $gapd] }
+    set wmax 0.0; dict for {k r} $rows { set wmax [expr {max($wmax, [dict get $r w])}] }
+    set nr_x1 -1.0; set nr_x2 [expr {$wmax + 1.0}]; set pr_x1 -2.6
+    set chans {}; set rs {}
+    dict for {k r} $rows { dict set chans $k.dn [list $k down]; dict set chans $k.up [list $k up] }
+    dict set rs R.* [dict create vss [list $pr_x1]]
+    dict set rs N.* [dict create vss [list $pr_x1 $nr_x1]]
+    dict set rs P.* [dict create vdd [list $nr_x1] vss [list $pr_x1]]
+    ll::plan $chans $rs {vss}
+    # the MIM nets and every pin (but vss) get a metal3 column: the pin label sits on it
+    set capnets {}
+    foreach d $C { set n [lindex [dict get $d nets] 0]; if {$n ne "vss" && $n ni $capnets} { lappend capnets $n } }
+    set rimpins {}
+    foreach n [concat $capnets $pins] {
+        if {$n eq "vss"} continue
+        if {[llength [dict keys $ll::ivals *,$n]] == 0} {
+            # a pin with no terminal in any channel: vdd of a block whose pfets use it as body only
+            if {$n eq "vdd" && [llength $P]} { lappend rimpins $n; continue }
+            error "$blk: pin $n has no terminal"
+        }
+        forcecol $n
+    }
+    foreach ch [dict keys $chans] { set nt($ch) [ll::pack $ch] }
+    # y stacking
+    set y 0.0; set rings {}
+    if {[dict exists $rows R]} {
+        set yR [expr {$y + [ll::chan_height $nt(R.dn)]}]
+        set y [expr {$yR + [dict get $rows R h] + [ll::chan_height $nt(R.up)] + 0.8}]
+    } else { set y 0.8 }
+    if {[dict exists $rows N]} {
+        set pring_lo $y
+        set yN [expr {$pring_lo + 0.8 + [ll::chan_height $nt(N.dn)]}]
+        set pring_hi [expr {$yN + [dict get $rows N h] + [ll::chan_height $nt(N.up)] + 0.8}]
+        set y [expr {$pring_hi + 1.6}]
+    }
+    if {[dict exists $rows P]} {
+        set nring_lo $y
+        set yP [expr {$nring_lo + 0.8 + [ll::chan_height $nt(P.dn)]}]
+        set nring_hi [expr {$yP + [dict get $rows P h] + [ll::chan_height $nt(P.up)] + 0.8}]
+        set y [expr {$nring_hi + 1.6}]
+    } elseif {[dict exists $rows N]} {
+    } else { set y [expr {$y + 0.8}] }
+    dict for {k r} $rows { ll::place_row $k 0.0 [set y$k] }
+    dict for {k r} $rows {
+        ll::settracks $k.dn down [set y$k]
+        ll::settracks $k.up up [expr {[set y$k] + [dict get $r h]}]
+    }
+    set colspan [ll::wire]
+    if {[dict exists $rows N]} { ll::tapring p $nr_x1 $pring_lo $nr_x2 $pring_hi; dict set rings pring_n [list p $nr_x1 $pring_lo $nr_x2 $pring_hi] }
+    if {[dict exists $rows P]} {
+        ll::tapring n $nr_x1 $nring_lo $nr_x2 $nring_hi
+        ll::rect nwell [expr {$nr_x1-0.6}] [expr {$nring_lo-0.6}] [expr {$nr_x2+0.6}] [expr {$nring_hi+0.6}]
+        dict set rings nring_p [list n $nr_x1 $nring_lo $nr_x2 $nring_hi]
+    }
+    set xmax $nr_x2
+    dict for {k iv} $ll::ivals { set xmax [expr {max($xmax,[lindex $iv 1])}] }
+    dict for {n x} $ll::cols { set xmax [expr {max($xmax,$x)}] }
+    set pr_y1 -1.0; set pr_x2 [expr {$xmax + 1.4}]; set pr_y2 $y
+    ll::tapring p $pr_x1 $pr_y1 $pr_x2 $pr_y2
+    dict set rings pring_core [list p $pr_x1 $pr_y1 $pr_x2 $pr_y2]
+    # columns of the MIM nets and pins run up to the top ring (pin labels there, on the edge)
+    set ytop [expr {$pr_y2 + 1.2}]
+    # the vss strap of the MIM plate runs up the outer ring's left side: keep the columns clear
+    dict for {n x} $ll::cols { if {$x < $pr_x1 + 1.3} { error "$blk: column of $n at x $x too close to the left ring side" } }
+    foreach n [concat $capnets $pins] {
+        if {$n eq "vss" || ![dict exists $ll::cols $n]} continue
+        set xc [dict get $ll::cols $n]; lassign [dict get $colspan $n] lo hi
+        ll::rect metal3 [expr {$xc-0.2}] $hi [expr {$xc+0.2}] $ytop
+        dict set colspan $n [list $lo $ytop]
+    }
+    set mimd {}
+    if {[llength $C]} {
+        # the MIM array above the block
+        set counts {}; set uw {}; set dummies 0
+        foreach d $C {
+            set n [lindex [dict get $d nets] 0]
+            lappend uw "[dict get $d params w] [dict get $d params l]"
+            if {$n eq "vss"} { incr dummies; continue }
+            dict incr counts $n
+        }
+        set uw [lsort -unique $uw]
+        if {[llength $uw] != 1} { error "$blk: MIM units of more than one size: $uw" }
+        lassign [lindex $uw 0] w l
+        if {[dict get $o array]} { set pat [mim::pattern $counts 1] } else { set pat [list [dict keys $counts]] }
+        set nd 0; foreach row $pat { foreach e $row { if {$e eq "D"} { incr nd } } }
+        if {$nd != $dummies} { error "$blk: the array needs $nd dummy units, the schematic lists $dummies (cap_mim_m3_1 vss vss)" }
+        set nn [llength [mim::nets $pat]]
+        set ylev {}; set i 0
+        foreach n [mim::nets $pat] { dict set ylev $n [expr {$ytop + 1.6 + $i*3.4}]; incr i }
+        set ya [expr {$ytop + 1.6 + $nn*3.4 + 0.6}]
+        # the buses left of the ring's left side (clear of every column's metal4 pad)
+        set xa [expr {$pr_x1 + 1.0}]
+        set mimd [mim::draw $pat $w $l $xa $ya]
+        foreach n [mim::nets $pat] {
+            set xc [dict get $ll::cols $n]
+            ll::rect metal3 [expr {$xc-0.2}] $ytop [expr {$xc+0.2}] [expr {[dict get $ylev $n]+0.3}]
+        }
+        mim::connect $mimd $ylev $ll::cols
+        # bottom plate to the outer ring's top-left corner: via1 + via2 on the ring, metal3 up
+        ll::via1 [expr {$pr_x1+0.3}] $pr_y2
+        ll::via2 [expr {$pr_x1+0.3}] $pr_y2
+        ll::rect metal3 [expr {$pr_x1+0.1}] $pr_y2 [expr {$pr_x1+0.5}] [expr {$ya+0.4}]
+        ll::rect metal3 [expr {min($pr_x1,$xa)+0.1}] [expr {$ya-0.4}] [expr {max($pr_x1,$xa)+1.0}] [expr {$ya+0.4}]
+        foreach n [mim::nets $pat] {
+            set xb [dict get $mimd bus $n]; set yl [dict get $mimd buslo $n]
+            ll::pin $n metal4 [expr {$xb-0.1}] [expr {$yl-0.1}] [expr {$xb+0.1}] [expr {$yl+0.1}]
+        }
+        mim::sidecar [file join $out $blk.mim.tcl] $mimd
+    }
+    # pins (subckt order)
+    set i 1
+    foreach p $pins {
+        if {$p in $rimpins} {
+            ll::pin $p metal1 [expr {$nr_x1-0.2}] [expr {$nring_lo-0.2}] [expr {$nr_x1+0.2}] [expr {$nring_lo+0.2}] $i
+        } elseif {$p eq "vss"} {
+            ll::pin vss metal1 [expr {$pr_x1-0.2}] [expr {$pr_y1-0.2}] [expr {$pr_x1+0.2}] [expr {$pr_y1+0.2}] $i
+        } else {
+            set xc [dict get $ll::cols $p]; lassign [dict get $colspan $p] lo hi
+            ll::pin $p metal3 [expr {$xc-0.2}] [expr {$hi-0.4}] [expr {$xc+0.2}] $hi $i
+        }
+        incr i
+    }
+    set named $pins
+    foreach k [dict keys $ll::ivals] { set n [lindex [split $k ,] 1]; if {$n ni $named} { ll::netlabel $n; lappend named $n } }
+    ll::sidecar [file join $out $blk.route.tcl] $rings
+    ::magic::select top cell
+    ::magic::drc on
+    ::magic::save $blk
+    ::magic::gds write $blk
+    puts "DRAWN $blk bbox [::magic::box values] cols $ll::cols"
+    return [dict create rows $rows mim $mimd]
+}
+
+# ---------------------------------------------------------------- outside Magic (tclsh, with tcl/signoff.tcl)
+# LVS as signoff::lvs, but the schematic's fixed-width resistors (res_high_po_0p69 ...) are written
+# as the generic device with its width, as signoff::extract writes the layout's (same kit model:
+# libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice); the mapped copy is
+# build/layout/BLK/BLK_sch.spice. Same result dict as signoff::lvs.
+proc lb::lvs {blk {mag ""}} {
+    variable root
+    set d [signoff::dir $blk]
+    if {$mag eq ""} { set mag [file join $d $blk.mag] }
+    set cell [file rootname [file tail $mag]]
+    set lay [signoff::extract $blk $mag]
+    set sch [signoff::wr [file join $d ${blk}_sch.spice] [signoff::generic_res [signoff::rd [file join $root blocks $blk $blk.spice]]]]
+    set rep [file join [file dirname $mag] ${cell}_lvs.report]
+    set setup [file join [signoff::pdk] libs.tech netgen sky130A_setup.tcl]
+    catch {exec netgen -batch lvs [list $lay $blk] [list $sch $blk] $setup $rep < /dev/null >& [file rootname $rep].log}
+    set t [signoff::rd $rep]
+    set unique [regexp {Circuits match uniquely} $t]
+    set perr [regexp {Property errors were found} $t]
+    set lines [regexp -all -inline -line {^(?:Circuits match uniquely|Netlists do not match|Circuits do not match|Property errors were found|Top level cell failed pin matching|Final result:).*$} $t]
+    return [dict create pass [expr {$unique && !$perr}] unique $unique property_errors $perr lines $lines report $rep layout $lay]
+}
