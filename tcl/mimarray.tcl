@@ -164,7 +164,9 @@ proc mim::draw {rows w l x0 y0 {prefix CU}} {
         }
     }
     return [dict create units $units px $px py $py box [list $ax1 $ay1 $ax2 $ay2] lines $lines bus $bus \
-        buslo $lo bushi $hi off $off nets $nets cell $cd rows $rows w $w l $l gap $gap]
+        buslo $lo bushi $hi off $off nets $nets cell $cd rows $rows w $w l $l gap $gap \
+        bridge [list [expr {$tx2/200.0 - 0.5 - $kxc}] [expr {$sx2/200.0 - $kxc}]] \
+        tabbase [expr {$ty2/200.0 - 0.2 - $kyc}] khalf [list [expr {($kx2-$kx1)/400.0}] [expr {($ky2-$ky1)/400.0}]]]
 }
 proc mim::_ext {rs} { set a 1e9; set b 1e9; set c -1e9; set d -1e9; foreach r $rs { lassign $r p q s t; set a [expr {min($a,$p)}]; set b [expr {min($b,$q)}]; set c [expr {max($c,$s)}]; set d [expr {max($d,$t)}] }; return [list $a $b $c $d] }
 # x of the leftmost bus for an array at x0 with k nets (the caller keeps the buses clear)
@@ -190,7 +192,7 @@ proc mim::connect {a ylev xcol} {
 proc mim::sidecar {file a} {
     set f [open $file w]
     puts $f "# written by the layout script: MIM array geometry (um)"
-    foreach k {units px py box lines bus off nets rows w l gap} { puts $f [list set $k [dict get $a $k]] }
+    foreach k {units px py box lines bus off nets rows w l gap bridge tabbase khalf} { puts $f [list set $k [dict get $a $k]] }
     close $f
 }
 
