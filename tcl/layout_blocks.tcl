@@ -126,7 +126,7 @@ proc lb::forcecol {n} {
 
 proc lb::draw {blk args} {
     variable root; variable gapd; variable gapr
-    set o [dict merge {match {} order {} array 1 wmaxf 2.5} $args]
+    set o [dict merge {match {} order {} array 1 wmaxf 2.5 mim right} $args]
     set out [expr {[info exists ::env(SIGNOFF_OUT)] ? $::env(SIGNOFF_OUT) : [file join $root build layout $blk]}]
     file mkdir $out; cd $out
     set net [readnet [file join $root blocks $blk $blk.spice] $blk]
@@ -165,7 +165,8 @@ proc lb::draw {blk args} {
     set capnets {}
     foreach d $C { set n [lindex [dict get $d nets] 0]; if {$n ne "vss" && $n ni $capnets} { lappend capnets $n } }
     set rimpins {}
-    foreach n [concat $capnets $pins] {
+    set side [expr {[dict get $o mim] eq "right"}]
+    foreach n [concat [expr {$side ? {} : $capnets}] $pins] {
         if {$n eq "vss"} continue
         if {[llength [dict keys $ll::ivals *,$n]] == 0} {
             # a pin with no terminal in any channel: vdd of a block whose pfets use it as body only
@@ -173,6 +174,22 @@ proc lb::draw {blk args} {
             error "$blk: pin $n has no terminal"
         }
         forcecol $n
+    }
+    # right edge of the wiring (before any MIM stub)
+    set xpre $nr_x2
+    dict for {k iv} $ll::ivals { set xpre [expr {max($xpre,[lindex $iv 1])}] }
+    dict for {n x} $ll::cols { set xpre [expr {max($xpre,$x)}] }
+    # mim right: each MIM net leaves on one of its metal2 tracks, extended right through the ring
+    # side to its metal4 bus left of the array (the stub's end is set once the bus x is known)
+    set stubk {}
+    if {$side} {
+        foreach n $capnets {
+            set k [lindex [lsort [dict keys $ll::ivals *,$n]] end]
+            if {$k eq ""} { error "$blk: MIM net $n has no track" }
+            lassign [dict get $ll::ivals $k] a b
+            dict set ll::ivals $k [list $a [expr {$xpre + 100.0}]]
+            dict set stubk $n $k
+        }
     }
     foreach ch [dict keys $chans] { set nt($ch) [ll::pack $ch] }
     # y stacking
@@ -199,6 +216,13 @@ proc lb::draw {blk args} {
         ll::settracks $k.dn down [set y$k]
         ll::settracks $k.up up [expr {[set y$k] + [dict get $r h]}]
     }
+    set pr_x2 [expr {$xpre + 1.4}]
+    if {$side && [llength $capnets]} {
+        set nn [llength $capnets]
+        set xa [expr {$pr_x2 + 0.5 + 0.7 + 1.5 + $mim::bw/2 + ($nn-1)*$mim::bp}]
+        foreach n [lsort $capnets] { set busx($n) [expr {$xa - 1.5 - $mim::bw/2 - ($nn-1-[lsearch [lsort $capnets] $n])*$mim::bp}] }
+        foreach n $capnets { set k [dict get $stubk $n]; lassign [dict get $ll::ivals $k] a b; dict set ll::ivals $k [list $a $busx($n)] }
+    }
     set colspan [ll::wire]
     if {[dict exists $rows N]} { ll::tapring p $nr_x1 $pring_lo $nr_x2 $pring_hi; dict set rings pring_n [list p $nr_x1 $pring_lo $nr_x2 $pring_hi] }
     if {[dict exists $rows P]} {
@@ -206,10 +230,7 @@ proc lb::draw {blk args} {
         ll::rect nwell [expr {$nr_x1-0.6}] [expr {$nring_lo-0.6}] [expr {$nr_x2+0.6}] [expr {$nring_hi+0.6}]
         dict set rings nring_p [list n $nr_x1 $nring_lo $nr_x2 $nring_hi]
     }
-    set xmax $nr_x2
-    dict for {k iv} $ll::ivals { set xmax [expr {max($xmax,[lindex $iv 1])}] }
-    dict for {n x} $ll::cols { set xmax [expr {max($xmax,$x)}] }
-    set pr_y1 -1.0; set pr_x2 [expr {$xmax + 1.4}]; set pr_y2 $y
+    set pr_y1 -1.0; set pr_y2 $y
     ll::tapring p $pr_x1 $pr_y1 $pr_x2 $pr_y2
     dict set rings pring_core [list p $pr_x1 $pr_y1 $pr_x2 $pr_y2]
     # columns of the MIM nets and pins run up to the top ring (pin labels there, on the edge)
@@ -238,6 +259,23 @@ proc lb::draw {blk args} {
         if {[dict get $o array]} { set pat [mim::pattern $counts 1] } else { set pat [list [dict keys $counts]] }
         set nd 0; foreach row $pat { foreach e $row { if {$e eq "D"} { incr nd } } }
         if {$nd != $dummies} { error "$blk: the array needs $nd dummy units, the schematic lists $dummies (cap_mim_m3_1 vss vss)" }
+        if {$side} {
+            if {[lsort [mim::nets $pat]] ne [lsort $capnets]} { error "$blk: MIM nets [mim::nets $pat] vs $capnets" }
+            set mimd [mim::draw $pat $w $l $xa [expr {$pr_y1 - 0.3}]]
+            foreach n $capnets {
+                set xb [dict get $mimd bus $n]
+                if {abs($xb - $busx($n)) > 1e-6} { error "$blk: bus of $n at $xb, stub to $busx($n)" }
+                set yt [dict get $ll::tracks [dict get $stubk $n]]
+                ll::via2 $xb $yt
+                ll::rect metal3 [expr {$xb-0.2}] [expr {$yt-0.3}] [expr {$xb+0.2}] [expr {$yt+0.3}]
+                ll::rect via3 [expr {$xb-0.16}] [expr {$yt-0.16}] [expr {$xb+0.16}] [expr {$yt+0.16}]
+                ll::rect metal4 [expr {$xb-$mim::bw/2}] [expr {min($yt,[dict get $mimd buslo $n])-0.4}] [expr {$xb+$mim::bw/2}] [expr {max($yt,[dict get $mimd bushi $n])+0.8}]
+            }
+            # bottom plate to the outer ring's bottom-right corner: via1 + via2 on the ring, metal3 across
+            ll::via1 $pr_x2 [expr {$pr_y1+0.3}]
+            ll::via2 $pr_x2 [expr {$pr_y1+0.3}]
+            ll::rect metal3 [expr {$pr_x2-0.2}] [expr {$pr_y1}] [expr {$xa+1.0}] [expr {$pr_y1+0.5}]
+        } else {
         set nn [llength [mim::nets $pat]]
         set ylev {}; set i 0
         foreach n [mim::nets $pat] { dict set ylev $n [expr {$ytop + 1.6 + $i*3.4}]; incr i }
@@ -255,10 +293,8 @@ proc lb::draw {blk args} {
         ll::via2 [expr {$pr_x1+0.3}] $pr_y2
         ll::rect metal3 [expr {$pr_x1+0.1}] $pr_y2 [expr {$pr_x1+0.5}] [expr {$ya+0.4}]
         ll::rect metal3 [expr {min($pr_x1,$xa)+0.1}] [expr {$ya-0.4}] [expr {max($pr_x1,$xa)+1.0}] [expr {$ya+0.4}]
-        foreach n [mim::nets $pat] {
-            set xb [dict get $mimd bus $n]; set yl [dict get $mimd buslo $n]
-            ll::pin $n metal4 [expr {$xb-0.1}] [expr {$yl-0.1}] [expr {$xb+0.1}] [expr {$yl+0.1}]
         }
+        # (no label on the buses: a second label of the same name would let Magic join an opened net by name)
         mim::sidecar [file join $out $blk.mim.tcl] $mimd
     }
     # pins (subckt order)
@@ -279,6 +315,9 @@ proc lb::draw {blk args} {
     ll::sidecar [file join $out $blk.route.tcl] $rings
     set f [open [file join $out $blk.lb.tcl] w]
     puts $f "# written by lb::draw: metal3 columns (net -> x), their top ytop, the outer ring (um)"
+    set stubs {}
+    dict for {n k} $stubk { dict set stubs $n [list [dict get $ll::tracks $k] $pr_x2 [lindex [dict get $ll::ivals $k] 1]] }
+    puts $f [list set stubs $stubs]
     puts $f [list set cols $ll::cols]; puts $f [list set ytop $ytop]; puts $f [list set ring [list $pr_x1 $pr_y1 $pr_x2 $pr_y2]]
     close $f
     ::magic::select top cell
@@ -372,11 +411,12 @@ proc lb::capm_cut {blk} {
     set e "r mimcap [expr {$xc-$hx+0.5}] [expr {$ynext-1.5}] [expr {$xc-$hx+2.5}] [expr {$ynext-0.5}] paint"
     return [list [signoff::variant $blk capmcut $e] "capm bar 0.50 um from the capm of unit (2,1)"]
 }
-# the column of `net` cut just above the outer ring (devices below, pin and MIM above)
-proc lb::col_open {blk net} {
+# the MIM net `net` opened: its metal2 stub cut just outside the outer ring's right side
+# (the devices and the pin on one side, the capacitor on the other)
+proc lb::stub_open {blk net} {
     set ns [side $blk lb]
-    set x [dict get [set ${ns}::cols] $net]; set yt [lindex [set ${ns}::ring] 3]
-    return [signoff::variant $blk open_$net "r metal3 [expr {$x-0.3}] [expr {$yt+0.4}] [expr {$x+0.3}] [expr {$yt+0.8}] erase"]
+    lassign [dict get [set ${ns}::stubs] $net] y x1 x2
+    return [signoff::variant $blk open_$net "r metal2 [expr {$x1+0.5}] [expr {$y-0.3}] [expr {$x1+0.9}] [expr {$y+0.3}] erase"]
 }
 # nets a and b shorted above the outer ring: a metal2 bar between their metal3 columns
 proc lb::col_short {blk a b} {

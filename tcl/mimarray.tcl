@@ -238,11 +238,11 @@ dbu = ly.dbu
 def reg(l, d):
     li = ly.find_layer(l, d)
     return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
-capm = reg(89, 44); m3 = reg(70, 20); v3 = reg(70, 44) - capm; m4 = reg(71, 20); v4 = reg(71, 44); m5 = reg(72, 20)
+capm = reg(89, 44); m2 = reg(69, 20); v2 = reg(69, 44); m3 = reg(70, 20); v3 = reg(70, 44) - capm; m4 = reg(71, 20); v4 = reg(71, 44); m5 = reg(72, 20)
 want = dict(zip(nets.split(','), [int(x) for x in counts.split(',')])) if nets else {}
-# text labels on metal4/metal5 (drawing, label and pin purposes) name the top-plate nets
+# text labels on metal2..metal5 (drawing, label and pin purposes) name the top-plate nets
 texts = []
-for (l, d) in ((71, 5), (71, 16), (71, 20), (72, 5), (72, 16), (72, 20)):
+for (l, d) in [(m, p) for m in (69, 70, 71, 72) for p in (5, 16, 20)]:
     li = ly.find_layer(l, d)
     if li is None: continue
     it = top.begin_shapes_rec(li)
@@ -259,10 +259,14 @@ print("UNITS %d" % len(units))
 m4p = list(m4.each())
 def idx_of(polys, reg1):
     return [i for i, p in enumerate(polys) if not (db.Region(p) & reg1).is_empty()]
-# connectivity: union-find over metal4 polygons, metal5 polygons, metal3 polygons
-m5p = list(m5.each()); m3p = list(m3.each())
-nodes = [('m3', p) for p in m3p] + [('m4', p) for p in m4p] + [('m5', p) for p in m5p]
-par = list(range(len(nodes)))
+# connectivity: union-find over metal2..metal5 polygons through via2, via3 (outside capm), via4
+m2p = list(m2.each()); m3p = list(m3.each()); m5p = list(m5.each())
+layers = [('m2', m2p), ('m3', m3p), ('m4', m4p), ('m5', m5p)]
+base = {}; nodes = 0
+for k, lst in layers:
+    base[k] = nodes; nodes += len(lst)
+plist = dict(layers)
+par = list(range(nodes))
 def find(i):
     while par[i] != i:
         par[i] = par[par[i]]; i = par[i]
@@ -270,23 +274,24 @@ def find(i):
 def union(a, b):
     a, b = find(a), find(b)
     if a != b: par[a] = b
-off4 = len(m3p); off5 = off4 + len(m4p)
-for via, (la, oa, pa), (lb, ob, pb) in ((v3, ('m3', 0, m3p), ('m4', off4, m4p)), (v4, ('m4', off4, m4p), ('m5', off5, m5p))):
+for via, la, lb in ((v2, 'm2', 'm3'), (v3, 'm3', 'm4'), (v4, 'm4', 'm5')):
     for v in via.each():
         vr = db.Region(v)
-        ia = [oa + i for i, p in enumerate(pa) if p.bbox().overlaps(v.bbox()) and not (db.Region(p) & vr).is_empty()]
-        ib = [ob + i for i, p in enumerate(pb) if p.bbox().overlaps(v.bbox()) and not (db.Region(p) & vr).is_empty()]
+        ia = [base[la] + i for i, p in enumerate(plist[la]) if p.bbox().overlaps(v.bbox()) and not (db.Region(p) & vr).is_empty()]
+        ib = [base[lb] + i for i, p in enumerate(plist[lb]) if p.bbox().overlaps(v.bbox()) and not (db.Region(p) & vr).is_empty()]
         for a in ia:
             for b in ib: union(a, b)
+off4 = base['m4']
 # net name of a node: a label inside one of its polygons
 name = {}
+lk = {69: 'm2', 70: 'm3', 71: 'm4', 72: 'm5'}
 for s, x, y, l in texts:
     pt = db.Point(x, y)
-    base, lst = (off4, m4p) if l == 71 else (off5, m5p)
-    for i, p in enumerate(lst):
+    k = lk[l]
+    for i, p in enumerate(plist[k]):
         if p.bbox().contains(pt) and p.inside(pt):
-            name.setdefault(find(base + i), s)
-bot = set(find(i) for i, p in enumerate(m3p) if not (db.Region(p) & capm).is_empty())
+            name.setdefault(find(base[k] + i), s)
+bot = set(find(base['m3'] + i) for i, p in enumerate(m3p) if not (db.Region(p) & capm).is_empty())
 info = []
 for u in units:
     ur = db.Region(u)
