@@ -6,6 +6,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
+.PHONY: report release
 .PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report jitter check ranking signoff signoff-pex signoff-test layout-report jitter-study test clean
 
 all: deps spec calc benches ## main job: full comparison ending in reports/ranking.md
@@ -79,6 +80,19 @@ check: ## specification check over every measured figure -> reports/spec-check.m
 
 ranking: ## area ranking of the three rivals -> reports/ranking.md
 	@$(TCLSH) tcl/ranking.tcl reports/ranking.md
+
+report: ## reports/spec-check.md and reports/ranking.md from build/results (what CI compares)
+	-@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md -quiet 1
+	@$(TCLSH) tcl/ranking.tcl reports/ranking.md
+
+unmet: ## print the one list of unmet figures (spec/unmet.tcl)
+	@$(TCLSH) tcl/release.tcl -list-only
+
+strict: ## strict check: every FAIL listed in spec/unmet.tcl, no listed row passing (what CI asserts)
+	@$(TCLSH) tcl/speccheck.tcl -unmet spec/unmet.tcl -quiet 1
+
+release: ## tag a release; refuses (prints the list) while spec/unmet.tcl holds a row
+	@$(TCLSH) tcl/release.tcl
 
 LAYOUT_BLOCKS := vco_csr3 div48
 

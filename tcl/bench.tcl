@@ -48,9 +48,36 @@ proc bench::deck {template out corner {subs {}}} {
     file mkdir [file dirname $out]
     # one ngspice thread per process: several processes run in parallel instead
     set f [open [file join [file dirname $out] .spiceinit] w]; puts $f "set num_threads=1"; close $f
+    # an unchanged deck (same text, same included netlists) keeps the result of its last run
+    if {[stamp $out $text] ne [_slurp [file rootname $out].done]} {
+        file delete -force [file rootname $out].meas [file rootname $out].done [file rootname $out].rc
+    }
     set f [open $out w]; puts -nonewline $f $text; close $f
-    file delete -force [file rootname $out].meas
     return $out
+}
+proc bench::_slurp {f} { if {![file exists $f]} { return "" }; set c [open $f]; set t [read $c]; close $c; return $t }
+# What a run's result depends on: the deck's text and the text of every netlist it .includes.
+proc bench::stamp {deck {text ""}} {
+    if {$text eq ""} { set text [_slurp $deck] }
+    set s $text
+    foreach {m inc} [regexp -all -inline -line -nocase {^\.include\s+(\S+)} $text] {
+        if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $deck] $inc] }
+        append s "\n=== $inc\n" [_slurp $inc]
+    }
+    return $s
+}
+# Result cache of the test suite (tests/run.tcl): a deck whose stamp matches its .done file was
+# run already with exactly these inputs: its .meas/.log are its result, it is not run again.
+# In plan mode (bench::plan 1) bench::run runs nothing: it collects the jobs that are not cached
+# and stops the caller with BENCH-PLAN, so the runner can start every independent simulation of
+# the suite at once and let the tests read the results afterwards.
+namespace eval bench {
+    # (kept when this file is sourced again by a test in plan mode)
+    if {![info exists ::bench::planning]} { variable planning 0; variable planned {} }
+}
+proc bench::cached {j} {
+    set d [dict get $j deck]
+    expr {[file exists [file rootname $d].done] && [stamp $d] eq [_slurp [file rootname $d].done]}
 }
 
 proc bench::ncores {} {
@@ -98,7 +125,22 @@ proc bench::read_meas {file keys} {
 proc bench::run {jobs args} {
     set opt [dict merge [dict create -jobs [ncores] -timeout 3600 -quiet 0] $args]
     variable state; array unset state
-    set queue $jobs; set running 0; set results {}
+    set queue {}; set running 0; set results {}
+    foreach j $jobs {
+        if {[cached $j]} {
+            set r [_judge $j [_slurp [file rootname [dict get $j deck]].rc] 0]; dict set r cached 1
+            dict set results [dict get $j name] $r
+            if {![dict get $opt -quiet]} {
+                puts [format "  %-34s %-14s %s %s" [dict get $j bench] [dict get $j corner] [dict get $r status] \
+                          [expr {[dict get $r status] eq "PASS" ? "(result of this suite's run)" : [dict get $r cause]}]]
+            }
+        } else { lappend queue $j }
+    }
+    variable planning
+    if {$planning && [llength $queue]} {
+        variable planned; lappend planned {*}$queue
+        error "BENCH-PLAN: [llength $queue] jobs planned"
+    }
     set ::bench::done 0
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < [dict get $opt -jobs]} {
@@ -120,6 +162,11 @@ proc bench::run {jobs args} {
             unset state($ch); incr running -1
             set r [_judge $j [string map {EOF ""} $out] [expr {([clock milliseconds]-$t0)/1000.0}]]
             dict set results [dict get $j name] $r
+            # a finished run (not a timeout: that depends on the machine) is the result of this deck
+            if {![string match "*timed out*" [dict get $r cause]]} {
+                set f [open [file rootname [dict get $j deck]].done w]; puts -nonewline $f [stamp [dict get $j deck]]; close $f
+                set rcl rc=1; regexp {rc=[0-9]+} $out rcl; set f [open [file rootname [dict get $j deck]].rc w]; puts $f $rcl; close $f
+            }
             if {![dict get $opt -quiet]} {
                 puts [format "  %-34s %-14s %s %s" [dict get $j bench] [dict get $j corner] [dict get $r status] \
                           [expr {[dict get $r status] eq "PASS" ? "([dict get $r secs] s)" : [dict get $r cause]}]]

@@ -89,7 +89,27 @@ if {[llength $drawn]} {
     puts $f "| block | w x h (um) | um2 | mm2 |\n|---|---|---|---|"
     foreach l $drawn { puts $f $l }
 } else { puts $f "None drawn in this build (run make signoff)." }
-puts $f "\n## Rows passing, with margin\n"
-foreach t $table { puts $f "- [lindex $t 0]: [expr {[llength [lindex $t 5]] ? [join [lindex $t 5] {; }] : "none measured"}]" }
+# worst margin of every row for each rival (its own rows and the shared VCO/divider rows),
+# Monte Carlo and corners together; "-" = not measured
+puts $f "\n## Worst margin per row (positive = passes; over every corner and Monte Carlo seed)\n"
+puts $f "| loop | [join [spec::ids] { | }] |"
+puts $f "|---|[string repeat ---| [llength [spec::ids]]]"
+foreach t $table {
+    set dut [lindex $t 0]; set cells {}
+    foreach id [spec::ids] {
+        set worst ""; set wc ""; set nv 0
+        foreach l [dict get $res lines] {
+            lassign $l row d corner brief lim v mg verdict
+            if {$row ne $id || ($d ne $dut && ![string match vco* $d])} continue
+            if {$verdict eq "FAIL" && ![string is double -strict $mg]} { incr nv; continue }
+            if {![string is double -strict $mg]} continue
+            if {$worst eq "" || $mg < $worst} { set worst $mg; set wc [expr {$d eq $dut ? $corner : "$d $corner"}] }
+        }
+        set cell [expr {$worst eq "" ? "-" : "[speccheck::fmtnum $worst] ($wc)"}]
+        if {$nv} { append cell " + $nv with no value" }
+        lappend cells $cell
+    }
+    puts $f "| $dut | [join $cells { | }] |"
+}
 close $f
 puts "ranking: wrote $out"

@@ -149,6 +149,8 @@ proc jit::main {argv} {
             default {
                 set l [dict get $j loop]; set lab [dict get $j label]
                 set fault [expr {$lab ne $l}]
+                # a planted fault is recorded under its own dut name (loop_a+c2cut), never as the design
+                if {$fault} { set l $l+[string range $lab [string length $l]+1 end] }
                 set file [expr {$fault ? $ff : $rf}]
                 if {$ok} {
                     set fom [fom [dict get $v tie_ps] [dict get $v power]]

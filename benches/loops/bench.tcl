@@ -132,7 +132,8 @@ proc loops::floor_job {corner tag {vnet ""}} {
 }
 proc loops::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -loops $loops::loops -corners "" -tag "" -vco "" -override {}] [lrange $argv 1 end]]
+    # -fault NAME: a planted-fault run; its rows are recorded under dut <loop>+NAME (never the design)
+    set opt [dict merge [dict create -loops $loops::loops -corners "" -tag "" -vco "" -override {} -fault ""] [lrange $argv 1 end]]
     set plan {}
     switch -- $mode {
         ci {
@@ -167,6 +168,7 @@ proc loops::main {argv} {
         set r [dict get $res [dict get $j name]]; set v [dict get $r values]
         set l [dict get $j loop]; set c [dict get $j corner]
         set note "band [dict get $j band], divider [dict get $j div]"
+        if {[dict get $opt -fault] ne ""} { set l $l+[dict get $opt -fault]; append note "; PLANTED FAULT [dict get $opt -fault]" }
         if {[dict get $r status] ne "PASS"} {
             foreach row [concat {lock spur power} [expr {[dict get $j phase] ? "bw" : ""}]] { bench::record $rf $row $l $c "" [dict get $r cause] }
         } else {

@@ -1,0 +1,2 @@
+# test case: an empty list
+namespace eval unmet { variable rows {} }
