@@ -73,6 +73,68 @@ proc pexcheck::table {r} {
     append t [format "worst |diff| %.2f %% (tolerance %.1f %%): %s\n" [dict get $r worst] [dict get $r tol] [expr {[dict get $r pass] ? "PASS" : "FAIL"}]]
     return $t
 }
+
+# ---- device vs wiring capacitance of chosen nodes (layout figure of merit) ----
+# Device C of a node: from the devices of an extracted netlist (ngspice, BSIM4 operating-point
+# values), the gate capacitance cgg of every device whose gate is on the node plus, for every
+# drain / source on it, the junction capacitance (capbd / capbs) and the gate overlap
+# capacitance (cgdo / cgso, counted once: no Miller doubling).
+# Operating point: tt, 27 C, vdd 1.8 V, vcont 0.9 V, band MSB on, the rest off; a ring has no
+# stable state, so .op finds it at its switching point, all ring nodes equal.
+# Wiring C of a node: the total extracted capacitance on it (pexcheck::totals, C-only netlist).
+# Returns dict node -> {dev wire} (F). dir: a work folder.
+proc pexcheck::devcap {netlist cell nodes dir} {
+    file mkdir $dir
+    set pins {}; set devs {}
+    foreach l [lines $netlist] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $l -> ps]} { set pins $ps }
+        if {[regexp -nocase {^(x\S+)\s+(.*)$} $l -> name rest]} {
+            set ws {}; foreach w $rest { if {[string first = $w] >= 0} break; lappend ws $w }
+            set model [lindex $ws end]
+            if {[regexp {(nfet|pfet)} $model]} { lappend devs [list [string tolower $name] $model {*}[lrange $ws 0 3]] }
+        }
+    }
+    set bits [lsort -decreasing -dictionary [lsearch -all -inline -regexp $pins {^b[0-9]+$}]]
+    set src ""
+    foreach p $pins {
+        switch -regexp -- $p {
+            {^vdd$} { append src "Vvdd vdd 0 1.8\n" }
+            {^vss$} { }
+            {^vcont$} { append src "Vvc vcont 0 0.9\n" }
+            {^b[0-9]+$} { append src "V$p $p 0 [expr {$p eq [lindex $bits 0] ? 1.8 : 0}]\n" }
+            {^out$} { }
+            default { error "pexcheck::devcap: no stimulus for pin $p" }
+        }
+    }
+    set conn [lmap p $pins {expr {$p eq "vss" ? 0 : $p}}]
+    set probes {}; set want {}
+    foreach d $devs {
+        lassign $d name model dn gn sn bn
+        set m "@m.x1.$name.m$model"
+        foreach {t n pars} [list g $gn cgg d $dn {capbd cgdo} s $sn {capbs cgso}] {
+            if {$n in $nodes} { foreach par $pars { lappend probes "$m\[$par\]"; lappend want [list $n "$m\[$par\]"] } }
+        }
+    }
+    set deck "* device capacitance probe (tcl/pexcheck.tcl)\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include [file normalize $netlist]\n.temp 27\n$src"
+    append deck "X1 $conn $cell\n.control\nop\n"
+    foreach p $probes { append deck "echo PROBE $p \$&$p\n" }
+    append deck ".endc\n.end\n"
+    set f [open [file join $dir devcap.sp] w]; puts -nonewline $f $deck; close $f
+    set f [open [file join $dir .spiceinit] w]; puts $f "set num_threads=1"; close $f
+    set cwd [pwd]; cd $dir
+    catch {exec ngspice -b devcap.sp 2>@1} out
+    cd $cwd
+    set val {}
+    foreach l [split $out \n] { if {[regexp {^PROBE (\S+) (\S+)} $l -> p v]} { dict set val $p $v } }
+    set wire [totals $netlist]
+    set r {}
+    foreach n $nodes {
+        set c 0.0
+        foreach w $want { lassign $w nn p; if {$nn eq $n} { if {![dict exists $val $p]} { error "pexcheck::devcap: no value for $p ([file join $dir devcap.sp])" }; set c [expr {$c + [dict get $val $p]}] } }
+        dict set r $n [list $c [expr {[dict exists $wire $n] ? [dict get $wire $n] : 0.0}]]
+    }
+    return $r
+}
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv rc c tol
     if {$c eq ""} { puts stderr "usage: tclsh tcl/pexcheck.tcl RC.spice C.spice ?tol_pct?"; exit 2 }

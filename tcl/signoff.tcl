@@ -24,6 +24,13 @@ proc signoff::dir {blk} {
     set base [expr {[info exists ::env(SIGNOFF_BUILD)] ? $::env(SIGNOFF_BUILD) : [file join $root build layout]}]
     set d [file join $base $blk]; file mkdir $d; return $d
 }
+# the schematic a block is checked against: blocks/BLK/BLK.spice, or env SIGNOFF_NETLIST_BLK
+# (a candidate netlist under development; the layout script reads the same variable)
+proc signoff::schematic {blk} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST_$blk)]} { return [file normalize $::env(SIGNOFF_NETLIST_$blk)] }
+    return [file join $root blocks $blk $blk.spice]
+}
 proc signoff::rd {f} { set c [open $f]; set t [read $c]; close $c; return $t }
 proc signoff::wr {f t} { set c [open $f w]; puts -nonewline $c $t; close $c; return $f }
 # Run a Magic batch script (text) in folder d; returns the log text.
@@ -110,7 +117,7 @@ proc signoff::lvs {blk {mag ""}} {
     if {$mag eq ""} { set mag [file join $d $blk.mag] }
     set cell [file rootname [file tail $mag]]
     set lay [extract $blk $mag]
-    set sch [file join $root blocks $blk $blk.spice]
+    set sch [schematic $blk]
     set rep [file join [file dirname $mag] ${cell}_lvs.report]
     set setup [file join [pdk] libs.tech netgen sky130A_setup.tcl]
     catch {exec netgen -batch lvs [list $lay $blk] [list $sch $blk] $setup $rep < /dev/null >& [file rootname $rep].log}
@@ -197,7 +204,7 @@ proc signoff::pex {blk {want RC}} {
     }
     set t [rd [file join $x ${blk}_pex.spice]]
     # schematic pin order
-    set s [rd [file join $root blocks $blk $blk.spice]]
+    set s [rd [schematic $blk]]
     regexp -line "^\\.subckt\\s+$blk\\s+(.*)\$" $s -> spins
     if {![regexp -line "^\\.subckt\\s+$blk\\s+(.*)\$" $t -> lpins]} { error "signoff: pex netlist has no .subckt $blk" }
     foreach p $spins { if {$p ni $lpins} { error "signoff: pex netlist of $blk lacks pin $p (has: $lpins)" } }
