@@ -129,7 +129,9 @@ proc lb::draw {blk args} {
     set o [dict merge {match {} order {} array 1 wmaxf 2.5 mim right} $args]
     set out [expr {[info exists ::env(SIGNOFF_OUT)] ? $::env(SIGNOFF_OUT) : [file join $root build layout $blk]}]
     file mkdir $out; cd $out
-    set net [readnet [file join $root blocks $blk $blk.spice] $blk]
+    # env LB_NETLIST: draw from another netlist of the same block (a re-sizing, see the tests)
+    set nf [expr {[info exists ::env(LB_NETLIST)] ? $::env(LB_NETLIST) : [file join $root blocks $blk $blk.spice]}]
+    set net [readnet $nf $blk]
     set pins [dict get $net pins]
     set N {}; set P {}; set R {}; set C {}
     set devs [dict get $net devs]
@@ -332,14 +334,16 @@ proc lb::draw {blk args} {
 # LVS as signoff::lvs, but the schematic's fixed-width resistors (res_high_po_0p69 ...) are written
 # as the generic device with its width, as signoff::extract writes the layout's (same kit model:
 # libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice); the mapped copy is
-# build/layout/BLK/BLK_sch.spice. Same result dict as signoff::lvs.
-proc lb::lvs {blk {mag ""}} {
+# build/layout/BLK/BLK_sch.spice. Same result dict as signoff::lvs. schfile: another schematic
+# (default blocks/BLK/BLK.spice).
+proc lb::lvs {blk {mag ""} {schfile ""}} {
     variable root
     set d [signoff::dir $blk]
     if {$mag eq ""} { set mag [file join $d $blk.mag] }
     set cell [file rootname [file tail $mag]]
     set lay [signoff::extract $blk $mag]
-    set sch [signoff::wr [file join $d ${blk}_sch.spice] [signoff::generic_res [signoff::rd [file join $root blocks $blk $blk.spice]]]]
+    if {$schfile eq ""} { set schfile [file join $root blocks $blk $blk.spice] }
+    set sch [signoff::wr [file join $d ${blk}_sch.spice] [signoff::generic_res [signoff::rd $schfile]]]
     set rep [file join [file dirname $mag] ${cell}_lvs.report]
     set setup [file join [signoff::pdk] libs.tech netgen sky130A_setup.tcl]
     catch {exec netgen -batch lvs [list $lay $blk] [list $sch $blk] $setup $rep < /dev/null >& [file rootname $rep].log}
@@ -361,26 +365,27 @@ proc lb::side {blk what} {
 # `to`: via4 moved from its own line to the other, tab extended; returns edits text
 proc lb::_retie {ns u to} {
     lassign $u r c net xc yc
-    set off [set ${ns}::off]
+    set off [set ${ns}::lineoff]
+    if {![dict exists $off $r,$to]} { error "lb::_retie: row $r has no line of $to" }
     set e ""
     if {$net eq "D"} {
         lassign [set ${ns}::bridge] b1 b2
         append e "r metal4 [expr {$xc+$b1}] [expr {$yc-1.0}] [expr {$xc+$b2}] [expr {$yc+1.0}] erase\n"
     } else {
-        set yo [expr {$yc + [dict get $off $net]}]
+        set yo [expr {$yc + [dict get $off $r,$net]}]
         append e "r via4 [expr {$xc-0.59}] [expr {$yo-0.59}] [expr {$xc+0.59}] [expr {$yo+0.59}] erase\n"
         append e "r metal4 [expr {$xc-0.7}] [expr {$yo-0.7}] [expr {$xc+0.7}] [expr {$yo+0.7}] paint\n"
         append e "r metal5 [expr {$xc-0.8}] [expr {$yo-0.8}] [expr {$xc+0.8}] [expr {$yo+0.8}] paint\n"
     }
-    set yn [expr {$yc + [dict get $off $to]}]
+    set yn [expr {$yc + [dict get $off $r,$to]}]
     set tb [expr {$yc + [set ${ns}::tabbase]}]
     append e "r metal4 [expr {$xc-0.7}] [expr {min($tb,$yn-0.7)}] [expr {$xc+0.7}] [expr {$yn+0.7}] paint\n"
     append e "r via4 [expr {$xc-0.59}] [expr {$yn-0.59}] [expr {$xc+0.59}] [expr {$yn+0.59}] paint\n"
     return $e
 }
 proc lb::_unit {ns r c} { foreach u [set ${ns}::units] { if {[lindex $u 0] == $r && [lindex $u 1] == $c} { return $u } }; error "no unit $r,$c" }
-# two units of different capacitors swapped: the unit of the smallest capacitor nearest the
-# centre with the unit of another capacitor in the first core corner (counts unchanged)
+# two units of different capacitors swapped: the first unit of the smallest capacitor with the
+# unit of another capacitor farthest from it in the same row (counts unchanged)
 proc lb::mim_swap {blk} {
     set ns [side $blk mim]
     set nets [set ${ns}::nets]
@@ -388,8 +393,13 @@ proc lb::mim_swap {blk} {
     set cnt {}; foreach u [set ${ns}::units] { if {[lindex $u 2] ne "D"} { dict incr cnt [lindex $u 2] } }
     set small [lindex [lsort -stride 2 -index 1 -integer $cnt] 0]
     set a ""; foreach u [set ${ns}::units] { if {[lindex $u 2] eq $small} { set a $u; break } }
-    set b [_unit $ns 1 1]
-    if {[lindex $b 2] eq $small || [lindex $b 2] eq "D"} { error "lb::mim_swap: corner unit of $blk is [lindex $b 2]" }
+    set b ""; set best -1
+    foreach u [set ${ns}::units] {
+        if {[lindex $u 0] != [lindex $a 0] || [lindex $u 2] in [list D $small]} continue
+        set dx [expr {abs([lindex $u 1] - [lindex $a 1])}]
+        if {$dx > $best} { set best $dx; set b $u }
+    }
+    if {$b eq ""} { error "lb::mim_swap: no partner for $small in row [lindex $a 0]" }
     set e "[_retie $ns $a [lindex $b 2]][_retie $ns $b $small]"
     return [list [signoff::variant $blk mimswap $e] "unit ([lindex $a 0],[lindex $a 1]) $small <-> ([lindex $b 0],[lindex $b 1]) [lindex $b 2]"]
 }
@@ -406,8 +416,9 @@ proc lb::mim_edge {blk} {
 proc lb::capm_cut {blk} {
     set ns [side $blk mim]
     lassign [_unit $ns 1 1] r c net xc yc
+    lassign [_unit $ns 2 1] - - - - yc2
     lassign [set ${ns}::khalf] hx hy
-    set ynext [expr {$yc + [set ${ns}::py] - $hy}]
+    set ynext [expr {$yc2 - $hy}]
     set e "r mimcap [expr {$xc-$hx+0.5}] [expr {$ynext-1.5}] [expr {$xc-$hx+2.5}] [expr {$ynext-0.5}] paint"
     return [list [signoff::variant $blk capmcut $e] "capm bar 0.50 um from the capm of unit (2,1)"]
 }

@@ -8,10 +8,11 @@
 #    bottom plates abut), y pitch = capm height + 0.9 um (capm.2a asks 0.84); one metal3 plate
 #    under the whole array is the single bottom-plate bus (every capacitor here has its bottom
 #    plate on the same net, vss).
-#  - every core row carries one metal5 line per capacitor net across the whole array width;
-#    an active unit drops one via4 from its top plate (metal4) onto its own net's line at the
-#    unit's centre x: identical routing for every unit. The lines end on a metal4 bus per net
-#    left of the array.
+#  - the gap above each row carries one metal5 line per capacitor net present in that row,
+#    across the whole array width; an active unit reaches its own net's line through a metal4
+#    tab from its top plate and one via4 at the unit's centre x: the same routing for every unit
+#    of a capacitor. The lines end on a metal4 bus per net left of the array. The gaps are as tall
+#    as their lines need and symmetric about the array centre.
 #  - dummy units: the outer ring of the array and any spare core position; the top plate is
 #    tied to the unit's own bottom-plate contact strip by a metal4 bridge (tied to vss, not
 #    floating). They are devices for LVS, so the block netlist lists them (cap vss vss).
@@ -115,47 +116,59 @@ proc mim::draw {rows w l x0 y0 {prefix CU}} {
     lassign [_ext [dict get $g mimcapcontact]] tx1 ty1 tx2 ty2
     lassign [_ext [dict get $g via3]] sx1 sy1 sx2 sy2
     set nets [nets $rows]; set k [llength $nets]
-    set gap [expr {$k <= 1 ? 2.0 : 1.0 + ($k-1)*3.2 + 0.59 + 0.45}]
-    set px [expr {($m3x2-$m3x1)/200.0}]
-    set py [expr {($ky2-$ky1)/200.0 + $gap}]
     set nr [llength $rows]; set nc [llength [lindex $rows 0]]
-    set off {}; set i 0
-    foreach n $nets { dict set off $n [expr {($ky2-$ky1)/400.0 + 1.0 + $i*3.2}]; incr i }
+    set px [expr {($m3x2-$m3x1)/200.0}]
+    set kh [expr {($ky2-$ky1)/200.0}]
+    # the nets of each row (their lines run in the gap above the row, in net order); the gap
+    # above row r is as tall as its lines need, then made symmetric (gap r = gap nr-2-r) so that
+    # the row centres stay symmetric about the array centre
+    set rnets {}; set need {}
+    for {set r 0} {$r < $nr} {incr r} {
+        set rn [lsort -unique [lsearch -all -inline -not -exact [lindex $rows $r] D]]
+        lappend rnets $rn
+        set q [llength $rn]
+        lappend need [expr {$q <= 1 ? 2.0 : 1.0 + ($q-1)*3.2 + 0.59 + 0.45}]
+    }
+    set gaps {}
+    for {set r 0} {$r < $nr-1} {incr r} { lappend gaps [expr {max([lindex $need $r], [lindex $need [expr {$nr-2-$r}]])}] }
+    set rowy {0.0}
+    for {set r 1} {$r < $nr} {incr r} { lappend rowy [expr {[lindex $rowy end] + $kh + [lindex $gaps [expr {$r-1}]]}] }
+    set lineoff {}
+    for {set r 0} {$r < $nr} {incr r} {
+        set i 0; foreach n [lindex $rnets $r] { dict set lineoff $r,$n [expr {$kh/2.0 + 1.0 + $i*3.2}]; incr i }
+    }
     set units {}; set lines {}
     set ox0 [expr {$x0 - $m3x1/200.0}]; set oy0 [expr {$y0 - $m3y1/200.0}]
     set kxc [expr {($kx1+$kx2)/400.0}]; set kyc [expr {($ky1+$ky2)/400.0}]
-    set rowhas {}
     for {set r 0} {$r < $nr} {incr r} {
         for {set c 0} {$c < $nc} {incr c} {
             set net [lindex $rows $r $c]
-            set ox [expr {$ox0 + $c*$px}]; set oy [expr {$oy0 + $r*$py}]
+            set ox [expr {$ox0 + $c*$px}]; set oy [expr {$oy0 + [lindex $rowy $r]}]
             ::magic::getcell $cd child 0 0 parent [ll::u $ox] [ll::u $oy]
             set xc [expr {$ox + $kxc}]; set yc [expr {$oy + $kyc}]
             if {$net eq "D"} {
                 # tie: metal4 bridge from the top plate to the bottom-plate contact strip
                 ll::rect metal4 [expr {$ox + $tx2/200.0 - 0.5}] [expr {$yc - 1.0}] [expr {$ox + $sx2/200.0}] [expr {$yc + 1.0}]
             } else {
-                set yl [expr {$yc + [dict get $off $net]}]
+                set yl [expr {$yc + [dict get $lineoff $r,$net]}]
                 ll::rect metal4 [expr {$xc-0.7}] [expr {$oy + $ty2/200.0 - 0.2}] [expr {$xc+0.7}] [expr {$yl+0.7}]
                 ll::rect via4 [expr {$xc-0.59}] [expr {$yl-0.59}] [expr {$xc+0.59}] [expr {$yl+0.59}]
-                dict set rowhas $r 1
             }
             lappend units [list $r $c $net $xc $yc]
         }
     }
     # one bottom plate: metal3 over the whole array
     set ax1 $x0; set ay1 $y0
-    set ax2 [expr {$x0 + $nc*$px}]; set ay2 [expr {$oy0 + ($nr-1)*$py + $m3y2/200.0}]
+    set ax2 [expr {$x0 + $nc*$px}]; set ay2 [expr {$oy0 + [lindex $rowy end] + $m3y2/200.0}]
     ll::rect metal3 $ax1 $ay1 $ax2 $ay2
-    # metal4 buses left of the array, metal5 lines in the gap above every row with an active unit
+    # metal4 buses left of the array, metal5 lines (whole array width) in the gap above each row
     set bus {}; set i 0
     foreach n $nets { dict set bus $n [expr {$x0 - 1.5 - $bw/2 - ($k-1-$i)*$bp}]; incr i }
     set lo {}; set hi {}
     for {set r 0} {$r < $nr} {incr r} {
-        if {![dict exists $rowhas $r]} continue
-        set yc [expr {$oy0 + $r*$py + $kyc}]
-        foreach n $nets {
-            set yl [expr {$yc + [dict get $off $n]}]
+        set yc [expr {$oy0 + [lindex $rowy $r] + $kyc}]
+        foreach n [lindex $rnets $r] {
+            set yl [expr {$yc + [dict get $lineoff $r,$n]}]
             set xb [dict get $bus $n]
             ll::rect metal5 [expr {$xb - 0.8}] [expr {$yl-$lw/2}] [expr {$ax2 - 0.2}] [expr {$yl+$lw/2}]
             ll::rect via4 [expr {$xb-0.59}] [expr {$yl-0.59}] [expr {$xb+0.59}] [expr {$yl+0.59}]
@@ -163,10 +176,10 @@ proc mim::draw {rows w l x0 y0 {prefix CU}} {
             if {![dict exists $lo $n]} { dict set lo $n $yl }; dict set hi $n $yl
         }
     }
-    return [dict create units $units px $px py $py box [list $ax1 $ay1 $ax2 $ay2] lines $lines bus $bus \
-        buslo $lo bushi $hi off $off nets $nets cell $cd rows $rows w $w l $l gap $gap \
+    return [dict create units $units px $px rowy $rowy gaps $gaps box [list $ax1 $ay1 $ax2 $ay2] lines $lines bus $bus \
+        buslo $lo bushi $hi lineoff $lineoff nets $nets cell $cd rows $rows w $w l $l \
         bridge [list [expr {$tx2/200.0 - 0.5 - $kxc}] [expr {$sx2/200.0 - $kxc}]] \
-        tabbase [expr {$ty2/200.0 - 0.2 - $kyc}] khalf [list [expr {($kx2-$kx1)/400.0}] [expr {($ky2-$ky1)/400.0}]]]
+        tabbase [expr {$ty2/200.0 - 0.2 - $kyc}] khalf [list [expr {($kx2-$kx1)/400.0}] [expr {$kh/2.0}]]]
 }
 proc mim::_ext {rs} { set a 1e9; set b 1e9; set c -1e9; set d -1e9; foreach r $rs { lassign $r p q s t; set a [expr {min($a,$p)}]; set b [expr {min($b,$q)}]; set c [expr {max($c,$s)}]; set d [expr {max($d,$t)}] }; return [list $a $b $c $d] }
 # x of the leftmost bus for an array at x0 with k nets (the caller keeps the buses clear)
@@ -192,7 +205,7 @@ proc mim::connect {a ylev xcol} {
 proc mim::sidecar {file a} {
     set f [open $file w]
     puts $f "# written by the layout script: MIM array geometry (um)"
-    foreach k {units px py box lines bus off nets rows w l gap bridge tabbase khalf} { puts $f [list set $k [dict get $a $k]] }
+    foreach k {units px rowy gaps box lines bus lineoff nets rows w l bridge tabbase khalf} { puts $f [list set $k [dict get $a $k]] }
     close $f
 }
 
