@@ -6,17 +6,21 @@ source [file join $root tcl faults.tcl]
 source [file join $root tcl speccheck.tcl]
 source [file join $root benches loops bench.tcl]
 
-proc loop_rows {tag} {
-    set dir [file join $::root build tests rows_$tag]
-    file delete -force $dir; file mkdir $dir
-    file copy -force [bench::rowsfile $tag] $dir
-    set v {}
-    foreach l [dict get [speccheck::check $dir {}] lines] {
-        lassign $l row dut corner brief lim meas mg verdict
-        dict set v $dut $corner $row [list $verdict $meas]
+# verdicts of one results file: dict dut corner row -> {verdict measured}
+proc loop_rows {tag} { speccheck::verdicts [bench::rowsfile $tag] }
+# the corner of the CI set where a loop's row has the least margin in the design run
+proc tightest {tag loop row} {
+    set best ""; set bm 1e9
+    dict for {c rows} [dict get [loop_rows $tag] $loop] {
+        if {![dict exists $rows $row]} continue
+        set m [lindex [dict get $rows $row] 1]
+        if {[string is double -strict $m] && [spec::margin $row $m] < $bm} { set bm [spec::margin $row $m]; set best $c }
     }
-    return $v
+    if {$best eq ""} { error "no measured $row row for $loop in $tag" }
+    return $best
 }
+# a row of the design listed in spec/unmet.tcl (a fault cannot be shown caught by a row the design fails)
+proc listed_unmet {row dut corner} { dict exists [speccheck::unmet_keys] "$row|$dut|$corner" }
 # MSSF fault variants, generated from the real mssf netlist
 proc mssf_switch_x10 {} {
     set f $::root/blocks/mssf/mssf.spice
@@ -31,12 +35,12 @@ proc mssf_c2_cut {} {
     return [fault::set_param $f $f XC2 l [format %.3f $a]]
 }
 
-test "loops: lock, spur and power measured for loop_a, loop_b, loop_c at every CI corner, bandwidth at typical" {
+test "loops: one transient per loop and CI corner: lock, spur, power and jitter measured for loop_a, loop_b, loop_c, bandwidth at typical" {
     set ::loopsum [loops::main ci]
     set v [loop_rows loops_ci]
     foreach l {loop_a loop_b loop_c} {
         foreach c [corners::ci] {
-            foreach row {lock spur power} {
+            foreach row {lock spur power jitter} {
                 assert {[dict exists $v $l $c $row]} "no $row row for $l at $c"
                 assert {[string is double -strict [lindex [dict get $v $l $c $row] 1]]} "$l $c $row: [dict get $v $l $c $row]"
             }
@@ -52,16 +56,35 @@ test "loops: loop_a (the thesis loop) passes lock, spur, power and bandwidth at 
     set v [loop_rows loops_ci]
     foreach row {lock spur power bw} { assert {[lindex [dict get $v loop_a tt_27_1.80 $row] 0] eq "PASS"} "loop_a $row: [dict get $v loop_a tt_27_1.80 $row]" }
 }
-# Fault (a) is judged at the fast corner, where the unfaulted loop_a has the least spur margin
-# (charge injection and feedthrough scale with switch width and edge speed). At typical the
-# fault measured -42.1 dBc and at ss/125/1.71 -44.4 dBc: not caught there.
-test "planted fault (a): MSSF switches widened tenfold fail loop_a's spur row at ff/-40/1.89; the unfaulted loop passes it" {
-    set c ff_-40_1.89
+# Fault (a) is judged at the CI corner where the unfaulted loop_a has the least spur margin
+# (charge injection and feedthrough scale with switch width and edge speed: ff/-40/1.89 so far).
+test "planted fault (a): MSSF switches widened tenfold fail loop_a's spur row where it is tightest; the unfaulted loop passes it" {
+    set c [tightest loops_ci loop_a spur]
     set good [loop_rows loops_ci]
-    assert {[lindex [dict get $good loop_a $c spur] 0] eq "PASS"} "unfaulted: [dict get $good loop_a $c spur]"
-    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_sw -override [list mssf [mssf_switch_x10]]]
+    assert {[lindex [dict get $good loop_a $c spur] 0] eq "PASS"} "unfaulted at $c: [dict get $good loop_a $c spur]"
+    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_sw -fault sw_x10 -floor 0 -override [list mssf [mssf_switch_x10]]]
     set bad [loop_rows fault_mssf_sw]
-    assert {[lindex [dict get $bad loop_a $c spur] 0] eq "FAIL"} "fault not caught: [dict get $bad loop_a $c spur]"
+    puts -nonewline "(at $c: fault [dict get $bad loop_a+sw_x10 $c spur], design [dict get $good loop_a $c spur]) "
+    assert {[lindex [dict get $bad loop_a+sw_x10 $c spur] 0] eq "FAIL"} "fault not caught at $c: [dict get $bad loop_a+sw_x10 $c spur]"
+}
+# Fault (b): MSSF C2 = 0.1 pF must fail the jitter row, at the CI corner where loop_a's jitter is
+# tightest. While the unfaulted loop_a itself fails that row (listed in spec/unmet.tcl), the fault
+# cannot be shown caught: the test then asserts that the faulted loop's jitter was measured and
+# prints it beside the design's (the list names why); once the design passes, it asserts the catch.
+test "planted fault (b): MSSF C2 cut to 0.1 pF fails loop_a's jitter row where it is tightest; the unfaulted loop passes it" {
+    set c [tightest loops_ci loop_a jitter]
+    set good [loop_rows loops_ci]
+    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_c2 -fault c2cut -floor 0 -override [list mssf [mssf_c2_cut]]]
+    set bad [loop_rows fault_mssf_c2]
+    set g [dict get $good loop_a $c jitter]; set b [dict get $bad loop_a+c2cut $c jitter]
+    puts -nonewline "(at $c: fault $b, design $g) "
+    assert {[string is double -strict [lindex $b 1]]} "faulted jitter not measured: $b"
+    if {[listed_unmet jitter loop_a $c]} {
+        assert {[lindex $g 0] eq "FAIL"} "design listed unmet but passes: $g"
+    } else {
+        assert {[lindex $g 0] eq "PASS"} "unfaulted at $c: $g"
+        assert {[lindex $b 0] eq "FAIL"} "fault not caught at $c: $b"
+    }
 }
 test "planted fault (b) wiring: the C2 = 0.1 pF MSSF variant is generated from the design (used by the jitter bench)" {
     set f [mssf_c2_cut]
@@ -80,9 +103,10 @@ test "planted fault (b) wiring: the C2 = 0.1 pF MSSF variant is generated from t
 # at every point, and the phase must rise with Vcont. (This bracket replaced a first test, measured
 # phase within 10 deg of eq. 3.3 with S1's measured window, after that one failed: 41.1 vs 28.8 deg
 # at 0.63 V. The gap is an open finding, reported on issue 5, not a pass.)
-test "loops phase: loop_a locks at Vcont 0.6, 0.9, 1.3 V; static phase error between eq. 3.4 (sized tau1) and 180 Vcont/VDD, rising with Vcont" {
+test "loops phase: loop_a locks at Vcont 0.6 and 1.3 V; static phase error between eq. 3.4 (sized tau1) and 180 Vcont/VDD, rising with Vcont" {
     set rows [loops::mode2 phase ci]
-    assert {[llength $rows] == 3} "expected 3 points, got [llength $rows]"
+    set ::phase_rows $rows
+    assert {[llength $rows] == 2} "expected 2 points, got [llength $rows]"
     set prev -1
     foreach r $rows {
         assert {[dict get $r status] eq "PASS"} "Vcont [dict get $r vc_target]: [dict get $r cause]"
@@ -93,6 +117,17 @@ test "loops phase: loop_a locks at Vcont 0.6, 0.9, 1.3 V; static phase error bet
         assert {$m >= $p && $m <= $lim} "static phase error $m deg at Vcont $vc V outside eq. 3.4's bracket [format %.1f $p]..[format %.1f $lim] deg"
         assert {$m > $prev} "static phase error not rising with Vcont: $m after $prev"
         set prev $m
+    }
+}
+# The jitter estimator's floor: the same loop (loop_a, tt) with every noise source off, the same
+# edge timing and least-squares clock: what it reports is the method's (time step, interpolation),
+# and it must sit far below the 5 ps row, so that the jitter figures are noise, not the method.
+test "jitter method floor: loop_a with every noise source off gives a TIE below 0.5 ps (a tenth of the row)" {
+    foreach r $::phase_rows {
+        set f [dict get $r tie_floor_ps]
+        puts -nonewline "(Vcont [format %.2f [dict get $r vcont]] V: [expr {$f eq {} ? {none} : [format %.3f $f]}] ps) "
+        assert {[string is double -strict $f]} "no TIE floor measured at Vcont [dict get $r vc_target]"
+        assert {$f < 0.5} "TIE with noise off $f ps: the method, not the noise, would set the jitter figures"
     }
 }
 # Capture range (bench.tcl capture ci): loop_a started from both ends of the 960 MHz band (Vcont

@@ -10,7 +10,7 @@
 # build/jitter/<tag>/fault.rows.tsv (a planted fault is not a design result).
 set jithere [file dirname [file normalize [info script]]]
 source [file join $jithere .. .. tcl bench.tcl]
-source [file join $jithere .. loops bench.tcl]
+if {[info commands ::loops::job] eq ""} { source [file join $jithere .. loops bench.tcl] }
 source [file join $jithere noise_size.tcl]
 namespace eval jit {
     variable here $::jithere
@@ -21,13 +21,23 @@ namespace eval jit {
     variable seed 5              ;# noise seed: the same for every loop and for the fault
     variable fom_thesis -234     ;# thesis FoM (45 nm, 2.4 GHz; not like for like)
     variable flicker 1           ;# diagnostic only (-flicker 0): white part alone, 1/f part off
+    variable bias 1              ;# diagnostic only (-bias 0): the common bias-node sources off
 }
 source [file join $jithere calib.tcl]
 proc jit::noise_lines {sz prefix c} {
     set na [dict get $sz na]; set nt [dict get $sz nt]; set al [dict get $sz mid alpha]; set namp [calib::namp $sz $c]
     if {!$jit::flicker} { set namp 0.0 }
-    set t "* trnoise sources (bench elements) on the ring nodes of the VCO instance\n"
+    set t "* trnoise sources (bench elements) on the ring nodes of the VCO instance: each stage's own noise\n"
     foreach n {n1 n2 n3} { append t [format "In_%s 0 %s.%s dc 0 trnoise(%.6g %g %.3f %.6g)\n" $n $prefix $n $na $nt $al $namp] }
+    # bias noise (issue 11): ONE source per bias node, common to the three stages as pb/nb are
+    if {[dict exists $sz bias] && $jit::bias} {
+        append t "* bias noise: one equivalent current source per bias node (pb, nb), common to the three stages\n"
+        foreach n {pb nb} {
+            set d [dict get $sz bias $n]
+            set bamp [expr {$jit::flicker && [dict get $d kflicker] > 0 ? sqrt([dict get $d kflicker]/$c) : 0.0}]
+            append t [format "Ib_%s 0 %s.%s dc 0 trnoise(%.6g %g %.3f %.6g)\n" $n $prefix $n [dict get $d na] $nt [dict get $d alpha] $bamp]
+        }
+    }
     return $t
 }
 proc jit::sizing_text {sz c} {
@@ -87,16 +97,21 @@ proc jit::c2_cut {} {
 }
 proc jit::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1 -vco "" -tlock "" -record 1] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1 -bias 1 -vco "" -tlock "" -record 1] [lrange $argv 1 end]]
     # -tlock S: time before the record (default jit::tlock), for a loop that settles slowly
     if {[dict get $opt -tlock] ne ""} { set jit::tlock [dict get $opt -tlock] }
     set jit::flicker [dict get $opt -flicker]
+    set jit::bias [dict get $opt -bias]
     # -vco FILE: another vco_csr3 netlist (a sized variant, or the extracted view) for sizing, loops and free run
     if {[dict get $opt -vco] ne ""} {
         set nsize::vconet [file normalize [dict get $opt -vco]]
         set nsize::ntag [file rootname [file tail $nsize::vconet]]
     }
     switch -- $mode { ci { set cs tt_27_1.80 } long { set cs [corners::ci] } default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" } }
+    # The loops' jitter rows come from the loop bench (benches/loops: one transient per loop and
+    # corner, noise on): this bench sizes and calibrates the sources and runs the free VCO. Its own
+    # locked-loop runs remain for studies (-loops L).
+    if {![dict exists [lrange $argv 1 end] -loops]} { dict set opt -loops {} }
     if {[dict get $opt -corners] ne ""} { set cs [dict get $opt -corners] }
     set tag [dict get $opt -tag]; if {$tag eq ""} { set tag jitter_$mode }
     set t0 [clock seconds]

@@ -2,8 +2,10 @@
 """Edge-timing arithmetic for tb_jitter / tb_free (numpy only). Prints "key value" lines to --out.
 
 Edges: rising crossings of v(out) at Vdd/2, linear interpolation between simulator points.
-  tie_ps     rms absolute jitter: TIE of each edge against an ideal clock at the record's mean
-             frequency (period = span / number of periods), the mean removed; no drift fit
+  tie_ps     rms absolute jitter: TIE of each edge against the ideal clock that fits all edges of
+             the record best (least squares over edge time vs edge number: phase and period)
+  tie_ends_ps the old estimate, ideal clock through the first and last edge: adds those two edges'
+             jitter as a ramp across the record and overstates the rms (kept for comparison)
   tie960_ps  the same against an exact 960 MHz clock (a locked loop: should agree)
   per_ps     period jitter: rms of the period deviations
   fout_mhz   mean frequency over the record
@@ -29,21 +31,27 @@ def main():
     ap.add_argument("--free", action="store_true")
     ap.add_argument("--series"); ap.add_argument("--pn"); ap.add_argument("--acc")
     ap.add_argument("--out", required=True)
+    ap.add_argument("--col-out", type=int, default=1, help="column of v(out) in the wave file")
+    ap.add_argument("--col-vc", type=int, default=2, help="column of v(vcont) (if present)")
+    ap.add_argument("--prefix", default="", help="prefix of every key written (e.g. floor_)")
     a = ap.parse_args()
-    def out(*s):
+    def out(s):
         with open(a.out, "a") as f:
-            builtins.print(*s, file=f)
+            builtins.print(a.prefix + s, file=f)
     d = np.loadtxt(a.wave, skiprows=1)
-    t, vo = d[:, 0], d[:, 1]
+    t, vo = d[:, 0], d[:, a.col_out]
     e = rising(t, vo, a.vdd / 2)
     e = e[(e >= a.t0) & (e <= a.t1)]
     if len(e) < 100:
         return
     n = len(e) - 1
-    T = (e[-1] - e[0]) / n
     k = np.arange(len(e))
-    tie = e - e[0] - k * T
-    tie -= tie.mean()
+    ends = e - e[0] - k * (e[-1] - e[0]) / n
+    ends -= ends.mean()
+    out("tie_ends_ps %.6g" % (1e12 * np.sqrt(np.mean(ends ** 2))))
+    # least-squares ideal clock: e_k ~ t0 + k T over every edge of the record
+    T, t0 = np.polyfit(k, e, 1)
+    tie = e - (t0 + k * T)
     out("tie_ps %.6g" % (1e12 * np.sqrt(np.mean(tie ** 2))))
     t960 = e - k / 960e6
     t960 -= t960.mean()
@@ -52,8 +60,8 @@ def main():
     out("per_ps %.6g" % (1e12 * per.std()))
     out("fout_mhz %.8g" % (1e-6 / T))
     out("nedges %d" % len(e))
-    if d.shape[1] > 2:
-        vc = d[:, 2]
+    if d.shape[1] > a.col_vc and a.col_vc != a.col_out:
+        vc = d[:, a.col_vc]
         m0 = (t >= a.t0) & (t < a.t0 + 50e-9); m1 = (t > a.t1 - 50e-9)
         out("vc_drift %.6g" % (1e3 * (vc[m1].mean() - vc[m0].mean())))
     if a.series:

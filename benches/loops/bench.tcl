@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # Closed-loop benches for loop_a, loop_b, loop_c: lock after a -5 % reference step
-# (21 -> 20 MHz), locked record (reference spur by coherent FFT, static phase error, power),
-# and a reference phase step (closed-loop bandwidth). One transient per loop and corner.
+# (21 -> 20 MHz), locked record (reference spur by coherent FFT, rms jitter (TIE) with the ring
+# stages' noise on, static phase error, power), and a reference phase step (closed-loop
+# bandwidth). ONE transient per loop and corner serves lock, spur, jitter, power and bandwidth:
+# the trnoise sources (sized from .noise, benches/jitter) run throughout; the coherent FFT still
+# finds the spur lines above the noise floor.
 #   tclsh benches/loops/bench.tcl ci|long ?-loops {loop_a ..}? ?-corners L? ?-tag T?
 #   tclsh benches/loops/bench.tcl phase|capture ci|long ?-loops L? ?-corners L? ?-tag T?
 #     static phase error against Vcont / capture range (see the section near the end of this file)
@@ -17,7 +20,15 @@ namespace eval loops {
     variable f0 [expr {20e6/0.95}]     ;# before the step: exactly -5 % from f0 to f1 (21.05 MHz)
     variable tstep 0.3e-6              ;# step time (aligned to a reference edge)
     variable tsettle 1.2e-6            ;# locked record starts here after the step; lock is judged to its end (2.2 us)
-    variable nspur 10                  ;# locked record: 10 reference periods (0.5 us, 2 MHz bins; spurs 10 bins out)
+    variable nspur 20                  ;# locked record: 20 reference periods (1 us, 1 MHz bins) in the short form; long form 40 (2 us)
+    variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
+    # Integration: gear-2, 10 ps print step, internal step up to 50 ps (the ring and the divider's
+    # 960 MHz edges set the step by truncation error). 10 ps maximum step with trapezoidal
+    # integration costs 3.2x more for the same figures (reports/ci_time.md); trapezoidal with a
+    # 20 ps maximum step stops with "timestep too small" near 95 ns in every loop deck.
+    variable tranopt ".option method=gear"
+    variable tstep 10p
+    variable tmax 50p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
     variable nphase 16                 ;# periods observed after the phase step
     variable trise 100e-12
@@ -87,7 +98,17 @@ proc loops::includes {override} {
     dict for {b f} $override { if {![dict exists $d $b]} { error "loops: no block $b to override" }; dict set d $b [file normalize $f] }
     return $d
 }
-proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}}} {
+# The ring-stage noise of a corner: .noise sizing and the generator's unit scale (benches/jitter).
+proc loops::noise_for {corner vnet} {
+    if {[info commands ::jit::noise_lines] eq ""} { uplevel #0 [list source [file join $loops::here .. jitter bench.tcl]] }
+    set nsize::vconet [expr {$vnet eq [file join $bench::root blocks vco_csr3 vco_csr3.spice] ? "" : $vnet}]
+    set sz [nsize::main $corner]
+    set uj [calib::unit_job $sz noise_unit/$corner]
+    set ur [dict get [bench::run [list $uj] -jobs 1] [dict get $uj name]]
+    if {[dict get $ur status] ne "PASS"} { error "loops: noise unit calibration failed at $corner: [dict get $ur cause]" }
+    return [list $sz [dict get $ur values flick_c]]
+}
+proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}} {
     variable here; variable nspur
     if {$vnet ne ""} { dict set override vco_csr3 $vnet }
     set inc [includes $override]
@@ -101,17 +122,23 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}}} {
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc0" } loop_c { append ics " v(xl.xf.nz)=$vc0" } }
     set divnote "transistor-level div48"
     set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
-    set dir [file join $bench::root build loops $tag $loop $corner]
+    set dir [file join $bench::root build loops $tag $loop $corner [expr {$seed == 5 ? "" : "s$seed"}]]
     set deck [file join $dir tb_loop.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     set args [format "--vdd %s --fref1 %s --tstep %.6e --tspur %.6e --nspur %d --tphase %.6e --dphi %.6e --tend %.6e" \
                   $vdd $loops::f1 [dict get $s tstep] [dict get $s tspur] $nspur [dict get $s tphase] [dict get $s dphi] [dict get $s tend]]
+    # jitter over the locked record (the spur's record): least-squares ideal clock, columns out / vcont
+    set jargs [format "--vdd %s --t0 %.6e --t1 %.6e --col-out 4 --col-vc 3 --series %s --pn %s" $vdd [dict get $s tspur] [dict get $s tphase] \
+                   [file join $dir tie.txt] [file join $dir pn.txt]]
+    lassign [noise_for $corner $vnet] sz fc
+    set noise [jit::noise_lines $sz xl.xvco $fc]
     bench::deck [file join $here tb_loop.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
         divnote $divnote schedule [dict get $s text] refpwl [dict get $s pwl] bandsrc $src bandpins $bits ics $ics \
+        noise $noise sizing [jit::sizing_text $sz $fc] nseed $seed tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax jargs $jargs \
         tstop [format %.6e [expr {[dict get $s tend] + 5e-9}]] tp0 [format %.6e [dict get $s tspur]] tp1 [format %.6e [dict get $s tphase]] \
         wave [file join $dir wave.txt] python $py args "$args --trace [file join $dir trace.txt] --spec [file join $dir spectrum.txt]" rmwave [rmwave [file join $dir wave.txt]]]
-    return [dict create name $tag/$loop/$corner bench $loop corner $corner deck $deck \
-                keys [concat {power lock_us spur_dbc spe_deg vcont_lock} [expr {$phase ? "bw_mhz" : ""}]] loop $loop band $band vc0 $vc0 div $div \
+    return [dict create name $tag/$loop/$corner/s$seed bench $loop corner $corner deck $deck seed $seed \
+                keys [concat {power lock_us spur_dbc spe_deg vcont_lock tie_ps fout_mhz} [expr {$phase ? "bw_mhz" : ""}]] loop $loop band $band vc0 $vc0 div $div \
                 phase $phase override $override]
 }
 # The spur method's floor: the same pipeline on the VCO at constant Vcont (no loop).
@@ -127,62 +154,98 @@ proc loops::floor_job {corner tag {vnet ""}} {
     set deck [file join $dir tb_floor.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits \
+        tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax \
         tstop 1.25e-6 wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz}]
 }
 proc loops::main {argv} {
     set mode [lindex $argv 0]
     # -fault NAME: a planted-fault run; its rows are recorded under dut <loop>+NAME (never the design)
-    set opt [dict merge [dict create -loops $loops::loops -corners "" -tag "" -vco "" -override {} -fault ""] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -loops $loops::loops -corners "" -tag "" -vco "" -override {} -fault "" -seeds "" -floor 1] [lrange $argv 1 end]]
     set plan {}
     switch -- $mode {
         ci {
-            foreach l [dict get $opt -loops] {
-                # bandwidth (phase step) at typical only in the short form
-                foreach c [corners::ci] { lappend plan $l $c [expr {$c eq "tt_27_1.80"}] }
-            }
+            # every CI corner; bandwidth (phase step) at typical only in the short form; 1 us record
+            foreach l [dict get $opt -loops] { foreach c [corners::ci] { lappend plan $l $c [expr {$c eq "tt_27_1.80"}] } }
+            set seeds $loops::seeds
         }
         long {
-            # typical plus, for every process, the slow-hot-low and fast-cold-high supply points
-            set cs {tt_27_1.80}
-            foreach p $corners::process { foreach {t v} {125 1.71 -40 1.89} { lappend cs ${p}_${t}_$v } }
+            # the CI corners with the spec's 2 us record and three noise seeds (the jitter row takes
+            # the worst), plus, for every process, the slow-hot-low and fast-cold-high supply points
+            set loops::nspur 40
+            set cs [corners::ci]
+            foreach p $corners::process { foreach {t v} {125 1.71 -40 1.89} { if {"${p}_${t}_$v" ni $cs} { lappend cs ${p}_${t}_$v } } }
             foreach l [dict get $opt -loops] { foreach c $cs { lappend plan $l $c 1 } }
+            set seeds {5 6 7}
         }
         default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" }
     }
+    if {[dict get $opt -seeds] ne ""} { set seeds [dict get $opt -seeds] }
     if {[dict get $opt -corners] ne ""} {
         set p2 {}; foreach {l c d} $plan { if {$c in [dict get $opt -corners]} { lappend p2 $l $c $d } }; set plan $p2
     }
     set tag [dict get $opt -tag]; if {$tag eq ""} { set tag loops_$mode }
-    set jobs {}; foreach {l c ph} $plan { lappend jobs [job $l $c transistor $tag [dict get $opt -vco] $ph [dict get $opt -override]] }
-    set fj [floor_job tt_27_1.80 $tag [dict get $opt -vco]]
-    set res [bench::run [concat [list $fj] $jobs]]
-    set fr [dict get $res [dict get $fj name]]
-    if {[dict get $fr status] eq "PASS"} {
-        set floor [dict get $fr values floor_dbc]
-        puts [format "  spur method floor (VCO at constant Vcont, tt): %.1f dBc" $floor]
-    } else { set floor ""; puts "  spur method floor: FAIL [dict get $fr cause]" }
+    set jobs {}
+    foreach {l c ph} $plan {
+        # extra seeds only where the jitter row is judged (the CI corners)
+        foreach sd [expr {$c in [corners::ci] ? $seeds : [lindex $seeds 0]}] {
+            lappend jobs [job $l $c transistor $tag [dict get $opt -vco] $ph [dict get $opt -override] $sd]
+        }
+    }
+    set all $jobs
+    if {[dict get $opt -floor]} { set fj [floor_job tt_27_1.80 $tag [dict get $opt -vco]]; set all [concat [list $fj] $jobs] }
+    set res [bench::run $all]
+    set floor ""
+    if {[dict get $opt -floor]} {
+        set fr [dict get $res [dict get $fj name]]
+        if {[dict get $fr status] eq "PASS"} {
+            set floor [dict get $fr values floor_dbc]
+            puts [format "  spur method floor (VCO at constant Vcont, tt): %.1f dBc" $floor]
+        } else { puts "  spur method floor: FAIL [dict get $fr cause]" }
+    } else {
+        # a fault run judges its spur with the design run's floor
+        set sf [file join $bench::root build loops loops_$mode summary.tcl]
+        if {[file exists $sf]} { source $sf }
+    }
     set rf [bench::rowsfile $tag]; bench::reset $tag
     set summary {}
+    set jit {}
     foreach j $jobs {
         set r [dict get $res [dict get $j name]]; set v [dict get $r values]
-        set l [dict get $j loop]; set c [dict get $j corner]
+        set l [dict get $j loop]; set c [dict get $j corner]; set sd [dict get $j seed]
         set note "band [dict get $j band], divider [dict get $j div]"
         if {[dict get $opt -fault] ne ""} { set l $l+[dict get $opt -fault]; append note "; PLANTED FAULT [dict get $opt -fault]" }
+        set first [expr {$sd == [lindex $seeds 0]}]
         if {[dict get $r status] ne "PASS"} {
-            foreach row [concat {lock spur power} [expr {[dict get $j phase] ? "bw" : ""}]] { bench::record $rf $row $l $c "" [dict get $r cause] }
+            if {$first} { foreach row [concat {lock spur power} [expr {[dict get $j phase] ? "bw" : ""}]] { bench::record $rf $row $l $c "" [dict get $r cause] } }
+            dict lappend jit $l|$c [list $sd "" [dict get $r cause]]
         } else {
-            bench::record $rf lock $l $c [dict get $v lock_us] $note
-            if {$floor ne "" && $floor < $loops::floor_max} {
-                bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; method floor [format %.1f $floor] dBc"
-            } else {
-                bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless"
+            if {$first} {
+                bench::record $rf lock $l $c [dict get $v lock_us] $note
+                if {$floor ne "" && $floor < $loops::floor_max} {
+                    bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; method floor [format %.1f $floor] dBc"
+                } else {
+                    bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless"
+                }
+                bench::record $rf power $l $c [expr {[dict get $v power]*1e3}] $note
+                if {[dict get $j phase]} { bench::record $rf bw $l $c [dict get $v bw_mhz] $note }
             }
-            bench::record $rf power $l $c [expr {[dict get $v power]*1e3}] $note
-            if {[dict get $j phase]} { bench::record $rf bw $l $c [dict get $v bw_mhz] $note }
+            # jitter only from a locked record: the mean output frequency at 960 MHz
+            if {abs([dict get $v fout_mhz] - 960.0) > 0.1} {
+                dict lappend jit $l|$c [list $sd "" "not locked over the jitter record (mean [dict get $v fout_mhz] MHz)"]
+            } else { dict lappend jit $l|$c [list $sd [dict get $v tie_ps] ""] }
         }
-        dict set summary $l $c [dict merge [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]]
-        puts [format "  %-7s %-13s %-10s %s" $l $c [dict get $j div] [expr {[dict get $r status] eq "PASS" ? [format "lock %.3f us spur %.1f dBc bw %s MHz P %.3f mW spe %.1f deg Vc %.3f V" [dict get $v lock_us] [dict get $v spur_dbc] [expr {[dict exists $v bw_mhz] ? [format %.2f [dict get $v bw_mhz]] : "-"}] [expr {[dict get $v power]*1e3}] [dict get $v spe_deg] [dict get $v vcont_lock]] : [dict get $r cause]}]]
+        dict set summary $l $c s$sd [dict merge [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]]
+        if {$first} { dict set summary $l $c [dict merge [dict get $summary $l $c] [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]] }
+        puts [format "  %-7s %-13s s%-2d %s" $l $c $sd [expr {[dict get $r status] eq "PASS" ? [format "lock %.3f us spur %.1f dBc bw %s MHz P %.3f mW spe %.1f deg Vc %.3f V TIE %.2f ps f %.4f MHz" [dict get $v lock_us] [dict get $v spur_dbc] [expr {[dict exists $v bw_mhz] ? [format %.2f [dict get $v bw_mhz]] : "-"}] [expr {[dict get $v power]*1e3}] [dict get $v spe_deg] [dict get $v vcont_lock] [dict get $v tie_ps] [dict get $v fout_mhz]] : [dict get $r cause]}]]
+    }
+    # the jitter row: the worst seed (a seed with no value makes the row "no value")
+    dict for {k lst} $jit {
+        lassign [split $k |] l c
+        set worst ""; set why ""
+        foreach x $lst { lassign $x sd val cause; if {$val eq ""} { set why "seed $sd: $cause"; break }; if {$worst eq "" || $val > $worst} { set worst $val } }
+        set rec [format "%.1f us locked record, seeds %s, worst of [llength $lst]" [expr {$loops::nspur/20.0}] [join [lmap x $lst {lindex $x 0}] ,]]
+        if {$why ne ""} { bench::record $rf jitter $l $c "" "$why ($rec)" } else { bench::record $rf jitter $l $c $worst "TIE rms, least-squares ideal clock; $rec" }
     }
     file mkdir [file join $bench::root build loops $tag]
     set f [open [file join $bench::root build loops $tag summary.tcl] w]; puts $f [list set loopsum $summary]; puts $f [list set floor $floor]; close $f
@@ -246,7 +309,7 @@ proc loops::finterp {pts vc} {
     return ""
 }
 # one tb_lock run: loop at a band, constant reference fref, start Vcont vinit, record to tend
-proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse keys {override {}} {vnet ""}} {
+proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse keys {override {}} {vnet ""} {jwin ""}} {
     variable here
     if {$vnet ne ""} { dict set override vco_csr3 $vnet }
     set inc [includes $override]
@@ -272,6 +335,8 @@ proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse 
         divnote "transistor-level div48" \
         schedule [format "%.6g MHz from t = 0 (period %.4f ns), record to %.3f us" [expr {$fref/1e6}] [expr {1e9/$fref}] [expr {$tend*1e6}]] \
         refpwl [refpwl $fref $tend] bandsrc $src bandpins $bits ics $ics saves $saves tstop [format %.6e [expr {$tend + 5e-9}]] \
+        tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax \
+        jshell [expr {$jwin eq "" ? "* (no jitter analysis)" : [format "shell %s %s/benches/jitter/jitter.py %s --vdd %s --t0 %.6e --t1 %.6e --col-out 4 --col-vc 3 --prefix floor_ --out %s" $py $bench::root [file join $dir wave.txt] $vdd {*}$jwin [file join $dir tb_lock.meas]]}] \
         wave [file join $dir wave.txt] python $py \
         args "--vdd $vdd --fref1 $fref --tend [format %.6e $tend] $analyse$s1arg --trace [file join $dir trace.txt]" \
         rmwave [rmwave [file join $dir wave.txt]]]
@@ -307,7 +372,7 @@ proc loops::phase_main {opt} {
                 set an [format "--tstep 0 --tspur %.6e --nspur %d" $tspur $phase_nrec]
                 set j [lock_job $l $c $band $fref $vc $tend $tag vc$vc \
                            "static phase error: reference set for a locked Vcont near $vc V; locked record of $phase_nrec periods from [format %.3f [expr {$tspur*1e6}]] us" \
-                           $an {lock_us spe_deg vcont_lock fout_mhz} [dict get $opt -override] [dict get $opt -vco]]
+                           $an {lock_us spe_deg vcont_lock fout_mhz} [dict get $opt -override] [dict get $opt -vco] [list $tspur $tend]]
                 dict set j vc_target $vc
                 lappend jobs $j
             }
@@ -341,6 +406,8 @@ proc loops::phase_main {opt} {
             dict set row dphi_window $pwin; dict set row s1_win_ns $win; dict set row s1_tail_ns $tail; dict set row tau_implied $timp
             dict set row spe_deg $spe; dict set row dphi_meas $dm; dict set row vcont $vc; dict set row dphi_eq34 $pred
             dict set row lock_us [dict get $v lock_us]; dict set row fout_mhz [dict get $v fout_mhz]
+            # the jitter method's floor: TIE of the same loop with every noise source off
+            dict set row tie_floor_ps [expr {[dict exists $v floor_tie_ps] ? [dict get $v floor_tie_ps] : ""}]
             dict set row spur_dbc [expr {[dict exists $v spur_dbc] ? [dict get $v spur_dbc] : ""}]
             puts [format "  %-7s %-12s %4d %8.4f %9.3f %8.3f %9.1f %9s %9s %8s %8s" [dict get $j loop] [dict get $j corner] [dict get $j band] \
                       [expr {[dict get $j fref]/1e6}] $vc [dict get $v lock_us] $dm [expr {$pred eq "" ? "-" : [format %.1f $pred]}] \
@@ -459,13 +526,16 @@ proc loops::mode2 {mode argv} {
     set d [dict create -tag loops_${mode}_$form -vco "" -override {} -corners {tt_27_1.80} \
                -vc $loops::phase_vc -vinit $loops::cap_vinit -wide 1 -vinit-wide {0.0} -vt-wide 1.35]
     if {$form eq "ci"} {
-        # CI short form: loop A only; phase at three Vcont points (0.6, 0.9, 1.3 V: 0.5 V sits on
+        # CI short form: loop A only; phase at two Vcont points (0.6, 1.3 V: 0.5 V sits on
         # the tuning curve's knee at tt, where the loop crawls and had not locked by 0.45 us);
         # capture from the two ends of the 960 MHz band (Vcont preset to 0 and to VDD)
+        # (two phase points in the short form: the ends of the valid window; the long form sweeps four)
         dict set d -loops {loop_a}
-        dict set d -vc {0.6 0.9 1.3}
+        dict set d -vc {0.6 1.3}
         dict set d -vinit {0.0 1.8}
         dict set d -wide 0
+        # capture lock measured 0.41..0.51 us, judged over the last 0.4 us: a 1.0 us record suffices
+        set loops::cap_tend 1.0e-6
     } else {
         dict set d -loops $loops::loops
     }

@@ -2,6 +2,7 @@
 * constant by an ideal source (bench stimulus): no reference, so any "sideband" the coherent
 * FFT reports at k x f_out/48 is the method's leakage and numerical noise.
 @MODEL_LINES@
+@TRANOPT@
 .include @VCONET@
 .include @ROOT@/blocks/div48/div48.spice
 .temp @TEMP@
@@ -14,7 +15,7 @@ Xdiv vdd 0 out fb fbb div48
 .save v(out) v(fb) v(vcont)
 .control
 set noaskquit
-tran 10p @TSTOP@ uic
+tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

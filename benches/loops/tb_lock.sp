@@ -6,6 +6,7 @@
 * node(s) preset to @VINIT@ V, and one ring node kicked off the ring's metastable point.
 * Divider: @DIVNOTE@
 @MODEL_LINES@
+@TRANOPT@
 @INCLUDES@
 .include @LOOPNET@
 .temp @TEMP@
@@ -18,12 +19,13 @@ Xl vdd 0 ref @BANDPINS@ out fb vcont @LOOP@
 .control
 set noaskquit
 set num_threads=1
-tran 10p @TSTOP@ uic
+tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(ref) v(fb) v(vcont) v(out)@SAVES@
 shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ @ARGS@ --out @MEAS@
+@JSHELL@
 * waves are large: deleted unless the bench ran with KEEP_WAVES=1
 @RMWAVE@
 .endc
