@@ -26,6 +26,7 @@ namespace eval loops {
     # 960 MHz edges set the step by truncation error). 10 ps maximum step with trapezoidal
     # integration costs 3.2x more for the same figures (reports/ci_time.md); trapezoidal with a
     # 20 ps maximum step stops with "timestep too small" near 95 ns in every loop deck.
+    variable noise 1                   ;# 0: every noise source off (method checks only)
     variable tranopt ".option method=gear"
     variable tstep 10p
     variable tmax 50p
@@ -131,7 +132,7 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
     set jargs [format "--vdd %s --t0 %.6e --t1 %.6e --col-out 4 --col-vc 3 --series %s --pn %s" $vdd [dict get $s tspur] [dict get $s tphase] \
                    [file join $dir tie.txt] [file join $dir pn.txt]]
     lassign [noise_for $corner $vnet] sz fc
-    set noise [jit::noise_lines $sz xl.xvco $fc]
+    set noise [expr {$loops::noise ? [jit::noise_lines $sz xl.xvco $fc] : "* noise sources off (-noise 0: a method check, not a design result)"}]
     bench::deck [file join $here tb_loop.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
         divnote $divnote schedule [dict get $s text] refpwl [dict get $s pwl] bandsrc $src bandpins $bits ics $ics \
         noise $noise sizing [jit::sizing_text $sz $fc] nseed $seed tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax jargs $jargs \
@@ -181,6 +182,10 @@ proc loops::main {argv} {
         default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" }
     }
     if {[dict get $opt -seeds] ne ""} { set seeds [dict get $opt -seeds] }
+    # -noise 0: every noise source off, rows kept out of build/results (a method check, not the design)
+    if {[dict exists $opt -noise]} { set loops::noise [dict get $opt -noise] }
+    # -tranopt/-tmax: the integration settings, for the step-size comparison (reports/ci_time.md)
+    foreach k {tranopt tstep tmax} { if {[dict exists $opt -$k]} { set loops::$k [dict get $opt -$k] } }
     if {[dict get $opt -corners] ne ""} {
         set p2 {}; foreach {l c d} $plan { if {$c in [dict get $opt -corners]} { lappend p2 $l $c $d } }; set plan $p2
     }
@@ -208,6 +213,7 @@ proc loops::main {argv} {
         if {[file exists $sf]} { source $sf }
     }
     set rf [bench::rowsfile $tag]; bench::reset $tag
+    if {!$loops::noise || [dict exists $opt -tmax]} { set rf [file join $bench::root build loops $tag rows.tsv]; file delete -force $rf }
     set summary {}
     set jit {}
     foreach j $jobs {
