@@ -28,8 +28,8 @@ namespace eval loops {
     # 20 ps maximum step stops with "timestep too small" near 95 ns in every loop deck.
     variable noise 1                   ;# 0: every noise source off (method checks only)
     variable tranopt ".option method=gear"
-    variable tstep 10p
-    variable tmax 50p
+    variable tran_step 10p
+    variable tran_max 50p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
     variable nphase 16                 ;# periods observed after the phase step
     variable trise 100e-12
@@ -135,7 +135,7 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
     set noise [expr {$loops::noise ? [jit::noise_lines $sz xl.xvco $fc] : "* noise sources off (-noise 0: a method check, not a design result)"}]
     bench::deck [file join $here tb_loop.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
         divnote $divnote schedule [dict get $s text] refpwl [dict get $s pwl] bandsrc $src bandpins $bits ics $ics \
-        noise $noise sizing [jit::sizing_text $sz $fc] nseed $seed tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax jargs $jargs \
+        noise $noise sizing [jit::sizing_text $sz $fc] nseed $seed tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max jargs $jargs \
         tstop [format %.6e [expr {[dict get $s tend] + 5e-9}]] tp0 [format %.6e [dict get $s tspur]] tp1 [format %.6e [dict get $s tphase]] \
         wave [file join $dir wave.txt] python $py args "$args --trace [file join $dir trace.txt] --spec [file join $dir spectrum.txt]" rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/$loop/$corner/s$seed bench $loop corner $corner deck $deck seed $seed \
@@ -155,7 +155,7 @@ proc loops::floor_job {corner tag {vnet ""}} {
     set deck [file join $dir tb_floor.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits \
-        tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax \
+        tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max \
         tstop 1.25e-6 wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz}]
 }
@@ -185,7 +185,7 @@ proc loops::main {argv} {
     # -noise 0: every noise source off, rows kept out of build/results (a method check, not the design)
     if {[dict exists $opt -noise]} { set loops::noise [dict get $opt -noise] }
     # -tranopt/-tmax: the integration settings, for the step-size comparison (reports/ci_time.md)
-    foreach k {tranopt tstep tmax} { if {[dict exists $opt -$k]} { set loops::$k [dict get $opt -$k] } }
+    foreach {k v} {-tranopt tranopt -tmax tran_max} { if {[dict exists $opt $k]} { set loops::$v [dict get $opt $k] } }
     if {[dict get $opt -corners] ne ""} {
         set p2 {}; foreach {l c d} $plan { if {$c in [dict get $opt -corners]} { lappend p2 $l $c $d } }; set plan $p2
     }
@@ -341,7 +341,7 @@ proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse 
         divnote "transistor-level div48" \
         schedule [format "%.6g MHz from t = 0 (period %.4f ns), record to %.3f us" [expr {$fref/1e6}] [expr {1e9/$fref}] [expr {$tend*1e6}]] \
         refpwl [refpwl $fref $tend] bandsrc $src bandpins $bits ics $ics saves $saves tstop [format %.6e [expr {$tend + 5e-9}]] \
-        tranopt $loops::tranopt tstep $loops::tstep tmax $loops::tmax \
+        tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max \
         jshell [expr {$jwin eq "" ? "* (no jitter analysis)" : [format "shell %s %s/benches/jitter/jitter.py %s --vdd %s --t0 %.6e --t1 %.6e --col-out 4 --col-vc 3 --prefix floor_ --out %s" $py $bench::root [file join $dir wave.txt] $vdd {*}$jwin [file join $dir tb_lock.meas]]}] \
         wave [file join $dir wave.txt] python $py \
         args "--vdd $vdd --fref1 $fref --tend [format %.6e $tend] $analyse$s1arg --trace [file join $dir trace.txt]" \
