@@ -10,10 +10,12 @@
 #   P row : pfets inside an n-well with a closed n-tap ring (vdd)
 #   an outer closed p-tap ring around all rows; metal2 channel tracks above/below each row,
 #   metal3 columns for nets that span channels (and for every MIM net and pin).
-#   MIM array (tcl/mimarray.tcl) above the outer ring: its metal3 plate is vss, joined to the
-#   outer ring's top-left corner; each capacitor net reaches its metal3 column through
-#   metal4 bus -> metal5 -> metal4 drop -> via3.
+#   MIM array (tcl/mimarray.tcl) right of the outer ring, bottom-aligned (option mim): its metal3
+#   plate is vss, joined to the outer ring; each capacitor net leaves the rings on one of its
+#   metal2 tracks (a stub through the ring's right side) to its metal4 bus left of the array.
 # Options (lb::draw blk ?key value ...?):
+#   mim right|inside|top   MIM units right of the rings (default), in the resistor band (one
+#                        row of lone units, array 0), or above the rings
 #   match {{A B ..} ..}  devices drawn as one interleaved group (units A B C C B A A B C ..:
 #                        common centroid for each), with a dummy poly stripe at both ends
 #   order {names}        row order of the devices (default: netlist order)
@@ -167,7 +169,8 @@ proc lb::draw {blk args} {
     set capnets {}
     foreach d $C { set n [lindex [dict get $d nets] 0]; if {$n ne "vss" && $n ni $capnets} { lappend capnets $n } }
     set rimpins {}
-    set side [expr {[dict get $o mim] eq "right"}]
+    set side [expr {[dict get $o mim] in {right inside}}]
+    set inside [expr {[dict get $o mim] eq "inside"}]
     foreach n [concat [expr {$side ? {} : $capnets}] $pins] {
         if {$n eq "vss"} continue
         if {[llength [dict keys $ll::ivals *,$n]] == 0} {
@@ -191,7 +194,31 @@ proc lb::draw {blk args} {
             lassign [dict get $ll::ivals $k] a b
             dict set ll::ivals $k [list $a [expr {$xpre + 100.0}]]
             dict set stubk $n $k
+            set stub0($n) [list $a $b]
         }
+    }
+    # mim inside (one row of lone units, option array 0): the units sit in the resistor band,
+    # flush with the outer ring's right side; the bus is left of them, clear of the columns, and
+    # the net's track runs to it inside the ring
+    if {$inside} {
+        if {[dict get $o array] || [llength $capnets] != 1 || ![dict exists $rows R]} { error "$blk: mim inside needs array 0, one MIM net and a resistor row" }
+        set cw0 0.0; foreach d $C { set cw0 [expr {$cw0 + [dict get $d params w] + 1.86}] }
+        set xfree 0.0
+        foreach k [dict keys $ll::ivals R.*] {
+            set xfree [expr {max($xfree, [lindex [dict get $ll::ivals $k] 1])}]
+            set n [lindex [split $k ,] 1]; if {[dict exists $ll::cols $n]} { set xfree [expr {max($xfree, [dict get $ll::cols $n])}] }
+        }
+        set xb [expr {round(($xpre + 1.4 - 1.2 - $cw0 - 2.2)/0.05)*0.05}]
+        while {1} {
+            set ok 1; dict for {m x} $ll::cols { if {abs($x - $xb) < 0.8} { set ok 0 } }
+            if {$ok} break
+            set xb [expr {$xb - 0.05}]
+        }
+        if {$xb - 0.7 < $xfree + 0.6} { error "$blk: no room for the MIM units in the resistor band (bus at $xb, band free from $xfree)" }
+        set n [lindex $capnets 0]; set k [dict get $stubk $n]
+        lassign $stub0($n) a b
+        dict set ll::ivals $k [list [expr {min($a,$xb)}] [expr {max($b,$xb)}]]
+        set busx($n) $xb
     }
     foreach ch [dict keys $chans] { set nt($ch) [ll::pack $ch] }
     # y stacking
@@ -213,13 +240,14 @@ proc lb::draw {blk args} {
         set y [expr {$nring_hi + 1.6}]
     } elseif {[dict exists $rows N]} {
     } else { set y [expr {$y + 0.8}] }
+    set ybandtop [expr {[dict exists $rows N] ? $pring_lo - 0.6 : ([info exists nring_lo] ? $nring_lo - 0.6 : $y)}]
     dict for {k r} $rows { ll::place_row $k 0.0 [set y$k] }
     dict for {k r} $rows {
         ll::settracks $k.dn down [set y$k]
         ll::settracks $k.up up [expr {[set y$k] + [dict get $r h]}]
     }
     set pr_x2 [expr {$xpre + 1.4}]
-    if {$side && [llength $capnets]} {
+    if {$side && !$inside && [llength $capnets]} {
         set nn [llength $capnets]
         set xa [expr {$pr_x2 + 0.5 + 0.7 + 1.5 + $mim::bw/2 + ($nn-1)*$mim::bp}]
         foreach n [lsort $capnets] { set busx($n) [expr {$xa - 1.5 - $mim::bw/2 - ($nn-1-[lsearch [lsort $capnets] $n])*$mim::bp}] }
@@ -263,7 +291,14 @@ proc lb::draw {blk args} {
         if {$nd != $dummies} { error "$blk: the array needs $nd dummy units, the schematic lists $dummies (cap_mim_m3_1 vss vss)" }
         if {$side} {
             if {[lsort [mim::nets $pat]] ne [lsort $capnets]} { error "$blk: MIM nets [mim::nets $pat] vs $capnets" }
-            set mimd [mim::draw $pat $w $l $xa [expr {$pr_y1 - 0.3}]]
+            if {$inside} {
+                set xa [expr {$busx([lindex $capnets 0]) + 1.5 + $mim::bw/2}]
+                set mimd [mim::draw $pat $w $l $xa 0.3]
+                lassign [dict get $mimd box] - - - ytopc
+                if {[dict get $mimd bushi [lindex $capnets 0]] + 1.2 > $ybandtop} { error "$blk: MIM units do not fit under the nfet ring" }
+            } else {
+                set mimd [mim::draw $pat $w $l $xa [expr {$pr_y1 - 0.3}]]
+            }
             foreach n $capnets {
                 set xb [dict get $mimd bus $n]
                 if {abs($xb - $busx($n)) > 1e-6} { error "$blk: bus of $n at $xb, stub to $busx($n)" }
@@ -273,10 +308,17 @@ proc lb::draw {blk args} {
                 ll::rect via3 [expr {$xb-0.16}] [expr {$yt-0.16}] [expr {$xb+0.16}] [expr {$yt+0.16}]
                 ll::rect metal4 [expr {$xb-$mim::bw/2}] [expr {min($yt,[dict get $mimd buslo $n])-0.4}] [expr {$xb+$mim::bw/2}] [expr {max($yt,[dict get $mimd bushi $n])+0.8}]
             }
+            if {$inside} {
+                # bottom plate down to the outer ring's bottom side: via1 + via2 on the ring
+                ll::via1 [expr {$xa+1.0}] $pr_y1
+                ll::via2 [expr {$xa+1.0}] $pr_y1
+                ll::rect metal3 [expr {$xa+0.8}] $pr_y1 [expr {$xa+1.2}] 0.5
+            } else {
             # bottom plate to the outer ring's bottom-right corner: via1 + via2 on the ring, metal3 across
             ll::via1 $pr_x2 [expr {$pr_y1+0.3}]
             ll::via2 $pr_x2 [expr {$pr_y1+0.3}]
             ll::rect metal3 [expr {$pr_x2-0.2}] [expr {$pr_y1}] [expr {$xa+1.0}] [expr {$pr_y1+0.5}]
+            }
         } else {
         set nn [llength [mim::nets $pat]]
         set ylev {}; set i 0

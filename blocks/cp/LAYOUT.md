@@ -6,7 +6,7 @@ Flow (Magic Tcl, sky130A; everything generated goes to `build/layout/cp/`, never
     echo 'source tcl/signoff.tcl; source tcl/layout_blocks.tcl; puts [lb::lvs cp]' | tclsh
     tclsh tests/run.tcl tests/test_7_blocks_layout.tcl
 
-`blocks/cp/layout.tcl` only calls `lb::draw cp array 0 wmaxf 7.5 match {...}` (`tcl/layout_blocks.tcl`): every device
+`blocks/cp/layout.tcl` only calls `lb::draw cp array 0 mim inside wmaxf 7.5 match {...}` (`tcl/layout_blocks.tcl`): every device
 and size is read from `blocks/cp/cp.spice`, so a re-sizing is a re-run (the test suite redraws
 cp and rcfilt from netlists with other sizes and matches them). `lb::lvs` is `signoff::lvs` with
 the schematic's `res_high_po_0p69` written as the generic `res_high_po w=0.69`, as
@@ -35,11 +35,13 @@ the schematic's `res_high_po_0p69` written as the generic `res_high_po w=0.69`, 
 - Resistors Rb, Rc, Rcp in one row with a dummy res_high_po of the neighbour's length at each end
   (XRDa l = 39.7, XRDb l = 11.9, all terminals vss). Netgen does not drop a device whose pins are
   all on one net, so the dummies are listed in `cp.spice` (pins and values unchanged).
-- The vdum reservoir (XCD, 10 x 10 um) is one lone MIM unit right of the rings (option `array 0`:
-  a reservoir, not a matched filter capacitor; no dummy ring).
-- Not done: the resistor row is 40 um tall (Rb) and sets a mostly empty band under the
-  transistor rings.
+- The vdum reservoir (XCD, 10 x 10 um) is one lone MIM unit (option `array 0`: a reservoir, not a
+  matched filter capacitor, so no dummy ring), placed in the resistor band against the outer
+  ring's right side (option `mim inside`): its metal4 bus rises to the vdum track over the rings
+  (metal4 is free there), its plate drops to the ring's bottom side. Measured bbox: 8291 um2 with
+  the unit right of the rings, 6876 um2 inside.
+- Not done: the resistor row is 40 um tall (Rb) and still leaves most of its band empty.
 
 ## Measured (this commit)
-Area (signoff::area, bounding box): 87.68 x 94.56 um = 8291.0 um2. drc(full): 0 errors. LVS (lb::lvs): Circuits match uniquely, no property errors.
+Area (signoff::area, bounding box): 72.72 x 94.56 um = 6876.4 um2. drc(full): 0 errors. LVS (lb::lvs): Circuits match uniquely, no property errors.
 Guard-ring rule (blocks/vco_csr3/guardring_check.py): PASS.
