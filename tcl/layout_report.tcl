@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# reports/layout.md: the layout sign-off of the drawn blocks (issue 7) with schematic and
-# extracted figures side by side. DRC, LVS and area are re-run here (seconds, tcl/signoff.tcl);
+# reports/layout.md: the layout sign-off of vco_csr3 and div48 with schematic and extracted
+# figures side by side. DRC, LVS, area, utilisation, the RC-vs-C capacitance check and the ring
+# nodes' device vs wiring capacitance are re-run here (Magic/netgen seconds, one ngspice .op);
 # the re-simulations are read from the benches' summaries of `make vco signoff-pex`
 # (build/vco/vco_ci, build/vco/vco_pex, build/div/div_ci, build/div/div_pex).
 #   tclsh tcl/layout_report.tcl ?out.md?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl signoff.tcl]
+source [file join $root tcl pexcheck.tcl]
 source [file join $root spec corners.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $root reports layout.md]}]
 proc need {f what} { if {![file exists $f]} { puts stderr "layout_report: no $what ($f): run make vco signoff-pex"; exit 1 }; return $f }
@@ -19,28 +21,78 @@ w "|---|---|---|---|---|---|"
 foreach b {vco_csr3 div48} {
     signoff::draw $b
     set a [signoff::area $b]; set d [signoff::drc $b]; set l [signoff::lvs $b]
+    set area($b) $a
     w [format "| %s | %.1f | %.2f x %.2f | %d | %s | %s |" $b [dict get $a um2] [dict get $a w] [dict get $a h] [dict get $d count] \
            [expr {[dict get $l unique] ? "match uniquely" : "NO MATCH"}] [expr {[dict get $l property_errors] ? "YES" : "none"}]]
 }
+# ---- floorplan figures of the VCO ----
+set u [signoff::utilisation vco_csr3]
+w "\n## vco_csr3: floorplan\n"
+w "Three identical tiles of the cell vco_stage (starver p, inverter p, inverter n, starver n stacked;"
+w "dummy poly at both ends of every device row) abutted as XS1, XS3 (mirrored), XS2, with each ring"
+w "node's loads in a slot beside its straps; ring nodes on metal3 over the gap between the n-well and"
+w "p-substrate halves, each one tile pitch long (the return n3 included). Bias, band switches,"
+w "resistors and the buffer's second stage in rows below, MIM capacitors at the bottom (blocks/vco_csr3/LAYOUT.md).\n"
+w [format "Bounding-box utilisation (placed device rows, ring core with its rings, capacitors; channels count as unused): **%.0f %%**; per quadrant: %s. No quadrant under 10 %%: %s.\n" \
+      [expr {100*[dict get $u util]}] [join [lmap {k v} [dict get $u quadrants] {format "%s %.0f %%" $k [expr {100*$v}]}] ", "] [expr {[dict get $u empty] eq "" ? "yes" : "NO ([dict get $u empty])"}]]
+# ---- device vs wiring C on the ring nodes ----
+set pc [signoff::pex vco_csr3 C]
+set dc [pexcheck::devcap [dict get $pc file] vco_csr3 {n1 n2 n3} [file join [signoff::dir vco_csr3] devcap]]
+w "## vco_csr3: ring nodes, device vs wiring capacitance (target: wiring <= 25 % of device)\n"
+w "Device C: gate cgg of every device whose gate is on the node plus junction (capbd/capbs) and overlap"
+w "(cgdo/cgso) of every drain/source on it, ngspice operating point of the extracted devices (tt, 27 C,"
+w "1.8 V, Vcont 0.9 V, band MSB on; the ring sits at its switching point). Wiring C: total extracted"
+w "capacitance on the node (grounded + coupling, C-only extraction). tcl/pexcheck.tcl pexcheck::devcap.\n"
+w "| node | device C (fF) | wiring C (fF) | wiring / device | target <= 25 % |"
+w "|---|---|---|---|---|"
+dict for {n v} $dc {
+    lassign $v dev wire
+    set pct [expr {100.0*$wire/$dev}]
+    w [format "| %s | %.2f | %.2f | %.1f %% | %s |" $n [expr {$dev*1e15}] [expr {$wire*1e15}] $pct [expr {$pct <= 25.0 ? "met" : "NOT MET"}]]
+}
+# ---- RC vs C ----
+w "\n## RC extraction checked against C-only extraction (every node, both blocks; tolerance 5 %)\n"
+w "signoff::pex (RC) corrects Magic's extresist double count of coupling capacitance (signoff::fixcap,"
+w "see tcl/signoff.tcl); tcl/pexcheck.tcl sums every node's total C (grounded + coupling, sub-nodes"
+w "summed back) in both netlists. The uncorrected RC netlist (signoff::pex BLK RCraw) is shown for contrast.\n"
+foreach b {vco_csr3 div48} {
+    set rc [dict get [signoff::pex $b RC] file]; set c [dict get [signoff::pex $b C] file]; set raw [dict get [signoff::pex $b RCraw] file]
+    set r [pexcheck::compare $rc $c 5.0]; set r2 [pexcheck::compare $raw $c 5.0]
+    set nodes [llength [lsearch -all -index 4 [dict get $r rows] ok]]
+    w [format "### %s: %d nodes, worst difference %.2f %% (%s); uncorrected RC: worst %.0f %%\n" $b $nodes [dict get $r worst] [expr {[dict get $r pass] ? "PASS" : "FAIL"}] [dict get $r2 worst]]
+    w "| node | C, RC netlist (fF) | C, C-only netlist (fF) | difference | uncorrected RC (fF) |"
+    w "|---|---|---|---|---|"
+    set raww {}; foreach row [dict get $r2 rows] { dict set raww [lindex $row 0] [lindex $row 1] }
+    foreach row [dict get $r rows] {
+        lassign $row n a bb dd v
+        if {$v eq "skip"} continue
+        w [format "| %s | %.3f | %.3f | %+.2f %% | %.3f |" $n [expr {$a*1e15}] [expr {$bb*1e15}] $dd [expr {[dict exists $raww $n] ? [dict get $raww $n]*1e15 : 0}]]
+    }
+    w ""
+}
+# ---- re-simulations ----
 source [need [file join $root build vco vco_ci summary.tcl] "schematic VCO results"]; set sch $summary
-source [need [file join $root build vco vco_pexc summary.tcl] "extracted VCO results"]; set pex $summary
-w "\n## vco_csr3: tuning coverage, schematic vs extracted (capacitance only; spec row tuning: >= +-10 %)\n"
-w "The VCO figures use the C-only extraction (tcl/signoff.tcl pex vco_csr3 C, as in CI). The RC path"
-w "(make signoff-pex, tag vco_pex) puts 14.8 fF on ring node n1 against 8.3 fF from the C-only path and"
-w "from an RC run without `select top cell`; until that difference is explained its figures are not used.\n"
-w "| corner | schematic coverage | extracted coverage | schematic highest f (band 15, Vc 1.3 V) | extracted highest f | row (extracted) |"
-w "|---|---|---|---|---|---|"
+source [need [file join $root build vco vco_pex summary.tcl] "RC-extracted VCO results"]; set pex $summary
+w "## vco_csr3: tuning coverage, schematic vs RC-extracted (spec row tuning: >= +-10 %)\n"
+w "Extracted: `tclsh blocks/vco_csr3/bench.tcl ci -netlist build/layout/vco_csr3/vco_csr3_pex.spice -tag vco_pex -dut vco_pex -cwire 0`"
+w "(RC netlist, no bench wiring estimate; the schematic run carries the bench's per-node wiring estimate).\n"
+w "| corner | schematic coverage | extracted coverage | schematic highest f | extracted highest f | extracted lowest f | row (extracted) |"
+w "|---|---|---|---|---|---|---|"
+set fxmax 0; set fxmin 1e12
 foreach c [corners::ci] {
     set s [dict get $sch $c]; set p [dict get $pex $c]
-    w [format "| %s | %+.1f %% | %+.1f %% | %.0f MHz | %.0f MHz | %s |" $c [dict get $s cover_pct] [dict get $p cover_pct] \
-           [expr {[dict get $s fmax]/1e6}] [expr {[dict get $p fmax]/1e6}] [expr {[dict get $p cover_pct] >= 10 ? "PASS" : "FAIL"}]]
+    set fxmax [expr {max($fxmax,[dict get $p fmax])}]; set fxmin [expr {min($fxmin,[dict get $p fmin])}]
+    w [format "| %s | %+.1f %% | %+.1f %% | %.0f MHz | %.0f MHz | %.0f MHz | %s |" $c [dict get $s cover_pct] [dict get $p cover_pct] \
+           [expr {[dict get $s fmax]/1e6}] [expr {[dict get $p fmax]/1e6}] [expr {[dict get $p fmin]/1e6}] [expr {[dict get $p cover_pct] >= 10 ? "PASS" : "FAIL"}]]
 }
-w "\nA negative coverage means 960 MHz is not reached at all: the extracted ring's highest frequency is below it."
 source [need [file join $root build div div_ci.summary.tcl] "schematic divider results"]; set dsch $divsum
 source [need [file join $root build div div_pex.summary.tcl] "extracted divider results"]; set dpex $divsum
 w "\n## div48: divide ratio at the top and bottom of the VCO range, schematic vs RC-extracted\n"
+w [format "The extracted VCO spans %.0f..%.0f MHz over the CI corners (table above); the divider cases below" [expr {$fxmin/1e6}] [expr {$fxmax/1e6}]]
+w "are driven at the frequencies of the divider bench (blocks/div48/bench.tcl).\n"
 w "| corner | case | f in (MHz) | ratio schematic | ratio extracted | P schematic (mW) | P extracted (mW) |"
 w "|---|---|---|---|---|---|---|"
+set ftop 0; set fbot 1e12
 foreach ls $dsch lp $dpex {
     lassign $ls c k st v; lassign $lp c2 k2 st2 v2
     set r1 FAIL; set r2 FAIL; set p1 -; set p2 -; set fi -
@@ -48,10 +100,10 @@ foreach ls $dsch lp $dpex {
     if {[dict exists $v2 ratio]} { set r2 [format %.3f [dict get $v2 ratio]] }
     if {[dict exists $v pdiv]} { set p1 [format %.3f [expr {[dict get $v pdiv]*1e3}]] }
     if {[dict exists $v2 pdiv]} { set p2 [format %.3f [expr {[dict get $v2 pdiv]*1e3}]] }
-    if {[dict exists $v2 fin]} { set fi [format %.1f [expr {[dict get $v2 fin]/1e6}]] }
+    if {[dict exists $v2 fin]} { set fi [format %.1f [expr {[dict get $v2 fin]/1e6}]]; set ftop [expr {max($ftop,[dict get $v2 fin])}]; set fbot [expr {min($fbot,[dict get $v2 fin])}] }
     w "| $c | $k | $fi | $r1 | $r2 | $p1 | $p2 |"
 }
-w "\nThe divider's RC netlist comes from the same RC path as above: its division is right, but its power may"
-w "be overstated by the same double-counted node capacitance."
+w [format "\nDivider input range tested: %.0f..%.0f MHz; extracted VCO range: %.0f..%.0f MHz: %s." [expr {$fbot/1e6}] [expr {$ftop/1e6}] [expr {$fxmin/1e6}] [expr {$fxmax/1e6}] \
+      [expr {$ftop >= $fxmax && $fbot <= $fxmin ? "the divider's tested range covers the VCO's" : "NOT covered: the divider was not run over the whole extracted VCO range"}]]
 close $o
 puts "wrote $out"

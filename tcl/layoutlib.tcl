@@ -171,7 +171,7 @@ proc ll::place_row {row x y} {
 # to every x of the list (tap ring sides) and drop a via1 on each: the supply reaches every
 # ring through metal, never only through the substrate or the well.
 # force: dict net -> x of a metal3 column placed there whatever the net's channel count (a
-# column that continues to a cell outside the rows, up to the y in ll::colext(net)).
+# column that continues to cells outside the rows, to every y in the list ll::colext(net)).
 proc ll::plan {chans ringsides {skipcol {}} {force {}}} {
     variable plan_chans $chans; variable cols {}; variable ivals {}; variable cpitch; variable ringx {}
     set where {}; set xs {}
@@ -278,7 +278,7 @@ proc ll::wire {} {
     }
     variable colext
     if {[info exists colext]} {
-        dict for {n y} $colext { if {[dict exists $colspan $n]} { lassign [dict get $colspan $n] lo hi; dict set colspan $n [list [expr {min($lo,$y)}] [expr {max($hi,$y)}]] } }
+        dict for {n ys} $colext { foreach y $ys { if {[dict exists $colspan $n]} { lassign [dict get $colspan $n] lo hi; dict set colspan $n [list [expr {min($lo,$y)}] [expr {max($hi,$y)}]] } } }
     }
     dict for {n sp} $colspan {
         lassign $sp lo hi; set xc [dict get $cols $n]
