@@ -6,14 +6,14 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: report release
+.PHONY: report release ci-time unmet strict jitter-report
 .PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report jitter check ranking signoff signoff-pex signoff-test layout-report jitter-study test clean
 
-all: deps spec calc benches ## main job: full comparison ending in reports/ranking.md
+all: deps spec calc benches ## main job: full comparison (the benches' short forms) ending in reports/ranking.md
 	@# a rival failing a row is a result of the comparison, not a failure of the job: the
-	@# spec check's verdict is printed and written, and the ranking still follows
+	@# spec check's verdict is printed and written, and the ranking and reports still follow
 	-@$(MAKE) --no-print-directory check
-	@$(MAKE) --no-print-directory ranking
+	@$(MAKE) --no-print-directory report layout-report loops-report jitter-report
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | column -t -s $$'\t'
@@ -33,7 +33,8 @@ calc: ## release 1: loop calculator proofs, reports/sizing.md, estimated areas
 	@$(TCLSH) calc/sizing.tcl reports/sizing.md
 	@$(TCLSH) calc/record_area.tcl
 
-benches: vco loops jitter signoff-pex ## short form of every bench at the CI corners, layout sign-off and post-layout re-simulation (results in build/results)
+benches: deps ## the short form of every bench, all simulations at once (the suite's benches: tests/run.tcl); results in build/results
+	-@$(TCLSH) tests/run.tcl
 
 benches-long: vco-long vco-fault vco-report loops-long loops-report ## long form: sign-off corners, 30-run MC; reports committed
 
@@ -67,8 +68,11 @@ loops-long: deps ## the three loops at the sign-off corner set, static phase err
 loops-report: ## reports/loops.md and its pictures
 	$(TCLSH) benches/loops/report.tcl reports/loops.md
 
-jitter: deps ## jitter bench at tt (noise sizing, calibration, three loops, C2 fault; ~30 min on 2 cores) -> reports/jitter.md
+jitter: deps ## jitter bench at tt (noise sizing, calibration, free-running VCO) -> reports/jitter.md; the loops' jitter rows come from `make loops`
 	$(TCLSH) benches/jitter/bench.tcl ci
+	$(TCLSH) benches/jitter/report.tcl reports/jitter.md
+
+jitter-report: ## reports/jitter.md from the jitter bench's results
 	$(TCLSH) benches/jitter/report.tcl reports/jitter.md
 
 jitter-study: deps ## jitter design study at tt: 1/f off, VCO x4 and x8, loop_c settled longer -> reports/jitter_study.md (~35 min, 4 processes)
@@ -80,6 +84,9 @@ check: ## specification check over every measured figure -> reports/spec-check.m
 
 ranking: ## area ranking of the three rivals -> reports/ranking.md
 	@$(TCLSH) tcl/ranking.tcl reports/ranking.md
+
+ci-time: deps ## where the loop benches' time goes: integration settings side by side -> reports/ci_time.md (~5 min, 6 processes)
+	$(TCLSH) benches/loops/steptime.tcl reports/ci_time.md
 
 report: ## reports/spec-check.md and reports/ranking.md from build/results (what CI compares)
 	-@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md -quiet 1

@@ -132,7 +132,7 @@ proc bench::run {jobs args} {
             dict set results [dict get $j name] $r
             if {![dict get $opt -quiet]} {
                 puts [format "  %-34s %-14s %s %s" [dict get $j bench] [dict get $j corner] [dict get $r status] \
-                          [expr {[dict get $r status] eq "PASS" ? "(result of this suite's run)" : [dict get $r cause]}]]
+                          [expr {[dict get $r status] eq "PASS" ? "(cached: this deck and its netlists ran already)" : [dict get $r cause]}]]
             }
         } else { lappend queue $j }
     }

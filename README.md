@@ -32,12 +32,24 @@ The charge pump's bias and the loop-C filter use `res_high_po_0p69`, the kit's f
 (0.69 um) variant of res_high_po.
 Every package named in the brief is served here; none is substituted.
 
-`make help` lists the other targets (spec, calc, vco, vco-long, vco-fault, vco-report, loops,
-loops-long, loops-report, jitter, jitter-study, benches, benches-long, check, ranking, signoff,
-signoff-pex, layout-report, refs, clean). The long
-forms (all 45 PVT corners, 30-run Monte Carlo, the loops over the sign-off set) are `make
-benches-long`; their reports (`reports/vco.md`, `reports/loops.md`) are committed. Generated files go to `build/` (git-ignored). `JOBS=N` limits parallel ngspice
-processes (default: the core count; each runs one thread).
+`make help` lists the other targets. `make test` first runs every simulation the tests need, all
+at once (`JOBS` wide, longest first; tests/run.tcl plans them by sourcing the tests in plan mode),
+then the tests read the results; `make` (the main job) runs the same benches and writes every
+report whose data they produce (spec-check, ranking, layout, loops, jitter). The long forms (all 45
+PVT corners, 30-run Monte Carlo, the loops with the 2 us jitter record and three seeds) are
+`make benches-long`; their reports are committed. Generated files go to `build/` (git-ignored).
+`JOBS=N` limits parallel ngspice processes (default: the core count; each runs one thread).
+
+## Unmet figures, the strict check, releases
+
+A figure not yet met is a row of ONE list, `spec/unmet.tcl` (row, dut, corners, last measured
+value, reason). `.ci/run` prints it at the end of every run, with the wall and CPU time. The last
+test (`tests/test_9_check.tcl`) runs the strict check (`make strict`): CI fails on a FAIL or a
+missing measurement that is not listed, on a listed row that now passes (the list must shrink),
+and on a listed row that nothing measures. Planted-fault runs are recorded under their own device
+name (`loop_a+sw_x10`) and never reach the spec check or the ranking. `make release` refuses while
+the list holds a row. `make report` rewrites reports/spec-check.md and reports/ranking.md; the
+strict test fails when the committed ones differ from what this run's data gives.
 
 ## Layout of the repository
 
