@@ -479,3 +479,30 @@ proc lb::col_short {blk a b} {
     foreach x [list $xa $xb] { append e "r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] paint\nr metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] paint\n" }
     return [signoff::variant $blk short_${a}_$b $e]
 }
+
+# ---- the loops laid out whole (tcl/looplayout.tcl, blocks/loop_x/layout.tcl) ----
+# The loop's schematic for LVS: blocks/LOOP/LOOP.spice followed by the .subckt of every block it
+# instantiates (read from blocks/<blk>/<blk>.spice, or env SIGNOFF_NETLIST_<blk>, the netlist
+# the block's layout script reads), written to build/layout/LOOP/LOOP_full.spice
+proc lb::loopsch {loop} {
+    variable root
+    set top [signoff::rd [file join $root blocks $loop $loop.spice]]
+    set t "* $loop with its blocks, for LVS (written by lb::loopsch)\n$top\n"
+    set done {}
+    foreach {- b} [regexp -all -inline -line {^[Xx]\S*\s.*\s(\S+)\s*$} $top] {
+        if {$b in $done} continue
+        lappend done $b
+        append t "\n* ---- [signoff::schematic $b]\n[signoff::rd [signoff::schematic $b]]\n"
+    }
+    return [signoff::wr [file join [signoff::dir $loop] ${loop}_full.spice] $t]
+}
+# LVS of a loop's top (or a variant mag) against that schematic; same dict as lb::lvs, plus the
+# black boxes netgen reported (other than kit primitives)
+proc lb::looplvs {loop {mag ""}} {
+    set r [lvs $loop $mag [loopsch $loop]]
+    set t [signoff::rd [dict get $r report]]
+    set bb [regexp -all -inline -line {^.*black box.*$} $t]
+    set bb [lmap l $bb {expr {[regexp {sky130_fd_pr__} $l] ? [continue] : $l}}]
+    dict set r blackbox $bb
+    return $r
+}
