@@ -435,7 +435,7 @@ proc ll::stage {cell spec {wmax 4.0}} {
     # inverters first (fingers up to wmax); the starvers then get fingers tall enough to keep
     # their rows about as wide as the inverter rows (narrow tiles: short ring-node runs),
     # between wmax and smax
-    set smax 6.0
+    set smax 10.0
     foreach d {MNR MPR MNS MPS} {
         lassign [dict get $spec $d] gen w l nf m
         set wm $wmax

@@ -13,6 +13,7 @@
 package require Tcl 8.6
 namespace eval signoff {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable rc_ignore {vdd vss}   ;# nets extracted without a resistance network (see signoff::pex)
 }
 proc signoff::pdk {} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} { error "signoff: PDK_ROOT has no sky130A" }
@@ -192,8 +193,7 @@ proc signoff::pex {blk {want RC}} {
         ext2sim labels on
         ext2sim
         extresist tolerance 10
-        extresist ignore vdd
-        extresist ignore vss
+        [join [lmap n $::signoff::rc_ignore {list extresist ignore $n}] "\n        "]
         extresist all
         "
         if {![file exists [file join $x $blk.res.ext]]} { error "signoff: extresist of $blk wrote no $blk.res.ext" }

@@ -88,7 +88,7 @@ foreach {s i o} {XS1 n3 n1 XS2 n1 n2 XS3 n2 n3} {
 set ringnodes {n1 n2 n3}
 
 # ---- block rows from the top-level devices ----
-set wmaxf 2.5  ;# tallest finger in the block rows (um)
+set wmaxf 4.0  ;# tallest finger in the block rows (um)
 set gapd 0.6 ; set gapr 0.9
 # one netlist device as n parallel drawn units of equal width (netgen adds parallel widths)
 proc mos {name gen w l nets} {
@@ -174,6 +174,7 @@ foreach {n nm} {n3 L3 n2 L2} { set o [dict get $lsl $n out]; if {[dict exists $b
 # Each extra segment adds two contact heads to the drawn resistance (the extracted netlist has them).
 set rpitch [expr {0.35 + 0.56 + $gapr}]   ;# drawn body plus contact margins, plus the gap
 set Rtot 0.0; foreach r $Rlist { set Rtot [expr {$Rtot + [lindex $r 1]}] }
+set capw 0.0; foreach c $Clist { set capw [expr {max($capw, [lindex $c 1] + 1.9)}] }
 set Rwidth [expr {max([dict get $N w], [dict get $P w], $CW + 6.0)}]
 set Lseg [expr {max(4.0, $Rtot*$rpitch/$Rwidth)}]
 set Rrow {}
@@ -194,26 +195,16 @@ foreach r $Rlist {
 set R [ll::row $blk R $Rrow $gapr]
 set wmax [expr {max([dict get $N w], [dict get $P w], [dict get $R w])}]
 set nr_x1 -1.0
-# MIM capacitors (bias-node filters): one row at the bottom, bottom plates on vdd first then
-# vss; each top plate reaches its net's column (left of the row) on metal4, the first straight
-# across its own plate, the others over the row; vdd bottom plates through a metal3 stub from
-# the vdd column, vss bottom plates down to the outer p-tap ring.
-set Clist [concat [lsearch -all -inline -index 4 $Clist vdd] [lsearch -all -inline -index 4 $Clist vss]]
+# MIM capacitors (bias-node filters): right of the rows and the core; those with the bottom plate
+# on vss at the bottom (their plates drop to the outer p-tap ring's bottom side), those on vdd at
+# the top. Each top plate reaches its net's column (left of the rows) on metal4 straight across
+# (nothing else uses metal4); a vdd bottom plate through its own metal4 right-edge strip, fed on
+# metal4 from the vdd column in the gap below it. Heights from the generator (l + 0.4 um, checked).
+set Clist [concat [lsearch -all -inline -index 4 $Clist vss] [lsearch -all -inline -index 4 $Clist vdd]]
 if {[llength $Clist] != [llength [lsearch -all -index 4 -regexp $Clist {^(vdd|vss)$}]]} { error "layout: a MIM capacitor's bottom plate is on neither vdd nor vss" }
 foreach c $Clist { if {![dict exists $force [lindex $c 3]]} { error "layout: MIM top plate on [lindex $c 3]: no column for it" } }
-set ycap 0.6 ; set capx [expr {[tcl::mathfunc::max {*}[dict values $force]] + 1.7}] ; set caps {}
-::magic::snap internal
-foreach c $Clist {
-    lassign $c name w l top bot
-    box [ll::u $capx] [ll::u $ycap] [ll::u $capx] [ll::u $ycap]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l guard 0
-    set bb [lmap v [box values] {ll::um $v}]
-    set cd [instance list celldef $name]; if {![file exists $cd.mag]} { writeall force $cd }
-    lappend caps [list $name $top $bot $bb]
-    set capx [expr {[lindex $bb 2] + 1.2}]
-}
-set captop [expr {[llength $caps] ? max($ycap, [tcl::mathfunc::max {*}[lmap c $caps {lindex $c 3 3}]]) : -1.0}]
-set ystack [expr {[llength $caps] ? $captop + 1.0 + 0.8*[llength $caps] : 0.0}]
+set capgap 2.4
+set ystack 0.0
 set chans [dict create R.dn {R down} R.up {R up} N.dn {N down} N.up {N up} P.dn {P down} P.up {P up}]
 ll::plan $chans [dict create R.* [dict create vss [list $pr_x1]] N.* [dict create vss [list $pr_x1 $nr_x1]] P.* [dict create vdd [list $nr_x1]]] {vss} $force
 set pins {vdd vss vcont b3 b2 b1 b0 out}
@@ -224,7 +215,7 @@ foreach p $pins {
 }
 set first [concat $ringnodes pb nb]
 foreach ch [dict keys $chans] { set nt($ch) [ll::pack $ch $first] }
-# y stacking of the block (above the capacitor row)
+# y stacking of the block
 set y $ystack
 set yR [expr {$y + [ll::chan_height $nt(R.dn)]}]
 set ytR [expr {$yR + [dict get $R h]}]
@@ -252,31 +243,60 @@ ll::settracks P.dn down $yP ; ll::settracks P.up up $ytP
 set ydrop [expr {$cyb - 0.8}]
 set ll::colext [dict create]
 dict for {n x} $force { dict set ll::colext $n $ydrop }
-set capstrap {}
-set i 0
-foreach c $caps {
-    lassign $c name top bot bb
-    set ys [expr {$i == 0 ? 0.5*([lindex $bb 1]+[lindex $bb 3]) : $captop + 0.6 + 0.8*$i}]
-    dict set capstrap $name $ys
-    dict lappend ll::colext $top $ys
-    incr i
+# capacitor y: vss-plate capacitors from the outer ring's bottom side up, vdd-plate ones from
+# the core's top down (the two groups fill the right side's lower and upper parts)
+set yb [expr {$pr_y1 + 1.5}] ; set yt [expr {$cnt + 0.3}] ; set capy {}
+foreach c $Clist {
+    lassign $c name w l top bot
+    if {$bot eq "vss"} { dict set capy $name [list $yb [expr {$yb + $l + 0.4}]]; set yb [expr {$yb + $l + 0.4 + $capgap}] } else { dict set capy $name [list [expr {$yt - $l - 0.4}] $yt]; set yt [expr {$yt - $l - 0.4 - $capgap}] }
 }
-set yvdd [expr {$ycap + 1.0}]
-if {[llength [lsearch -all -index 2 $caps vdd]]} { dict lappend ll::colext vdd $yvdd }
+if {$yb - $capgap > $yt + $capgap} { error "layout: the MIM capacitors do not fit beside the rows and the core" }
+set capstrap {}
+foreach c $Clist {
+    lassign $c name w l top bot
+    lassign [dict get $capy $name] y1 y2
+    dict set capstrap $name [expr {0.5*($y1+$y2)}]
+    dict lappend ll::colext $top [expr {0.5*($y1+$y2)}]
+    if {$bot eq "vdd"} { dict lappend ll::colext vdd [expr {$y1 - $capgap/2.0}] }
+}
 set colspan [ll::wire]
+# capacitors: right of everything the rows and their tracks occupy
+# (the R row and its channels count only if the capacitor column reaches down to them)
+set rrows {R N P}
+set xr 0.0
+dict for {k iv} $ll::ivals { if {[lindex [split $k .] 0] in $rrows} { set xr [expr {max($xr,[lindex $iv 1])}] } }
+dict for {n x} $ll::cols { set xr [expr {max($xr,$x)}] }
+foreach r $rrows { set xr [expr {max($xr, [dict get $ll::rows $r x] + [dict get $ll::rows $r w])}] }
+set xr [expr {max($xr, $cr_x2 + 0.6 - 2.6)}]
+set capx [expr {$xr + 1.0 + 2.6}]
+set caps {}
+::magic::snap internal
+foreach c $Clist {
+    lassign $c name w l top bot
+    lassign [dict get $capy $name] cy1 cy2
+    box [ll::u $capx] [ll::u $cy1] [ll::u $capx] [ll::u $cy1]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l guard 0
+    set bb [lmap v [box values] {ll::um $v}]
+    if {abs([lindex $bb 3] - $cy2) > 0.02} { error "layout: MIM $name height [expr {[lindex $bb 3]-[lindex $bb 1]}], expected l + 0.4" }
+    set cd [instance list celldef $name]; if {![file exists $cd.mag]} { writeall force $cd }
+    lappend caps [list $name $top $bot $bb]
+}
 foreach c $caps {
     lassign $c name top bot bb
     lassign $bb x1 y1 x2 y2
     set xc [dict get $force $top]; set ys [dict get $capstrap $name]
-    ll::via2 $xc $ys ; ll::rect via3 [expr {$xc-0.16}] [expr {$ys-0.16}] [expr {$xc+0.16}] [expr {$ys+0.16}]
+    # column (metal3) to the strap (metal4): via3 only (no metal2 pad among the channels' tracks)
+    ll::rect metal3 [expr {$xc-0.2}] [expr {$ys-0.2}] [expr {$xc+0.2}] [expr {$ys+0.2}] ; ll::rect via3 [expr {$xc-0.16}] [expr {$ys-0.16}] [expr {$xc+0.16}] [expr {$ys+0.16}]
     ll::rect metal4 [expr {$xc-0.3}] [expr {$ys-0.3}] [expr {$x1+3.0}] [expr {$ys+0.3}]
-    if {$ys > $y2} { ll::rect metal4 [expr {$x1+2.4}] [expr {0.5*($y1+$y2)}] [expr {$x1+3.0}] [expr {$ys+0.3}] }
     if {$bot eq "vdd"} {
-        ll::rect metal3 [expr {[dict get $force vdd]-0.2}] [expr {$yvdd-0.3}] [expr {$x1+0.5}] [expr {$yvdd+0.3}]
+        set xv [dict get $force vdd]; set yg [expr {$y1 - $capgap/2.0}]
+        ll::rect metal3 [expr {$xv-0.2}] [expr {$yg-0.2}] [expr {$xv+0.2}] [expr {$yg+0.2}] ; ll::rect via3 [expr {$xv-0.16}] [expr {$yg-0.16}] [expr {$xv+0.16}] [expr {$yg+0.16}]
+        ll::rect metal4 [expr {$xv-0.3}] [expr {$yg-0.3}] $x2 [expr {$yg+0.3}]
+        ll::rect metal4 [expr {$x2-0.48}] [expr {$yg-0.3}] [expr {$x2-0.02}] [expr {$y1+2.0}]
     } else {
-        set xm [expr {0.5*($x1+$x2)}]
-        ll::rect metal3 [expr {$xm-1.0}] $pr_y1 [expr {$xm+1.0}] [expr {$y1+0.5}]
-        foreach dx {-0.7 0 0.7} { ll::via2 [expr {$xm+$dx}] $pr_y1 ; ll::via1 [expr {$xm+$dx}] $pr_y1 }
+        set xm [expr {0.5*($x1+$x2)}]; set yr $pr_y1
+        ll::rect metal3 [expr {$xm-1.0}] $yr [expr {$xm+1.0}] [expr {$y1+0.5}]
+        foreach dx {-0.7 0 0.7} { ll::via2 [expr {$xm+$dx}] $yr ; ll::via1 [expr {$xm+$dx}] $yr }
     }
 }
 
@@ -337,7 +357,7 @@ ll::tapring p $nr_x1 $pring_lo $rx2(N) $pring_hi
 ll::tapring n $nr_x1 $nring_lo $rx2(P) $nring_hi
 ll::rect nwell [expr {$nr_x1-0.6}] [expr {$nring_lo-0.6}] [expr {$rx2(P)+0.6}] [expr {$nring_hi+0.6}]
 set xmax [expr {max($rx2(N), $rx2(P), $cr_x2)}]
-foreach c $caps { set xmax [expr {max($xmax, [lindex $c 3 2] - 1.4 + 0.3)}] }
+foreach c $caps { set xmax [expr {max($xmax, [lindex $c 3 2] - 0.5)}] }
 dict for {k iv} $ll::ivals { set xmax [expr {max($xmax,[lindex $iv 1])}] }
 dict for {n x} $ll::cols { set xmax [expr {max($xmax,$x)}] }
 set pr_x2 [expr {$xmax + 1.4}] ; set pr_y2 [expr {$cnt + 1.6}]
