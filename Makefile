@@ -55,10 +55,8 @@ vco-fault: deps ## the planted VCO fault (ring pfet XMPR2 at half width) at the 
 vco-report: ## reports/vco.md and its pictures from the long-form results
 	$(TCLSH) blocks/vco_csr3/report.tcl reports/vco.md
 
-loops: vco ## the three loops closed at transistor level at the CI corners; loop_a static phase error and capture (tt)
+loops: vco ## the three loops closed at transistor level at the CI corners: lock, spur, power, jitter, bandwidth (one transient each)
 	$(TCLSH) benches/loops/bench.tcl ci
-	$(TCLSH) benches/loops/bench.tcl phase ci
-	$(TCLSH) benches/loops/bench.tcl capture ci
 
 loops-long: deps ## the three loops at the sign-off corner set, static phase error and capture range (long forms)
 	$(TCLSH) benches/loops/bench.tcl long

@@ -93,53 +93,31 @@ test "planted fault (b) wiring: the C2 = 0.1 pF MSSF variant is generated from t
     set c [expr {2.0*$w*$l + 0.19*2*($w+$l)}]
     assert_near $c 100.0 1.0 "C2 of the fault variant (fF)"
 }
-# Static phase error against Vcont (bench.tcl phase ci): loop_a at tt, the reference set so that
-# the locked Vcont lands near 0.6, 0.9 and 1.3 V. eq. 3.4 (thesis :783-792, calc pll::kpd_mssf)
-# with calc's tau1 = 10 ns under-predicts the measured phase by 14..29 deg (reports/loops.md; S1's
-# measured tail after the XOR edge is only ~0.5 ns, so switch timing does not explain it; the tau1
-# that reproduces each point is 20..27 ns). What is asserted is fixed by eq. 3.4 itself, not fitted:
-# eq. 3.4 rises with tau1 from its value at the sized tau1 toward 180 Vcont/VDD (tau1 -> inf, the
-# plain XOR average), so a loop whose S1/C1 is at least as slow as sized must lie in that bracket
-# at every point, and the phase must rise with Vcont. (This bracket replaced a first test, measured
-# phase within 10 deg of eq. 3.3 with S1's measured window, after that one failed: 41.1 vs 28.8 deg
-# at 0.63 V. The gap is an open finding, reported on issue 5, not a pass.)
-test "loops phase: loop_a locks at Vcont 0.6 and 1.3 V; static phase error between eq. 3.4 (sized tau1) and 180 Vcont/VDD, rising with Vcont" {
-    set rows [loops::mode2 phase ci]
-    set ::phase_rows $rows
-    assert {[llength $rows] == 2} "expected 2 points, got [llength $rows]"
-    set prev -1
-    foreach r $rows {
-        assert {[dict get $r status] eq "PASS"} "Vcont [dict get $r vc_target]: [dict get $r cause]"
-        set vc [dict get $r vcont]; set m [dict get $r dphi_meas]; set p [dict get $r dphi_eq34]
-        assert {abs($vc-[dict get $r vc_target]) < 0.1} "locked Vcont $vc far from the target [dict get $r vc_target]"
-        assert {$p ne ""} "no eq. 3.4 prediction at Vcont $vc"
-        set lim [expr {180.0*$vc/[dict get [corners::parse [dict get $r corner]] vdd]}]
-        assert {$m >= $p && $m <= $lim} "static phase error $m deg at Vcont $vc V outside eq. 3.4's bracket [format %.1f $p]..[format %.1f $lim] deg"
-        assert {$m > $prev} "static phase error not rising with Vcont: $m after $prev"
-        set prev $m
+# Static phase error (issue 5/12): loop_a's locked record at each CI corner against eq. 3.4
+# (thesis :783-792, calc pll::kpd_mssf) with calc's tau1 = 10 ns. The measured phase lies above eq. 3.4
+# (41 vs 27 deg at 0.63 V in an earlier sweep, an open finding of issue 12); what is asserted is fixed by
+# eq. 3.4 itself, not fitted: eq. 3.4 rises with tau1 from its value at the sized tau1 toward
+# 180 Vcont/VDD (tau1 -> inf, the plain XOR average), so a loop whose S1/C1 is at least as slow as sized
+# lies in that bracket. The sweep over Vcont (bench.tcl phase long) and the capture range (capture long)
+# are long forms (make loops-long, reports/loops.md).
+test "loops: loop_a's static phase error at every CI corner lies between eq. 3.4 (sized tau1) and 180 Vcont/VDD" {
+    if {[info commands ::pll::kpd_mssf] eq ""} { uplevel #0 [list source [file join $::root calc pll.tcl]] }
+    foreach c [corners::ci] {
+        set v [dict get $::loopsum loop_a $c values]
+        set vc [dict get $v vcont_lock]; set vdd [dict get [corners::parse $c] vdd]
+        set m [expr {abs([dict get $v spe_deg])}]; if {$m > 180} { set m [expr {360-$m}] }
+        set p [loops::dphi_eq34 $vdd $vc $loops::f1]
+        set lim [expr {180.0*$vc/$vdd}]
+        puts -nonewline "($c: Vcont [format %.3f $vc] V, [format %.1f $m] deg, eq. 3.4 [format %.1f $p]) "
+        assert {$m >= $p && $m <= $lim} "static phase error $m deg at $c (Vcont $vc V) outside eq. 3.4's bracket [format %.1f $p]..[format %.1f $lim] deg"
     }
 }
-# The jitter estimator's floor: the same loop (loop_a, tt) with every noise source off, the same
-# edge timing and least-squares clock: what it reports is the method's (time step, interpolation),
-# and it must sit far below the 5 ps row, so that the jitter figures are noise, not the method.
-test "jitter method floor: loop_a with every noise source off gives a TIE below 0.5 ps (a tenth of the row)" {
-    foreach r $::phase_rows {
-        set f [dict get $r tie_floor_ps]
-        puts -nonewline "(Vcont [format %.2f [dict get $r vcont]] V: [expr {$f eq {} ? {none} : [format %.3f $f]}] ps) "
-        assert {[string is double -strict $f]} "no TIE floor measured at Vcont [dict get $r vc_target]"
-        assert {$f < 0.5} "TIE with noise off $f ps: the method, not the noise, would set the jitter figures"
-    }
-}
-# Capture range (bench.tcl capture ci): loop_a started from both ends of the 960 MHz band (Vcont
-# and C1 preset to 0 and to VDD, reference 20 MHz): both starts are inside 2/3..2 N fREF
-# (eq. 3.8, calc pll::capture) and must lock within the 1.2 us record.
-test "loops capture: loop_a started at both ends of its band (inside 2/3..2 N fREF) locks" {
-    set rows [loops::mode2 capture ci]
-    assert {[llength $rows] == 2} "expected 2 starts, got [llength $rows]"
-    foreach r $rows {
-        assert {[dict get $r status] eq "PASS"} "start Vcont [dict get $r vinit]: [dict get $r cause]"
-        assert {[dict get $r ratio] ne ""} "start Vcont [dict get $r vinit]: VCO start frequency not measured"
-        assert {[dict get $r pred] eq "lock"} "start Vcont [dict get $r vinit] at [dict get $r ratio] x N fREF is outside eq. 3.8's range: the test needs in-range starts"
-        assert {[dict get $r locked] == 1} "start Vcont [dict get $r vinit] ([format %.3f [dict get $r ratio]] x N fREF): no lock by [expr {$loops::cap_tend*1e6}] us (f_div [dict get $r fdiv_end_mhz] MHz, Vcont [dict get $r vcont_end] V)"
-    }
+# The jitter estimator's floor: the noiseless VCO + divider of the spur floor run (no noise source,
+# same time step, same edge timing and least-squares clock): what it reports is the method's, and it
+# must sit far below the 5 ps row, so that the jitter figures are noise, not the method.
+test "jitter method floor: TIE of the noiseless VCO + divider is below 0.5 ps (a tenth of the row)" {
+    source $::root/build/loops/loops_ci/summary.tcl
+    puts -nonewline "(TIE floor $tfloor ps, spur floor $floor dBc) "
+    assert {[string is double -strict $tfloor]} "no jitter method floor measured"
+    assert {$tfloor < 0.5} "TIE with noise off $tfloor ps: the method, not the noise, would set the jitter figures"
 }

@@ -19,17 +19,19 @@ namespace eval loops {
     variable f1 20e6                   ;# reference after the step: the 960 MHz operating point
     variable f0 [expr {20e6/0.95}]     ;# before the step: exactly -5 % from f0 to f1 (21.05 MHz)
     variable tstep 0.3e-6              ;# step time (aligned to a reference edge)
-    variable tsettle 1.2e-6            ;# locked record starts here after the step; lock is judged to its end (2.2 us)
-    variable nspur 20                  ;# locked record: 20 reference periods (1 us, 1 MHz bins) in the short form; long form 40 (2 us)
+    variable tsettle 1.0e-6            ;# locked record starts here after the step (lock measured 0.2..0.9 us); lock is judged to the record's end
+                                       ;# long form 1.2 us
+    variable nspur 10                  ;# locked record: 10 reference periods (0.5 us, 2 MHz bins; spurs 10 bins out) in the short
+                                       ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
-    # Integration: gear-2, 10 ps print step, internal step up to 50 ps (the ring and the divider's
-    # 960 MHz edges set the step by truncation error). 10 ps maximum step with trapezoidal
-    # integration costs 3.2x more for the same figures (reports/ci_time.md); trapezoidal with a
-    # 20 ps maximum step stops with "timestep too small" near 95 ns in every loop deck.
-    variable noise 1                   ;# 0: every noise source off (method checks only)
+    # Integration: gear-2 with a 20 ps step (the trnoise sample interval is 20 ps too). Side by side
+    # (reports/ci_time.md, make ci-time): 1.5x faster than trapezoidal at 10 ps, spur method floor
+    # -100 dBc (trapezoidal 10 ps: -111), VCO + divider frequency -0.28 %; trapezoidal at 15 ps gives a
+    # -71 dBc floor, trapezoidal at 20 ps stops with "timestep too small" near 95 ns in every loop deck,
+    # gear with a 50 ps maximum step puts the floor at -52 dBc and 6.8 ps of TIE on a noiseless loop.
     variable tranopt ".option method=gear"
-    variable tran_step 10p
-    variable tran_max 50p
+    variable tran_step 20p
+    variable tran_max 20p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
     variable nphase 16                 ;# periods observed after the phase step
     variable trise 100e-12
@@ -157,7 +159,7 @@ proc loops::floor_job {corner tag {vnet ""}} {
     bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits \
         tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max \
         tstop 1.25e-6 wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
-    return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz}]
+    return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]
 }
 proc loops::main {argv} {
     set mode [lindex $argv 0]
@@ -173,7 +175,7 @@ proc loops::main {argv} {
         long {
             # the CI corners with the spec's 2 us record and three noise seeds (the jitter row takes
             # the worst), plus, for every process, the slow-hot-low and fast-cold-high supply points
-            set loops::nspur 40
+            set loops::nspur 40; set loops::tsettle 1.2e-6
             set cs [corners::ci]
             foreach p $corners::process { foreach {t v} {125 1.71 -40 1.89} { if {"${p}_${t}_$v" ni $cs} { lappend cs ${p}_${t}_$v } } }
             foreach l [dict get $opt -loops] { foreach c $cs { lappend plan $l $c 1 } }
@@ -200,12 +202,13 @@ proc loops::main {argv} {
     set all $jobs
     if {[dict get $opt -floor]} { set fj [floor_job tt_27_1.80 $tag [dict get $opt -vco]]; set all [concat [list $fj] $jobs] }
     set res [bench::run $all]
-    set floor ""
+    set floor ""; set tfloor ""
     if {[dict get $opt -floor]} {
         set fr [dict get $res [dict get $fj name]]
         if {[dict get $fr status] eq "PASS"} {
             set floor [dict get $fr values floor_dbc]
-            puts [format "  spur method floor (VCO at constant Vcont, tt): %.1f dBc" $floor]
+            set tfloor [dict get $fr values tfloor_tie_ps]
+            puts [format "  spur method floor (VCO + divider at constant Vcont, no noise, tt): %.1f dBc; jitter method floor (TIE) %.3f ps" $floor $tfloor]
         } else { puts "  spur method floor: FAIL [dict get $fr cause]" }
     } else {
         # a fault run judges its spur with the design run's floor
@@ -250,11 +253,11 @@ proc loops::main {argv} {
         lassign [split $k |] l c
         set worst ""; set why ""
         foreach x $lst { lassign $x sd val cause; if {$val eq ""} { set why "seed $sd: $cause"; break }; if {$worst eq "" || $val > $worst} { set worst $val } }
-        set rec [format "%.1f us locked record, seeds %s, worst of [llength $lst]" [expr {$loops::nspur/20.0}] [join [lmap x $lst {lindex $x 0}] ,]]
+        set rec [format "%.2f us locked record, seeds %s, worst of [llength $lst]" [expr {$loops::nspur/20.0}] [join [lmap x $lst {lindex $x 0}] ,]]
         if {$why ne ""} { bench::record $rf jitter $l $c "" "$why ($rec)" } else { bench::record $rf jitter $l $c $worst "TIE rms, least-squares ideal clock; $rec" }
     }
     file mkdir [file join $bench::root build loops $tag]
-    set f [open [file join $bench::root build loops $tag summary.tcl] w]; puts $f [list set loopsum $summary]; puts $f [list set floor $floor]; close $f
+    set f [open [file join $bench::root build loops $tag summary.tcl] w]; puts $f [list set loopsum $summary]; puts $f [list set floor $floor]; puts $f [list set tfloor $tfloor]; close $f
     return $summary
 }
 

@@ -15,8 +15,8 @@ set variants {
     trap10k  ".option klu"           "tran 10p @T@ uic"        full  "as old, KLU sparse solver"
     trap10s  ""                      "tran 10p @T@ uic"        one   "as old, one saved vector"
     trap15   ""                      "tran 15p @T@ uic"        full  "trapezoidal, 15 ps"
-    gear20   ".option method=gear"   "tran 20p @T@ uic"        full  "gear-2, 20 ps"
-    gear50   ".option method=gear"   "tran 10p @T@ 0 50p uic"  full  "gear-2, print 10 ps, max step 50 ps (the benches' setting)"
+    gear20   ".option method=gear"   "tran 20p @T@ uic"        full  "gear-2, 20 ps (the benches' setting)"
+    gear50   ".option method=gear"   "tran 10p @T@ 0 50p uic"  full  "gear-2, print 10 ps, max step 50 ps"
 }
 # the design deck: loops bench job for loop_a at tt (needs the VCO tuning summary, as the loops do)
 set j [loops::job loop_a tt_27_1.80 transistor steptime]
@@ -38,6 +38,22 @@ foreach {name opt tran saves what} $variants {
     bench::deck [file join $dir $name tb.tpl] $d tt_27_1.80
     lappend jobs [dict create name $name bench steptime corner tt_27_1.80 deck $d keys vcm what $what]
 }
+# the same settings on the spur/jitter method floor (VCO + divider at constant Vcont, no noise, 1.25 us)
+set fj [loops::floor_job tt_27_1.80 steptime]
+set fdeck [bench::_slurp [dict get $fj deck]]
+foreach {name opt tran saves what} $variants {
+    if {$saves ne "full" || [string match *k $name]} continue
+    set t $fdeck
+    regsub -line {^\.option method=gear$} $t $opt t
+    regsub -line {^tran .*$} $t [string map [list @T@ 1.25e-6] $tran] t
+    append t ""
+    set d [file join $dir floor_$name tb.sp]; file mkdir [file dirname $d]
+    set t [string map [list [file dirname [dict get $fj deck]] [file dirname $d] [file rootname [dict get $fj deck]].meas @MEAS@] $t]
+    regsub -line {^(\.endc)$} $t "rusage time\n\\1" t
+    set f [open [file join $dir floor_$name tb.tpl] w]; puts -nonewline $f $t; close $f
+    bench::deck [file join $dir floor_$name tb.tpl] $d tt_27_1.80
+    lappend jobs [dict create name floor_$name bench steptime_floor corner tt_27_1.80 deck $d keys {floor_dbc fout_mhz tfloor_tie_ps} what $what]
+}
 set t0 [clock seconds]
 set res [bench::run $jobs -jobs [llength $jobs]]
 proc cpu {log} {
@@ -57,12 +73,24 @@ puts $o "| variant | setting | analysis time (s) | ratio to the old setting | me
 puts $o "|---|---|---|---|---|---|"
 foreach jb $jobs {
     set n [dict get $jb name]; set r [dict get $res $n]
+    if {[string match floor_* $n]} continue
     set c [cpu [file join $dir $n tb.log]]
     set vcm [expr {[dict exists $r values vcm] ? [format %.4f [dict get $r values vcm]] : "-"}]
     set ratio [expr {$c ne "" && $base ne "" ? [format %.2f [expr {$base/$c}]] : "-"}]
     puts $o "| $n | [dict get $jb what] | [expr {$c eq "" ? "-" : $c}] | $ratio | $vcm | [expr {[dict get $r status] eq "PASS" ? "ran" : [dict get $r cause]}] |"
 }
-puts $o "\nThe benches use gear50. Trapezoidal with a 20 ps maximum step stops with \"timestep too small\" near 95 ns"
+set fbase [cpu [file join $dir floor_trap10 tb.log]]
+puts $o "\nThe same settings on the method floors (VCO + divider at constant Vcont, no noise, 1.25 us): the spur"
+puts $o "pipeline's leakage (limit -40 dBc; the bench requires < -60), the VCO + divider frequency, the TIE floor.\n"
+puts $o "| variant | analysis time (s) | ratio | spur floor (dBc) | f out (MHz) | TIE floor (ps) |"
+puts $o "|---|---|---|---|---|---|"
+foreach jb $jobs {
+    set n [dict get $jb name]; if {![string match floor_* $n]} continue
+    set r [dict get $res $n]; set v [dict get $r values]; set c [cpu [file join $dir $n tb.log]]
+    set g {}; foreach k {floor_dbc fout_mhz tfloor_tie_ps} { lappend g [expr {[dict exists $v $k] ? [format %.4g [dict get $v $k]] : "-"}] }
+    puts $o "| [string range $n 6 end] | [expr {$c eq "" ? "-" : $c}] | [expr {$c ne "" && $fbase ne "" ? [format %.2f [expr {$fbase/$c}]] : "-"}] | [join $g { | }] |"
+}
+puts $o "\nThe benches use gear20. Trapezoidal with a 20 ps maximum step stops with \"timestep too small\" near 95 ns"
 puts $o "in the loop decks (seen on every trapezoidal variant above 15 ps), which is why gear-2 is used."
 close $o
 puts "steptime: wrote $out ([expr {[clock seconds]-$t0}] s)"

@@ -1,6 +1,7 @@
 * tb_floor: the spur pipeline's own floor. vco_csr3 + div48 (as in the loops) with Vcont held
 * constant by an ideal source (bench stimulus): no reference, so any "sideband" the coherent
-* FFT reports at k x f_out/48 is the method's leakage and numerical noise.
+* FFT reports at k x f_out/48 is the method's leakage and numerical noise. The same record gives the
+* jitter method's floor (TIE with no noise source: time step and edge interpolation only).
 @MODEL_LINES@
 @TRANOPT@
 .include @VCONET@
@@ -21,6 +22,8 @@ set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(out) v(fb) v(vcont) v(out)
 shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ --floor --vdd @VDD@ --fref1 20e6 --tstep 0 --tspur 0.1e-6 --tend @TSTOP@ --out @MEAS@
+* the jitter method's floor: the same edge timing and least-squares clock on the noiseless VCO + divider
+shell @PYTHON@ @ROOT@/benches/jitter/jitter.py @WAVE@ --vdd @VDD@ --t0 0.1e-6 --t1 @TSTOP@ --col-out 1 --col-vc 3 --prefix tfloor_ --out @MEAS@
 * waves are large: deleted unless the bench ran with KEEP_WAVES=1
 @RMWAVE@
 .endc
