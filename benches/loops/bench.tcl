@@ -29,6 +29,7 @@ namespace eval loops {
     # -100 dBc (trapezoidal 10 ps: -111), VCO + divider frequency -0.28 %; trapezoidal at 15 ps gives a
     # -71 dBc floor, trapezoidal at 20 ps stops with "timestep too small" near 95 ns in every loop deck,
     # gear with a 50 ps maximum step puts the floor at -52 dBc and 6.8 ps of TIE on a noiseless loop.
+    variable noise 1                   ;# 0: every noise source off (method checks only)
     variable tranopt ".option method=gear"
     variable tran_step 20p
     variable tran_max 20p
