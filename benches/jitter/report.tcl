@@ -51,20 +51,40 @@ foreach c [dict get $jitsum corners] {
         gp "set terminal pngcairo size 800,480 font 'sans,10'\nset output '[file join $rdir $png]'\nset logscale xy\nset grid\nset xlabel 'f (Hz)'\nset ylabel 'V^2/Hz'\nset title 'Calibration $c: stand-in node PSD by FFT vs .noise of the real stage'\nplot '[dict get $cal psd]' u 1:2 w lp pt 7 ps 0.5 t 'trnoise on stand-in (Welch)', '' u 1:3 w l lw 2 t '.noise (real stage)'"
         w "!\[calibration PSD\]($png)\n"
     } else { w "Calibration FAILED: [dict get $cal cause]\n" }
-    w "### Jitter, locked at 960 MHz (clean constant 20 MHz reference, seed fixed)\n"
-    w "| loop | TIE rms (ps) | vs exact 960 MHz (ps) | period jitter (ps) | f (MHz) | Vcont drift (mV) | L(5 MHz) | L(10 MHz) (dBc/Hz) | P (mW) | FoM (dB) | row |"
-    w "|---|---|---|---|---|---|---|---|---|---|---|"
-    set series {}
-    dict for {lab r} [dict get $s loops] {
-        if {[dict get $r status] ne "PASS"} { w "| $lab | FAILED: [dict get $r cause] |||||||||| FAIL |"; continue }
-        set v [dict get $r values]
-        w [format "| %s | %.3f | %.3f | %.3f | %.4f | %.1f | %.1f | %.1f | %.3f | %.1f | %s |" $lab [dict get $v tie_ps] [dict get $v tie960_ps] [dict get $v per_ps] \
-              [dict get $v fout_mhz] [dict get $v vc_drift] [dict get $v pn5] [dict get $v pn10] [expr {[dict get $v power]*1e3}] [dict get $v fom] \
-              [expr {abs([dict get $v fout_mhz]-960.0) > 0.1 ? "FAIL (not locked)" : ([dict get $v tie_ps] <= $lim ? "PASS" : "FAIL")}]]
-        lappend series $lab [file join [dict get $r dir] tie.txt]
-    }
+    # the loops' jitter: the loop bench's transient (benches/loops, noise on, locked record after the step)
+    set lsf [file join $bench::root build loops loops_ci summary.tcl]
+    set series {}; set corner0 $c
+    if {[file exists $lsf]} {
+        set loopsum {}; set tfloor ""; source $lsf
+        w "### Jitter of the locked loops (loop bench, one transient per loop and corner, noise on throughout)\n"
+        w "From `tclsh benches/loops/bench.tcl ci` (build/loops/loops_ci): TIE over the locked record after the -5 % step"
+        w "and the settle time, least-squares ideal clock over all edges of the record (\"ends\": the old estimate, clock"
+        w "through the first and last edge). Jitter method floor (noiseless VCO + divider, same edge timing): [expr {$tfloor eq {} ? {not measured} : [format {%.3f ps} $tfloor]}].\n"
+        w "| loop | corner | TIE rms (ps) | ends estimate (ps) | period jitter (ps) | f (MHz) | L(5 MHz) | L(10 MHz) (dBc/Hz) | P (mW) | FoM (dB) | row |"
+        w "|---|---|---|---|---|---|---|---|---|---|---|"
+        dict for {lab cs} $loopsum {
+            if {[string match *+* $lab]} continue
+            dict for {lc r} $cs {
+                if {[dict get $r status] ne "PASS"} { w "| $lab | $lc | FAILED: [dict get $r cause] |||||||| FAIL |"; continue }
+                set v [dict get $r values]
+                set fom [jit::fom [dict get $v tie_ps] [dict get $v power]]
+                w [format "| %s | %s | %.3f | %.3f | %.3f | %.4f | %.1f | %.1f | %.3f | %.1f | %s |" $lab $lc [dict get $v tie_ps] [dict get $v tie_ends_ps] [dict get $v per_ps] \
+                      [dict get $v fout_mhz] [dict get $v pn5] [dict get $v pn10] [expr {[dict get $v power]*1e3}] $fom \
+                      [expr {abs([dict get $v fout_mhz]-960.0) > 0.1 ? "FAIL (not locked)" : ([dict get $v tie_ps] <= $lim ? "PASS" : "FAIL")}]]
+                set d [file join $bench::root build loops loops_ci $lab $lc]
+                if {$lc eq $corner0} { lappend series $lab [file join $d tie.txt] [file join $d pn.txt] }
+            }
+        }
+        if {[llength $series]} {
+            set png jitter_loops_pn_$corner0.png; set pl {}
+            foreach {lab f pn} $series { lappend pl "'$pn' u 1:2 w l lw 2 t '$lab'" }
+            gp "set terminal pngcairo size 800,480 font 'sans,10'\nset output '[file join $rdir $png]'\nset logscale x\nset grid\nset xlabel 'offset (Hz)'\nset ylabel 'L(f) (dBc/Hz)'\nset title 'Locked loops, $corner0: phase noise from the TIE sequence'\nplot [join $pl {, }]"
+            w "\n!\[L(f) of the locked loops\]($png)\n"
+            set ser2 {}; foreach {lab f pn} $series { lappend ser2 $lab $f }; set series $ser2
+        }
+    } else { w "No loop bench results (run `make loops`): the loops' jitter is not in this report.\n" }
     w "\nFoM = 10 log10((TIE rms / 1 s)^2 (P / 1 mW)); the thesis reports -234 dB (45 nm, 2.4 GHz): printed for orientation, not like for like."
-    w "loop_a_c2cut is the planted fault (MSSF C2 cut to 0.1 pF), same corner and seed as loop_a; its row is kept out of the spec check.\n"
+    w ""
     if {[dict exists $s free] && [dict get $s free status] eq "PASS"} {
         set v [dict get $s free values]
         w [format "Free-running VCO (same sources, Vcont fixed): accumulated jitter sigma(delay) ~ delay^%.3f over 1 period..500 ns (white noise alone: 0.5), %.3f ps at 1 ns, %.2f ps at 100 ns; period jitter %.3f ps; L(10 MHz) %.1f dBc/Hz.\n" \
