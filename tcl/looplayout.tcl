@@ -28,15 +28,24 @@ proc lp::init {loop blocks} {
     set out [expr {[info exists ::env(SIGNOFF_OUT)] ? $::env(SIGNOFF_OUT) : [file join $root build layout $loop]}]
     file mkdir $out
     set keep [expr {[info exists ::env(SIGNOFF_OUT)] ? $::env(SIGNOFF_OUT) : ""}]
+    set keepb [expr {[info exists ::env(SIGNOFF_BUILD)] ? $::env(SIGNOFF_BUILD) : ""}]
     if {![namespace exists ::signoff]} { uplevel #0 [list source [file join $root tcl signoff.tcl]] }
     set reuse [expr {[info exists ::env(LOOP_REUSE)] && $::env(LOOP_REUSE)}]
+    # each block drawn by its own script into the loop's folder (sub/<blk>), so that a loop never
+    # races another run over build/layout/<blk>; div48's script writes build/layout/div48 itself
+    variable bdir
     foreach b $blocks {
-        set m [file join [signoff::dir $b] $b.mag]
+        set base [expr {$b eq "div48" ? ($keepb ne "" ? $keepb : [file join $root build layout]) : [file join $out sub]}]
+        set bdir($b) [file join $base $b]
+        set m [file join $bdir($b) $b.mag]
         if {!$reuse || ![file exists $m]} {
             unset -nocomplain ::env(SIGNOFF_OUT)
+            if {$b ne "div48"} { set ::env(SIGNOFF_BUILD) $base }
             set cwd [pwd]
-            signoff::draw $b
-            cd $cwd
+            try { signoff::draw $b } finally {
+                cd $cwd
+                if {$keepb ne ""} { set ::env(SIGNOFF_BUILD) $keepb } else { unset -nocomplain ::env(SIGNOFF_BUILD) }
+            }
         }
     }
     if {$keep ne ""} { set ::env(SIGNOFF_OUT) $keep } else { unset -nocomplain ::env(SIGNOFF_OUT) }
@@ -50,12 +59,12 @@ proc lp::init {loop blocks} {
             set todo [lassign $todo c]
             if {$c in $cells} continue
             lappend cells $c
-            set f [file join [signoff::dir $b] $c.mag]
+            set f [file join $bdir($b) $c.mag]
             if {![file exists $f]} continue  ;# a kit library cell, found by the kit's search path
             foreach {- u} [regexp -all -inline -line {^use (\S+) } [signoff::rd $f]] { lappend todo $u }
         }
         foreach c $cells {
-            set f [file join [signoff::dir $b] $c.mag]
+            set f [file join $bdir($b) $c.mag]
             if {![file exists $f]} continue
             set body [regsub -line -all {^timestamp .*$} [signoff::rd $f] {}]
             if {[dict exists $seen $c]} {
@@ -122,6 +131,12 @@ proc lp::place {inst cell x y {o N}} {
     ::magic::select clear
     dict set insts $inst [dict create cell $cell orient $o bb $bb cbb $cbb]
     return $bb
+}
+# the VCO's orientation that puts its vcont pin on its right half (the filter side): N or FX
+proc lp::vcoorient {} {
+    lassign [cellbb vco_csr3] a b c d
+    set x [lindex [dict get [ports vco_csr3] vcont] 1]
+    return [expr {$x - $a < 0.5*($c - $a) ? "FX" : "N"}]
 }
 proc lp::size {cell} { lassign [cellbb $cell] a b c d; return [list [expr {$c-$a}] [expr {$d-$b}]] }
 proc lp::bb {i} { return [dict get $lp::insts $i bb] }
@@ -225,7 +240,7 @@ proc lp::typeI {loop filt fpins} {
     init $loop [list vco_csr3 div48 xor_pd nonoverlap $filt]
     lassign [size vco_csr3] wv hv
     lassign [size div48] wd hd
-    place XVCO vco_csr3 0 0 N
+    place XVCO vco_csr3 0 0 [vcoorient]
     place XF $filt [expr {$wv+$gc}] 0 N
     lassign [bb XF] fx1 fy1 fx2 fy2
     place XDIV div48 0 [expr {$hv+$g}] FY
@@ -244,20 +259,22 @@ proc lp::typeI {loop filt fpins} {
     set content [bbof {XVCO XF XDIV XPD XNO}]
     lassign $content cx1 cy1 cx2 cy2
     set ytop [expr {$cy2 + 2.0}]          ;# top edge pins just under the ring
-    # ---- Vcont: filter vout (metal3 column) up 1 um, left on metal3 to the column, up on
-    # metal4, across on metal5 to the VCO's vcont pin
+    # ---- the VCO's pins (escapes over the VCO); the divider's vdd and clk with them
+    set xg [expr {$wv + 0.8}]
+    set xe [lindex [pxy XNO vdd] 0]
+    set esc [vco_escapes $xg $yv $ytop $xe 5]
+    lassign [dict get $esc vcont_end] xg yvc
+    # ---- Vcont: filter vout (metal3 column) up 0.8 um, left on metal3 to the column right of the
+    # VCO, metal4 up (or down) to the VCO's vcont escape
     lassign [pin XF vout] - xo yo - - - yo2
-    set xg [expr {$wv + $gc/2.0}]
     set yh [expr {$yo2 + 0.8}]
     path metal3 [list $xo $yo $xo $yh $xg $yh]
     stack $xg $yh 3 4
-    lassign [pxy XVCO vcont] xvc yvc
     path metal4 [list $xg $yh $xg $yvc]
-    stack $xg $yvc 4 5
-    path metal5 [list $xg $yvc $xvc $yvc]
-    stack $xvc $yvc [lev [lindex [pin XVCO vcont] 0]] 5
-    toppin vcont metal4 $xg [expr {$yh + 1.5}] 10
-    set sites [dict create vcont_open [list metal4 [expr {$xg-0.3}] [expr {$yh+3.0}] [expr {$xg+0.3}] [expr {$yh+4.0}]]]
+    toppin vcont metal3 [expr {0.5*($xo+$xg)}] $yh 10
+    if {abs($yh - $yvc) < 2.0} { error "lp::typeI: the VCO's vcont riser is too short for the open-fault site" }
+    set ym [expr {0.5*($yh+$yvc)}]
+    set sites [dict create vcont_open [list metal4 [expr {$xg-0.3}] [expr {$ym-0.5}] [expr {$xg+0.3}] [expr {$ym+0.5}]] yh $yh xo $xo]
     # ---- filter-bound nets: source pin (top row, metal3) -> metal4 down to its track -> metal3
     # -> metal4 down the filter's left column to the filter pin
     foreach e $fnets {
@@ -277,7 +294,7 @@ proc lp::typeI {loop filt fpins} {
     lassign [pxy XDIV out] xf yf
     set yk [dict get $tracks fb]
     stack $xf $yf 2 4
-    path metal4 [list $xf $ytop $xf $yk]; stack $xf $yk 3 4
+    path metal4 [list $xf $ytop $xf $yk]; path metal4 [list $xf $yf $xf $yk]; stack $xf $yk 3 4
     lassign [pxy XPD b] xb yb; lassign [pxy XNO clk] xc yc
     path metal3 [list $xf $yk [expr {max($xb,$xc)}] $yk]
     foreach {x y} [list $xb $yb $xc $yc] { stack $x $yk 3 4; path metal4 [list $x $yk $x $y]; stack $x $y 3 4 }
@@ -290,28 +307,7 @@ proc lp::typeI {loop filt fpins} {
     path metal3 [list $xa $yk $xr $yk]; stack $xr $yk 3 4
     path metal4 [list $xr $yk $xr $ytop]
     toppin ref metal4 $xr [expr {$ytop-0.3}] 3
-    # ---- out: VCO out -> metal4 up to the divider's clk height -> left to clk; on to the top pin
-    lassign [pin XVCO out] lo xo2 yo3
-    lassign [pxy XDIV clk] xk yk
-    stack $xo2 $yo3 [lev $lo] 4
-    path metal4 [list $xo2 $yo3 $xo2 $ytop]
-    path metal4 [list $xo2 $yk $xk $yk]; stack $xk $yk 2 4
-    toppin out metal4 $xo2 [expr {$ytop-0.3}] 8
-    # ---- band code b3..b0: metal4 straight up from each pin to the top edge
-    set i 4
-    foreach b {b3 b2 b1 b0} {
-        lassign [pin XVCO $b] lb xb yb
-        stack $xb $yb [lev $lb] 4
-        path metal4 [list $xb $yb $xb $ytop]
-        toppin $b metal4 $xb [expr {$ytop-0.3}] $i
-        incr i
-    }
-    # ---- vdd: metal5 strap at yv from the VCO's vdd riser to the nonoverlap's vdd; drops
-    lassign [pin XVCO vdd] lv xv yvv
-    stack $xv $yvv [lev $lv] 4
-    path metal4 [list $xv $yvv $xv $yv]; stack $xv $yv 4 5
-    set xe [lindex [pxy XNO vdd] 0]
-    path metal5 [list $xv $yv $xe $yv]
+    # ---- vdd: the metal5 strap at yv (drawn with the VCO's escapes) to the nonoverlap's vdd
     foreach i {XPD XNO} {
         lassign [pxy $i vdd] x y
         stack $x $y 3 4; path metal4 [list $x $y $x $yv]; stack $x $yv 4 5
@@ -319,24 +315,393 @@ proc lp::typeI {loop filt fpins} {
     # filter vdd: its n-ring (metal1) reached from the left: via1 on the ring's left side at
     # mid-height, metal2 left across the outer ring to a riser just left of the filter (right of
     # the Vcont riser's via4), metal4 up to the strap
-    namespace eval ::lp::rt [list source [file join [signoff::dir $filt] $filt.route.tcl]]
+    namespace eval ::lp::rt [list source [file join $lp::bdir($filt) $filt.route.tcl]]
     lassign [dict get $::lp::rt::rings nring_p] - nx1 ny1 nx2 ny2
     lassign [xf XF $nx1 [expr {0.5*($ny1+$ny2)}]] xn yn
     set xr [expr {$xg + 1.4}]
     stack $xn $yn 1 2
     path metal2 [list $xn $yn $xr $yn]
     stack $xr $yn 2 4; path metal4 [list $xr $yn $xr $yv]; stack $xr $yv 4 5
-    # divider vdd rail (bottom, upside down): a riser from the strap between the VCO's vdd riser and out
-    set xdv [expr {0.5*($xv+$xo2)}]
-    lassign [pin XDIV vdd] - - ydv
-    path metal4 [list $xdv $yv $xdv $ydv]; stack $xdv $yv 4 5; stack $xdv $ydv 1 4
-    toppin vdd metal5 [expr {0.5*($xv+$xe)}] $yv 1 1.6
+    set xdv [dict get $esc xdv]
+    toppin vdd metal5 [expr {$xe - 3.0}] $yv 1 1.6
     # ---- vss: outer p-tap ring 1.6 um outside the content; each block's vss corner strapped to it
-    set rx1 [expr {$cx1-1.6}]; set ry1 [expr {$cy1-1.6}]; set rx2 [expr {$cx2+1.6}]; set ry2 [expr {$ytop+1.0}]
+    set rx1 [expr {min($cx1,[lindex [bb XVCO] 0]-$lp::ml-0.4)-1.6}]; set ry1 [expr {$cy1-1.6}]; set rx2 [expr {$cx2+1.6}]; set ry2 [expr {$ytop+1.0}]
     ll::tapring p $rx1 $ry1 $rx2 $ry2
     foreach i {XVCO XF} { lassign [pxy $i vss] x y; path metal1 [list $x $y $x $ry1] 0.44 }
     foreach i {XPD XNO} { lassign [pxy $i vss] x y; path metal1 [list $x $y $x $ry2] 0.44 }
     lassign [pin XDIV vss] - - ys; path metal1 [list [expr {$xdv+2.0}] $ys [expr {$xdv+2.0}] $ry2] 0.44
     toppin vss metal1 $rx1 $ry1 2 0.44
     finish [dict create ring [list p $rx1 $ry1 $rx2 $ry2] content $content sites $sites tracks $tracks]
+}
+
+# ---------------------------------------------------------------- the type-II loop (loop_c)
+# Floorplan (see blocks/loop_c/LAYOUT.md): one row VCO (mirrored: its vcont pin on the right) |
+# charge pump (mirrored: out and vdd on the right of its pins) | RC filter, the PFD on top of the
+# filter (pins up), the divider upside down above the VCO. Vcont: the pump's out rises to a
+# metal3 run just above the pump; the run ends in the two 3 um columns beside the pump: left,
+# down on metal4 and across on metal5 to the VCO's vcont; right, down and across on metal4 to
+# the filter's vout. up/upb/dn/dnb: metal3 tracks above the PFD, metal4 drops onto the pump.
+proc lp::typeII {loop} {
+    set g 2.0; set gc 3.0; set tp 1.0
+    init $loop [list vco_csr3 div48 pfd cp rcfilt]
+    lassign [size vco_csr3] wv hv
+    place XVCO vco_csr3 0 0 [vcoorient]
+    place XCP cp [expr {$wv+$gc}] 0 FX
+    lassign [bb XCP] px1 py1 px2 py2
+    place XF rcfilt [expr {$px2+$gc}] 0 N
+    lassign [bb XF] fx1 fy1 fx2 fy2
+    place XPFD pfd $fx1 [expr {$fy2+$g}] N
+    lassign [bb XPFD] dx1 dy1 dx2 dy2
+    place XDIV div48 0 [expr {max($hv, $dy2 + 4*$tp + 1.0) + $g}] FY
+    set content [bbof {XVCO XCP XF XPFD XDIV}]
+    lassign $content cx1 cy1 cx2 cy2
+    set ytop [expr {$cy2 + 2.0}]
+    set xgl [expr {$wv + $gc/2.0}]; set xgr [expr {$px2 + $gc/2.0}]
+    # ---- the VCO's pins (escapes over the VCO); the divider's vdd and clk with them
+    set yv [expr {$dy2 + 4*$tp + 0.4}]
+    set esc [vco_escapes [expr {$wv + 0.8}] $yv $ytop [lindex [pxy XPFD vdd] 0]]
+    lassign [dict get $esc vcont_end] xgl yvc
+    # ---- Vcont: the pump's out up to a metal3 run above the pump, from the VCO's vcont riser
+    # (left column) to the filter's riser (right column)
+    lassign [pin XCP out] - xo yo - - - yo2
+    set yh [expr {$py2 + 1.4}]
+    path metal3 [list $xo $yo $xo $yh]
+    path metal3 [list $xgl $yh $xgr $yh]
+    stack $xgl $yh 3 4; path metal4 [list $xgl $yh $xgl $yvc]
+    lassign [pxy XF vout] xfo yfo
+    stack $xgr $yh 3 4; path metal4 [list $xgr $yh $xgr $yfo $xfo $yfo]; stack $xfo $yfo 3 4
+    toppin vcont metal4 $xgr [expr {$yh - 1.5}] 10
+    if {abs($yh - $yvc) < 2.0} { error "lp::typeII: the VCO's vcont riser is too short for the open-fault site" }
+    set ym [expr {0.5*($yh+$yvc)}]
+    set sites [dict create vcont_open [list metal4 [expr {$xgl-0.3}] [expr {$ym-0.5}] [expr {$xgl+0.3}] [expr {$ym+0.5}]] yh $yh]
+    # ---- up/upb/dn/dnb: metal3 tracks above the PFD, metal4 drops
+    set k 0
+    foreach n {up upb dn dnb} {
+        set yk [expr {$dy2 + 0.9 + $k*$tp}]; incr k
+        lassign [pxy XPFD $n] xs ys; lassign [pxy XCP $n] xd yd
+        stack $xs $ys 3 4; path metal4 [list $xs $ys $xs $yk]; stack $xs $yk 3 4
+        path metal3 [list $xs $yk $xd $yk]
+        stack $xd $yk 3 4; path metal4 [list $xd $yk $xd $yd]; stack $xd $yd 3 4
+        dict set sites net_$n [list $xd $yd]
+    }
+    # ---- fb: divider out -> metal3 right above the PFD tracks -> down to the PFD's fb; up to the top pin
+    lassign [pxy XDIV out] xf yf
+    lassign [pxy XPFD fb] xb yb
+    stack $xf $yf 2 4; path metal4 [list $xf $yf $xf $ytop]; stack $xf $yf 3 4
+    path metal3 [list $xf $yf $xb $yf]; stack $xb $yf 3 4
+    path metal4 [list $xb $yf $xb $yb]; stack $xb $yb 3 4
+    toppin fb metal4 $xf [expr {$ytop-0.3}] 9
+    # ---- ref: PFD ref straight up to the top pin
+    lassign [pxy XPFD ref] xr yr
+    stack $xr $yr 3 4; path metal4 [list $xr $yr $xr $ytop]
+    toppin ref metal4 $xr [expr {$ytop-0.3}] 3
+    # ---- vdd: the strap (drawn with the VCO's escapes) taken to the pump's and the PFD's vdd
+    foreach i {XCP XPFD} { lassign [pxy $i vdd] x y; stack $x $y 3 4; path metal4 [list $x $y $x $yv]; stack $x $yv 4 5 }
+    set xdv [dict get $esc xdv]
+    toppin vdd metal5 [expr {[lindex [pxy XPFD vdd] 0] - 3.0}] $yv 1 1.6
+    # ---- vss ring and straps
+    set rx1 [expr {min($cx1,[lindex [bb XVCO] 0]-$lp::ml-0.4)-1.6}]; set ry1 [expr {$cy1-1.6}]; set rx2 [expr {$cx2+1.6}]; set ry2 [expr {$ytop+1.0}]
+    ll::tapring p $rx1 $ry1 $rx2 $ry2
+    foreach i {XVCO XCP XF} { lassign [pxy $i vss] x y; path metal1 [list $x $y $x $ry1] 0.44 }
+    lassign [pxy XPFD vss] x y; path metal1 [list $x $y $x $ry2] 0.44
+    lassign [pin XDIV vss] - - ys; path metal1 [list [expr {$xdv+2.0}] $ys [expr {$xdv+2.0}] $ry2] 0.44
+    toppin vss metal1 $rx1 $ry1 2 0.44
+    finish [dict create ring [list p $rx1 $ry1 $rx2 $ry2] content $content sites $sites]
+}
+
+# ---------------------------------------------------------------- escapes from a block's inner pins
+# A block whose pins sit inside it (vco_csr3: labels on its channel tracks, metal4 straps across
+# it) is left by a maze route on two layers, metal4 (wire 0.4, 0.3 clear) and metal5 (wire 1.6,
+# 1.6 clear), with via4 between them, on a 0.35 um grid, clear of every metal4/metal5-level
+# shape of the block and of every route drawn before: a re-drawn block is a re-run.
+namespace eval lp { variable P 0.35; variable routed4 {}; variable routed5 {}; variable ml 4.2; variable pending {} }
+# the block's shapes on the given .mag layers, flattened, in the loop's coordinates (um)
+proc lp::shapes {i layers} {
+    variable out
+    set cell [dict get $lp::insts $i cell]
+    if {![info exists ::lp::flat($cell)]} {
+        set tmp [file join $out lp_flat_$cell]
+        ::magic::load $cell -dereference
+        ::magic::flatten lp_flat_$cell
+        ::magic::load lp_flat_$cell
+        ::magic::save $tmp
+        set ::lp::flat($cell) [signoff::rd $tmp.mag]
+        ::magic::load $lp::loop
+        ::magic::cellname delete lp_flat_$cell
+        file delete $tmp.mag
+    }
+    set r {}; set on 0
+    foreach l [split $::lp::flat($cell) \n] {
+        if {[regexp {^<< (\S+) >>} $l -> ly]} { set on [expr {$ly in $layers}]; continue }
+        if {$on && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            lassign [xf $i [expr {$a/200.0}] [expr {$b/200.0}]] x1 y1
+            lassign [xf $i [expr {$c/200.0}] [expr {$d/200.0}]] x2 y2
+            lappend r [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+        }
+    }
+    return $r
+}
+proc lp::gi {v} { return [expr {int(round($v/$lp::P))}] }
+proc lp::gv {i} { return [expr {$i*$lp::P}] }
+# mark grid cells of region whose centre lies within margin m of a rect of rs in array name
+proc lp::raster {name rs m reg} {
+    upvar $name blk
+    lassign $reg i1 j1 i2 j2
+    foreach r $rs {
+        lassign $r a b c d
+        set ia [expr {max($i1, int(ceil(($a-$m)/$lp::P - 1e-9)))}]; set ib [expr {min($i2, int(floor(($c+$m)/$lp::P + 1e-9)))}]
+        set ja [expr {max($j1, int(ceil(($b-$m)/$lp::P - 1e-9)))}]; set jb [expr {min($j2, int(floor(($d+$m)/$lp::P + 1e-9)))}]
+        for {set i $ia} {$i <= $ib} {incr i} { for {set j $ja} {$j <= $jb} {incr j} { set blk($i,$j) 1 } }
+    }
+}
+# Two-layer maze (Dijkstra, bucket queue) inside region {x1 y1 x2 y2} from (sx,sy) on metal4 to a
+# target: {up Y} {right X} {pt X Y} (on metal4) or {rect5 x1 y1 x2 y2} (a metal5 shape of the
+# same net). o4/o5: obstacle rects on metal4/metal5. Returns a list of {layer x y} points.
+proc lp::maze2 {region o4 o5 sx sy target {soft {}} {opt {}}} {
+    set opt [dict merge {startL 4 only4 0 prefer5 0} $opt]
+    lassign $region X1 Y1 X2 Y2
+    set reg [list [gi $X1] [gi $Y1] [gi $X2] [gi $Y2]]
+    lassign $reg i1 j1 i2 j2
+    array set b4 {}; array set b5 {}; array set bv {}
+    raster b4 $o4 0.5 $reg
+    raster bv $o4 1.1 $reg
+    raster b5 $o5 2.4 $reg
+    # soft keep-out: metal4 steps within 1.6 um of a pin still waiting cost 10 more
+    array set pen {}
+    raster pen [lmap q $soft {lassign $q qx qy; list $qx $qy $qx $qy}] 1.6 $reg
+    set si [gi $sx]; set sj [gi $sy]
+    if {[info exists b4($si,$sj)]} { error "lp::maze2: start ($sx,$sy) blocked on metal4" }
+    lassign $target tk t1 t2 t3 t4
+    set C5 2; set CV 12; set C4 1
+    if {[dict get $opt prefer5]} { set C5 1; set C4 3 }
+    if {[dict get $opt startL] == 5} {
+        if {[info exists bv($si,$sj)] || [info exists b5($si,$sj)]} { error "lp::maze2: no room for a via4 at the start ($sx,$sy)" }
+        set bucket(0) [list [list $si $sj 4]]; set dist($si,$sj,4) 0; set prev($si,$sj,4) ""
+        set bucket(1) [list [list $si $sj 5]]; set dist($si,$sj,5) 1; set prev($si,$sj,5) [list $si $sj 4]
+        set b4($si,$sj,only) 1
+    } else {
+        set bucket(0) [list [list $si $sj 4]]; set dist($si,$sj,4) 0; set prev($si,$sj,4) ""
+    }
+    set cmax 1; set c 0; set hit ""
+    while {$c <= $cmax && $hit eq ""} {
+        if {![info exists bucket($c)]} { incr c; continue }
+        foreach st $bucket($c) {
+            lassign $st i j L
+            if {$dist($i,$j,$L) < $c} continue
+            set x [gv $i]; set y [gv $j]
+            set done [switch $tk {
+                up { expr {$L == 4 && $y >= $t1} } down { expr {$L == 4 && $y <= $t1} } right { expr {$L == 4 && $x >= $t1} } left { expr {$L == 4 && $x <= $t1} }
+                pt { expr {$L == 4 && abs($x-$t1) < $lp::P/2+1e-9 && abs($y-$t2) < $lp::P/2+1e-9} }
+                rect5 { expr {$L == 5 && $x >= $t1 && $x <= $t3 && $y >= $t2 && $y <= $t4} }
+            }]
+            if {$done} { set hit $st; break }
+            set nb {}
+            if {$L == 4 && [info exists b4($i,$j,only)]} continue
+            foreach {di dj} {0 1 1 0 -1 0 0 -1} {
+                set ni [expr {$i+$di}]; set nj [expr {$j+$dj}]
+                if {$ni < $i1 || $ni > $i2 || $nj < $j1 || $nj > $j2} continue
+                if {$L == 4 && [info exists b4($ni,$nj)]} continue
+                if {$L == 5 && [info exists b5($ni,$nj)]} continue
+                lappend nb [list $ni $nj $L [expr {$c + ($L == 5 ? $C5 : ([info exists pen($ni,$nj)] ? 10+$C4 : $C4))}]]
+            }
+            if {![dict get $opt only4] && ![info exists bv($i,$j)] && ![info exists b5($i,$j)] && ![info exists b4($i,$j)]} {
+                lappend nb [list $i $j [expr {9 - $L}] [expr {$c + $CV}]]
+            }
+            foreach n $nb {
+                lassign $n ni nj nL nc
+                if {[info exists dist($ni,$nj,$nL)] && $dist($ni,$nj,$nL) <= $nc} continue
+                set dist($ni,$nj,$nL) $nc; set prev($ni,$nj,$nL) $st
+                lappend bucket($nc) [list $ni $nj $nL]
+                if {$nc > $cmax} { set cmax $nc }
+            }
+        }
+        unset -nocomplain bucket($c)
+        incr c
+    }
+    if {$hit eq ""} {
+        set xs {}; set ys {}
+        foreach k [array names dist] { lassign [split $k ,] i j; lappend xs $i; lappend ys $j }
+        error "lp::maze2: no path from ($sx,$sy) to $target ([array size dist] states reached, x [gv [tcl::mathfunc::min {*}$xs]]..[gv [tcl::mathfunc::max {*}$xs]], y [gv [tcl::mathfunc::min {*}$ys]]..[gv [tcl::mathfunc::max {*}$ys]])"
+    }
+    set cells {}
+    set st $hit
+    while {$st ne ""} { set cells [linsert $cells 0 $st]; set st $prev([join $st ,]) }
+    set pts [list [list 4 $sx $sy] [list 4 [gv $si] $sy]]
+    foreach st $cells { lassign $st i j L; lappend pts [list $L [gv $i] [gv $j]] }
+    if {$tk eq "pt"} { lassign [lindex $pts end] L x y; lappend pts [list 4 $t1 $y] [list 4 $t1 $t2] }
+    return $pts
+}
+# draw a maze2 path: wires per layer, via4 where the layer changes; returns {rects4 rects5}
+proc lp::drawmaze {pts} {
+    set r4 {}; set r5 {}
+    set run {}; set L ""
+    set flush {
+        if {[llength $run] >= 4} {
+            set xy [simplify $run]
+            path metal$L $xy
+            foreach rr [pathrects $xy [dict get $lp::wid metal$L]] { if {$L == 4} { lappend r4 $rr } else { lappend r5 $rr } }
+        }
+    }
+    foreach p $pts {
+        lassign $p pl x y
+        if {$L ne "" && $pl != $L} {
+            eval $flush
+            stack $x $y 4 5
+            set v [list [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]]
+            lappend r4 $v; lappend r5 $v
+            set run [list $x $y]
+        } else { lappend run $x $y }
+        set L $pl
+    }
+    eval $flush
+    return [list $r4 $r5]
+}
+# points without repeats and without straight-through corners
+proc lp::simplify {xy} {
+    set o {}
+    foreach {x y} $xy { if {[llength $o] && abs([lindex $o end-1]-$x) < 1e-9 && abs([lindex $o end]-$y) < 1e-9} continue; lappend o $x $y }
+    set r [lrange $o 0 1]
+    for {set k 2} {$k < [llength $o]-2} {incr k 2} {
+        lassign [lrange $o [expr {$k-2}] [expr {$k+3}]] ax ay bx by cx cy
+        if {(abs($ax-$bx) < 1e-9 && abs($bx-$cx) < 1e-9) || (abs($ay-$by) < 1e-9 && abs($by-$cy) < 1e-9)} continue
+        lappend r $bx $by
+    }
+    if {[llength $o] > 2} { lappend r {*}[lrange $o end-1 end] }
+    return $r
+}
+proc lp::pathrects {pts {w 0.4}} {
+    set h [expr {$w/2.0}]; set r {}
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+        if {$x2 eq ""} break
+        lappend r [list [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]]
+    }
+    return $r
+}
+# leave pin i.name by a maze route to target inside region, clear of the block's metal4/metal5
+# shapes, of the routes drawn before and of the pads of the pins still waiting; drawn, and kept
+# as obstacles for the next; returns the path points ({layer x y} ...)
+# where pin i.name is taken up: the label's centre if that is clear, else the nearest point
+# along the pin's own metal2 (or metal1) shape whose via2 (metal3 pad 0.5 um) is 0.3 um clear
+# of every metal3-level shape of the block (a label may sit under another net's metal3 column)
+proc lp::landing {i name} {
+    variable land
+    if {[info exists land($i,$name)]} { return $land($i,$name) }
+    lassign [pin $i $name] lay x y
+    if {[lev $lay] >= 3} { return [set land($i,$name) [list $lay $x $y]] }
+    set m3 [shapes $i {metal3 via2 via3 mimcap}]
+    # the pin's shape: every rect of its layer touching, directly or through others, the one under the label (within 30 um)
+    set all [lmap r [shapes $i $lay] {lassign $r a b c d; expr {abs($a-$x) < 30 && abs($b-$y) < 30 ? $r : [continue]}}]
+    set comp {}; set todo {}
+    foreach r $all { lassign $r a b c d; if {$a <= $x && $x <= $c && $b <= $y && $y <= $d} { lappend todo $r } }
+    while {[llength $todo]} {
+        set todo [lassign $todo r]
+        if {$r in $comp} continue
+        lappend comp $r
+        lassign $r a b c d
+        foreach q $all { if {$q in $comp} continue; lassign $q e f g h; if {$e <= $c && $g >= $a && $f <= $d && $h >= $b} { lappend todo $q } }
+    }
+    set best ""
+    foreach r $comp {
+        lassign $r a b c d
+        set horiz [expr {($c-$a) >= ($d-$b)}]
+        if {$horiz} { set cy [expr {0.5*($b+$d)}]; set lo [expr {$a+0.15}]; set hi [expr {$c-0.15}] } else { set cx [expr {0.5*($a+$c)}]; set lo [expr {$b+0.15}]; set hi [expr {$d-0.15}] }
+        for {set p $lo} {$p <= $hi + 1e-9} {set p [expr {$p + 0.05}]} {
+            if {$horiz} { set cx $p } else { set cy $p }
+            set dd [expr {abs($cx-$x) + abs($cy-$y)}]
+            if {$best ne "" && $dd >= [lindex $best 0]} continue
+            set ok 1
+            foreach q $m3 { lassign $q e f g h; if {$e < $cx+0.55 && $g > $cx-0.55 && $f < $cy+0.55 && $h > $cy-0.55} { set ok 0; break } }
+            if {$ok} { set best [list $dd $cx $cy] }
+        }
+    }
+    if {$best eq ""} { error "lp::landing: $i.$name ($lay at $x,$y): no point of its shape clear of metal3 for a via2" }
+    lassign $best - cx cy
+    # metal2 from the label along the shape to the landing is the shape itself
+    return [set land($i,$name) [list $lay $cx $cy]]
+}
+# leave pin i.name by a maze route to target inside region, clear of the block's metal4/metal5
+# shapes, of the routes drawn before and of the pads of the pins still waiting; drawn, and kept
+# as obstacles for the next; returns the path points ({layer x y} ...)
+proc lp::escape {i name region target {own5 {}} {opt {}}} {
+    variable routed4; variable routed5; variable pending
+    lassign [landing $i $name] lay x y
+    stack $x $y [lev $lay] 4
+    set pads {}; set soft {}
+    foreach p $pending {
+        if {$p eq $name} continue
+        lassign [landing $i $p] - px py
+        lappend pads [list [expr {$px-0.5}] [expr {$py-0.5}] [expr {$px+0.5}] [expr {$py+0.5}]]
+        lappend soft [list $px $py]
+    }
+    set pending [lsearch -all -inline -not -exact $pending $name]
+    set o4 [concat [shapes $i {metal4 via3 mimcapcontact via4 mimcap}] $routed4 $pads]
+    set o5 [concat [shapes $i {metal5 via4}] [lmap r $routed5 {expr {$r in $own5 ? [continue] : $r}}]]
+    set pts [maze2 $region $o4 $o5 $x $y $target $soft $opt]
+    puts "ESCAPE $i.$name: [llength $pts] points, layers [lsort -unique [lmap p $pts {lindex $p 0}]]: [simplify [concat {*}[lmap p $pts {lrange $p 1 2}]]]"
+    lassign [drawmaze $pts] r4 r5
+    # notches of the route around its own start: the box of its first points within 0.8 um filled
+    set fx1 $x; set fy1 $y; set fx2 $x; set fy2 $y
+    foreach p $pts {
+        lassign $p pl px py
+        if {$pl != 4 || abs($px-$x) > 0.8 || abs($py-$y) > 0.8} break
+        set fx1 [expr {min($fx1,$px)}]; set fy1 [expr {min($fy1,$py)}]; set fx2 [expr {max($fx2,$px)}]; set fy2 [expr {max($fy2,$py)}]
+    }
+    set fr [list [expr {$fx1-0.2}] [expr {$fy1-0.2}] [expr {$fx2+0.2}] [expr {$fy2+0.2}]]
+    rect metal4 {*}$fr
+    lappend routed4 {*}$r4 $fr; lappend routed5 {*}$r5
+    return $pts
+}
+# escape with the first of several option sets that routes (state restored between tries)
+proc lp::escape_try {i name region target own5 opts} {
+    set msgs {}
+    foreach o $opts {
+        set keep [list $lp::routed4 $lp::routed5 $lp::pending]
+        if {![catch {escape $i $name $region $target $own5 $o} r]} { return $r }
+        lappend msgs "$o: $r"
+        lassign $keep lp::routed4 lp::routed5 lp::pending
+    }
+    error "lp::escape_try: $i.$name: [join $msgs {; }]"
+}
+# The VCO's connections (both loop types; VCO instance XVCO, divider XDIV above it, upside down),
+# by escapes over the VCO:
+#   vcont -> to x >= xgap on metal4 (right of the VCO); returns that end
+#   vdd   -> onto the metal5 strap (y yv, from x xs1 to xs2: drawn here, the caller extends it)
+#   out   -> to the divider's clk (its pin label there)
+#   b3..b0 -> down to the loop's bottom edge on metal4 (pin labels there)
+#   divider vdd: a drop from the strap onto its rail (x returned)
+proc lp::vco_escapes {xgap yv ytop xs2 {vcontL 4}} {
+    variable routed4 {}; variable routed5 {}; variable ml
+    variable pending {vcont vdd out b3 b2 b1 b0}
+    array unset lp::land
+    lassign [bb XVCO] vx1 vy1 vx2 vy2
+    set reg [list [expr {$vx1-$ml}] $vy1 [expr {$xgap + 0.7}] $ytop]
+    # the strap: metal5 from the left margin to xs2
+    set xs1 [expr {$vx1 - $ml + 1.0}]
+    path metal5 [list $xs1 $yv $xs2 $yv]
+    set strap [list [expr {$xs1-0.8}] [expr {$yv-0.8}] [expr {$xs2+0.8}] [expr {$yv+0.8}]]
+    lappend lp::routed5 $strap
+    # divider vdd: a drop from the strap onto its rail (before the escapes: they avoid it)
+    lassign [pin XDIV vdd] - - ydv
+    set xdv [expr {[lindex [bb XDIV] 2] - 4.0}]
+    path metal4 [list $xdv $yv $xdv $ydv]; stack $xdv $yv 4 5; stack $xdv $ydv 1 4
+    lappend lp::routed4 [list [expr {$xdv-0.8}] [expr {$yv-0.8}] [expr {$xdv+0.8}] [expr {$yv+0.8}]] {*}[pathrects [list $xdv $yv $xdv $ydv]]
+    lassign [pxy XDIV clk] xk yk
+    stack $xk $yk 2 4
+    set clkpad [list [expr {$xk-0.2}] [expr {$yk-0.2}] [expr {$xk+0.2}] [expr {$yk+0.2}]]
+    lappend lp::routed4 $clkpad
+    # order and layers: vcont first, lifted to metal5 at its pin when the loop's opt says so
+    # (it then crosses the band-code fan-out); vdd on metal5 from its pin; out and b3..b0 on metal4
+    set pv [escape_try XVCO vcont $reg [list right $xgap] {} [list [dict create startL $vcontL prefer5 [expr {$vcontL == 5}]] {startL 4}]]
+    set ve [lrange [lindex $pv end] 1 2]
+    escape_try XVCO vdd $reg [concat rect5 [list [expr {$xs1}] [expr {$yv-0.1}] $xs2 [expr {$yv+0.1}]]] [list $strap] {{startL 5 prefer5 1} {startL 4 prefer5 1} {startL 4}}
+    set lp::routed4 [lsearch -all -inline -not -exact $lp::routed4 $clkpad]
+    escape XVCO out $reg [list pt $xk $yk] {} {only4 1}
+    lappend lp::routed4 $clkpad
+    toppin out metal4 $xk $yk 8
+    foreach n {b3 b2 b1 b0} {
+        set p [escape XVCO $n $reg [list down [expr {$vy1 + 0.7}]] {} {only4 1}]
+        lassign [lindex $p end] - xe ye
+        toppin $n metal4 $xe $ye [dict get {b3 4 b2 5 b1 6 b0 7} $n]
+    }
+    return [dict create vcont_end $ve xdv $xdv]
 }
