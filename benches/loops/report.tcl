@@ -32,16 +32,19 @@ foreach tag $tags {
     if {![file exists $f]} continue
     source $f; incr any
     w "## Results: $tag\n"
-    w "Spur method floor (VCO at constant Vcont through the same pipeline, tt): [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}]\n"
-    w "| loop | corner | band | lock us (<= 2) | spur dBc (<= -40) | bw MHz (>= 2) | power mW (<= 3) | static phase error deg | Vcont locked V |"
-    w "|---|---|---|---|---|---|---|---|---|"
+    set tfloor ""; source $f
+    w "Spur method floor (VCO + divider at constant Vcont through the same pipeline, tt): [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}];"
+    w "jitter method floor (TIE of the same noiseless run): [expr {$tfloor eq "" ? "not measured" : [format "%.3f ps" $tfloor]}]. The jitter column is one"
+    w "seed's TIE over the locked record (short form 0.5 us; long form 2 us, three seeds: the row takes the worst).\n"
+    w "| loop | corner | band | lock us (<= 2) | spur dBc (<= -40) | jitter ps (<= 5; seed 5) | bw MHz (>= 2) | power mW (<= 3) | static phase error deg | Vcont locked V |"
+    w "|---|---|---|---|---|---|---|---|---|---|"
     dict for {l cs} $loopsum {
         dict for {c j} $cs {
             set v [dict get $j values]
-            if {[dict get $j status] ne "PASS"} { w "| $l | $c | [dict get $j band] | FAIL: [dict get $j cause] ||||||"; continue }
-            set g {}; foreach k {lock_us spur_dbc bw_mhz power spe_deg vcont_lock} { lappend g [expr {[dict exists $v $k] ? [dict get $v $k] : ""}] }
-            lassign $g lk sp bw pw spe vc
-            w "| $l | $c | [dict get $j band] | [cell lock $lk] | [cell spur $sp] | [cell bw $bw] | [cell power [expr {$pw eq "" ? "" : $pw*1e3}]] | [expr {$spe eq "" ? "-" : [format %.1f $spe]}] | [expr {$vc eq "" ? "-" : [format %.3f $vc]}] |"
+            if {[dict get $j status] ne "PASS"} { w "| $l | $c | [dict get $j band] | FAIL: [dict get $j cause] |||||||"; continue }
+            set g {}; foreach k {lock_us spur_dbc tie_ps bw_mhz power spe_deg vcont_lock} { lappend g [expr {[dict exists $v $k] ? [dict get $v $k] : ""}] }
+            lassign $g lk sp tj bw pw spe vc
+            w "| $l | $c | [dict get $j band] | [cell lock $lk] | [cell spur $sp] | [cell jitter $tj] | [cell bw $bw] | [cell power [expr {$pw eq "" ? "" : $pw*1e3}]] | [expr {$spe eq "" ? "-" : [format %.1f $spe]}] | [expr {$vc eq "" ? "-" : [format %.3f $vc]}] |"
         }
     }
     w ""
