@@ -209,10 +209,39 @@ proc signoff::pex {blk {want RC}} {
     if {![regexp -line "^\\.subckt\\s+$blk\\s+(.*)\$" $t -> lpins]} { error "signoff: pex netlist has no .subckt $blk" }
     foreach p $spins { if {$p ni $lpins} { error "signoff: pex netlist of $blk lacks pin $p (has: $lpins)" } }
     set t [regsub -line "^\\.subckt\\s+$blk\\s+.*\$" $t ".subckt $blk [string trim $spins]"]
+    set t [canonical $t]
     set what [dict get {RC "RC extraction, sub-node C corrected by signoff::fixcap" C "C-only extraction" RCraw "RC extraction WITHOUT the C correction (double-counted coupling C: for checks only)"} $want]
     set t "* $blk extracted by tcl/signoff.tcl ($what, Magic, sky130A)\n$t"
     wr [file join $d ${blk}_$sfx.spice] $t
     return [dict create file [file join $d ${blk}_$sfx.spice] mode $mode fix $fix]
+}
+# Magic writes the same extraction in a different element order from run to run (hash order),
+# which defeats the test suite's result cache (deck stamps include the netlist). Elements sorted
+# by type and text, renumbered per type: the same layout gives the same file.
+proc signoff::canonical {text} {
+    set lines [split [regsub -all {\n\+} $text { }] \n]
+    set out {}; set el {}; set inside 0
+    foreach l $lines {
+        if {[regexp -nocase {^\.subckt} $l]} { set inside 1; lappend out $l; continue }
+        if {[regexp -nocase {^\.ends} $l]} {
+            set n {}
+            foreach e [lsort -index 1 [lsort -index 0 $el]] {
+                lassign $e ty rest
+                set k [expr {[dict exists $n $ty] ? [dict get $n $ty] : 0}]; dict set n $ty [expr {$k+1}]
+                lappend out "$ty$k $rest"
+            }
+            set el {}; set inside 0; lappend out $l; continue
+        }
+        if {$inside && [regexp {^([CRXcrx])\S*\s+(.*)$} $l -> ty rest]} {
+            # capacitor values to 4 significant digits (extresist's sums differ in the last digit
+            # from run to run); ext2spice's "**FLOATING" remark dropped: fixcap reconnected those
+            # nodes (tcl/pexcheck.tcl counts a truly floating capacitor as such)
+            if {[string toupper $ty] eq "C" && [regexp {^(\S+\s+\S+)\s+([-+0-9.eE]+)([a-zA-Z]*)} $rest -> nn v u]} { set rest "$nn [format %.4g $v]$u" }
+            lappend el [list [string toupper $ty] $rest]; continue
+        }
+        lappend out $l
+    }
+    return [join $out \n]
 }
 # The capacitance correction of an RC extraction (see signoff::pex): base = folder/cell of the
 # .ext and .res.ext. Returns dict net -> {ground_aF rnode_sum_aF_before}.
