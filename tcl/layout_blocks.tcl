@@ -482,8 +482,9 @@ proc lb::col_short {blk a b} {
 
 # ---- the loops laid out whole (tcl/looplayout.tcl, blocks/loop_x/layout.tcl) ----
 # The loop's schematic for LVS: blocks/LOOP/LOOP.spice followed by the .subckt of every block it
-# instantiates (read from blocks/<blk>/<blk>.spice, or env SIGNOFF_NETLIST_<blk>, the netlist
-# the block's layout script reads), written to build/layout/LOOP/LOOP_full.spice
+# instantiates: the copy of its netlist taken when the loop drew it (build/layout/LOOP/sub/<blk>.spice,
+# see lp::init), else blocks/<blk>/<blk>.spice or env SIGNOFF_NETLIST_<blk>; written to
+# build/layout/LOOP/LOOP_full.spice
 proc lb::loopsch {loop} {
     variable root
     set top [signoff::rd [file join $root blocks $loop $loop.spice]]
@@ -492,7 +493,9 @@ proc lb::loopsch {loop} {
     foreach {- b} [regexp -all -inline -line {^[Xx]\S*\s.*\s(\S+)\s*$} $top] {
         if {$b in $done} continue
         lappend done $b
-        append t "\n* ---- [signoff::schematic $b]\n[signoff::rd [signoff::schematic $b]]\n"
+        set snap [file join [signoff::dir $loop] sub $b.spice]
+        set f [expr {[file exists $snap] ? $snap : [signoff::schematic $b]}]
+        append t "\n* ---- $f\n[signoff::rd $f]\n"
     }
     return [signoff::wr [file join [signoff::dir $loop] ${loop}_full.spice] $t]
 }
@@ -551,4 +554,23 @@ proc lb::looparea {loop} {
         dict set r $k [expr {$w*$h}]; dict set r ${k}_w $w; dict set r ${k}_h $h
     }
     return $r
+}
+# PNG of a drawn loop (or block) from its GDS: KLayout's LayoutView under $PYTHON_EXE with the
+# kit's sky130A.lyp, whole hierarchy, fitted; width px wide (the height follows the cell)
+proc lb::png {blk png {width 1400}} {
+    set gds [file join [signoff::dir $blk] $blk.gds]
+    set lyp [file join [signoff::pdk] libs.tech klayout tech sky130A.lyp]
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set s [signoff::wr [file join [signoff::dir $blk] ${blk}_png.py] [string map [list @G@ $gds @O@ [file normalize $png] @L@ $lyp @W@ $width] {
+import klayout.lay as lay
+v = lay.LayoutView()
+v.load_layout("@G@", 0)
+v.load_layer_props("@L@")
+v.max_hier()
+v.zoom_fit()
+bb = v.cellview(0).layout().top_cell().dbbox()
+v.save_image("@O@", @W@, max(200, int(@W@ * bb.height() / bb.width())))
+}]]
+    exec $py $s
+    return [file normalize $png]
 }

@@ -29,21 +29,34 @@ proc lp::init {loop blocks} {
     file mkdir $out
     set keep [expr {[info exists ::env(SIGNOFF_OUT)] ? $::env(SIGNOFF_OUT) : ""}]
     set keepb [expr {[info exists ::env(SIGNOFF_BUILD)] ? $::env(SIGNOFF_BUILD) : ""}]
+    set keepr [expr {[info exists ::env(SENTRY_ROOT)] ? $::env(SENTRY_ROOT) : ""}]
     if {![namespace exists ::signoff]} { uplevel #0 [list source [file join $root tcl signoff.tcl]] }
     set reuse [expr {[info exists ::env(LOOP_REUSE)] && $::env(LOOP_REUSE)}]
     # each block drawn by its own script into the loop's folder (sub/<blk>), so that a loop never
-    # races another run over build/layout/<blk>; div48's script writes build/layout/div48 itself
+    # races another run over build/layout/<blk>; div48's script writes <root>/build/layout/div48
+    # with root = $SENTRY_ROOT: a root of its own under sub/ (holding the netlist it reads)
     variable bdir
+    set sub [file join $out sub]
     foreach b $blocks {
-        set base [expr {$b eq "div48" ? ($keepb ne "" ? $keepb : [file join $root build layout]) : [file join $out sub]}]
+        set base [expr {$b eq "div48" ? [file join $sub root build layout] : $sub}]
         set bdir($b) [file join $base $b]
         set m [file join $bdir($b) $b.mag]
         if {!$reuse || ![file exists $m]} {
             unset -nocomplain ::env(SIGNOFF_OUT)
-            if {$b ne "div48"} { set ::env(SIGNOFF_BUILD) $base }
+            set ::env(SIGNOFF_BUILD) $base
             set cwd [pwd]
+            # the netlist the block's script reads, kept beside the drawn block (the loop's LVS
+            # compares against what was drawn, even if the netlist is edited meanwhile)
+            file mkdir $sub
+            file copy -force [signoff::schematic $b] [file join $sub $b.spice]
+            if {$b eq "div48"} {
+                file mkdir [file join $sub root blocks div48]
+                file copy -force [file join $sub $b.spice] [file join $sub root blocks div48 div48.spice]
+                set ::env(SENTRY_ROOT) [file join $sub root]
+            }
             try { signoff::draw $b } finally {
                 cd $cwd
+                if {$keepr ne ""} { set ::env(SENTRY_ROOT) $keepr } else { unset -nocomplain ::env(SENTRY_ROOT) }
                 if {$keepb ne ""} { set ::env(SIGNOFF_BUILD) $keepb } else { unset -nocomplain ::env(SIGNOFF_BUILD) }
             }
         }
@@ -275,6 +288,7 @@ proc lp::typeI {loop filt fpins} {
     if {abs($yh - $yvc) < 2.0} { error "lp::typeI: the VCO's vcont riser is too short for the open-fault site" }
     set ym [expr {0.5*($yh+$yvc)}]
     set sites [dict create vcont_open [list metal4 [expr {$xg-0.3}] [expr {$ym-0.5}] [expr {$xg+0.3}] [expr {$ym+0.5}]] yh $yh xo $xo]
+    set vlen [expr {$::lp::vlen + abs($yh-$yvc) + abs($xo-$xg) + abs($yh-$yo)}]
     # ---- filter-bound nets: source pin (top row, metal3) -> metal4 down to its track -> metal3
     # -> metal4 down the filter's left column to the filter pin
     foreach e $fnets {
@@ -331,7 +345,11 @@ proc lp::typeI {loop filt fpins} {
     foreach i {XPD XNO} { lassign [pxy $i vss] x y; path metal1 [list $x $y $x $ry2] 0.44 }
     lassign [pin XDIV vss] - - ys; path metal1 [list [expr {$xdv+2.0}] $ys [expr {$xdv+2.0}] $ry2] 0.44
     toppin vss metal1 $rx1 $ry1 2 0.44
-    finish [dict create ring [list p $rx1 $ry1 $rx2 $ry2] content $content sites $sites tracks $tracks]
+    # the clock drops: their distance to the Vcont riser (the nearest wires of the two nets
+    # outside the filter's own pin row)
+    set dmin 1e9
+    foreach {n fp} $fpins { if {$n ne "xo"} { set dmin [expr {min($dmin, abs([lindex [dict get $sites net_$n] 0] - $xg))}] } }
+    finish [dict create ring [list p $rx1 $ry1 $rx2 $ry2] content $content sites $sites tracks $tracks vcont_len $vlen clock_riser_dx $dmin]
 }
 
 # ---------------------------------------------------------------- the type-II loop (loop_c)
@@ -374,6 +392,7 @@ proc lp::typeII {loop} {
     if {abs($yh - $yvc) < 2.0} { error "lp::typeII: the VCO's vcont riser is too short for the open-fault site" }
     set ym [expr {0.5*($yh+$yvc)}]
     set sites [dict create vcont_open [list metal4 [expr {$xgl-0.3}] [expr {$ym-0.5}] [expr {$xgl+0.3}] [expr {$ym+0.5}]] yh $yh]
+    set vlen [expr {$::lp::vlen + abs($yh-$yvc) + abs($xgr-$xgl) + abs($yh-$yo) + abs($yh-$yfo) + abs($xfo-$xgr)}]
     # ---- up/upb/dn/dnb: metal3 tracks above the PFD, metal4 drops
     set k 0
     foreach n {up upb dn dnb} {
@@ -406,7 +425,10 @@ proc lp::typeII {loop} {
     lassign [pxy XPFD vss] x y; path metal1 [list $x $y $x $ry2] 0.44
     lassign [pin XDIV vss] - - ys; path metal1 [list [expr {$xdv+2.0}] $ys [expr {$xdv+2.0}] $ry2] 0.44
     toppin vss metal1 $rx1 $ry1 2 0.44
-    finish [dict create ring [list p $rx1 $ry1 $rx2 $ry2] content $content sites $sites]
+    # the pump's drive drops that cross the Vcont run (metal4 over metal3, 0.4 x 0.4 um each)
+    set nx 0
+    foreach n {up upb dn dnb} { set x [lindex [dict get $sites net_$n] 0]; if {$x > min($xgl,$xgr) && $x < max($xgl,$xgr)} { incr nx } }
+    finish [dict create ring [list p $rx1 $ry1 $rx2 $ry2] content $content sites $sites vcont_len $vlen drive_crossings $nx]
 }
 
 # ---------------------------------------------------------------- escapes from a block's inner pins
@@ -569,6 +591,13 @@ proc lp::simplify {xy} {
     if {[llength $o] > 2} { lappend r {*}[lrange $o end-1 end] }
     return $r
 }
+# drawn length (um) of a maze path ({layer x y} ...) or of a point list {x y x y ...}
+proc lp::plen {pts} {
+    if {[llength [lindex $pts 0]] == 3} { set pts [concat {*}[lmap p $pts {lrange $p 1 2}]] }
+    set l 0.0
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] { if {$x2 eq ""} break; set l [expr {$l + abs($x2-$x1) + abs($y2-$y1)}] }
+    return $l
+}
 proc lp::pathrects {pts {w 0.4}} {
     set h [expr {$w/2.0}]; set r {}
     foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
@@ -693,6 +722,7 @@ proc lp::vco_escapes {xgap yv ytop xs2 {vcontL 4}} {
     # (it then crosses the band-code fan-out); vdd on metal5 from its pin; out and b3..b0 on metal4
     set pv [escape_try XVCO vcont $reg [list right $xgap] {} [list [dict create startL $vcontL prefer5 [expr {$vcontL == 5}]] {startL 4}]]
     set ve [lrange [lindex $pv end] 1 2]
+    set ::lp::vlen [plen $pv]
     escape_try XVCO vdd $reg [concat rect5 [list [expr {$xs1}] [expr {$yv-0.1}] $xs2 [expr {$yv+0.1}]]] [list $strap] {{startL 5 prefer5 1} {startL 4 prefer5 1} {startL 4}}
     set lp::routed4 [lsearch -all -inline -not -exact $lp::routed4 $clkpad]
     escape XVCO out $reg [list pt $xk $yk] {} {only4 1}

@@ -72,7 +72,7 @@ foreach loop $t8::loops {
         # G1/G2 with all its gates; the loop must fail them with exactly those, nothing else
         set m [t8::drawn @L@]
         set r [grc::check [file rootname $m].gds]
-        set d [grc::check [file join [signoff::dir div48] div48.gds]]
+        set d [grc::check [file join [signoff::dir @L@] sub root build layout div48 div48.gds]]
         set own [lsort [lmap f [dict get $d fails] {expr {[regexp {^(G[12]: \d+ [np]fet)} $f -> k] ? $k : [continue]}}]]
         set got [lsort [lmap f [dict get $r fails] {expr {[regexp {^(G[12]: \d+ [np]fet)} $f -> k] ? $k : [continue]}}]]
         assert {[llength $got] == [llength [dict get $r fails]]} "other failures: [dict get $r fails]"
