@@ -370,10 +370,12 @@ proc lp::typeII {loop} {
     lassign [bb XF] fx1 fy1 fx2 fy2
     place XPFD pfd $fx1 [expr {$fy2+$g}] N
     lassign [bb XPFD] dx1 dy1 dx2 dy2
-    place XDIV div48 0 [expr {max($hv, $dy2 + 4*$tp + 1.0) + $g}] FY
+    place XDIV div48 0 [expr {$hv + $g}] FY
     set content [bbof {XVCO XCP XF XPFD XDIV}]
     lassign $content cx1 cy1 cx2 cy2
-    set ytop [expr {$cy2 + 2.0}]
+    # fb's metal3 run above the PFD's tracks and the vdd strap
+    set yfb [expr {$dy2 + 4*$tp + 0.4 + 1.6}]
+    set ytop [expr {max($cy2, $yfb) + 2.0}]
     set xgl [expr {$wv + $gc/2.0}]; set xgr [expr {$px2 + $gc/2.0}]
     # ---- the VCO's pins (escapes over the VCO); the divider's vdd and clk with them
     set yv [expr {$dy2 + 4*$tp + 0.4}]
@@ -403,12 +405,13 @@ proc lp::typeII {loop} {
         stack $xd $yk 3 4; path metal4 [list $xd $yk $xd $yd]; stack $xd $yd 3 4
         dict set sites net_$n [list $xd $yd]
     }
-    # ---- fb: divider out -> metal3 right above the PFD tracks -> down to the PFD's fb; up to the top pin
+    # ---- fb: divider out -> metal4 up -> metal3 right above the PFD tracks and the strap -> down
+    # to the PFD's fb; on up to the top pin
     lassign [pxy XDIV out] xf yf
     lassign [pxy XPFD fb] xb yb
-    stack $xf $yf 2 4; path metal4 [list $xf $yf $xf $ytop]; stack $xf $yf 3 4
-    path metal3 [list $xf $yf $xb $yf]; stack $xb $yf 3 4
-    path metal4 [list $xb $yf $xb $yb]; stack $xb $yb 3 4
+    stack $xf $yf 2 4; path metal4 [list $xf $yf $xf $ytop]; stack $xf $yfb 3 4
+    path metal3 [list $xf $yfb $xb $yfb]; stack $xb $yfb 3 4
+    path metal4 [list $xb $yfb $xb $yb]; stack $xb $yb 3 4
     toppin fb metal4 $xf [expr {$ytop-0.3}] 9
     # ---- ref: PFD ref straight up to the top pin
     lassign [pxy XPFD ref] xr yr
