@@ -1,13 +1,14 @@
-# vco_csr3 and div48, CI short form (issue 4): tuning coverage at the CI corners, a 3-run
+# vco_csr3 and div48, CI short form (issues 4, 11): tuning coverage at the CI corners, a 3-run
 # fixed-seed Monte Carlo, the divider at the top and bottom of the VCO range, and the planted
-# fault (one ring pfet at half its width) caught by the tuning row.
+# fault (one ring pfet at half its width) caught by the tuning row at the tightest corner.
+# The VCO benches add the wiring estimate (10 fF per ring node, bench-only) to the schematic.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl faults.tcl]
 source [file join $root tcl speccheck.tcl]
 source [file join $root blocks vco_csr3 bench.tcl]
 source [file join $root blocks div48 bench.tcl]
-set ::vco_fault_inst XMPR2     ;# the pfet switch of ring stage 2
+set ::vco_fault_inst XMPR_S2   ;# the inverter pfet XMPR of ring stage XS2 (its own copy of vco_stage)
 
 
 test "vco: tuning coverage row passes at every CI corner" {
@@ -32,8 +33,20 @@ test "div48: divides by exactly 48 at the top (ff, -40 C, 1.89 V) and bottom (ss
     assert {$bad == 0} "divider cases failing: $out"
     foreach l $out { lassign $l c k st v; if {$k eq "top"} { assert {[dict get $v fin] > 1.2e9} "top case not at the top of the range: [dict get $v fin]" } }
 }
-# The planted fault of issue 4 (one ring pfet at half its width) is NOT caught by the tuning
-# row: measured coverage with XMPR2 at w/2 stays +41.6 / +28.7 / +42.0 % at the CI corners
-# (good design +43.1 / +33.5 / +43.9 %), because the 16-band code absorbs a ~5 % frequency
-# shift. A test asserting that it fails would be red; one asserting less would be a check that
-# cannot fail. It is left out and reported open on issue 4 (see reports/vco.md).
+# The planted fault (issues 4, 11): XMPR of stage XS2 at half width. The stage is one subcircuit
+# shared by the three instances, so vco::fault_netlist gives XS2 its own copy (vco_stage_S2) and
+# halves XMPR_S2 with fault::scale_param. Judged where the row is tightest at the top of the range
+# (ss/-40/1.71: the fault slows the ring, so it eats the top margin), against the good design
+# at the same corner. The band code leaves a stated margin there (NOTES.md), smaller than the
+# fault's shift.
+test "vco: planted fault (stage XS2's pfet XMPR at half width) fails the tuning row at ss/-40/1.71" {
+    set c $vco::tightest
+    set g [vco::main [list ci -corners $c -tag vco_tight_good]]
+    set gv [row_verdicts vco_tight_good tuning]
+    assert {[lindex [dict get $gv $c] 0] eq "PASS"} "good design at $c: [dict get $gv $c]"
+    set f [vco::main [list fault -corners $c]]
+    set fv [row_verdicts vco_fault_pfet tuning]
+    set cg [dict get $g $c cover_pct]; set cf [dict get $f $c cover_pct]
+    puts -nonewline [format "(good %+.2f %%, margin %.2f %% over the 10 %% row; fault %+.2f %%, shift %.2f %%) " $cg [expr {$cg-10}] $cf [expr {$cg-$cf}]]
+    assert {[lindex [dict get $fv $c] 0] eq "FAIL"} "fault NOT caught at $c: [dict get $fv $c]"
+}

@@ -21,7 +21,9 @@ namespace eval jit {
     variable seed 5              ;# noise seed: the same for every loop and for the fault
     variable fom_thesis -234     ;# thesis FoM (45 nm, 2.4 GHz; not like for like)
     variable flicker 1           ;# diagnostic only (-flicker 0): white part alone, 1/f part off
-    variable bias 1              ;# diagnostic only (-bias 0): the common bias-node sources off
+    variable bias 1              ;# diagnostic only (-bias 0|pb|nb): the common bias-node sources off, or one of them
+    variable free_trec ""        ;# free-running record (-free-trec S; default trec): 20 us for L(f) from 100 kHz
+    variable pnseg 4             ;# Welch segment = record / pnseg for the phase-noise estimate (-pnseg N)
 }
 source [file join $jithere calib.tcl]
 proc jit::noise_lines {sz prefix c} {
@@ -30,9 +32,10 @@ proc jit::noise_lines {sz prefix c} {
     set t "* trnoise sources (bench elements) on the ring nodes of the VCO instance: each stage's own noise\n"
     foreach n {n1 n2 n3} { append t [format "In_%s 0 %s.%s dc 0 trnoise(%.6g %g %.3f %.6g)\n" $n $prefix $n $na $nt $al $namp] }
     # bias noise (issue 11): ONE source per bias node, common to the three stages as pb/nb are
-    if {[dict exists $sz bias] && $jit::bias} {
+    if {[dict exists $sz bias] && $jit::bias ne "0"} {
         append t "* bias noise: one equivalent current source per bias node (pb, nb), common to the three stages\n"
         foreach n {pb nb} {
+            if {$jit::bias ne "1" && $jit::bias ne $n} continue
             set d [dict get $sz bias $n]
             set bamp [expr {$jit::flicker && [dict get $d kflicker] > 0 ? sqrt([dict get $d kflicker]/$c) : 0.0}]
             append t [format "Ib_%s 0 %s.%s dc 0 trnoise(%.6g %g %.3f %.6g)\n" $n $prefix $n [dict get $d na] $nt [dict get $d alpha] $bamp]
@@ -41,8 +44,12 @@ proc jit::noise_lines {sz prefix c} {
     return $t
 }
 proc jit::sizing_text {sz c} {
-    format "white NA = %.4g A rms every NT = %g s (S_i = %.3g A^2/Hz), 1/f NAMP = %.4g (alpha %.2f, corner %.3g MHz); .noise at Vin = %.3f V (output mid-rail)" \
-        [dict get $sz na] [dict get $sz nt] [dict get $sz mid white] [calib::namp $sz $c] [dict get $sz mid alpha] [expr {[dict get $sz mid fcorner]/1e6}] [dict get $sz vsw]
+    set t [format "white NA = %.4g A rms every NT = %g s (S_i = %.3g A^2/Hz), 1/f NAMP = %.4g (alpha %.2f, corner %.3g MHz); .noise at Vin = %.3f V (output mid-rail)" \
+        [dict get $sz na] [dict get $sz nt] [dict get $sz mid white] [calib::namp $sz $c] [dict get $sz mid alpha] [expr {[dict get $sz mid fcorner]/1e6}] [dict get $sz vsw]]
+    if {[dict exists $sz bias]} {
+        foreach n {pb nb} { append t [format "; bias %s: S_i %.3g A^2/Hz white, 1/f corner %.3g MHz (one common source)" $n [dict get $sz bias $n white] [expr {[dict get $sz bias $n fcorner]/1e6}]] }
+    }
+    return $t
 }
 proc jit::bandsrc {vnet band vdd} {
     set bits [vco::bandpins $vnet]
@@ -57,7 +64,7 @@ proc jit::loop_job {loop corner sz c tag {override {}} {name ""}} {
     set vdd [dict get [corners::parse $corner] vdd]
     set band [dict get $sz band]; set vc [dict get $sz vc]
     lassign [bandsrc $vnet $band $vdd] bits src
-    set ics "v(vcont)=$vc v(xl.xvco.n1)=0"
+    set ics "v(vcont)=$vc v(xl.xvco.n1)=0 [vco::bias_ic $vnet $corner $band $vc xl.xvco]"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc" } loop_c { append ics " v(xl.xf.nz)=$vc" } }
     set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
     set dir [file join $bench::root build jitter $tag $name $corner]
@@ -80,10 +87,11 @@ proc jit::free_job {corner sz c tag} {
     lassign [bandsrc $vnet [dict get $sz band] $vdd] bits src
     set dir [file join $bench::root build jitter $tag free $corner]
     set deck [file join $dir tb_free.sp]
-    set tstop [expr {$tfree0 + $trec}]
-    set args [format "--vdd %s --t0 %.6e --t1 %.6e --free --acc %s --pn %s" $vdd $tfree0 $tstop [file join $dir acc.txt] [file join $dir pn.txt]]
+    set tr [expr {$jit::free_trec ne "" ? $jit::free_trec : $trec}]
+    set tstop [expr {$tfree0 + $tr}]
+    set args [format "--vdd %s --t0 %.6e --t1 %.6e --free --acc %s --pn %s --pnseg %d" $vdd $tfree0 $tstop [file join $dir acc.txt] [file join $dir pn.txt] $jit::pnseg]
     bench::deck [file join $here tb_free.sp] $deck $corner [dict create vconet $vnet sizing [sizing_text $sz $c] nseed $seed vc [dict get $sz vc] \
-        bandsrc $src bandpins $bits noisesrc [noise_lines $sz xv $c] trec_us [expr {$trec*1e6}] tstop [format %.6e $tstop] \
+        bandsrc $src bandpins $bits noisesrc [noise_lines $sz xv $c] trec_us [expr {$tr*1e6}] tstop [format %.6e $tstop] \
         trec0 [format %.6e $tfree0] wave [file join $dir wave.txt] python [calib::py] args $args rmwave [loops::rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/free/$corner bench jitter_free_vco corner $corner deck $deck dir $dir keys {acc_exp sig_1ns per_ps power pn10}]
 }
@@ -97,11 +105,12 @@ proc jit::c2_cut {} {
 }
 proc jit::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1 -bias 1 -vco "" -tlock "" -record 1] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -loops {loop_a loop_b loop_c} -corners "" -tag "" -fault 1 -free 1 -flicker 1 -bias 1 -vco "" -tlock "" -record 1 -free-trec "" -pnseg 4] [lrange $argv 1 end]]
     # -tlock S: time before the record (default jit::tlock), for a loop that settles slowly
     if {[dict get $opt -tlock] ne ""} { set jit::tlock [dict get $opt -tlock] }
     set jit::flicker [dict get $opt -flicker]
     set jit::bias [dict get $opt -bias]
+    set jit::free_trec [dict get $opt -free-trec]; set jit::pnseg [dict get $opt -pnseg]
     # -vco FILE: another vco_csr3 netlist (a sized variant, or the extracted view) for sizing, loops and free run
     if {[dict get $opt -vco] ne ""} {
         set nsize::vconet [file normalize [dict get $opt -vco]]
@@ -158,8 +167,16 @@ proc jit::main {argv} {
             }
             jitter_free_vco {
                 dict set summary $c free [dict create status [dict get $r status] cause [dict get $r cause] values $v dir [dict get $j dir]]
-                if {$ok} { puts [format "  free-running VCO %s: accumulated jitter ~ delay^%.3f, %.3f ps at 1 ns, %.2f ps at 100 ns; period jitter %.3f ps; L(10 MHz) %.1f dBc/Hz" $c \
-                                    [dict get $v acc_exp] [dict get $v sig_1ns] [dict get $v sig_100ns] [dict get $v per_ps] [dict get $v pn10]] }
+                if {$ok} {
+                    # FoM from accumulated jitter (white FM: L(df) = f0^2 k^2 / df^2, k^2 = sigma(tau)^2 / tau):
+                    # FoM = 10 log10(k^2 * 1 Hz) + 10 log10(P / 1 mW), at tau = 1 ns and 100 ns
+                    set p [dict get $v power]
+                    set fom1 [expr {10*log10(([dict get $v sig_1ns]*1e-12)**2/1e-9) + 10*log10($p/1e-3)}]
+                    set fom100 [expr {10*log10(([dict get $v sig_100ns]*1e-12)**2/100e-9) + 10*log10($p/1e-3)}]
+                    dict set summary $c free fom_1ns $fom1; dict set summary $c free fom_100ns $fom100
+                    puts [format "  free-running VCO %s: accumulated jitter ~ delay^%.3f, %.3f ps at 1 ns, %.2f ps at 100 ns; period jitter %.3f ps; L(10 MHz) %.1f dBc/Hz; P %.3f mW; FoM %.1f dB (tau 1 ns) %.1f dB (tau 100 ns)" $c \
+                                    [dict get $v acc_exp] [dict get $v sig_1ns] [dict get $v sig_100ns] [dict get $v per_ps] [dict get $v pn10] [expr {$p*1e3}] $fom1 $fom100]
+                }
             }
             default {
                 set l [dict get $j loop]; set lab [dict get $j label]

@@ -30,6 +30,7 @@ def main():
     ap.add_argument("--t1", type=float, required=True)
     ap.add_argument("--free", action="store_true")
     ap.add_argument("--series"); ap.add_argument("--pn"); ap.add_argument("--acc")
+    ap.add_argument("--pnseg", type=int, default=4, help="Welch segment = record / PNSEG (phase noise)")
     ap.add_argument("--out", required=True)
     ap.add_argument("--col-out", type=int, default=1, help="column of v(out) in the wave file")
     ap.add_argument("--col-vc", type=int, default=2, help="column of v(vcont) (if present)")
@@ -69,7 +70,7 @@ def main():
     # phase noise from the TIE sequence: phi_k = 2 pi f0 tie_k sampled once per period
     f0 = 1.0 / T
     phi = 2 * np.pi * f0 * tie
-    nper = max(64, len(phi) // 4)
+    nper = max(64, len(phi) // a.pnseg)
     w = np.hanning(nper); acc = 0; ns = 0
     for s in range(0, len(phi) - nper + 1, nper // 2):
         seg = phi[s:s + nper] - phi[s:s + nper].mean()

@@ -237,6 +237,7 @@ proc nsize::main {{corner tt_27_1.80}} {
     dict set res na [expr {sqrt($W/(2.0*$nt))}]
     # bias noise: one equivalent current source per bias node (pb, nb), 1/f exponent of the stage fit
     if {[info exists ::env(NSIZE_NOBIAS)]} { set bj "" } else {
+        variable vconet
         set bj [bias_job $corner $dir [expr {$vconet eq "" ? [file join $bench::root blocks vco_csr3 vco_csr3.spice] : $vconet}] [dict get $j band] [dict get $j vc] [dict get $v vsw]]
     }
     if {$bj ne ""} {

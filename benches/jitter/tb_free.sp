@@ -2,7 +2,9 @@
 * jitter against delay over a @TREC_US@ us record (expected to grow as sqrt(delay) for white noise).
 * Bench elements: Vdd, Vcont (ideal DC, the tuning curve's 960 MHz value), band bits, the load
 * capacitor on out (divider input estimate), and the trnoise current sources on the ring nodes
-* (hierarchical names xv.n1 ..), sized from .noise by noise_size.tcl:
+* (hierarchical names xv.n1 ..: each stage's own noise, one independent source per ring node) and
+* on the bias nodes (xv.pb, xv.nb: ONE source per node, common to the three stages), sized from
+* .noise by noise_size.tcl:
 * @SIZING@
 @MODEL_LINES@
 .option seed=@NSEED@
@@ -14,12 +16,13 @@ Vc vcont 0 @VC@
 Xv vdd 0 vcont @BANDPINS@ out vco_csr3
 Cl out 0 5f
 @NOISESRC@
+* the .ic is held during the operating point (no uic): the bias network, with its filter, starts settled
 .ic v(xv.n1)=0
 .save v(out) i(vdd)
 .control
 set noaskquit
 set num_threads=1
-tran 10p @TSTOP@ uic
+tran 10p @TSTOP@
 meas tran iavg avg i(vdd) from=@TREC0@ to=@TSTOP@
 let p = -iavg*@VDD@
 echo "power" $&p > @MEAS@

@@ -122,7 +122,7 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
     set bits [vco::bandpins $vnet]
     lassign [band_for $corner] band vc0
     set src [vco::band_sources $bits $band $vdd]
-    set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0"
+    set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0 [vco::bias_ic $vnet $corner $band $vc0 xl.xvco]"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc0" } loop_c { append ics " v(xl.xf.nz)=$vc0" } }
     set divnote "transistor-level div48"
     set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
@@ -326,7 +326,7 @@ proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse 
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins [dict get $inc vco_csr3]]
     set src [vco::band_sources $bits $band $vdd]
-    set ics "v(vcont)=$vinit v(xl.xvco.n1)=0"
+    set ics "v(vcont)=$vinit v(xl.xvco.n1)=0 [vco::bias_ic [dict get $inc vco_csr3] $corner $band $vinit xl.xvco]"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vinit" } loop_c { append ics " v(xl.xf.nz)=$vinit" } }
     # loop A: the XOR output and S1's gate too (the phase analysis times S1's window against the XOR)
     set saves ""; set s1arg ""

@@ -13,7 +13,7 @@ namespace eval div {
 proc div::drive_vco {corner bits code vc} {
     set vdd [dict get [corners::parse $corner] vdd]
     set t "Vc vcont 0 $vc\n[vco::band_sources $bits $code $vdd]"
-    append t "Xvco vdd 0 vcont $bits ck vco_csr3\n.ic v(xvco.n1)=0"
+    append t "Xvco vdd 0 vcont $bits ck vco_csr3\n.ic v(xvco.n1)=0 [vco::bias_ic [file join $bench::root blocks vco_csr3 vco_csr3.spice] $corner $code $vc xvco]"
     return $t
 }
 proc div::job {corner netlist case tag} {

@@ -13,6 +13,11 @@ namespace eval vco {
     variable vconts_ci   {0.5 0.9 1.3}
     variable vconts_mc   {0.5 1.3}
     variable cload 5f                     ;# divider input estimate (bench load)
+    # wiring estimate per ring node (bench-only capacitor, issue 11): the schematic is checked with
+    # the wiring a compact layout adds (~17 % of the ~60 fF device C of a ring node); -cwire 0 for
+    # an extracted netlist, which carries its own wiring
+    variable cwire 10f
+    variable tightest ss_-40_1.71         ;# corner where the tuning row is tightest (long run)
 }
 # band pins of the subcircuit (b<k> ... b0), MSB first
 proc vco::bandpins {netlist} {
@@ -32,39 +37,61 @@ proc vco::band_sources {bits code vdd} {
     set t ""; foreach {b v} [band_levels $bits $code $vdd] { append t "Vb_$b $b 0 $v\n" }
     return $t
 }
-proc vco::sweep_text {corner bits vconts} {
+proc vco::sweep_text {corner bits vconts {ibias 0}} {
     set vdd [dict get [corners::parse $corner] vdd]
     set nb [llength $bits]; set t ""
     append t "op\nlet vsup = v(vdd)\necho \"vsup\" \$&vsup >> @MEAS@\ndestroy all\n"
+    # bias branches (issue 11): the currents of the pfet diode MPD and the nb mirror MPM, the only
+    # paths from vdd that are not the ring or the buffer (schematic netlist only: device names)
+    set pd @m.xdut.xmpd.msky130_fd_pr__pfet_01v8\[id\]; set pm @m.xdut.xmpm.msky130_fd_pr__pfet_01v8\[id\]
+    if {$ibias} { append t "save v(out) i(vdd) $pd $pm\n" }
     for {set code 0} {$code < (1<<$nb)} {incr code} {
         foreach {b v} [band_levels $bits $code $vdd] { append t "alter vb_$b dc=$v\n" }
         foreach vc $vconts {
-            append t "alter vc dc=$vc\ntran 10p 100n uic\n"
-            append t "meas tran t20 trig v(out) val=[expr {$vdd/2}] rise=6 targ v(out) val=[expr {$vdd/2}] rise=26\n"
-            append t "meas tran iavg avg i(vdd) from=40n to=100n\n"
-            append t "let f = 20/t20\nlet p = -iavg*$vdd\n"
-            append t "echo \"f $code $vc\" \$&f >> @MEAS@\necho \"p $code $vc\" \$&p >> @MEAS@\ndestroy all\n"
+            # no uic: the operating point (with the bench's .ic on n1) starts the run, so the
+            # decoupled bias nodes start settled
+            # 50 ns: 8 periods from the 3rd rising edge (the run starts from the operating point with
+            # the bias settled, so the first edges are already regular), supply current over 15..50 ns.
+            # The slowest band (~340 MHz at ss/-40, band 0, Vcont 0.5) has its 11th edge by ~35 ns.
+            append t "alter vc dc=$vc\ntran 10p 50n\n"
+            append t "meas tran t8 trig v(out) val=[expr {$vdd/2}] rise=3 targ v(out) val=[expr {$vdd/2}] rise=11\n"
+            append t "meas tran iavg avg i(vdd) from=15n to=50n\n"
+            append t "let f = 8/t8\nlet p = -iavg*$vdd\n"
+            append t "echo \"f $code $vc\" \$&f >> @MEAS@\necho \"p $code $vc\" \$&p >> @MEAS@\n"
+            if {$ibias} {
+                append t "meas tran ipd avg $pd from=15n to=50n\nmeas tran ipm avg $pm from=15n to=50n\n"
+                append t "let ib = abs(ipd)+abs(ipm)\necho \"ib $code $vc\" \$&ib >> @MEAS@\n"
+            }
+            append t "destroy all\n"
         }
     }
     return $t
 }
-proc vco::job {corner netlist tag vconts} {
+proc vco::job {corner netlist tag vconts {cwire ""}} {
     variable here; variable cload
+    if {$cwire eq ""} { set cwire $vco::cwire }
     set bits [bandpins $netlist]
     set src ""; foreach b $bits { append src "Vb_$b $b 0 0\n" }
+    set f [open $netlist]; set ibias [regexp -nocase -line {^XMPD\s} [read $f]]; close $f
+    set cw "* wiring estimate per ring node: none (-cwire 0)"
+    if {$cwire ne "0"} {
+        set cw "* wiring estimate per ring node (bench-only capacitors, not part of the block)"
+        foreach n {n1 n2 n3} { append cw "\nCw_$n xdut.$n 0 $cwire" }
+    }
     set deck [file join $bench::root build vco $tag $corner tb_tuning.sp]
-    set subs [dict create netlist $netlist cload $cload bandsrc $src bandpins $bits sweep [sweep_text $corner $bits $vconts]]
+    set subs [dict create netlist $netlist cload $cload cwire $cw bandsrc $src bandpins $bits sweep [sweep_text $corner $bits $vconts $ibias]]
     bench::deck [file join $here tb_tuning.sp] $deck $corner $subs
     # required measures: every band at every Vcont inside the valid range (outside: plot only)
     set keys vsup
     for {set c 0} {$c < (1<<[llength $bits])} {incr c} {
         foreach vc $vconts { if {$vc >= $vco::vc_lo && $vc <= $vco::vc_hi} { lappend keys f_${c}_$vc p_${c}_$vc } }
     }
-    return [dict create name $tag/$corner bench vco_tuning corner $corner deck $deck keys $keys nbands [expr {1<<[llength $bits]}] vconts $vconts]
+    return [dict create name $tag/$corner bench vco_tuning corner $corner deck $deck keys $keys nbands [expr {1<<[llength $bits]}] vconts $vconts cwire $cwire]
 }
 # From measured values: per band curve, coverage (+-x % around fc), KVCO and power at fc.
 proc vco::analyse {vals nbands vconts} {
     variable fc; variable vc_lo; variable vc_hi
+    set vdd_of_vals [expr {[dict exists $vals vsup] ? [dict get $vals vsup] : 1.8}]
     set curves {}; set ivals {}
     for {set c 0} {$c < $nbands} {incr c} {
         set pts {}
@@ -102,6 +129,13 @@ proc vco::analyse {vals nbands vconts} {
                     set bestd [expr {abs($vx-0.5*($vc_lo+$vc_hi))}]
                     set best [dict create band $c vcont $vx kvco [expr {($f1-$f0)/($v1-$v0)}] \
                                   power [expr {$p0 + ($vx-$v0)*($p1-$p0)/($v1-$v0)}]]
+                # bias branches as a fraction of the supply current at fc (where measured)
+                if {[dict exists $vals ib_${c}_$v0] && [dict exists $vals ib_${c}_$v1]} {
+                    set i0 [dict get $vals ib_${c}_$v0]; set i1 [dict get $vals ib_${c}_$v1]
+                    set ib [expr {$i0 + ($vx-$v0)*($i1-$i0)/($v1-$v0)}]
+                    dict set best ibias $ib
+                    dict set best bias_pct [expr {100.0*$ib*$vdd_of_vals/[dict get $best power]}]
+                }
                 }
             }
         }
@@ -112,20 +146,86 @@ proc vco::analyse {vals nbands vconts} {
     set fmax [expr {[llength $fs] ? [tcl::mathfunc::max {*}$fs] : ""}]
     return [dict create curves $curves cover_pct $x cover_lo $lo cover_hi $hi at_fc $best fmin $fmin fmax $fmax]
 }
+# Initial conditions for the VCO's bias nodes in a bench that starts with uic (loops, divider,
+# locked jitter): the second design filters nb (RC ~250 ns) and decouples pb, so a uic start at
+# 0 V would spend the first microsecond settling them. One operating point of the VCO alone at the
+# same corner, band and Vcont gives the values (cached per netlist/corner/band/Vcont).
+#   vco::bias_ic netlist corner band vcont prefix -> "v(prefix.pb)=.. v(prefix.nb)=.. v(prefix.nbd)=.."
+proc vco::bias_ic {netlist corner band vc prefix} {
+    set netlist [file normalize $netlist]
+    set f [open $netlist]; set t [read $f]; close $f
+    set nodes {}; foreach n {pb nb nbd} { if {[regexp -line "^X\\S+\\s.*\\s$n\\s" $t]} { lappend nodes $n } }
+    if {![llength $nodes]} { return "" }
+    set vdd [dict get [corners::parse $corner] vdd]
+    set bits [bandpins $netlist]
+    set key [string range [::md5_hex "$netlist|[file mtime $netlist]|$corner|$band|$vc"] 0 11]
+    set dir [file join $bench::root build vco ic $key]
+    set meas [file join $dir ic.meas]
+    if {![file exists $meas]} {
+        file mkdir $dir
+        set d "* bias operating point of vco_csr3 for a bench's .ic (bench-only sources)\n[bench::model_lines $corner]\n.include $netlist\n.temp [dict get [corners::parse $corner] temp]\n"
+        append d "Vdd vdd 0 $vdd\nVc vcont 0 $vc\n[band_sources $bits $band $vdd]Xdut vdd 0 vcont $bits out vco_csr3\n.control\nop\n"
+        foreach n $nodes { append d "let x_$n = v(xdut.$n)\necho \"$n\" \$&x_$n >> $meas\n" }
+        append d ".endc\n.end\n"
+        set c [open [file join $dir ic.sp] w]; puts $c $d; close $c
+        set c [open [file join $dir .spiceinit] w]; puts $c "set num_threads=1"; close $c
+        exec sh -c "cd [list $dir] && ngspice -b ic.sp > ic.log 2>&1"
+    }
+    set ic ""
+    set c [open $meas]; foreach l [split [read $c] \n] { if {[llength $l] == 2} { append ic " v($prefix.[lindex $l 0])=[lindex $l 1]" } }; close $c
+    return [string trim $ic]
+}
+# a small content hash for cache keys (Tcl only)
+proc ::md5_hex {s} { set h 5381; foreach ch [split $s ""] { set h [expr {(($h * 33) ^ [scan $ch %c]) & 0xFFFFFFFFFFFF}] }; format %012x $h }
+# The planted fault of issue 11 on the stage-subcircuit design: the ring stage is one subcircuit
+# shared by XS1..XS3, so "one ring pfet at half width" needs stage 2 to have its own copy. The
+# copy (vco_stage_s2, device names suffixed _S2) is made by text from the design, XS2 points to
+# it, and tcl/faults.tcl's fault::scale_param halves XMPR_S2 by name as for any instance line.
+proc vco::split_stage {in out inst} {
+    set f [open $in]; set t [read $f]; close $f
+    set sfx [string toupper [string range $inst 1 end]]
+    # the lines from ".subckt vco_stage" to its ".ends", copied with new names
+    set copy ""; set in_stage 0; set found 0
+    foreach l [split $t \n] {
+        if {[regexp -nocase {^\.subckt\s+vco_stage(\s.*)$} $l -> rest]} { set in_stage 1; incr found; append copy ".subckt vco_stage_$sfx$rest\n"; continue }
+        if {!$in_stage} continue
+        if {[regexp -nocase {^\.ends} $l]} { append copy ".ends vco_stage_$sfx\n"; set in_stage 0; continue }
+        if {[regexp {^(X\S+)(\s.*)$} $l -> n rest]} { append copy "${n}_$sfx$rest\n"; continue }
+        append copy "$l\n"
+    }
+    if {$found != 1} { error "vco: .subckt vco_stage found $found times in $in" }
+    set n [regsub -line -nocase "^($inst\\s.*\\s)vco_stage\\s*$" $t "\\1vco_stage_$sfx" t]
+    if {$n != 1} { error "vco: instance $inst of vco_stage found $n times in $in" }
+    set t "* stage $inst given its own copy vco_stage_$sfx (blocks/vco_csr3/bench.tcl vco::split_stage)\n$copy$t"
+    file mkdir [file dirname $out]; set f [open $out w]; puts -nonewline $f $t; close $f
+    return $out
+}
+proc vco::fault_netlist {in} {
+    source [file join $bench::root tcl faults.tcl]
+    set s [split_stage $in [file join $bench::root build faults vco_split_xs2.spice] XS2]
+    return [fault::scale_param $s [file join $bench::root build faults vco_pfet_half.spice] XMPR_S2 w 0.5]
+}
 proc vco::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -netlist [file join $vco::here vco_csr3.spice] -tag "" -corners "" -dut vco] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -netlist [file join $vco::here vco_csr3.spice] -tag "" -corners "" -dut vco -cwire ""] [lrange $argv 1 end]]
     switch -- $mode {
+        fault   {
+            # the planted fault (issue 11): ring pfet XMPR of stage XS2 at half width, at the
+            # corner where the row is tightest and at the CI corners
+            set corners [concat $vco::tightest [corners::ci]]; set vcs $vco::vconts_ci
+            if {[dict get $opt -tag] eq ""} { dict set opt -tag vco_fault_pfet }
+            dict set opt -netlist [fault_netlist [dict get $opt -netlist]]
+        }
         ci      { set corners [corners::ci];                     set vcs $vco::vconts_ci }
         long    { set corners [corners::signoff];                set vcs $vco::vconts_long }
         mc-ci   { set corners [corners::mc $corners::mc_seeds_ci];   set vcs $vco::vconts_mc }
         mc-long { set corners [corners::mc $corners::mc_seeds_full]; set vcs $vco::vconts_mc }
-        default { error "usage: bench.tcl ci|long|mc-ci|mc-long ?-netlist F? ?-tag T? ?-corners L?" }
+        default { error "usage: bench.tcl ci|long|mc-ci|mc-long|fault ?-netlist F? ?-tag T? ?-corners L? ?-cwire C|0?" }
     }
     if {[dict get $opt -corners] ne ""} { set corners [dict get $opt -corners] }
     set tag [dict get $opt -tag]; if {$tag eq ""} { set tag vco_$mode }
     set netlist [file normalize [dict get $opt -netlist]]
-    set jobs {}; foreach c $corners { lappend jobs [job $c $netlist $tag $vcs] }
+    set jobs {}; foreach c $corners { lappend jobs [job $c $netlist $tag $vcs [dict get $opt -cwire]] }
     set res [bench::run $jobs]
     set rf [bench::rowsfile $tag]; bench::reset $tag
     set summary {}
@@ -145,8 +245,9 @@ proc vco::main {argv} {
     foreach c $corners {
         set s [dict get $summary $c]
         set afc [dict get $s at_fc]
-        puts [format "  %-14s coverage %+6.2f %%  %s" $c [dict get $s cover_pct] \
-                  [expr {$afc eq "" ? "960 MHz not reached" : [format "band %d Vcont %.3f V KVCO %.0f MHz/V P %.3f mW" [dict get $afc band] [dict get $afc vcont] [expr {[dict get $afc kvco]/1e6}] [expr {[dict get $afc power]*1e3}]]}]]
+        set bp [expr {$afc ne "" && [dict exists $afc bias_pct] ? [format " bias branches %.1f %% of I(vdd)" [dict get $afc bias_pct]] : ""}]
+        puts [format "  %-14s coverage %+6.2f %%  %s%s" $c [dict get $s cover_pct] \
+                  [expr {$afc eq "" ? "960 MHz not reached" : [format "band %d Vcont %.3f V KVCO %.0f MHz/V P %.3f mW" [dict get $afc band] [dict get $afc vcont] [expr {[dict get $afc kvco]/1e6}] [expr {[dict get $afc power]*1e3}]]}] $bp]
     }
     return $summary
 }
