@@ -77,6 +77,7 @@ jitter-study: deps ## jitter design study at tt: 1/f off, VCO x4 and x8, loop_c 
 	$(TCLSH) benches/jitter/study.tcl run
 	$(TCLSH) benches/jitter/study.tcl report reports/jitter_study.md
 
+jitter-budget: ; $(TCLSH) calc/budget.tcl reports/jitter_budget.md ## jitter budget vs the loops' trnoise TIE at two VCO widths (data: tclsh benches/phase/budget_runs.tcl setup|free|loops, ~1 h) -> reports/jitter_budget.md
 check: ## specification check over every measured figure -> reports/spec-check.md
 	@$(TCLSH) tcl/speccheck.tcl -report reports/spec-check.md
 

@@ -1,0 +1,275 @@
+#!/usr/bin/env tclsh
+# calc/budget.tcl -- jitter budget of the three rivals (issue 12, item 3), pure Tcl.
+#
+# rms TIE^2 = (1/(2 pi f0))^2 * integral of S_phi,out(f) W(f) df, with
+#   S_phi,out = S_vco(f) |1-H|^2                                  (free-running VCO phase noise, MEASURED)
+#             + S_v,ktc (2 pi KVCO/(2 pi f))^2 |1-H|^2            (A: MSSF kT/(2 C2)/fREF; B: 2kT/(C fREF))
+#             + S_i,cp |Z(f)|^2 (KVCO/f)^2 |1-H|^2 + R1 noise     (C: pll::cp_noise, pll::r1_noise)
+#   H = G/(1+G) from the calculator's loop model (pll::_Gs for A/B, pll::_G2 for C) with the loop
+#   parameters as sized (calc/sizing_lib.tcl, reports/sizing.md), and
+#   W(f) = the TIE estimator's own window: the least-squares ideal clock (phase and period fitted over a
+#   record of length Trec) removes the part of each spectral line that a constant and a ramp can
+#   follow. For a line at f over [-T/2, T/2], x = pi f T:
+#       W = 1 - (sin x / x)^2 - 3 ((sin x - x cos x)/x^2)^2
+#   (W -> 1 above 1/T, x^4/45 below): no arbitrary lower integration limit.
+# The VCO's S_phi is the model A/f^2 + B/f^3 (white FM + flicker FM) fitted to the free-running
+# bench's L(f) (benches/jitter tb_free + jitter.py --pn); A alone also follows from the accumulated
+# jitter: L(f) = f0^2 k^2/f^2, k^2 = sigma(tau)^2/tau (flow notes), so S_phi = 2 f0^2 k^2 / f^2.
+#   tclsh calc/budget.tcl ?reports/jitter_budget.md?    writes the report from the budget runs
+#   (benches/phase/budget_runs.tcl; data under build/budget/tree/build)
+set budget_dir [file dirname [file normalize [info script]]]
+source [file join $budget_dir pll.tcl]
+source [file join $budget_dir sizing_lib.tcl]
+namespace eval budget {
+    variable pi [expr {acos(-1.0)}]
+    variable kB 1.380649e-23
+    variable root [file normalize [file join $::budget_dir ..]]
+    variable data [file join $root build budget tree build]
+    variable fmin 1e3
+    variable fmax 10e9
+    variable ppd 200
+    variable commit 1bb17b0
+}
+# ---------------------------------------------------------------- arithmetic
+# least-squares-clock window of a record of length trec
+proc budget::win_ls {f trec} {
+    variable pi
+    if {$trec <= 0} { return 1.0 }
+    set x [expr {$pi*$f*$trec}]
+    if {$x < 1e-2} { return [expr {$x**4/45.0}] }           ;# series: W = x^4/45 + O(x^6)
+    set s [expr {sin($x)/$x}]
+    set l [expr {(sin($x) - $x*cos($x))/($x*$x)}]
+    set w [expr {1.0 - $s*$s - 3.0*$l*$l}]
+    expr {$w < 0 ? 0.0 : $w}
+}
+# trapezoidal integral on a log grid of ppd points per decade (cmd f -> density)
+proc budget::integrate {cmd flo fhi {ppd ""}} {
+    if {$ppd eq ""} { set ppd $budget::ppd }
+    set n [expr {int(ceil($ppd*log10($fhi/$flo)))}]
+    set s 0.0; set fp $flo; set yp [{*}$cmd $flo]
+    for {set i 1} {$i <= $n} {incr i} {
+        set f [expr {$flo*pow($fhi/$flo, double($i)/$n)}]
+        set y [{*}$cmd $f]
+        set s [expr {$s + 0.5*($y+$yp)*($f-$fp)}]
+        set fp $f; set yp $y
+    }
+    return $s
+}
+# |1-H|^2 = |1/(1+G)|^2 for a loop-gain command G (complex list)
+proc budget::hp2 {G f} {
+    if {$G eq ""} { return 1.0 }
+    set s [pll::c::abs [pll::c::inv [pll::c::add {1.0 0.0} [{*}$G $f]]]]
+    expr {$s*$s}
+}
+# VCO phase-noise model, one-sided S_phi (rad^2/Hz)
+proc budget::svco {a b f} { expr {$a/($f*$f) + $b/($f*$f*$f)} }
+# Fit S = a/f^2 + b/f^3 to measured points {f L(dBc/Hz)} in [flo, fhi]: weighted least squares on the
+# linear densities, each point weighted by 1/model^2 (iterated from an unweighted start), so that every
+# point counts by its relative error without the downward bias a fit in dB has on Welch estimates; b >= 0.
+proc budget::fit_pn {pts flo fhi} {
+    set sel {}
+    foreach p $pts { lassign $p f l; if {$f >= $flo && $f <= $fhi} { lappend sel [list $f [expr {2*pow(10, $l/10.0)}]] } }
+    set n [llength $sel]
+    if {$n < 3} { error "budget::fit_pn: fewer than 3 points in $flo..$fhi" }
+    set a ""; set b ""
+    for {set it 0} {$it < 8} {incr it} {
+        set s11 0; set s12 0; set s22 0; set r1 0; set r2 0
+        foreach p $sel {
+            lassign $p f S
+            set x1 [expr {1.0/($f*$f)}]; set x2 [expr {1.0/($f*$f*$f)}]
+            set m [expr {$a eq "" ? $S : [svco $a $b $f]}]
+            set w [expr {1.0/($m*$m)}]
+            set s11 [expr {$s11+$w*$x1*$x1}]; set s12 [expr {$s12+$w*$x1*$x2}]; set s22 [expr {$s22+$w*$x2*$x2}]
+            set r1 [expr {$r1+$w*$x1*$S}]; set r2 [expr {$r2+$w*$x2*$S}]
+        }
+        set det [expr {$s11*$s22-$s12*$s12}]
+        set a [expr {($r1*$s22-$r2*$s12)/$det}]; set b [expr {($s11*$r2-$s12*$r1)/$det}]
+        if {$b < 0} { set b 0.0; set a [expr {$r1/$s11}] }
+    }
+    # mean ratio data/model (should be ~1) and rms misfit in dB
+    set e 0.0; set rat 0.0
+    foreach p $sel {
+        lassign $p f S
+        set m [svco $a $b $f]
+        set e [expr {$e + (10*log10($S/$m))**2}]; set rat [expr {$rat + $S/$m}]
+    }
+    dict create a $a b $b npts $n misfit_db [expr {sqrt($e/$n)}] mean_ratio [expr {$rat/$n}] flo $flo fhi $fhi
+}
+# TIE (s rms) of one noise density cmd (S_phi,out f) through the LS window
+proc budget::tie_of {cmd f0 trec} {
+    variable pi; variable fmin; variable fmax
+    set v [integrate [list apply {{cmd trec f} { expr {[{*}$cmd $f]*[budget::win_ls $f $trec]} }} $cmd $trec] $fmin $fmax]
+    expr {sqrt($v)/(2*$pi*$f0)}
+}
+# ---------------------------------------------------------------- loops as sized
+# dict A|B|C -> G (command prefix), kvco, and the noise terms' parameters
+proc budget::loops {{in ""}} {
+    variable pi
+    if {$in eq ""} { set in [sizing::inputs] }
+    set all [sizing::all $in]
+    set fref [dict get $in fref]; set n [dict get $in n]; set temp [dict get $in temp]
+    set out {}
+    foreach r {A B} {
+        set d [dict get $all $r]
+        set kv [dict get $d kvco]; set kpd [dict get $d kpd knom]
+        set c1 [dict get $d c1]; set c2 [dict get $d c2]
+        set teq [pll::_tau_eq [dict get $d tau] $fref]
+        set G [list pll::_Gs [expr {$kpd*2*$pi*$kv}] $n $c1 $c2 $fref $teq]
+        set sv [expr {$r eq "A" ? [dict get [pll::ktc_noise $c2 $fref $n 1.0 $temp] sv] : [dict get [pll::ktc_noise_single $c1 $fref $n 1.0 $temp] sv]}]
+        dict set out $r [dict create G $G kvco $kv kpd $kpd c1 $c1 c2 $c2 tau [dict get $d tau] sv $sv \
+                             f_nvco [dict get $d f_nvco] f_bw [dict get $d f_bw] pm [dict get $d pm]]
+    }
+    set d [dict get $all C]
+    set kv [dict get $d kvco]; set icp [dict get $d icp]; set r1 [dict get $d r1]
+    set c1 [dict get $d c1]; set c2 [dict get $d c2]
+    set G [list pll::_G2 $icp [expr {2*$pi*$kv}] $n $r1 $c1 $c2]
+    set si [dict get [pll::cp_noise $icp [dict get $in cp_vov] [dict get $in cp_ton] $fref $n [dict get $in cp_gamma] $temp] si]
+    dict set out C [dict create G $G kvco $kv icp $icp r1 $r1 c1 $c1 c2 $c2 si $si \
+                        f_nvco [dict get $d f_nvco] f_bw [dict get $d f_bw] pm [dict get $d pm]]
+    return $out
+}
+# the terms of one rival: dict term -> TIE (s). vco: {a b} of the VCO model; f0 output frequency
+proc budget::terms {lp rival vco f0 trec} {
+    variable pi
+    lassign $vco a b
+    set G [dict get $lp G]; set kvr [expr {2*$pi*[dict get $lp kvco]}]
+    set t [dict create]
+    dict set t vco [tie_of [list apply {{G a b f} { expr {[budget::svco $a $b $f]*[budget::hp2 $G $f]} }} $G $a $b] $f0 $trec]
+    if {$rival in {A B}} {
+        dict set t ktc [tie_of [list apply {{G sv kvr f} { set w [expr {2*acos(-1)*$f}]; expr {$sv*($kvr/$w)**2*[budget::hp2 $G $f]} }} $G [dict get $lp sv] $kvr] $f0 $trec]
+    } else {
+        lassign [list [dict get $lp r1] [dict get $lp c1] [dict get $lp c2]] r1 c1 c2
+        dict set t cp [tie_of [list apply {{G si kvr r1 c1 c2 f} {
+            set w [expr {2*acos(-1)*$f}]; set z [pll::c::abs [pll::_Zf $r1 $c1 $c2 $w]]
+            expr {$si*($z*$kvr/$w)**2*[budget::hp2 $G $f]} }} $G [dict get $lp si] $kvr $r1 $c1 $c2] $f0 $trec]
+        dict set t r1 [tie_of [list pll::r1_noise [dict get $lp icp] [dict get $lp kvco] 48 $r1 $c1 $c2] $f0 $trec]
+    }
+    set s 0.0; dict for {k v} $t { set s [expr {$s+$v*$v}] }
+    dict set t total [expr {sqrt($s)}]
+    return $t
+}
+# ---------------------------------------------------------------- measured data (budget runs)
+proc budget::read_meas {f} {
+    set d {}
+    if {![file exists $f]} { return $d }
+    set c [open $f]
+    foreach l [split [read $c] \n] { if {[llength $l] == 2} { dict set d [lindex $l 0] [lindex $l 1] } }
+    close $c; return $d
+}
+proc budget::read_cols {f} {
+    set pts {}; set c [open $f]
+    foreach l [split [read $c] \n] { if {[llength $l] >= 2 && [string is double -strict [lindex $l 0]]} { lappend pts [lrange $l 0 1] } }
+    close $c; return $pts
+}
+proc budget::free_dir {k} { variable data; file join $data jitter budget_free_k$k free tt_27_1.80 }
+proc budget::loop_dir {case loop} { variable data; file join $data loops budget_$case $loop tt_27_1.80 }
+# the measured VCO: power, sigma(1 ns), fitted A/B (from the L(f) points 1..50 MHz: the lowest Welch bin, 0.5 MHz, is the window's first and leaks) and k^2
+proc budget::vco_measured {k} {
+    set dir [free_dir $k]
+    set m [read_meas [file join $dir tb_free.meas]]
+    if {![dict exists $m sig_1ns]} { error "budget: no free-running VCO result in $dir (run: tclsh benches/phase/budget_runs.tcl free)" }
+    set f0 [expr {[dict get $m fout_mhz]*1e6}]
+    set fit [fit_pn [read_cols [file join $dir pn.txt]] 1e6 50e6]
+    # white FM from the accumulated jitter at 1 ns: S_phi = 2 f0^2 k^2/f^2
+    set k2 [expr {([dict get $m sig_1ns]*1e-12)**2/1e-9}]
+    dict create meas $m f0 $f0 fit $fit a_acc [expr {2*$f0*$f0*$k2}] k2 $k2
+}
+# TIE of a loop run over windows (us from the record start, 0.2 us after t = 0): benches/phase/tie_windows.py
+proc budget::windows {case loop wins} {
+    variable root
+    set f [file join [loop_dir $case $loop] tie.txt]
+    if {![file exists $f]} { return {} }
+    set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    set args {}; foreach w $wins { lappend args --win $w }
+    set out {}
+    foreach l [split [exec $py [file join $root benches phase tie_windows.py] $f {*}$args] \n] {
+        set d {}
+        foreach kv $l { if {[regexp {^([a-z_0-9]+)=(.*)$} $kv -> k v]} { dict set d $k $v } }
+        if {[dict exists $d win]} { dict set out [dict get $d win] $d }
+    }
+    return $out
+}
+proc budget::fmt {v {f %.2f}} { expr {$v eq "" ? "-" : [format $f $v]} }
+# the cases of benches/phase/budget_runs.tcl that the report uses
+namespace eval budget {
+    variable rows {
+        A 1 a_k1 loop_a
+        A 4 a_k4 loop_a
+        B 1 b_k1 loop_b
+        C 1 c_k1 loop_c
+    }
+    variable win_main "0.4,1.4"      ;# the window compared: 0.6..1.6 us after t = 0 (1 us, loop settled)
+    variable trec_main 1.0e-6
+}
+proc budget::report {out} {
+    variable rows; variable win_main; variable trec_main; variable pi
+    set lp [loops]
+    set vco {}
+    foreach k {1 4} { if {![catch {vco_measured $k} v]} { dict set vco $k $v } else { puts stderr $v } }
+    if {![dict exists $vco 1]} { error "budget: the free-running VCO (K = 1) has not been measured" }
+    set o [open $out w]
+    puts $o "# Jitter budget (issue 12, item 3)\n"
+    puts $o "Generated by `make jitter-budget` (`tclsh calc/budget.tcl`) from the runs of"
+    puts $o "`tclsh benches/phase/budget_runs.tcl setup|free|loops` on a frozen copy of the design (commit"
+    puts $o "$::budget::commit, the VCO the K^-0.24 study was made on; build/budget/tree), tt_27_1.80, seed 5."
+    puts $o "Every simulated figure below is read from those runs; every predicted one is computed here.\n"
+    puts $o "## Free-running VCO, measured (benches/jitter tb_free + jitter.py, 8 us record)\n"
+    puts $o "L(f) model S_phi = A/f^2 (white FM) + B/f^3 (flicker FM), fitted to the bench's L(f) points from 1 to 50 MHz"
+    puts $o "(weighted least squares on the densities); A is cross-checked by the accumulated jitter, A = 2 f0^2 sigma(1 ns)^2/1 ns.\n"
+    puts $o "| K (ring width) | f0 MHz | P mW | sigma(1 ns) ps | acc. exponent | A (fit) | A (from sigma) | B (fit) | flicker-FM corner MHz | L(1 MHz) dBc/Hz | L(10 MHz) | fit rms misfit dB | TIE free, 8 us, ps |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    dict for {k v} $vco {
+        set m [dict get $v meas]; set a [dict get $v fit a]; set b [dict get $v fit b]
+        puts $o [format "| %d | %.2f | %.3f | %.3f | %.3f | %.4g | %.4g | %.4g | %.2f | %.1f | %.1f | %.2f | %.2f |" $k [dict get $m fout_mhz] [expr {[dict get $m power]*1e3}] \
+            [dict get $m sig_1ns] [dict get $m acc_exp] $a [dict get $v a_acc] $b [expr {$b/$a/1e6}] \
+            [expr {10*log10([svco $a $b 1e6]/2)}] [expr {10*log10([svco $a $b 10e6]/2)}] [dict get $v fit misfit_db] [dict get $m tie_ps]]
+    }
+    # self-check of the budget's arithmetic on the free run: its TIE over 8 us from the fitted model
+    set v1 [dict get $vco 1]
+    set tfree [tie_of [list apply {{a b f} { budget::svco $a $b $f }} [dict get $v1 fit a] [dict get $v1 fit b]] [dict get $v1 f0] 8e-6]
+    puts $o [format "\nSelf-check: the same integral without a loop (W of an 8 us record) predicts %.1f ps for the free VCO's TIE; measured %.1f ps." \
+                 [expr {$tfree*1e12}] [dict get $v1 meas tie_ps]]
+    puts $o "(The free TIE over 8 us is dominated by the lowest offsets, below the fitted band: a check of order of magnitude only.)\n"
+    puts $o "## Loops as sized (calc/sizing_lib.tcl, reports/sizing.md)\n"
+    puts $o "| rival | KVCO MHz/V | KPD V/rad (A, B) / ICP uA (C) | f_bw MHz | f_n,VCO MHz | PM deg | kT/C S_v V^2/Hz (A, B) / CP S_i A^2/Hz (C) |"
+    puts $o "|---|---|---|---|---|---|---|"
+    dict for {r d} $lp {
+        puts $o [format "| %s | %.0f | %s | %.2f | %.2f | %.1f | %s |" $r [expr {[dict get $d kvco]/1e6}] \
+            [expr {$r eq "C" ? [format "%.0f uA" [expr {[dict get $d icp]*1e6}]] : [format %.3f [dict get $d kpd]]}] \
+            [expr {[dict get $d f_bw]/1e6}] [expr {[dict get $d f_nvco]/1e6}] [dict get $d pm] \
+            [format %.3g [expr {$r eq "C" ? [dict get $d si] : [dict get $d sv]}]]]
+    }
+    puts $o "\n## Budget against the simulated TIE\n"
+    puts $o [format "Record compared: %s us after the record start (0.6..1.6 us after t = 0, the loop preset at its lock point and settled), least-squares ideal clock;" $win_main]
+    puts $o "the budget integrates each term through the same estimator's window W(f) of a [expr {$trec_main*1e6}] us record (calc/budget.tcl header)."
+    puts $o "Terms are rms TIE in ps; total = root sum of squares. Simulated: trnoise on the VCO's ring nodes only (the other"
+    puts $o "blocks are noiseless in a transient), so kT/C, CP and R1 are printed but only the VCO term is simulated;"
+    puts $o "\"noise off\" is the same loop with every noise source off (the deterministic part: ripple, divider, time step).\n"
+    puts $o "| loop | VCO | VCO term | kT/C | CP | R1 | predicted total | predicted, VCO term only | simulated TIE | noise off | sim / pred (VCO term ⊕ noise off) | within 30 % |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    variable table {}
+    foreach {r k case loop} $rows {
+        if {![dict exists $vco $k]} continue
+        set v [dict get $vco $k]
+        set t [terms [dict get $lp $r] $r [list [dict get $v fit a] [dict get $v fit b]] [dict get $v f0] $trec_main]
+        set w [windows $case $loop [list $win_main]]
+        set sim [expr {[dict size $w] ? [dict get [lindex [dict values $w] 0] ls] : ""}]
+        set q [windows ${case}_q $loop [list $win_main]]
+        set qv [expr {[dict size $q] ? [dict get [lindex [dict values $q] 0] ls] : ""}]
+        set pv [expr {[dict get $t vco]*1e12}]
+        set pq [expr {$qv eq "" ? $pv : sqrt($pv*$pv + $qv*$qv)}]
+        set ratio [expr {$sim eq "" ? "" : $sim/$pq}]
+        dict set table $r|$k [dict create terms $t sim $sim quiet $qv pred_vq $pq ratio $ratio]
+        puts $o [format "| %s | K = %d | %.2f | %s | %s | %s | %.2f | %.2f | %s | %s | %s | %s |" $loop $k $pv \
+            [expr {[dict exists $t ktc] ? [fmt [expr {[dict get $t ktc]*1e12}]] : "-"}] \
+            [expr {[dict exists $t cp] ? [fmt [expr {[dict get $t cp]*1e12}]] : "-"}] \
+            [expr {[dict exists $t r1] ? [fmt [expr {[dict get $t r1]*1e12}]] : "-"}] \
+            [expr {[dict get $t total]*1e12}] $pv [fmt $sim] [fmt $qv] [fmt $ratio] \
+            [expr {$ratio eq "" ? "-" : (abs($ratio-1) <= 0.3 ? "yes" : "**no**")}]]
+    }
+    close $o
+    puts "wrote $out"
+}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    budget::report [expr {[llength $argv] ? [lindex $argv 0] : [file join $budget::root reports jitter_budget.md]}]
+}
