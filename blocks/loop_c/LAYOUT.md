@@ -1,0 +1,49 @@
+# loop_c laid out whole (SKY130, Magic Tcl)
+
+Rival C: vco_csr3 + div48 + pfd + cp + rcfilt (`loop_c.spice`), as one top cell
+(`lp::typeII` in tcl/looplayout.tcl).
+
+    tclsh tcl/signoff.tcl loop_c draw|drc
+    echo 'source tcl/signoff.tcl; source tcl/layout_blocks.tcl; puts [lb::looplvs loop_c]; puts [lb::looparea loop_c]' | tclsh
+    tclsh tests/run.tcl tests/test_8_loops_layout.tcl
+
+Blocks, pins, supplies, guard ring and the VCO's pin escapes are built as in loop_a (see
+blocks/loop_a/LAYOUT.md): every block drawn by its own script and placed as an instance of its
+generated .mag, never copied; a new VCO is a re-run.
+
+## Floorplan and why
+- One row: VCO (turned so that its vcont pin faces right) | 3 um column | charge pump
+  (mirrored: its out and vdd are the right-most of its top pins, the switch drives dn dnb up upb
+  to their left) | 3 um column | RC filter (its vout at its top-left, next to the pump). The PFD
+  sits on top of the filter (pins up), so that its up/dn tracks run just above it to the pump's pins.
+- Vcont: the pump's out rises 1.4 um above the pump to a metal3 run that ends in both columns; the
+  left column drops on metal4 to the VCO's vcont escape, the right one to the filter's vout. All
+  three terminals of Vcont meet within the pump's width.
+- up, upb, dn, dnb: one metal3 track each just above the PFD, metal4 drops onto the pump's pins.
+  They cross the Vcont run (metal4 over metal3, 0.4 x 0.4 um each, no via): 4 crossings, the
+  price of the pump's pin row (drives and out on one edge).
+- div48 upside down above the VCO (beside the PFD level, not above it); fb rises from its right
+  end and runs on metal3 above the PFD tracks and the metal5 vdd strap to the PFD's fb pin.
+
+## Measured (vco_csr3 as drawn from the working tree's netlist on 16 Dec, 232.6 x 76.3 um; the
+VCO is being redesigned, so the areas follow it)
+
+| figure | value |
+|---|---|
+| top cell bounding box (all, with ring and pins) | 417.9 x 114.9 um = 47995 um2 |
+| blocks' bounding box (all five placed blocks) | 409.5 x 103.7 um = 42445 um2 |
+| without div48 (VCO + PFD + pump + filter) | 409.5 x 103.7 um = 42445 um2 (div48 within the others' height) |
+| before div48 was moved beside the PFD level | top cell 417.9 x 126.3 um = 52772 um2, without div48 42445 um2 |
+| DRC, drc(full) at the top | 0 errors |
+| LVS at the top | "Circuits match uniquely.", no property errors, no black box but kit primitives |
+| guard rings | one p ring around all; uncovered gates = div48's own 53 nfet + 50 pfet |
+| Vcont drawn length (all branches: VCO, pump out, filter) | 201.6 um (the pump is 94.6 um tall with its out on its top edge; the VCO's vcont is 29.8 um up, the filter's vout 65 um) |
+| fault: Vcont opened (1 um cut in the VCO's riser) | LVS fails: layout net XVCO.vcont alone, one net more; DRC 0 |
+| fault: up (the pump's switch drive) shorted to Vcont (one via3 at their crossing) | LVS fails: schematic up has no match, one net fewer; DRC 0 |
+
+## Not done / limits
+- Vcont is long here (201.6 um against 35.6 um in loop_a): the pump's and the filter's pins are on
+  their top edges. Turning the pump upside down (pins at the bottom, Vcont along the bottom
+  edge) would shorten it but brings the PFD drives down the pump's side; not drawn.
+- The Vcont run is crossed by the four switch drives (above).
+- As loop_a: one floorplan topology; div48 without rings; no post-layout loop run here.
