@@ -257,16 +257,27 @@ proc lp::typeI {loop filt fpins} {
     place XF $filt [expr {$wv+$gc}] 0 N
     lassign [bb XF] fx1 fy1 fx2 fy2
     place XDIV div48 0 [expr {$hv+$g}] FY
-    # channel tracks above the filter: the filter-bound nets (in pin order), then fb, ref
+    # channel tracks: the filter-bound nets (in pin order), then fb, ref; above them the vdd
+    # strap, then the detector row (upside down). The channel sits above the filter (the
+    # detector row over the filter), or, when the VCO is lower than the filter and wide enough
+    # to take the detector row beside the divider, above the VCO (the row in the notch over it):
+    # the lower of the two tops is drawn.
     set fnets {}
     foreach {n fp} $fpins { lappend fnets [list $n $fp [lindex [pxy XF $fp] 0]] }
     set fnets [lsort -real -index 2 $fnets]
+    set nt [expr {[llength $fnets] + 2}]
+    lassign [size xor_pd] wx hx; lassign [size nonoverlap] wn hn
+    set rowh [expr {max($hx,$hn)}]; set roww [expr {$wx + $g + $wn}]
+    set base $fy2; set xt [expr {max($wd + $g + 1.2, $fx1)}]
+    set topA [expr {$fy2 + 1.6 + $nt*$tp + 2.2 + $rowh}]
+    set xtB [expr {$wd + $g + 1.2}]
+    set topB [expr {max($fy2, $hv + $g + 1.6 + $nt*$tp + 2.2 + $rowh)}]
+    if {$xtB + $roww <= $wv && $topB < $topA} { set base [expr {$hv + $g}]; set xt $xtB }
     set tracks {}; set k 0
-    foreach e $fnets { dict set tracks [lindex $e 0] [expr {$fy2 + 1.6 + $k*$tp}]; incr k }
-    foreach n {fb ref} { dict set tracks $n [expr {$fy2 + 1.6 + $k*$tp}]; incr k }
-    set yv [expr {$fy2 + 1.6 + $k*$tp + 0.6}]   ;# vdd metal5 strap centre
-    set yt [expr {$yv + 1.6}]                   ;# top row bottom
-    set xt [expr {max($wd + $g + 1.2, $fx1)}]
+    foreach e $fnets { dict set tracks [lindex $e 0] [expr {$base + 1.6 + $k*$tp}]; incr k }
+    foreach n {fb ref} { dict set tracks $n [expr {$base + 1.6 + $k*$tp}]; incr k }
+    set yv [expr {$base + 1.6 + $k*$tp + 0.6}]   ;# vdd metal5 strap centre
+    set yt [expr {$yv + 1.6}]                   ;# detector row bottom
     place XPD xor_pd $xt $yt FY
     place XNO nonoverlap [expr {[lindex [bb XPD] 2] + $g}] $yt FY
     set content [bbof {XVCO XF XDIV XPD XNO}]
@@ -275,7 +286,7 @@ proc lp::typeI {loop filt fpins} {
     # ---- the VCO's pins (escapes over the VCO); the divider's vdd and clk with them
     set xg [expr {$wv + 0.8}]
     set xe [lindex [pxy XNO vdd] 0]
-    set esc [vco_escapes $xg $yv $ytop $xe 5]
+    set esc [vco_escapes $xg $yv $ytop [expr {max($xe, $fx1 + 1.0)}] 5]
     lassign [dict get $esc vcont_end] xg yvc
     # ---- Vcont: filter vout (metal3 column) up 0.8 um, left on metal3 to the column right of the
     # VCO, metal4 up (or down) to the VCO's vcont escape
