@@ -31,10 +31,13 @@ loop's schematic needs its blocks' subcircuits and the res_high_po_0p69 mapping;
   corner), next to that column: Vcont leaves its column 0.8 um up on metal3, goes left into the
   column and meets the VCO's vcont escape on metal4. Vcont never shares the column with a clock.
 - The sampling clocks p1 p1b p2 p2b and the detector output come DOWN mssf's empty left column
-  (above its transistor corner, beside the MIM array) on metal4 from a channel of metal3 tracks
-  above mssf, one track per net, ordered like mssf's pins; xor_pd and nonoverlap sit upside down
-  above that channel (pins facing it). The only place a clock comes near Vcont is mssf's own pin
-  row (vout's column 1.15 um from p1's, the block's pin order).
+  (above its transistor corner, beside the MIM array) on metal4 from a channel of metal3 tracks,
+  one track per net, ordered like mssf's pins; xor_pd and nonoverlap sit upside down above that
+  channel (pins facing it). The channel and the detector row go where the top is lower: above
+  the filter, or, when the VCO is lower than the filter and wide enough to take the detector row
+  beside div48, in the notch above the VCO (the present VCO: 122.8 um against 137.5 um of cell
+  height). The only place a clock comes near Vcont is mssf's own pin row (vout's column 1.15 um
+  from p1's, the block's pin order).
 - div48 upside down in the notch above the VCO (its vdd rail down, its vss rail up to the ring):
   the VCO's out reaches its clk on metal4; fb leaves at its right end, drops to the channel (xor b,
   nonoverlap clk) and rises to the fb pin. It lies inside the bounding box of the other blocks.
@@ -48,9 +51,10 @@ on 16 Dec: 232.6 x 76.3 um; the VCO is being redesigned, so these areas follow i
 
 | figure | value |
 |---|---|
-| top cell bounding box (all, with ring and pins) | 403.0 x 137.5 um = 55394 um2 |
-| blocks' bounding box (all five placed blocks) | 394.6 x 132.3 um = 52187 um2 |
-| without div48 (VCO + detector + phases + filter) | 394.6 x 132.3 um = 52187 um2 (div48 sits in the notch above the VCO) |
+| top cell bounding box (all, with ring and pins) | 403.0 x 122.8 um = 49486 um2 |
+| blocks' bounding box (all five placed blocks) | 394.6 x 117.6 um = 46403 um2 |
+| without div48 (VCO + detector + phases + filter) | 394.6 x 117.6 um = 46403 um2 (div48 at the left edge, in the notch above the VCO) |
+| with the detector row above the filter instead | top cell 403.0 x 137.5 um = 55394 um2, without div48 52187 um2 |
 | DRC, drc(full) at the top | 0 errors |
 | LVS at the top (netgen, vs loop_a.spice + blocks) | "Circuits match uniquely.", no property errors, no black box but kit primitives |
 | guard rings (the VCO's rule on the loop GDS) | one p ring around all; uncovered gates = div48's own 53 nfet + 50 pfet (div48 has tap rails, no rings) |
@@ -58,15 +62,17 @@ on 16 Dec: 232.6 x 76.3 um; the VCO is being redesigned, so these areas follow i
 | nearest clock drop to the Vcont riser | 9.9 um |
 | fault: Vcont opened (1 um cut in the riser) | LVS fails: layout net XVCO.vcont alone ("no matching net"), one net more; DRC 0 |
 | fault: p1 shorted to Vcont (metal3 bar + via3) | LVS fails: schematic p1 has no match, one net fewer; DRC 0 |
-| cost (test_8, all three loops, 18 tests) | 139 s CPU, 153 s wall; per loop: draw 24-27 s (blocks and the maze over the VCO), DRC 3 s, LVS 1 s, guard rings 9 s, each fault 6-7 s |
+| cost (test_8, all three loops, 18 tests) | 143 s CPU (user), 159 s wall; per loop: draw 25-27 s (blocks and the maze over the VCO), DRC 3-3.5 s, LVS 1 s, guard rings 9 s, each fault 6-7 s |
 
 For scale: the first version of this script (hand-routed over the first VCO, 54.1 x 107.5 um,
 before its redesign) measured 219.8 x 137.5 um = 30225 um2 for the whole top cell, DRC 0, LVS
 unique; that VCO's netlist is no longer in the tree, so the present script was not re-measured with it.
 
 ## Not done / limits
-- The floorplan is one topology (VCO | column | filter, detector row above the filter). With the
-  present wide, short VCO the area above it is empty; a second topology (filter above the VCO)
-  chosen by bounding box is not written.
+- The floorplan keeps one topology (VCO | column | filter, the detector row above the filter or
+  above the VCO); a topology with the filter above a wide VCO is not written.
+- Robustness probe (not the project's VCO): a VCO netlist made by command with the ring and
+  MOS-cap multipliers cut to a quarter (build/loopvar/) drew loop_a and loop_b LVS-unique and
+  with no DRC error beyond that VCO's own 48 (met2.2, in vco_csr3 alone as well).
 - div48 has no guard rings (its own design): the loop's rule check accepts exactly its gates.
 - Post-layout simulation of the loop (item 4) is not part of this.

@@ -36,3 +36,6 @@ measured 149.0 x 125.2 um = 18647 um2 for the whole top cell, DRC 0, LVS unique.
 
 ## Not done / limits
 As loop_a (one floorplan topology; div48 without rings; no post-layout loop run here).
+- Robustness probe (not the project's VCO): a VCO netlist made by command with the ring and
+  MOS-cap multipliers cut to a quarter (build/loopvar/) drew loop_b LVS-unique with no DRC error
+  beyond that VCO's own 48 (met2.2, in vco_csr3 alone as well).

@@ -47,3 +47,6 @@ VCO is being redesigned, so the areas follow it)
   edge) would shorten it but brings the PFD drives down the pump's side; not drawn.
 - The Vcont run is crossed by the four switch drives (above).
 - As loop_a: one floorplan topology; div48 without rings; no post-layout loop run here.
+- Robustness probe (not the project's VCO): a VCO netlist made by command with the ring and
+  MOS-cap multipliers cut to a quarter (build/loopvar/) drew loop_c LVS-unique with no DRC error
+  beyond that VCO's own 48 (met2.2, in vco_csr3 alone as well).
