@@ -46,8 +46,8 @@ loop's schematic needs its blocks' subcircuits and the res_high_po_0p69 mapping;
   all, every block's outer ring strapped to it on metal1.
 - Pins (ports): ref, fb, vcont, vdd, vss, out (on div48's clk), b3..b0 (bottom edge).
 
-## Measured (this machine; vco_csr3 as drawn from the working tree's vco_csr3.spice at 11:5x UTC
-on 16 Dec: 232.6 x 76.3 um; the VCO is being redesigned, so these areas follow it)
+## Measured (this machine; vco_csr3 second design as committed in ce67cc4, drawn 232.6 x 76.3 um;
+the areas follow the VCO: a new VCO is a re-run)
 
 | figure | value |
 |---|---|

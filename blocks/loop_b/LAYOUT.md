@@ -15,8 +15,8 @@ blocks/loop_a/LAYOUT.md), with the single sampling switch ssf as the filter.
   top, as in loop_b.spice (no dummy device was needed for LVS).
 - ssf is lower than mssf (76.4 against 93.0 um), so the channel and the detector row sit lower.
 
-## Measured (vco_csr3 as drawn from the working tree's netlist on 16 Dec, 232.6 x 76.3 um; the
-VCO is being redesigned, so the areas follow it)
+## Measured (vco_csr3 second design as committed in ce67cc4, drawn 232.6 x 76.3 um; the areas
+follow the VCO: a new VCO is a re-run)
 
 | figure | value |
 |---|---|

@@ -25,8 +25,8 @@ generated .mag, never copied; a new VCO is a re-run.
 - div48 upside down above the VCO (beside the PFD level, not above it); fb rises from its right
   end and runs on metal3 above the PFD tracks and the metal5 vdd strap to the PFD's fb pin.
 
-## Measured (vco_csr3 as drawn from the working tree's netlist on 16 Dec, 232.6 x 76.3 um; the
-VCO is being redesigned, so the areas follow it)
+## Measured (vco_csr3 second design as committed in ce67cc4, drawn 232.6 x 76.3 um; the areas
+follow the VCO: a new VCO is a re-run)
 
 | figure | value |
 |---|---|
