@@ -13,5 +13,6 @@ namespace eval spec {
         {lock loop_b ci}   {spur loop_b ci}   {power loop_b ci}   {bw loop_b tt_27_1.80}
         {lock loop_c ci}   {spur loop_c ci}   {power loop_c ci}   {bw loop_c tt_27_1.80}
         {jitter loop_a ci} {jitter loop_b ci} {jitter loop_c ci}
+        {area loop_a layout} {area loop_b layout} {area loop_c layout}
     }
 }

@@ -16,6 +16,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl signoff.tcl]
 source [file join $root tcl layout_blocks.tcl]
 source [file join $root blocks vco_csr3 guardring_check.tcl]
+source [file join $root tcl bench.tcl]
+# the spec's area row from the drawn layouts: VCO + detector + filter bounding box (div48 apart)
+bench::reset layout_area
 
 namespace eval t8 {
     variable loops {loop_a loop_b loop_c}
@@ -53,6 +56,8 @@ foreach loop $t8::loops {
         set a [lb::looparea @L@]
         puts -nonewline [format "(cell %.0f um2, blocks %.0f um2, without div48 %.0f um2) " [dict get $a cell] [dict get $a blocks] [dict get $a nodiv]]
         assert {[dict get $a nodiv] > 0 && [dict get $a nodiv] <= [dict get $a blocks] && [dict get $a blocks] < [dict get $a cell]}
+        bench::record [bench::rowsfile layout_area] area @L@ layout [format %.6f [expr {[dict get $a nodiv]*1e-6}]] \
+            [format "drawn: VCO + detector + filter bounding box %.1f x %.1f um (div48 apart; whole cell %.0f um2)" [dict get $a nodiv_w] [dict get $a nodiv_h] [dict get $a cell]]
     }]
     test "$loop layout: zero DRC errors on the kit's drc(full) deck at the top" [string map [list @L@ $loop] {
         t8::drawn @L@
