@@ -84,8 +84,9 @@ foreach bb [lsort [glob -nocomplain -directory [file join $root build layout] */
 }
 puts $f "\n## Drawn layout areas (bounding boxes, tcl/signoff.tcl)\n"
 if {[llength $drawn]} {
-    puts $f "Blocks laid out so far; the loops' own detectors and filters are not drawn yet, so the area column"
-    puts $f "above stays the hand estimate until they are.\n"
+    puts $f "Bounding boxes of every drawn cell in this build (blocks and whole loops, build/layout/*/*.bbox). The"
+    puts $f "area column above is the drawn VCO + detector + filter bounding box of each loop (div48 apart) where"
+    puts $f "the loop is drawn, else the hand estimate.\n"
     puts $f "| block | w x h (um) | um2 | mm2 |\n|---|---|---|---|"
     foreach l $drawn { puts $f $l }
 } else { puts $f "None drawn in this build (run make signoff)." }
