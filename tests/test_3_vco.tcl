@@ -45,7 +45,11 @@ test "vco: planted fault (stage XS2's pfet XMPR at half width) fails the tuning 
     set gv [row_verdicts vco_tight_good tuning]
     assert {[lindex [dict get $gv $c] 0] eq "PASS"} "good design at $c: [dict get $gv $c]"
     set f [vco::main [list fault -corners $c]]
-    set fv [row_verdicts vco_fault_pfet tuning]
+    # the fault's rows (dut vco+pfet_half, build/faults/results) judged by the spec check with faults allowed
+    set dir [file join $::root build tests rows_vco_fault_pfet]; file delete -force $dir; file mkdir $dir
+    file copy -force [bench::rowsfile vco_fault_pfet] $dir
+    set fv {}
+    foreach l [dict get [speccheck::check $dir {} 1] lines] { if {[lindex $l 0] eq "tuning"} { dict set fv [lindex $l 2] [list [lindex $l 7] [lindex $l 5]] } }
     set cg [dict get $g $c cover_pct]; set cf [dict get $f $c cover_pct]
     puts -nonewline [format "(good %+.2f %%, margin %.2f %% over the 10 %% row; fault %+.2f %%, shift %.2f %%) " $cg [expr {$cg-10}] $cf [expr {$cg-$cf}]]
     assert {[lindex [dict get $fv $c] 0] eq "FAIL"} "fault NOT caught at $c: [dict get $fv $c]"

@@ -73,7 +73,7 @@ proc jit::loop_job {loop corner sz c tag {override {}} {name ""}} {
     set T [expr {1.0/$fref}]
     set args [format "--vdd %s --t0 %.6e --t1 %.6e --series %s --pn %s" $vdd $tlock $tstop [file join $dir tie.txt] [file join $dir pn.txt]]
     bench::deck [file join $here tb_jitter.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
-        sizing [sizing_text $sz $c] nseed $seed bandsrc $src bandpins $bits ics $ics noisesrc [noise_lines $sz xl.xvco $c] \
+        sizing [sizing_text $sz $c] nseed $seed bandsrc $src bandpins $bits ics $ics noisesrc "[noise_lines $sz xl.xvco $c][vco::wire_lines xl.xvco [expr {$vnet eq [file join $bench::root blocks vco_csr3 vco_csr3.spice] ? "" : 0}]]" \
         tref [format %.6e $T] trefh [format %.6e [expr {$T/2-100e-12}]] trec_us [expr {$trec*1e6}] \
         tstop [format %.6e $tstop] trec0 [format %.6e $tlock] wave [file join $dir wave.txt] python [calib::py] args $args \
         rmwave [loops::rmwave [file join $dir wave.txt]]]
@@ -91,7 +91,7 @@ proc jit::free_job {corner sz c tag} {
     set tstop [expr {$tfree0 + $tr}]
     set args [format "--vdd %s --t0 %.6e --t1 %.6e --free --acc %s --pn %s --pnseg %d" $vdd $tfree0 $tstop [file join $dir acc.txt] [file join $dir pn.txt] $jit::pnseg]
     bench::deck [file join $here tb_free.sp] $deck $corner [dict create vconet $vnet sizing [sizing_text $sz $c] nseed $seed vc [dict get $sz vc] \
-        bandsrc $src bandpins $bits noisesrc [noise_lines $sz xv $c] trec_us [expr {$tr*1e6}] tstop [format %.6e $tstop] \
+        bandsrc $src bandpins $bits noisesrc "[noise_lines $sz xv $c][vco::wire_lines xv [expr {$vnet eq [file join $bench::root blocks vco_csr3 vco_csr3.spice] ? "" : 0}]]" trec_us [expr {$tr*1e6}] tstop [format %.6e $tstop] \
         trec0 [format %.6e $tfree0] wave [file join $dir wave.txt] python [calib::py] args $args rmwave [loops::rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/free/$corner bench jitter_free_vco corner $corner deck $deck dir $dir keys {acc_exp sig_1ns per_ps power pn10}]
 }

@@ -257,6 +257,41 @@ proc nsize::main {{corner tt_27_1.80}} {
     set f [open [file join $dir sizing.tcl] w]; puts $f [list set sizing $res]; close $f
     return $res
 }
+# Which device sets the stage's output noise (flicker at 1 MHz, white at 1 GHz): the stage deck at
+# the switching point with .noise per-device summaries (ngspice pts_per_summary), top contributors.
+#   tclsh benches/jitter/noise_size.tcl parts ?corner?   (after a sizing run at that corner)
+proc nsize::parts {{corner tt_27_1.80}} {
+    set dir [file join $bench::root build jitter noise {*}$nsize::ntag $corner]
+    set f [open [file join $dir tb_stage_noise.sp]]; set t [read $f]; close $f
+    set f [open [file join $dir sizing.tcl]]; eval [read $f]; close $f
+    set vsw [dict get $sizing vsw]
+    set i [string first "* unloaded transfer" $t]
+    append d [string range $t 0 $i-1] "alter vin dc=$vsw\nalter vterm dc=[expr {[dict get [corners::parse $corner] vdd]/2.0}]\nop\n"
+    append d "noise v(n1) vin dec 1 1e6 1e6 1\nprint all > [file join $dir parts_1M.txt]\n"
+    append d "noise v(n1) vin dec 1 1e9 1e9 1\nprint all > [file join $dir parts_1G.txt]\n.endc\n.end\n"
+    set f [open [file join $dir tb_parts.sp] w]; puts $f $d; close $f
+    exec sh -c "cd [list $dir] && ngspice -b tb_parts.sp > tb_parts.log 2>&1"
+    foreach fr {1M 1G} {
+        set f [open [file join $dir parts_$fr.txt]]; set rows {}; set tot ""
+        # print all gives V/rtHz per generator (squared here: shares of V^2/Hz)
+        foreach l [split [read $f] \n] {
+            if {[regexp {^onoise\.m\.xs\.(\S+)\.msky130_fd_pr__[np]fet_01v8(\.1overf|\.id)? = (\S+)} $l -> dev part v]} { lappend rows [list $dev [expr {$part eq "" ? "total" : [string range $part 1 end]}] [expr {$v*$v}]] }
+            if {[regexp {^onoise_spectrum = (\S+)} $l -> v]} { set tot [expr {$v*$v}] }
+        }
+        close $f
+        puts "  stage output noise at $fr: total [format %.3g $tot] V^2/Hz at n1"
+        foreach r [lsort -real -decreasing -index 2 [lsearch -all -inline -index 1 $rows total]] {
+            lassign $r dev - v
+            set fl 0; set th 0
+            foreach q $rows { if {[lindex $q 0] eq $dev} { if {[lindex $q 1] eq "1overf"} { set fl [lindex $q 2] }; if {[lindex $q 1] eq "id"} { set th [lindex $q 2] } } }
+            if {$v < 0.01*$tot} continue
+            puts [format "    %-6s %5.1f %%  (1/f %.3g, channel thermal %.3g V^2/Hz)" $dev [expr {100.0*$v/$tot}] $fl $th]
+        }
+    }
+}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]] && [lindex $argv 0] eq "parts"} {
+    nsize::parts {*}[lrange $argv 1 end]; exit 0
+}
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set s [nsize::main {*}$argv]
     foreach p {mid lo hi} {

@@ -136,6 +136,8 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
                    [file join $dir tie.txt] [file join $dir pn.txt]]
     lassign [noise_for $corner $vnet] sz fc
     set noise [expr {$loops::noise ? [jit::noise_lines $sz xl.xvco $fc] : "* noise sources off (-noise 0: a method check, not a design result)"}]
+    # the VCO tuning summary (band, Vcont) includes the wiring estimate on the ring nodes: so does the loop
+    if {$vnet eq [file join $bench::root blocks vco_csr3 vco_csr3.spice]} { append noise "\n[vco::wire_lines xl.xvco]" }
     bench::deck [file join $here tb_loop.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
         divnote $divnote schedule [dict get $s text] refpwl [dict get $s pwl] bandsrc $src bandpins $bits ics $ics \
         noise $noise sizing [jit::sizing_text $sz $fc] nseed $seed tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max jargs $jargs \

@@ -50,16 +50,16 @@ proc vco::sweep_text {corner bits vconts {ibias 0}} {
         foreach vc $vconts {
             # no uic: the operating point (with the bench's .ic on n1) starts the run, so the
             # decoupled bias nodes start settled
-            # 50 ns: 8 periods from the 3rd rising edge (the run starts from the operating point with
-            # the bias settled, so the first edges are already regular), supply current over 15..50 ns.
-            # The slowest band (~340 MHz at ss/-40, band 0, Vcont 0.5) has its 11th edge by ~35 ns.
-            append t "alter vc dc=$vc\ntran 10p 50n\n"
-            append t "meas tran t8 trig v(out) val=[expr {$vdd/2}] rise=3 targ v(out) val=[expr {$vdd/2}] rise=11\n"
-            append t "meas tran iavg avg i(vdd) from=15n to=50n\n"
-            append t "let f = 8/t8\nlet p = -iavg*$vdd\n"
+            # 60 ns: 6 periods from the 2nd rising edge (the run starts from the operating point with
+            # the bias settled, so the first edges are already regular), supply current over 15..60 ns.
+            # The slowest band (204 MHz at ss/-40/1.71, band 0, Vcont 0.5) has its 8th edge by ~45 ns.
+            append t "alter vc dc=$vc\ntran 10p 60n\n"
+            append t "meas tran t6 trig v(out) val=[expr {$vdd/2}] rise=2 targ v(out) val=[expr {$vdd/2}] rise=8\n"
+            append t "meas tran iavg avg i(vdd) from=15n to=60n\n"
+            append t "let f = 6/t6\nlet p = -iavg*$vdd\n"
             append t "echo \"f $code $vc\" \$&f >> @MEAS@\necho \"p $code $vc\" \$&p >> @MEAS@\n"
             if {$ibias} {
-                append t "meas tran ipd avg $pd from=15n to=50n\nmeas tran ipm avg $pm from=15n to=50n\n"
+                append t "meas tran ipd avg $pd from=15n to=60n\nmeas tran ipm avg $pm from=15n to=60n\n"
                 append t "let ib = abs(ipd)+abs(ipm)\necho \"ib $code $vc\" \$&ib >> @MEAS@\n"
             }
             append t "destroy all\n"
@@ -146,6 +146,16 @@ proc vco::analyse {vals nbands vconts} {
     set fmax [expr {[llength $fs] ? [tcl::mathfunc::max {*}$fs] : ""}]
     return [dict create curves $curves cover_pct $x cover_lo $lo cover_hi $hi at_fc $best fmin $fmin fmax $fmax]
 }
+# The wiring estimate as bench lines on a VCO instance's ring nodes (bench-only capacitors): the
+# tuning summary that loops and jitter benches take their band and Vcont from is measured with it,
+# so every bench that runs the schematic VCO at that band adds the same estimate.
+proc vco::wire_lines {prefix {cwire ""}} {
+    if {$cwire eq ""} { set cwire $vco::cwire }
+    if {$cwire eq "0"} { return "* no wiring estimate on the VCO ring nodes\n" }
+    set t "* wiring estimate on the VCO ring nodes (bench-only capacitors, as in the VCO tuning bench)\n"
+    foreach n {n1 n2 n3} { append t "Cw_$n $prefix.$n 0 $cwire\n" }
+    return $t
+}
 # Initial conditions for the VCO's bias nodes in a bench that starts with uic (loops, divider,
 # locked jitter): the second design filters nb (RC ~250 ns) and decouples pb, so a uic start at
 # 0 V would spend the first microsecond settling them. One operating point of the VCO alone at the
@@ -207,13 +217,15 @@ proc vco::fault_netlist {in} {
 }
 proc vco::main {argv} {
     set mode [lindex $argv 0]
-    set opt [dict merge [dict create -netlist [file join $vco::here vco_csr3.spice] -tag "" -corners "" -dut vco -cwire ""] [lrange $argv 1 end]]
+    set opt [dict merge [dict create -netlist [file join $vco::here vco_csr3.spice] -tag "" -corners "" -dut vco -cwire "" -vconts ""] [lrange $argv 1 end]]
     switch -- $mode {
         fault   {
             # the planted fault (issue 11): ring pfet XMPR of stage XS2 at half width, at the
             # corner where the row is tightest and at the CI corners
             set corners [concat $vco::tightest [corners::ci]]; set vcs $vco::vconts_ci
             if {[dict get $opt -tag] eq ""} { dict set opt -tag vco_fault_pfet }
+            # a planted-fault run is recorded under its own dut (design+fault), never as the design
+            if {[dict get $opt -dut] eq "vco"} { dict set opt -dut vco+pfet_half }
             dict set opt -netlist [fault_netlist [dict get $opt -netlist]]
         }
         ci      { set corners [corners::ci];                     set vcs $vco::vconts_ci }
@@ -223,6 +235,8 @@ proc vco::main {argv} {
         default { error "usage: bench.tcl ci|long|mc-ci|mc-long|fault ?-netlist F? ?-tag T? ?-corners L? ?-cwire C|0?" }
     }
     if {[dict get $opt -corners] ne ""} { set corners [dict get $opt -corners] }
+    # -vconts L: the Vcont points (e.g. the CI set for a cheaper long run: coverage uses 0.5..1.3 only)
+    if {[dict get $opt -vconts] ne ""} { set vcs [dict get $opt -vconts] }
     set tag [dict get $opt -tag]; if {$tag eq ""} { set tag vco_$mode }
     set netlist [file normalize [dict get $opt -netlist]]
     set jobs {}; foreach c $corners { lappend jobs [job $c $netlist $tag $vcs [dict get $opt -cwire]] }

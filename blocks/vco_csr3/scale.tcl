@@ -3,12 +3,16 @@
 # multiplier times K (K copies in parallel: same frequency, K x current and capacitance, so the
 # ring's noise-to-signal falls by K and its jitter by sqrt(K)). The bias resistors scale too, so
 # the band currents and KVCO per band are unchanged. A design-space probe, not a signed-off block.
+# Second design: only kit-device lines are multiplied (in vco_stage and in vco_csr3), never the
+# subcircuit instances XS1..XS3.
 #   tclsh blocks/vco_csr3/scale.tcl K out.spice ?in.spice?
 proc vco_scale {k in out} {
     set f [open $in]; set lines [split [read $f] \n]; close $f
     set o {}; set n 0
     foreach l $lines {
-        if {[regexp {^X} $l]} {
+        # device lines only (kit devices): the stage instances XS1..XS3 of vco_stage are not
+        # multiplied, or the ring would scale by K^2 (its devices inside vco_stage scale already)
+        if {[regexp {^X} $l] && [regexp {\ssky130_fd_pr__} $l]} {
             if {[regexp {\sm=([0-9]+)} $l -> m]} {
                 regsub {\sm=[0-9]+} $l " m=[expr {$m*$k}]" l
             } else { append l " m=$k" }

@@ -21,11 +21,10 @@
 * units, so the ring gets 16x the reference current per stage and the bias branches stay small).
 *   Fine leg MVC 16/0.15 + RVC l=62; base leg RB l=220 + always-on switch MSB; band legs
 *   RB0..RB3 l = 124/62/31/15.5 with nfet switches at the vss end.
-*   nb: MPM (one pfet unit) -> MND (one nfet starver unit, diode) -> RNF (res_high_po l=50, ~50 k)
-*   -> nb, decoupled by the nfet MOS capacitor MCN (6 x 10/10, ~5 pF): an RC low-pass at ~0.6 MHz.
-*   The nb node is common to the 48 nfet starver units; the noise of MND and MPM on it is common
-*   to the three stages and was the largest jitter source of the unfiltered variant (NOTES.md).
-*   No DC current flows in RNF (gates only), so it costs no headroom.
+*   nb: MPM (one pfet unit) -> MND (one nfet starver unit, diode) on nb, decoupled by the nfet
+*   MOS capacitor MCN (6 x 10/10, ~5 pF): nb's noise (MND, MPM) is common to the 48 nfet starver
+*   units of the three stages; the capacitor shunts it above ~10 MHz (pole gm(MND)/C) and holds
+*   nb against the ring's Cgd kicks. (An RC variant with 50 k in series measured worse: NOTES.md.)
 *   MIM XCPB (20x20 um, ~0.8 pF) decouples pb to vdd against the ring's Cgd kicks.
 * Ring: starvers p 16 x 5/0.3, n 16 x 2.5/0.3; inverters p 12 x 1/0.3, n 12 x 0.5/0.3.
 *   Inverter L=0.3 (not 0.22): shorter inverters fell into a small-swing crowbar regime at low
@@ -53,9 +52,8 @@ XMS2 s2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XRB3 pb s3 vss sky130_fd_pr__res_high_po w=0.35 l=15.5
 XMS3 s3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPM nbd pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMND nbd nbd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRNF nbd nb vss sky130_fd_pr__res_high_po w=0.35 l=50
+XMPM nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XCPB pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMCN vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
 XS1 vdd vss n3 n1 pb nb vco_stage
