@@ -76,11 +76,12 @@ proc loops::band_for {corner} {
         source $f
         if {![dict exists $summary $corner]} continue
         set curves [dict get $summary $corner curves]
-        set fmid [expr {48*($f0+$f1)/2}]; set fst [expr {48*$f0}]
+        set fmid [expr {48*($f0+$f1)/2}]; set fst [expr {48*$f0}]; set fend [expr {48*$f1}]
         set best ""; set bd 1e9
+        # the band must reach both ends of the step (1010 and 960 MHz) inside the measured curve
         dict for {b pts} $curves {
-            set vm [vinterp $pts $fmid]; set vs [vinterp $pts $fst]
-            if {$vm eq "" || $vs eq ""} continue
+            set vm [vinterp $pts $fmid]; set vs [vinterp $pts $fst]; set ve [vinterp $pts $fend]
+            if {$vm eq "" || $vs eq "" || $ve eq ""} continue
             if {abs($vm-0.9) < $bd} { set bd [expr {abs($vm-0.9)}]; set best [list $b $vs] }
         }
         if {$best ne ""} { return $best }
