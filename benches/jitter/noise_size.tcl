@@ -92,7 +92,7 @@ proc nsize::bias {corner} {
         if {![file exists $f]} continue
         source $f
         if {![dict exists $summary $corner curves $band]} continue
-        set v [loops::vinterp [dict get $summary $corner curves $band] $fout]
+        set v [loops::vextrap [dict get $summary $corner curves $band] $fout]
         if {$v ne ""} { return [list $band $v] }
     }
     error "noise_size: no Vcont for 960 MHz in band $band at $corner"

@@ -76,12 +76,11 @@ proc loops::band_for {corner} {
         source $f
         if {![dict exists $summary $corner]} continue
         set curves [dict get $summary $corner curves]
-        set fmid [expr {48*($f0+$f1)/2}]; set fst [expr {48*$f0}]; set fend [expr {48*$f1}]
+        set fmid [expr {48*($f0+$f1)/2}]; set fst [expr {48*$f0}]
         set best ""; set bd 1e9
-        # the band must reach both ends of the step (1010 and 960 MHz) inside the measured curve
         dict for {b pts} $curves {
-            set vm [vinterp $pts $fmid]; set vs [vinterp $pts $fst]; set ve [vinterp $pts $fend]
-            if {$vm eq "" || $vs eq "" || $ve eq ""} continue
+            set vm [vinterp $pts $fmid]; set vs [vinterp $pts $fst]
+            if {$vm eq "" || $vs eq ""} continue
             if {abs($vm-0.9) < $bd} { set bd [expr {abs($vm-0.9)}]; set best [list $b $vs] }
         }
         if {$best ne ""} { return $best }
@@ -89,6 +88,19 @@ proc loops::band_for {corner} {
     error "loops: no VCO tuning result covers 960..1008 MHz at $corner (run the vco bench first: make vco)"
 }
 proc loops::rmwave {w} { expr {[info exists ::env(KEEP_WAVES)] ? "* wave kept (KEEP_WAVES)" : "shell rm -f $w"} }
+# Vcont at frequency f on a band's curve, extended linearly past its end points (the operating point
+# of the noise sizing when 960 MHz lies just outside the swept Vcont window of the lock band)
+proc loops::vextrap {pts f} {
+    set v [vinterp $pts $f]; if {$v ne ""} { return $v }
+    set pts [lsort -real -index 0 $pts]
+    foreach {i j} [list 0 1 end-1 end] {
+        lassign [lindex $pts $i] v0 f0; lassign [lindex $pts $j] v1 f1
+        if {$f1 == $f0} continue
+        set x [expr {$v0 + ($f-$f0)*($v1-$v0)/($f1-$f0)}]
+        if {($i eq "0" && $x <= $v0) || ($i ne "0" && $x >= $v1)} { return $x }
+    }
+    return ""
+}
 proc loops::vinterp {pts f} {
     for {set i 0} {$i < [llength $pts]-1} {incr i} {
         lassign [lindex $pts $i] v0 f0; lassign [lindex $pts $i+1] v1 f1
