@@ -99,7 +99,7 @@ proc mos {name gen w l nets} {
     for {set i 0} {$i < $n} {incr i} { lappend r [list ${name}_$i $gen [list w [expr {double($w)/$n}] l $l] $nets] }
     return $r
 }
-set Rlist {}; set Clist {}; set Nrow {}; set Prow {}; set Lmax 0.15
+set Rlist {}; set Clist {}; set Mlist {}; set Nrow {}; set Prow {}; set Lmax 0.15
 foreach d $topdevs {
     lassign $d name model nets par
     set m [expr {[dict exists $par m] ? [dict get $par m] : 1}]
@@ -114,7 +114,16 @@ foreach d $topdevs {
         set want [expr {[string match *nfet* $model] ? "vss" : "vdd"}]
         if {$nb ne $want} { error "layout: $name body $nb (the rows tie every body to $want)" }
         set w [expr {[dict get $par w]*$m}]
-        set l [dict get $par l]; set Lmax [expr {max($Lmax,$l)}]
+        set l [dict get $par l]
+        if {[string match *nfet* $model] && $nd eq $nb && $ns eq $nb && $l >= 1.0} {
+            # a MOS capacitor (drain = source = body): long-gate units in rows of their own
+            # inside the nfet ring (see below), one unit per netlist width up to 10 um
+            set wu [dict get $par w]; set k $m
+            while {$wu > 10.0 + 1e-9} { set wu [expr {$wu/2.0}]; set k [expr {$k*2}] }
+            for {set i 0} {$i < $k} {incr i} { lappend Mlist [list ${name}_$i $model [list w $wu l $l] [list $nd $ng $ns]] }
+            continue
+        }
+        set Lmax [expr {max($Lmax,$l)}]
         set u [mos $name $model $w $l [list $nd $ng $ns]]
         if {[string match *nfet* $model]} { lappend Nrow {*}$u } else { lappend Prow {*}$u }
     } else { error "layout: $name: no drawing for model $model" }
@@ -169,6 +178,18 @@ set cr_x1 [expr {$xcore - 2.6}] ; set cr_x2 [expr {$xcore + $CW + 1.2}]    ;# co
 set xpb [expr {$xcore - 1.0}] ; set xnb [expr {$xcore - 1.7}] ; set xvd $cr_x1
 set force [dict create pb $xpb nb $xnb vdd $xvd]
 foreach {n nm} {n3 L3 n2 L2} { set o [dict get $lsl $n out]; if {[dict exists $blocknets $o]} { dict set force $o [expr {$xcore + [sx $nm out]}] } }
+# MOS-capacitor rows (M1, M2 ...), stacked above the nfet row inside its ring, each about as
+# wide as the widest of the N/P rows and the ring core
+set mrows {}
+if {[llength $Mlist]} {
+    set uw [expr {[dict get [lindex $Mlist 0 2] l] + 0.9}]
+    set per [expr {max(2, int(floor(max([dict get $N w], [dict get $P w], $CW + 3.0)/($uw + $gapd))))}]
+    set k 1
+    for {set i 0} {$i < [llength $Mlist]} {incr i $per} {
+        ll::row $blk M$k [lrange $Mlist $i [expr {$i+$per-1}]] $gapd
+        lappend mrows M$k; incr k
+    }
+}
 # Resistors folded into equal series segments (netgen adds series lengths) so that the R row is
 # about as wide as the rows above it: segment length = total length x pitch / row width.
 # Each extra segment adds two contact heads to the drawn resistance (the extracted netlist has them).
@@ -176,6 +197,7 @@ set rpitch [expr {0.35 + 0.56 + $gapr}]   ;# drawn body plus contact margins, pl
 set Rtot 0.0; foreach r $Rlist { set Rtot [expr {$Rtot + [lindex $r 1]}] }
 set capw 0.0; foreach c $Clist { set capw [expr {max($capw, [lindex $c 1] + 1.9)}] }
 set Rwidth [expr {max([dict get $N w], [dict get $P w], $CW + 6.0)}]
+foreach m $mrows { set Rwidth [expr {max($Rwidth, [dict get $ll::rows $m w])}] }
 set Lseg [expr {max(4.0, $Rtot*$rpitch/$Rwidth)}]
 set Rrow {}
 foreach r $Rlist {
@@ -206,7 +228,9 @@ foreach c $Clist { if {![dict exists $force [lindex $c 3]]} { error "layout: MIM
 set capgap 2.4
 set ystack 0.0
 set chans [dict create R.dn {R down} R.up {R up} N.dn {N down} N.up {N up} P.dn {P down} P.up {P up}]
-ll::plan $chans [dict create R.* [dict create vss [list $pr_x1]] N.* [dict create vss [list $pr_x1 $nr_x1]] P.* [dict create vdd [list $nr_x1]]] {vss} $force
+set rsides [dict create R.* [dict create vss [list $pr_x1]] N.* [dict create vss [list $pr_x1 $nr_x1]] P.* [dict create vdd [list $nr_x1]]]
+foreach m $mrows { dict set chans $m.dn [list $m down]; dict set chans $m.up [list $m up]; dict set rsides $m.* [dict create vss [list $pr_x1 $nr_x1]] }
+ll::plan $chans $rsides {vss} $force
 set pins {vdd vss vcont b3 b2 b1 b0 out}
 set stubs {}
 foreach p $pins {
@@ -222,7 +246,13 @@ set ytR [expr {$yR + [dict get $R h]}]
 set pring_lo [expr {$ytR + [ll::chan_height $nt(R.up)] + 0.8}]
 set yN [expr {$pring_lo + 0.8 + [ll::chan_height $nt(N.dn)]}]
 set ytN [expr {$yN + [dict get $N h]}]
-set pring_hi [expr {$ytN + [ll::chan_height $nt(N.up)] + 0.8}]
+set ytop [expr {$ytN + [ll::chan_height $nt(N.up)]}]
+foreach m $mrows {
+    set ym($m) [expr {$ytop + [ll::chan_height $nt($m.dn)]}]
+    set ytm($m) [expr {$ym($m) + [dict get $ll::rows $m h]}]
+    set ytop [expr {$ytm($m) + [ll::chan_height $nt($m.up)]}]
+}
+set pring_hi [expr {$ytop + 0.8}]
 set nring_lo [expr {$pring_hi + 1.6}]
 set yP [expr {$nring_lo + 0.8 + [ll::chan_height $nt(P.dn)]}]
 set ytP [expr {$yP + [dict get $P h]}]
@@ -238,6 +268,7 @@ ll::place_row N $xN $yN
 ll::place_row P $xP $yP
 ll::settracks R.dn down $yR ; ll::settracks R.up up $ytR
 ll::settracks N.dn down $yN ; ll::settracks N.up up $ytN
+foreach m $mrows { ll::place_row $m 0.0 $ym($m); ll::settracks $m.dn down $ym($m); ll::settracks $m.up up $ytm($m) }
 ll::settracks P.dn down $yP ; ll::settracks P.up up $ytP
 # columns continue to the core's bottom (drops come down to cyb - 0.8)
 set ydrop [expr {$cyb - 0.8}]
@@ -251,6 +282,14 @@ foreach c $Clist {
     if {$bot eq "vss"} { dict set capy $name [list $yb [expr {$yb + $l + 0.4}]]; set yb [expr {$yb + $l + 0.4 + $capgap}] } else { dict set capy $name [list [expr {$yt - $l - 0.4}] $yt]; set yt [expr {$yt - $l - 0.4 - $capgap}] }
 }
 if {$yb - $capgap > $yt + $capgap} { error "layout: the MIM capacitors do not fit beside the rows and the core" }
+# one group only: centred on the right side (no empty quadrant above or below it)
+set groups [lsort -unique [lmap c $Clist {lindex $c 4}]]
+if {[llength $groups] == 1} {
+    set lo 1e9; set hi -1e9
+    dict for {k v} $capy { set lo [expr {min($lo,[lindex $v 0])}]; set hi [expr {max($hi,[lindex $v 1])}] }
+    set sh [expr {0.5*(($pr_y1 + 1.5) + ($cnt + 0.3)) - 0.5*($lo + $hi)}]
+    dict for {k v} $capy { dict set capy $k [list [expr {[lindex $v 0]+$sh}] [expr {[lindex $v 1]+$sh}]] }
+}
 set capstrap {}
 foreach c $Clist {
     lassign $c name w l top bot
@@ -262,7 +301,7 @@ foreach c $Clist {
 set colspan [ll::wire]
 # capacitors: right of everything the rows and their tracks occupy
 # (the R row and its channels count only if the capacitor column reaches down to them)
-set rrows {R N P}
+set rrows [concat {R N P} $mrows]
 set xr 0.0
 dict for {k iv} $ll::ivals { if {[lindex [split $k .] 0] in $rrows} { set xr [expr {max($xr,[lindex $iv 1])}] } }
 dict for {n x} $ll::cols { set xr [expr {max($xr,$x)}] }
@@ -350,7 +389,10 @@ ll::rect metal3 [expr {$xvd-0.2}] $ydrop [expr {$xvd+0.2}] [expr {$cnb+0.5}]
 # each ring as wide as its row and that row's tracks
 foreach r {N P} {
     set xr [dict get $ll::rows $r w]
-    dict for {k iv} $ll::ivals { if {[string match $r.* $k]} { set xr [expr {max($xr, [lindex $iv 1])}] } }
+    foreach rr [expr {$r eq "N" ? [concat N $mrows] : "P"}] {
+        set xr [expr {max($xr, [dict get $ll::rows $rr w])}]
+        dict for {k iv} $ll::ivals { if {[string match $rr.* $k]} { set xr [expr {max($xr, [lindex $iv 1])}] } }
+    }
     set rx2($r) [expr {$xr + 1.0}]
 }
 ll::tapring p $nr_x1 $pring_lo $rx2(N) $pring_hi
