@@ -39,8 +39,10 @@ proc pn::figures {tag} {
     return $r
 }
 proc pn::main {argv} {
-    set mode [lindex $argv 0]
-    set opt [dict merge [dict create -trec $pn::trec -vco "" -tag $pn::tag] [lrange $argv 1 end]]
+    set mode [lindex $argv 0]; set rest [lrange $argv 1 end]
+    set out ""
+    if {$mode eq "plot" && [llength $rest] % 2 == 1} { set out [lindex $rest 0]; set rest [lrange $rest 1 end] }
+    set opt [dict merge [dict create -trec $pn::trec -vco "" -tag $pn::tag] $rest]
     switch -- $mode {
         run {
             set a [list ci -loops "" -fault 0 -record 0 -free-trec [dict get $opt -trec] -pnseg 1 -tag [dict get $opt -tag]]
@@ -48,8 +50,7 @@ proc pn::main {argv} {
             jit::main $a
         }
         plot {
-            set out [lindex $argv 1]
-            if {$out eq "" || [string match -* $out]} { set out [file join $bench::root reports vco_pn.png]; set opt [dict merge [dict create -tag $pn::tag] [lrange $argv 1 end]] }
+            if {$out eq ""} { set out [file join $bench::root reports vco_pn.png] }
             set r [figures [dict get $opt -tag]]
             set dat [file join [dict get $r dir] pn_plot.dat]
             set f [open $dat w]
@@ -66,7 +67,7 @@ proc pn::main {argv} {
             set g [open $gp w]
             puts $g "set terminal pngcairo size 760,480 font 'sans,10' noenhanced\nset output '$out'"
             puts $g "set logscale x\nset xrange \[1e5:1e8\]\nset grid\nset xlabel 'offset (Hz)'\nset ylabel 'L(f) (dBc/Hz)'\nset format x '%.0e'"
-            puts $g [format "set title 'vco_csr3 free running, tt/27/1.80, 960 MHz, P %.3f mW: FoM %.1f dB at 1 MHz, %.1f dB at 10 MHz (L(f)); %.1f dB from sigma(1 ns)'" \
+            puts $g [format {set title "vco_csr3 free running, tt/27/1.80, 960 MHz, P %.3f mW\nFoM %.1f dB at 1 MHz, %.1f dB at 10 MHz (from L(f)); %.1f dB from sigma(1 ns)"} \
                          [expr {[dict get $r power]*1e3}] [dict get $r fomL_1M] [dict get $r fomL_10M] [dict get $r fom_1ns]]
             puts $g [format "plot '%s' using 1:2 with linespoints pt 7 ps 0.5 title 'L(f), edge-timing phase, 20 bins/decade', 10*log10((960e6)**2*%.6g/x**2) with lines dt 2 title 'white FM from sigma(1 ns)', 10*log10((960e6)**2*10**(-15.7)/(%.6g/1e-3)/x**2) with lines lc rgb 'red' title 'FoM -157 dB line'" \
                          $dat $k2 [dict get $r power]]

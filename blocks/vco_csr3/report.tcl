@@ -57,6 +57,7 @@ dict for {c s} $pvt {
 }
 w [format "\nWorst corner: %s, coverage %.2f %%. KVCO at 960 MHz over all corners: %.0f..%.0f MHz/V.\n" $wc $worst [expr {$kmin/1e6}] [expr {$kmax/1e6}]]
 # --- pictures: tuning curves at tt and at the extremes
+file mkdir [file join $bench::root build vco $ptag]
 set dat [file join $bench::root build vco $ptag curves.dat]
 set f [open $dat w]
 set plots {}; set idx 0
@@ -118,7 +119,8 @@ if {[file exists [file join $bench::root build jitter vco_pn summary.tcl]]} {
     w "## Phase noise of the free-running VCO (tt/27/1.80, 960 MHz, schematic)\n"
     w "`tclsh blocks/vco_csr3/pn.tcl run` (10 us record, trnoise sized from .noise: one source per ring node for each"
     w "stage's own noise, ONE source per bias node pb/nb common to the three stages), `pn.tcl plot`. L(f) from the"
-    w "edge-timing phase sequence (numpy FFT, single Hann segment, 20 bins per decade).\n"
+    w "edge-timing phase sequence (numpy FFT, single Hann segment, 20 bins per decade; below ~300 kHz a bin holds"
+    w "1-3 FFT lines of one 10 us segment, so the lowest decade is coarse).\n"
     w "| P (mW) | L(1 MHz) dBc/Hz | L(10 MHz) dBc/Hz | FoM at 1 MHz | FoM at 10 MHz | FoM from sigma(1 ns) | FoM from sigma(100 ns) | target |"
     w "|---|---|---|---|---|---|---|---|"
     w [format "| %.3f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | <= -157 |" [expr {[dict get $r power]*1e3}] [dict get $r L_1M] [dict get $r L_10M] \

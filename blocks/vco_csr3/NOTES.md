@@ -38,27 +38,34 @@ layout adds (8-9 fF per node against ~4 fF device C), and its FoM was about -151
   -152.0 dB (sigma 1 ns) and L(10 MHz) -98.8 dBc/Hz; with the nb source alone (white) it
   gave 0.644 ps at 1 ns and 27.7 ps at 100 ns against 0.382 / 9.28 ps with the pb source
   alone: nb was the culprit (MND/MPM at half a unit, 15 uA, into 48 nfet starvers).
-  Now: MPM/MND at one unit (twice the current) and an RC low-pass RNF (l=50, ~50 k) + MCN
-  (nfet MOS capacitor 6 x 10/10, ~5 pF) between the diode and the nb bus: pole ~0.6 MHz.
-  No DC current flows in RNF (gates only). pb keeps a 0.8 pF MIM to vdd (no R: the fine
-  tune goes through pb and a pole there would sit inside the loops' bandwidth).
-  **Consequence for the loops (not yet measured with the loop benches)**: Vcont reaches the nfet
-  starvers only through the 0.6 MHz pole, so above ~1 MHz the loops see the p-side share of
-  KVCO, and below it the full KVCO (a pole-zero doublet near 0.6 MHz).
+  Tried: MPM/MND at one unit with an RC low-pass (res_high_po 50 k + 5 pF MOS cap, ~0.6 MHz)
+  between the diode and the nb bus: it made nb a high-impedance node that integrates what the
+  ring couples onto it; with the bias sources off the free run gave 0.668 ps at 1 ns and 49 ps
+  at 100 ns (tags vco_free4/jx1 in build/jitter, not kept), against 0.342 / 3.66 ps with nb on the
+  diode. Kept: **MPM/MND at one unit (twice the nb current) and the 5 pF nfet MOS capacitor MCN
+  (6 x 10/10) straight on nb** (pole gm(MND)/C ~10 MHz, no series R). pb keeps a 0.8 pF MIM to
+  vdd and no R: the fine tune goes through pb and a pole there would sit inside the loops'
+  bandwidth (2-6 MHz). The nb pole at ~10 MHz does carry the n side of KVCO: the loop benches
+  have not been re-run with this VCO (see Open).
 - **Fine leg**: MVC 16/0.15 + RVC l=62. **Base leg**: RB l=220 + always-on switch MSB 2/0.15.
   **Band legs**: RB0..RB3 l = 124 / 62 / 31 / 15.5 with nfet switches at the vss end.
 - **Buffer**: first inverter 2/0.15 + 1/0.15 on n3, identical dummies on n1/n2; second
   inverter 4/0.15 + 2/0.15 drives out (the divider's clk).
-- Benches that start with `uic` (loops, divider, locked jitter) preset pb/nb/nbd from one
-  operating point of the VCO alone (`vco::bias_ic`), or the 250 ns nb filter would spend the
-  first microsecond settling.
+- Benches that start with `uic` (loops, divider, locked jitter) preset pb and nb from one
+  operating point of the VCO alone (`vco::bias_ic`), so the decoupled bias nodes start settled.
+- The wiring estimate (10 fF per ring node) is in the tuning bench, the free-running and locked
+  jitter decks and the loop decks (`vco::wire_lines`): they take band and Vcont from the tuning
+  summary, so they run the VCO at the same point. Measured what it is worth: band 3, Vcont
+  0.986 V, tt: 1170 MHz without it (build/v2/drift, ad hoc) and 960 MHz with it, i.e. 10 fF is
+  ~21 % of the ring node's device C (C ~ 47 fF if f ~ 1/C). The design is centred for the
+  extracted figure: the schematic alone runs ~20 % fast.
 
 ## Band code: need plus a stated margin
 Target: +-10 % (spec row) plus a margin for the layout's wiring, checked with the wiring
 estimate in the bench (10 fF per ring node, bench-only capacitors `Cw_n*` in tb_tuning;
 `-cwire 0` for an extracted netlist). Stated margin at the corner where the row is tightest
-at the top (ss/-40/1.71): **+13.1 %, i.e. 3.1 points over the row**; at the bottom
-(ff/125/1.89) +14.2 %. Not the 33-44 % spare of the first design.
+at the top (ss/-40/1.71): **+13.0 %, i.e. 3.0 points over the row**; at the bottom
+(ff/125/1.89) +14.35 %. Not the 33-44 % spare of the first design.
 
 ## Measured (schematic + 10 fF wiring estimate per ring node; Cload 5 fF; f over 8 periods)
 Commands: `JOBS=2 tclsh blocks/vco_csr3/bench.tcl ci` (Vc 0.5/0.9/1.3),
@@ -67,12 +74,18 @@ Commands: `JOBS=2 tclsh blocks/vco_csr3/bench.tcl ci` (Vc 0.5/0.9/1.3),
 
 | corner | coverage | band @960 | Vc | KVCO MHz/V | P mW | bias branches |
 |---|---|---|---|---|---|---|
-| tt/27/1.80 | +47.8 % | 3 | 0.99 | 191 | 0.717 | 12.4 % |
-| ss/125/1.71 | +17.7 % | 5 | 0.76 | **76** | 0.720 | 15.3 % |
-| ff/-40/1.89 | +52.4 % | 2 | 1.10 | **277** | 0.728 | 10.8 % |
-| ss/-40/1.71 (tightest, top) | +13.1 % | 10 | 0.71 | **70** | 0.700 | 17.7 % |
-| ff/125/1.89 (bottom) | +14.2 % | 1 | 0.72 | 242 | 0.800 | 7.5 % |
-| sf/-40/1.71 | +17.0 % | 9 | 0.90 | **62** | 0.670 | 16.7 % |
+| tt/27/1.80 | +47.75 % | 3 | 1.00 | 191 | 0.716 | **12.5 %** |
+| ss/125/1.71 | +17.63 % | 5 | 0.78 | **76** | 0.721 | 15.4 % |
+| ff/-40/1.89 | +52.84 % | 2 | 1.11 | **277** | 0.726 | 10.9 % |
+| ss/-40/1.71 (tightest, top) | +13.04 % | 10 | 0.73 | **70** | 0.700 | 17.8 % |
+| ff/125/1.89 (bottom) | +14.35 % | 1 | 0.72 | 242 | 0.797 | 7.6 % |
+| sf/-40/1.71 | +16.85 % | 9 | 0.93 | **62** | 0.669 | 16.8 % |
+
+(The bias-branch limit is a tt figure; the other corners are printed for the record.)
+Band 0 at ff/125/1.89 is not monotonic in Vcont (843 / 822 / 935 MHz at 0.5 / 0.9 / 1.3 V): the
+low-current small-swing regime is not fully gone at L = 0.3; the loops use band 1 there.
+KVCO spreads 62..277 MHz/V over these corners: below the 130..250 window at the slow corners
+(the top bands compress) and above it at ff/-40.
 
 The 45-corner long form and the 30-run Monte Carlo were NOT run for this design (time): the
 table above is every corner measured.
@@ -82,8 +95,9 @@ The stage is one subcircuit, so `vco::fault_netlist` (blocks/vco_csr3/bench.tcl)
 own copy `vco_stage_S2` (devices renamed `_S2`) and halves `XMPR_S2` with tcl/faults.tcl's
 `fault::scale_param`. Command: `tclsh blocks/vco_csr3/bench.tcl fault -corners ss_-40_1.71`
 (`fault` alone: the tightest corner and the CI corners). Rows go under dut `vco+pfet_half`.
-- ss/-40/1.71: good +13.12 %, fault **+6.63 %**: the row FAILS, the fault is caught
-  (shift 6.5 points against a 3.1-point margin). tests/test_3_vco.tcl asserts it.
+- ss/-40/1.71: good +13.04 %, fault **+6.56 %**: the row FAILS, the fault is caught (shift
+  6.48 points against a 3.04-point margin). `tclsh tests/run.tcl tests/test_3_vco.tcl` asserts it
+  and prints: "(good +13.04 %, margin 3.04 % over the 10 % row; fault +6.56 %, shift 6.48 %)".
 
 ## Noise (tt/27/1.80, band 3 at 960 MHz)
 Method (benches/jitter/noise_size.tcl): the stage's own noise by .noise of stage XS1 with pb
@@ -93,7 +107,7 @@ node; the bias noise by .noise of pb and nb on the bias network loaded by the th
 the three stages (nb's own part: minus what pb's noise puts on nb through the mirror).
 `JOBS=1 tclsh benches/jitter/noise_size.tcl`:
 - stage (switching point, 79 uA): S_i white 1.98e-23 A^2/Hz, **1/f corner 19.4 MHz**
-- pb: S_i white 4.87e-24 A^2/Hz, 1/f corner 0.48 MHz; nb (filtered): 4.13e-25 A^2/Hz, 1.76 MHz
+- pb: S_i white 4.93e-24 A^2/Hz, 1/f corner 0.46 MHz; nb: S_i white 1.47e-23 A^2/Hz, 1/f corner 20.9 MHz
 
 **What sets the 1/f corner** (`tclsh benches/jitter/noise_size.tcl parts`): at the switching
 point the inverter nfet XMNR gives 96.5 % of the stage's output noise at 1 MHz (its 1/f) and
@@ -107,7 +121,42 @@ the switching point would lower it further, at the cost of ring speed at ss/-40 
 
 Free-running VCO, trnoise sized as above, 2 us record, seed 5 (`JOBS=1 tclsh benches/jitter/bench.tcl
 ci -loops "" -fault 0 -record 0 -tag vco_free`):
-@FREE@
+| case | sigma(1 ns) ps | sigma(100 ns) ps | L(10 MHz) dBc/Hz | P mW | FoM from sigma(1 ns) | FoM from sigma(100 ns) | FoM from L(10 MHz) |
+|---|---|---|---|---|---|---|---|
+| design, all sources (tag vco_free) | 0.766 | 47.6 | -103.2 | 0.714 | **-153.8** | -137.9 | -144.3 |
+| stage sources only, `-bias 0` (tag vco_free_nobias) | 0.367 | 3.60 | -117.1 | 0.715 | -160.2 | -160.3 | -158.2 |
+
+FoM from sigma(tau): 10 log10(sigma^2/tau * 1 Hz) + 10 log10(P/1 mW) (white FM; flow-notes);
+from L: L - 20 log10(f0/df) + 10 log10(P/1 mW). The stage alone meets -157 dB at every reading;
+the common bias sources (one per node, pb and nb) cost 6.4 dB at 1 ns and 22 dB at 100 ns:
+the accumulated jitter grows as delay^0.87 instead of ^0.5, i.e. low-frequency (1/f) FM
+common to the three stages. The bias 1/f corners are 0.46 MHz (pb) and 20.9 MHz (nb: S_i(1 MHz) 2.15e-22 A^2/Hz against pb 7.7e-24: MND and MPM 1/f) (nb), but a
+common source acts on 48 starver units at once, unaveraged. **FoM <= -157 dB is not met.**
+Phase-noise view: `JOBS=1 tclsh blocks/vco_csr3/pn.tcl run` (10 us record, same sources) and
+`tclsh blocks/vco_csr3/report.tcl reports/vco.md` (calls `pn.tcl plot` -> reports/vco_pn.png):
+P 0.715 mW, sigma(1 ns) 0.832 ps, L(1 MHz) -84.3, L(10 MHz) -105.4 dBc/Hz; FoM -145.4 (1 MHz),
+-146.5 (10 MHz), -153.0 (sigma 1 ns), -136.3 dB (sigma 100 ns). L(f) follows the -157 dB line
+only above ~40 MHz; below, the 1/f^3 region of the common bias flicker.
 
 ## Open
-@OPEN@
+- **FoM**: -153.8 dB (sigma 1 ns), -144.3 dB from L(10 MHz), against <= -157. Mechanism: the
+  flicker (and white) noise of the mirror diodes MPD (pb) and MND/MPM (nb), common to the three
+  stages, unaveraged over the 48 starver units they drive. Next steps: larger-area mirror
+  devices with the same W/L in diode and starvers (L 0.3 -> 0.6 and W x2: 1/f PSD /4), or a
+  coarse bias (band code) heavily filtered and a separate, smaller fine-tune path for Vcont.
+- **KVCO spread** 62..277 MHz/V (window 130..250): the slow corners compress at the top bands.
+- **Loops not re-run** with this VCO: the nb pole (~10 MHz) and the lower KVCO at slow corners
+  change their dynamics; `make loops` is the next check (bands/Vcont come from vco_ci).
+- **Long form not run** (45 corners, 30-run MC): only the six corners above are measured.
+- Band 0 at ff/125/1.89 non-monotonic (above).
+- **div48 bottom case fails** in `tests/test_3_vco.tcl`: VCO at band 0, Vcont 0 V (below the
+  valid window), ss/125/1.71, started with `uic`: ratio 48.21, duty 0.60, f_in 560 MHz. The same
+  deck started from the operating point (uic removed, ad hoc copy in /tmp) gives ratio 47.9994,
+  duty 0.500, f_in 642 MHz, and the VCO alone there runs a regular 642 MHz (period 1557 ps).
+  Mechanism: at its lowest current the ring has a second, irregular mode that a uic start
+  (all other nodes at 0 V) falls into. A start-up hazard of the VCO at the bottom code, not of
+  the divider; not fixed here (the bench was left unchanged so the test shows it).
+- The Makefile target `vco-fault` still names XMPR2 on the flat netlist; the fault is now
+  `tclsh blocks/vco_csr3/bench.tcl fault` (Makefile is outside this helper's paths).
+- Schematic without the wiring estimate runs ~20 % fast: its coverage at ff/125 (bottom) is not
+  the design point; the extracted view is (layout helper's PEX, `-cwire 0`).
