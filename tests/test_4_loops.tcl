@@ -62,7 +62,7 @@ test "planted fault (a): MSSF switches widened tenfold fail loop_a's spur row wh
     set c [tightest loops_ci loop_a spur]
     set good [loop_rows loops_ci]
     assert {[lindex [dict get $good loop_a $c spur] 0] eq "PASS"} "unfaulted at $c: [dict get $good loop_a $c spur]"
-    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_sw -fault sw_x10 -floor 0 -override [list mssf [mssf_switch_x10]]]
+    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_sw -fault sw_x10 -floor 0 -locked 1 -override [list mssf [mssf_switch_x10]]]
     set bad [loop_rows fault_mssf_sw]
     puts -nonewline "(at $c: fault [dict get $bad loop_a+sw_x10 $c spur], design [dict get $good loop_a $c spur]) "
     assert {[lindex [dict get $bad loop_a+sw_x10 $c spur] 0] eq "FAIL"} "fault not caught at $c: [dict get $bad loop_a+sw_x10 $c spur]"
@@ -74,7 +74,7 @@ test "planted fault (a): MSSF switches widened tenfold fail loop_a's spur row wh
 test "planted fault (b): MSSF C2 cut to 0.1 pF fails loop_a's jitter row where it is tightest; the unfaulted loop passes it" {
     set c [tightest loops_ci loop_a jitter]
     set good [loop_rows loops_ci]
-    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_c2 -fault c2cut -floor 0 -override [list mssf [mssf_c2_cut]]]
+    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_c2 -fault c2cut -floor 0 -locked 1 -override [list mssf [mssf_c2_cut]]]
     set bad [loop_rows fault_mssf_c2]
     set g [dict get $good loop_a $c jitter]; set b [dict get $bad loop_a+c2cut $c jitter]
     puts -nonewline "(at $c: fault $b, design $g) "

@@ -23,7 +23,8 @@ namespace eval nsize {
     variable here [file dirname [file normalize [info script]]]
     variable fout 960e6
     variable rterm 1e3          ;# noiseless termination, << stage output resistance? no need: Z is measured
-    variable nt 20e-12          ;# trnoise sample interval (>= the 10 ps step; white to 1/(2 NT) = 25 GHz)
+    variable nt 50e-12          ;# trnoise sample interval: white to 1/(2 NT) = 10 GHz (a 20 ps NT in the 20 ps-step loop decks cut every step at the
+                                ;# sample breakpoints: 5x the run time; 50 ps: +6 %, benches/loops/steptime.tcl)
     variable fwhite {100e6 2e9} ;# top of the fitted band: 2 GHz (the ring's transitions, below the node pole)
     variable vconet ""           ;# VCO netlist sized ("" = blocks/vco_csr3/vco_csr3.spice; jitter bench -vco)
     variable ntag ""             ;# sub-folder of build/jitter/noise for a non-default VCO

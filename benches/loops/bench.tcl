@@ -177,7 +177,10 @@ proc loops::floor_job {corner tag {vnet ""}} {
         tstop 1.25e-6 wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]
 }
+# the schedule as loaded: every loops::main starts from it (a -locked or long run changes it)
+namespace eval loops { variable sched0 [list f0 $f0 tstep $tstep tsettle $tsettle nspur $nspur] }
 proc loops::main {argv} {
+    dict for {k v} $loops::sched0 { set loops::$k $v }
     set mode [lindex $argv 0]
     # -fault NAME: a planted-fault run; its rows are recorded under dut <loop>+NAME (never the design)
     set opt [dict merge [dict create -loops $loops::loops -corners "" -tag "" -vco "" -override {} -fault "" -seeds "" -floor 1] [lrange $argv 1 end]]
@@ -200,6 +203,12 @@ proc loops::main {argv} {
         default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" }
     }
     if {[dict get $opt -seeds] ne ""} { set seeds [dict get $opt -seeds] }
+    # -locked 1 (the planted-fault runs): no frequency step; the reference at 20 MHz from the start,
+    # Vcont preset at the 960 MHz value, the locked record after 0.6 us (spur, jitter, power only)
+    if {[dict exists $opt -locked] && [dict get $opt -locked]} {
+        set loops::f0 $loops::f1; set loops::tstep 0.0; set loops::tsettle 0.6e-6
+        set plan [lmap {l c d} $plan {list $l $c 0}]; set plan [concat {*}$plan]
+    }
     # -noise 0: every noise source off, rows kept out of build/results (a method check, not the design)
     if {[dict exists $opt -noise]} { set loops::noise [dict get $opt -noise] }
     # -tranopt/-tmax: the integration settings, for the step-size comparison (reports/ci_time.md)
