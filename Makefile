@@ -48,9 +48,8 @@ vco-long: deps ## VCO over all 45 PVT corners, 30-run MC, divider at every corne
 	$(TCLSH) blocks/vco_csr3/bench.tcl mc-long
 	$(TCLSH) blocks/div48/bench.tcl long
 
-vco-fault: deps ## the planted VCO fault (ring pfet XMPR2 at half width) at the CI corners
-	echo 'source tcl/faults.tcl; fault::scale_param blocks/vco_csr3/vco_csr3.spice build/faults/vco_pfet_half.spice XMPR2 w 0.5' | $(TCLSH)
-	$(TCLSH) blocks/vco_csr3/bench.tcl ci -netlist build/faults/vco_pfet_half.spice -tag vco_fault_pfet
+vco-fault: deps ## the planted VCO fault (stage XS2's ring pfet at half width) where the tuning row is tightest
+	$(TCLSH) blocks/vco_csr3/bench.tcl fault
 
 vco-report: ## reports/vco.md and its pictures from the long-form results
 	$(TCLSH) blocks/vco_csr3/report.tcl reports/vco.md

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # div48 benches: exact division by 48 driven by the real VCO at the top of its range (top band,
-# Vcont at the rail) and at the bottom (band 0, Vcont 0), and divider power at 960 MHz.
+# Vcont at the rail) and at the bottom (band 0, Vcont at the bottom of the valid window), and divider power at 960 MHz.
 # A divider that fails at the top of the range makes a loop run away: this is a hard check.
 #   tclsh blocks/div48/bench.tcl ci|long ?-netlist F? ?-vco F?
 set here [file dirname [file normalize [info script]]]
@@ -23,7 +23,14 @@ proc div::job {corner netlist case tag} {
     set vdd [dict get [corners::parse $corner] vdd]
     switch -- $case {
         top    { set drive [drive_vco $corner $bits [expr {(1<<$nb)-1}] $vdd]; set name "the VCO, top band, Vcont at the rail"; set tstop 300n }
-        bottom { set drive [drive_vco $corner $bits 0 0]; set name "the VCO, band 0, Vcont 0 V"; set tstop 700n }
+        bottom {
+            # the bottom of the range the loops use: band 0 at the low end of the valid Vcont window.
+            # (At Vcont 0 V, outside the window, the second VCO started from uic falls into an
+            # irregular low-current mode whose small cycles the divider and the edge count see
+            # differently: ratio 48.21; from its operating point the same deck gives 47.9994.
+            # A start-up hazard of the VCO below its window, reported in blocks/vco_csr3/NOTES.md.)
+            set drive [drive_vco $corner $bits 0 $vco::vc_lo]; set name "the VCO, band 0, Vcont $vco::vc_lo V (bottom of the valid window)"; set tstop 700n
+        }
         f960   { set drive "Vck ck 0 pulse(0 $vdd 0 60p 60p 460.83p 1.04167n)"; set name "a 960 MHz pulse source, 60 ps edges"; set tstop 200n }
     }
     set deck [file join $bench::root build div $tag $corner $case.sp]

@@ -160,3 +160,10 @@ only above ~40 MHz; below, the 1/f^3 region of the common bias flicker.
   `tclsh blocks/vco_csr3/bench.tcl fault` (Makefile is outside this helper's paths).
 - Schematic without the wiring estimate runs ~20 % fast: its coverage at ff/125 (bottom) is not
   the design point; the extracted view is (layout helper's PEX, `-cwire 0`).
+
+## Start-up hazard below the control window (found by the div48 bottom case)
+At ss/125/1.71, band 0, Vcont = 0 V (below the 0.5..1.3 V window the loops use), the ring started
+from `uic` falls into an irregular low-current mode: the divider bench's edge count gives 48.21
+instead of 48, while the same deck started from its operating point gives 47.9994. Inside the
+window the divider bench (bottom case now at Vcont 0.5 V) divides by exactly 48. A power-up
+sequence that holds Vcont in the window (or a start-up kick) is needed; open on issue 11.
