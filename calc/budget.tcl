@@ -101,6 +101,15 @@ proc budget::tie_of {cmd f0 trec} {
     set v [integrate [list apply {{cmd trec f} { expr {[{*}$cmd $f]*[budget::win_ls $f $trec]} }} $cmd $trec] $fmin $fmax]
     expr {sqrt($v)/(2*$pi*$f0)}
 }
+# Statistical spread of ONE record's TIE estimate: the mean square of a Gaussian process over a record
+# T has Var = (1/T) int S_x^2 df (one-sided S_x, T >> correlation time), so the relative standard
+# deviation of TIE^2 is sqrt(int S_x^2 / T)/int S_x and that of the TIE half of it. cmd: S_phi,out(f).
+proc budget::tie_spread {cmd trec} {
+    variable fmin; variable fmax
+    set m1 [integrate [list apply {{cmd trec f} { expr {[{*}$cmd $f]*[budget::win_ls $f $trec]} }} $cmd $trec] $fmin $fmax]
+    set m2 [integrate [list apply {{cmd trec f} { expr {([{*}$cmd $f]*[budget::win_ls $f $trec])**2} }} $cmd $trec] $fmin $fmax]
+    expr {0.5*sqrt($m2/$trec)/$m1}
+}
 # ---------------------------------------------------------------- loops as sized
 # dict A|B|C -> G (command prefix), kvco, and the noise terms' parameters
 proc budget::loops {{in ""}} {
@@ -147,6 +156,32 @@ proc budget::terms {lp rival vco f0 trec} {
     set s 0.0; dict for {k v} $t { set s [expr {$s+$v*$v}] }
     dict set t total [expr {sqrt($s)}]
     return $t
+}
+# Loop A as built (a sensitivity beside the sized loop): KPD = the slope of the detector's measured
+# Vcont(phase) (benches/phase/pd.tcl, build/phase/pd) at the locked Vcont, KVCO of the lock band from
+# the VCO alone (budget_runs.tcl kvco). Returns "" when either measurement is missing.
+proc budget::asbuilt_A {lp vc_lock k} {
+    variable pi; variable root; variable data
+    set pf [file join $root build phase pd results_tt_27_1.80.tcl]
+    set kf [file join $data budget kvco.tcl]
+    if {![file exists $pf] || ![file exists $kf]} { return "" }
+    set pd {}; source $pf
+    set kvco {}; source $kf
+    if {![dict exists $kvco $k]} { return "" }
+    set pts {}
+    foreach r $pd { if {[dict get $r variant] eq "tg"} { lappend pts [list [dict get $r vcont] [expr {[dict get $r dphi]*$pi/180}]] } }
+    set pts [lsort -real -index 0 $pts]
+    set kpd ""
+    for {set i 0} {$i < [llength $pts]-1} {incr i} {
+        lassign [lindex $pts $i] v0 p0; lassign [lindex $pts $i+1] v1 p1
+        if {$v0 <= $vc_lock && $v1 >= $vc_lock} { set kpd [expr {($v1-$v0)/($p1-$p0)}] }
+    }
+    if {$kpd eq ""} { return "" }
+    set kv [dict get $kvco $k kvco]
+    set d [dict get $lp A]
+    set G [list pll::_Gs [expr {$kpd*2*$pi*$kv}] 48 [dict get $d c1] [dict get $d c2] 20e6 [pll::_tau_eq [dict get $d tau] 20e6]]
+    set f [pll::loop_eval $G [list pll::_Ps [expr {$kpd*2*$pi*$kv}] 48 [dict get $d c1] [dict get $d c2] 20e6 [pll::_tau_eq [dict get $d tau] 20e6]] {f_bw f_nvco}]
+    dict merge $d [dict create G $G kpd $kpd kvco $kv f_nvco [dict get $f f_nvco] f_bw [dict get $f f_bw]]
 }
 # ---------------------------------------------------------------- measured data (budget runs)
 proc budget::read_meas {f} {
@@ -224,12 +259,6 @@ proc budget::report {out} {
             [dict get $m sig_1ns] [dict get $m acc_exp] $a [dict get $v a_acc] $b [expr {$b/$a/1e6}] \
             [expr {10*log10([svco $a $b 1e6]/2)}] [expr {10*log10([svco $a $b 10e6]/2)}] [dict get $v fit misfit_db] [dict get $m tie_ps]]
     }
-    # self-check of the budget's arithmetic on the free run: its TIE over 8 us from the fitted model
-    set v1 [dict get $vco 1]
-    set tfree [tie_of [list apply {{a b f} { budget::svco $a $b $f }} [dict get $v1 fit a] [dict get $v1 fit b]] [dict get $v1 f0] 8e-6]
-    puts $o [format "\nSelf-check: the same integral without a loop (W of an 8 us record) predicts %.1f ps for the free VCO's TIE; measured %.1f ps." \
-                 [expr {$tfree*1e12}] [dict get $v1 meas tie_ps]]
-    puts $o "(The free TIE over 8 us is dominated by the lowest offsets, below the fitted band: a check of order of magnitude only.)\n"
     puts $o "## Loops as sized (calc/sizing_lib.tcl, reports/sizing.md)\n"
     puts $o "| rival | KVCO MHz/V | KPD V/rad (A, B) / ICP uA (C) | f_bw MHz | f_n,VCO MHz | PM deg | kT/C S_v V^2/Hz (A, B) / CP S_i A^2/Hz (C) |"
     puts $o "|---|---|---|---|---|---|---|"
@@ -245,8 +274,8 @@ proc budget::report {out} {
     puts $o "Terms are rms TIE in ps; total = root sum of squares. Simulated: trnoise on the VCO's ring nodes only (the other"
     puts $o "blocks are noiseless in a transient), so kT/C, CP and R1 are printed but only the VCO term is simulated;"
     puts $o "\"noise off\" is the same loop with every noise source off (the deterministic part: ripple, divider, time step).\n"
-    puts $o "| loop | VCO | VCO term | kT/C | CP | R1 | predicted total | predicted, VCO term only | simulated TIE | noise off | sim / pred (VCO term ⊕ noise off) | within 30 % |"
-    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts $o "| loop | VCO | VCO term | of it white FM only | kT/C | CP | R1 | predicted total | one-record spread (1 sigma) | simulated TIE | noise off (simulated) | predicted VCO term ⊕ noise off | sim / that | within 30 % |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     variable table {}
     foreach {r k case loop} $rows {
         if {![dict exists $vco $k]} continue
@@ -257,18 +286,97 @@ proc budget::report {out} {
         set q [windows ${case}_q $loop [list $win_main]]
         set qv [expr {[dict size $q] ? [dict get [lindex [dict values $q] 0] ls] : ""}]
         set pv [expr {[dict get $t vco]*1e12}]
+        set G [dict get $lp $r G]
+        set vcmd [list apply {{G a b f} { expr {[budget::svco $a $b $f]*[budget::hp2 $G $f]} }} $G [dict get $v fit a] [dict get $v fit b]]
+        set pw [expr {[tie_of [list apply {{G a f} { expr {[budget::svco $a 0.0 $f]*[budget::hp2 $G $f]} }} $G [dict get $v fit a]] [dict get $v f0] $trec_main]*1e12}]
+        set spread [tie_spread $vcmd $trec_main]
         set pq [expr {$qv eq "" ? $pv : sqrt($pv*$pv + $qv*$qv)}]
         set ratio [expr {$sim eq "" ? "" : $sim/$pq}]
-        dict set table $r|$k [dict create terms $t sim $sim quiet $qv pred_vq $pq ratio $ratio]
-        puts $o [format "| %s | K = %d | %.2f | %s | %s | %s | %.2f | %.2f | %s | %s | %s | %s |" $loop $k $pv \
+        dict set table $r|$k [dict create terms $t sim $sim quiet $qv pred_vq $pq ratio $ratio spread $spread white $pw]
+        puts $o [format "| %s | K = %d | %.2f | %.2f | %s | %s | %s | %.2f | +-%.0f %% | %s | %s | %.2f | %s | %s |" $loop $k $pv $pw \
             [expr {[dict exists $t ktc] ? [fmt [expr {[dict get $t ktc]*1e12}]] : "-"}] \
             [expr {[dict exists $t cp] ? [fmt [expr {[dict get $t cp]*1e12}]] : "-"}] \
             [expr {[dict exists $t r1] ? [fmt [expr {[dict get $t r1]*1e12}]] : "-"}] \
-            [expr {[dict get $t total]*1e12}] $pv [fmt $sim] [fmt $qv] [fmt $ratio] \
+            [expr {[dict get $t total]*1e12}] [expr {100*$spread}] [fmt $sim] [fmt $qv] $pq [fmt $ratio] \
             [expr {$ratio eq "" ? "-" : (abs($ratio-1) <= 0.3 ? "yes" : "**no**")}]]
     }
+    # --- loop A as built (measured KPD and KVCO)
+    set vlock [lock_vcont a_k1 loop_a]
+    set ab {}
+    foreach k {1 4} {
+        if {![dict exists $vco $k] || $vlock eq ""} continue
+        set d [asbuilt_A $lp $vlock $k]
+        if {$d eq ""} continue
+        set v [dict get $vco $k]
+        set t [terms $d A [list [dict get $v fit a] [dict get $v fit b]] [dict get $v f0] $trec_main]
+        dict set ab $k [dict create d $d t $t]
+    }
+    if {[dict size $ab]} {
+        puts $o "\nLoop A as built (a sensitivity, not the sized loop): KPD = slope of the detector's measured Vcont(phase)"
+        puts $o [format "(benches/phase/pd.tcl, design's XOR + nonoverlap + MSSF) at the locked Vcont %.3f V, KVCO of the lock band measured on" $vlock]
+        puts $o "the VCO alone (budget_runs.tcl kvco); the same filter model otherwise.\n"
+        puts $o "| loop | VCO | KPD V/rad | KVCO MHz/V | f_bw MHz | f_n,VCO MHz | VCO term | kT/C | predicted total | simulated TIE | noise off | sim / (VCO term ⊕ noise off) |"
+        puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        dict for {k x} $ab {
+            set d [dict get $x d]; set t [dict get $x t]; set row [dict get $table A|$k]
+            set pv [expr {[dict get $t vco]*1e12}]; set qv [dict get $row quiet]
+            set pq [expr {$qv eq "" ? $pv : sqrt($pv*$pv+$qv*$qv)}]
+            set sim [dict get $row sim]
+            dict set table AB|$k [dict create pred $pv pred_vq $pq]
+            puts $o [format "| loop_a as built | K = %d | %.3f | %.0f | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %s | %s |" $k [dict get $d kpd] [expr {[dict get $d kvco]/1e6}] \
+                [expr {[dict get $d f_bw]/1e6}] [expr {[dict get $d f_nvco]/1e6}] $pv [expr {[dict get $t ktc]*1e12}] [expr {[dict get $t total]*1e12}] \
+                [fmt $sim] [fmt $qv] [expr {$sim eq "" ? "-" : [format %.2f [expr {$sim/$pq}]]}]]
+        }
+    }
+    # --- the K scaling
+    puts $o "\n## Widening the ring K times: free VCO against the locked loop\n"
+    puts $o "| K | free sigma(1 ns) ps | free white FM A | free flicker FM B | predicted loop_a TIE (sized) | simulated loop_a TIE | noise off | noise part of the simulated TIE, sqrt(sim^2 - off^2) |"
+    puts $o "|---|---|---|---|---|---|---|---|"
+    set ks {}
+    foreach k {1 4} {
+        if {![dict exists $vco $k] || ![dict exists $table A|$k]} continue
+        set v [dict get $vco $k]; set row [dict get $table A|$k]
+        set sim [dict get $row sim]; set q [dict get $row quiet]
+        set np [expr {$sim ne "" && $q ne "" && $sim > $q ? sqrt($sim*$sim-$q*$q) : ""}]
+        dict set ks $k [dict create sig [dict get $v meas sig_1ns] a [dict get $v fit a] b [dict get $v fit b] pred [expr {[dict get $row terms vco]*1e12}] sim $sim q $q np $np]
+        puts $o [format "| %d | %.3f | %.4g | %.4g | %.2f | %s | %s | %s |" $k [dict get $v meas sig_1ns] [dict get $v fit a] [dict get $v fit b] \
+            [expr {[dict get $row terms vco]*1e12}] [fmt $sim] [fmt $q] [fmt $np]]
+    }
+    if {[dict exists $ks 1] && [dict exists $ks 4]} {
+        set l4 [expr {log(4.0)}]
+        proc ::budget::xp {a b l} { expr {($a eq "" || $b eq "") ? "-" : [format %+.2f [expr {log($b/$a)/$l}]]} }
+        set k1 [dict get $ks 1]; set k4 [dict get $ks 4]
+        puts $o "\nExponents n of X ~ K^n between K = 1 and K = 4:"
+        puts $o "| quantity | n |"
+        puts $o "|---|---|"
+        foreach {lab key} {"free sigma(1 ns)" sig "free white FM density A (n/2 shown: as a TIE)" a "free flicker FM density B (n/2)" b "predicted loop TIE (sized loop, measured VCO)" pred "simulated loop TIE" sim "noise off" q "noise part of the simulated TIE" np} {
+            set x [xp [dict get $k1 $key] [dict get $k4 $key] $l4]
+            if {$key in {a b} && $x ne "-"} { set x [format %+.2f [expr {$x/2.0}]] }
+            puts $o "| $lab | $x |"
+        }
+    }
+    # --- the study's estimator and windows
+    puts $o "\n## The record and the estimator (TIE series of the same runs, benches/phase/tie_windows.py)\n"
+    puts $o "ls: least-squares ideal clock (this bench); ends: ideal clock through the first and last edge, mean removed (the"
+    puts $o "estimator of the K^-0.24 study); quad: a quadratic removed as well (slow settling). Windows in us from the record start (0.2 us).\n"
+    puts $o "| run | window | edges | ls ps | ends ps | quad ps |"
+    puts $o "|---|---|---|---|---|---|"
+    foreach {case loop} {a_k1 loop_a a_k4 loop_a a_k1_q loop_a a_k4_q loop_a} {
+        set w [windows $case $loop {0,1.4 0.2,0.6 0.4,1.4 1.0,1.4}]
+        dict for {win d} $w { puts $o [format "| %s | %s | %s | %.2f | %.2f | %.2f |" $case $win [dict get $d n] [dict get $d ls] [dict get $d ends] [dict get $d quad]] }
+    }
+    variable mechanism
+    if {[info exists mechanism]} { puts $o "\n$mechanism" }
     close $o
     puts "wrote $out"
+}
+# Vcont of a locked run: mean of the bench's Vcont trace over the compared window
+proc budget::lock_vcont {case loop} {
+    set f [file join [loop_dir $case $loop] trace.txt]
+    if {![file exists $f]} { return "" }
+    set s 0.0; set n 0
+    foreach p [read_cols $f] { lassign $p t v; if {$t >= 0.6 && $t <= 1.6} { set s [expr {$s+$v}]; incr n } }
+    expr {$n ? $s/$n : ""}
 }
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     budget::report [expr {[llength $argv] ? [lindex $argv 0] : [file join $budget::root reports jitter_budget.md]}]

@@ -5,6 +5,8 @@
 # build/budget/tree (git archive of that commit); its own build/ holds every run.
 #   tclsh benches/phase/budget_runs.tcl setup        copy + VCO tuning at tt + the K-wide ring
 #   tclsh benches/phase/budget_runs.tcl free         free-running VCO, K = 1 and K = 4, 8 us record
+#   tclsh benches/phase/budget_runs.tcl free0        the same with every noise source off, 4 us record
+#   tclsh benches/phase/budget_runs.tcl kvco         KVCO of the lock band at K = 1 and K = 4
 #   tclsh benches/phase/budget_runs.tcl loops ?names? locked loops (names of budget::cases, default all)
 # Loop runs use the loop bench's own job (benches/loops/bench.tcl loops::job, trnoise sizing from
 # .noise, gear-2 20 ps), with a schedule of our own: the reference at 20 MHz throughout (no step,
@@ -19,7 +21,7 @@ namespace eval budget {
     variable repo [file normalize [file join $::budget_here .. ..]]
     variable tree [file join $repo build budget tree]
     variable corner tt_27_1.80
-    # name -> loop, K, noise on, flicker on
+    # name -> loop, K, noise on, flicker on (_q: every noise source off; _w: the 1/f part off, white only)
     variable cases {
         a_k1    {loop_a 1 1 1}
         a_k4    {loop_a 4 1 1}
@@ -27,6 +29,8 @@ namespace eval budget {
         c_k1    {loop_c 1 1 1}
         b_k1    {loop_b 1 1 1}
         a_k4_q  {loop_a 4 0 1}
+        a_k1_w  {loop_a 1 1 0}
+        a_k4_w  {loop_a 4 1 0}
     }
 }
 proc budget::setup {} {
@@ -83,12 +87,48 @@ proc budget::free {} {
     }
     set f [open [file join $tree build budget free.tcl] w]; puts $f [list set free $out]; close $f
 }
+# the same free-running VCO with every noise source off (trnoise amplitudes 0): what the L(f) and
+# sigma(tau) hold that is not noise (start-up settling, the integration's own error)
+proc budget::free0 {} {
+    variable corner; variable tree
+    set jobs {}
+    foreach k {1 4} {
+        lassign [sizing $k] sz fc
+        dict set sz na 0.0; set jit::flicker 0
+        set jit::trec 4.0e-6
+        lappend jobs [jit::free_job $corner $sz $fc budget_free0_k$k]
+    }
+    set res [bench::run $jobs -jobs [jobs]]
+    foreach j $jobs k {1 4} {
+        set r [dict get $res [dict get $j name]]
+        puts "free, noise off, K=$k: [dict get $r status] [dict get $r values] [dict get $r cause]"
+    }
+}
+# KVCO of the 960 MHz band at K = 1 and K = 4 (the VCO alone, 100 ns per point, tb_tuning)
+proc budget::kvco {} {
+    variable corner; variable tree
+    lassign [loops::band_for $corner] band vc0
+    set vcs [list [format %.3f [expr {$vc0-0.1}]] [format %.3f $vc0] [format %.3f [expr {$vc0+0.1}]]]
+    set out {}
+    foreach k {1 4} {
+        set j [loops::tune_job $corner [list $band] $vcs budget_kvco_k$k [expr {$k == 1 ? "" : [vconet $k]}]]
+        set r [dict get [bench::run [list $j] -jobs 1] [dict get $j name]]
+        set f [open [file rootname [dict get $j deck]].meas]; set fk {}
+        foreach l [split [read $f] \n] { if {[llength $l] == 4} { dict set fk [lindex $l 2] [lindex $l 3] } }
+        close $f
+        set kv [expr {([dict get $fk [lindex $vcs 2]]-[dict get $fk [lindex $vcs 0]])/0.2}]
+        puts [format "K=%d band %d: f(%s) %s  KVCO %.1f MHz/V" $k $band $vcs [dict values $fk] [expr {$kv/1e6}]]
+        dict set out $k [dict create band $band f $fk kvco $kv]
+    }
+    set f [open [file join $tree build budget kvco.tcl] w]; puts $f [list set kvco $out]; close $f
+}
 proc budget::jobs {} { expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2} }
 proc budget::loops {names} {
     variable cases; variable corner; variable tree
     if {$names eq ""} { set names [dict keys $cases] }
     set loops::f0 20e6; set loops::f1 20e6
     set loops::tstep 0.0; set loops::tsettle 0.2e-6; set loops::nspur 28
+    set ::env(KEEP_WAVES) 1     ;# read when the deck is written: the waveform stays for re-analysis
     set jobs {}
     foreach n $names {
         lassign [dict get $cases $n] loop k noise flick
@@ -98,7 +138,6 @@ proc budget::loops {names} {
         dict set j keys {tie_ps fout_mhz}; dict set j case $n
         lappend jobs $j
     }
-    set ::env(KEEP_WAVES) 1
     set res [bench::run $jobs -jobs [jobs] -timeout 7200]
     foreach j $jobs {
         set r [dict get $res [dict get $j name]]
@@ -110,7 +149,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     switch -- $mode {
         setup { budget::setup }
         free  { budget::load; budget::free }
+        free0 { budget::load; budget::free0 }
+        kvco  { budget::load; budget::kvco }
         loops { budget::load; budget::loops [lrange $argv 1 end] }
-        default { puts stderr "usage: budget_runs.tcl setup|free|loops ?names?"; exit 2 }
+        default { puts stderr "usage: budget_runs.tcl setup|free|free0|kvco|loops ?names?"; exit 2 }
     }
 }

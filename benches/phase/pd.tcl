@@ -69,7 +69,18 @@ proc pd::main {argv} {
                   [dict get $v tau_upv_ns] [dict get $v tau_dn0_ns] [dict get $v xo_peak] [dict get $v xo_lo] [dict get $v win_ns] [dict get $v tail_ns] $v2]
         lappend rows [dict merge $v [dict create variant [dict get $j variant] dt [dict get $j dt] eq34 $pred tau_imp $timp v1_two $v2]]
     }
+    # merge with earlier runs (a point run again replaces its old row)
     file mkdir [file join $bench::root build phase pd]
-    set f [open [file join $bench::root build phase pd results_$c.tcl] w]; puts $f [list set pd $rows]; close $f
+    set rf [file join $bench::root build phase pd results_$c.tcl]
+    set all {}
+    if {[file exists $rf]} {
+        set pd {}; source $rf
+        foreach o $pd {
+            set same 0
+            foreach r $rows { if {[dict get $r variant] eq [dict get $o variant] && abs([dict get $r dt]-[dict get $o dt]) < 1e-12} { set same 1 } }
+            if {!$same} { lappend all $o }
+        }
+    }
+    set f [open $rf w]; puts $f [list set pd [concat $all $rows]]; close $f
 }
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} { pd::main $argv }
