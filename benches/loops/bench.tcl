@@ -30,7 +30,10 @@ namespace eval loops {
     # -71 dBc floor, trapezoidal at 20 ps stops with "timestep too small" near 95 ns in every loop deck,
     # gear with a 50 ps maximum step puts the floor at -52 dBc and 6.8 ps of TIE on a noiseless loop.
     variable noise 1                   ;# 0: every noise source off (method checks only)
-    variable tranopt ".option method=gear"
+    # rshunt: 1 Tohm from every node to ground (1.8 pA at the rail); without it gear at 20 ps stopped
+    # with "timestep too small" at a reference edge in loop_b at ss/125/1.71 ("trouble with node
+    # vb_b0#branch", a band-bit source with ~0 current); with it the same deck runs through.
+    variable tranopt ".option method=gear rshunt=1e12"
     variable tran_step 20p
     variable tran_max 20p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
