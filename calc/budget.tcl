@@ -158,30 +158,45 @@ proc budget::terms {lp rival vco f0 trec} {
     return $t
 }
 # Loop A as built (a sensitivity beside the sized loop): KPD = the slope of the detector's measured
-# Vcont(phase) (benches/phase/pd.tcl, build/phase/pd) at the locked Vcont, KVCO of the lock band from
-# the VCO alone (budget_runs.tcl kvco). Returns "" when either measurement is missing.
+# Vcont(phase) (benches/phase/pd.tcl, build/phase/pd) at the locked Vcont, KVCO = the slope of the lock
+# band's measured tuning curve (the frozen copy's VCO bench, build/vco/vco_ci) at that Vcont; KVCO of the
+# K-wide ring measured equal (budget_runs.tcl kvco). Returns "" when a measurement is missing.
 proc budget::asbuilt_A {lp vc_lock k} {
     variable pi; variable root; variable data
     set pf [file join $root build phase pd results_tt_27_1.80.tcl]
-    set kf [file join $data budget kvco.tcl]
-    if {![file exists $pf] || ![file exists $kf]} { return "" }
+    set sf [file join $data vco vco_ci summary.tcl]
+    if {![file exists $pf] || ![file exists $sf]} { return "" }
     set pd {}; source $pf
-    set kvco {}; source $kf
-    if {![dict exists $kvco $k]} { return "" }
+    set summary {}; source $sf
     set pts {}
     foreach r $pd { if {[dict get $r variant] eq "tg"} { lappend pts [list [dict get $r vcont] [expr {[dict get $r dphi]*$pi/180}]] } }
-    set pts [lsort -real -index 0 $pts]
-    set kpd ""
-    for {set i 0} {$i < [llength $pts]-1} {incr i} {
-        lassign [lindex $pts $i] v0 p0; lassign [lindex $pts $i+1] v1 p1
-        if {$v0 <= $vc_lock && $v1 >= $vc_lock} { set kpd [expr {($v1-$v0)/($p1-$p0)}] }
+    set kpd [slope_at [lsort -real -index 0 $pts] $vc_lock]
+    if {$kpd ne ""} { set kpd [expr {1.0/$kpd}] }
+    # the lock band: the one whose curve holds 960 MHz nearest mid-range (as loops::band_for)
+    set best ""; set bd 1e9
+    dict for {b c} [dict get $summary tt_27_1.80 curves] {
+        set cc [lmap p $c {lrange $p 0 1}]
+        for {set i 0} {$i < [llength $cc]-1} {incr i} {
+            lassign [lindex $cc $i] v0 f0; lassign [lindex $cc $i+1] v1 f1
+            if {($f0-960e6)*($f1-960e6) <= 0} { set v [expr {$v0+(960e6-$f0)*($v1-$v0)/($f1-$f0)}]; if {abs($v-0.9) < $bd} { set bd [expr {abs($v-0.9)}]; set best $cc } }
+        }
     }
-    if {$kpd eq ""} { return "" }
-    set kv [dict get $kvco $k kvco]
+    if {$kpd eq "" || $best eq ""} { return "" }
+    set kv [expr {1.0/[slope_at [lmap p $best {list [lindex $p 1] [lindex $p 0]}] 960e6]}]
     set d [dict get $lp A]
-    set G [list pll::_Gs [expr {$kpd*2*$pi*$kv}] 48 [dict get $d c1] [dict get $d c2] 20e6 [pll::_tau_eq [dict get $d tau] 20e6]]
-    set f [pll::loop_eval $G [list pll::_Ps [expr {$kpd*2*$pi*$kv}] 48 [dict get $d c1] [dict get $d c2] 20e6 [pll::_tau_eq [dict get $d tau] 20e6]] {f_bw f_nvco}]
+    set teq [pll::_tau_eq [dict get $d tau] 20e6]
+    set K [expr {$kpd*2*$pi*$kv}]
+    set G [list pll::_Gs $K 48 [dict get $d c1] [dict get $d c2] 20e6 $teq]
+    set f [pll::loop_eval $G [list pll::_Ps $K 48 [dict get $d c1] [dict get $d c2] 20e6 $teq] {f_bw f_nvco}]
     dict merge $d [dict create G $G kpd $kpd kvco $kv f_nvco [dict get $f f_nvco] f_bw [dict get $f f_bw]]
+}
+# dy/dx of a sorted point list {x y} at x (the segment that holds x)
+proc budget::slope_at {pts x} {
+    for {set i 0} {$i < [llength $pts]-1} {incr i} {
+        lassign [lindex $pts $i] x0 y0; lassign [lindex $pts $i+1] x1 y1
+        if {$x0 <= $x && $x1 >= $x && $x1 != $x0} { return [expr {($y1-$y0)/($x1-$x0)}] }
+    }
+    return ""
 }
 # ---------------------------------------------------------------- measured data (budget runs)
 proc budget::read_meas {f} {
@@ -313,8 +328,8 @@ proc budget::report {out} {
     }
     if {[dict size $ab]} {
         puts $o "\nLoop A as built (a sensitivity, not the sized loop): KPD = slope of the detector's measured Vcont(phase)"
-        puts $o [format "(benches/phase/pd.tcl, design's XOR + nonoverlap + MSSF) at the locked Vcont %.3f V, KVCO of the lock band measured on" $vlock]
-        puts $o "the VCO alone (budget_runs.tcl kvco); the same filter model otherwise.\n"
+        puts $o [format "(benches/phase/pd.tcl, design's XOR + nonoverlap + MSSF) at the locked Vcont %.3f V, KVCO the slope of the lock band's measured tuning curve" $vlock]
+        puts $o "(the VCO bench of the frozen copy) at 960 MHz; the same filter model otherwise. The K-wide ring's KVCO is the same (budget_runs.tcl kvco: 186.1 and 186.0 MHz/V at 1.06..1.26 V).\n"
         puts $o "| loop | VCO | KPD V/rad | KVCO MHz/V | f_bw MHz | f_n,VCO MHz | VCO term | kT/C | predicted total | simulated TIE | noise off | sim / (VCO term ⊕ noise off) |"
         puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
         dict for {k x} $ab {
