@@ -289,8 +289,10 @@ proc budget::report {out} {
     puts $o "Terms are rms TIE in ps; total = root sum of squares. Simulated: trnoise on the VCO's ring nodes only (the other"
     puts $o "blocks are noiseless in a transient), so kT/C, CP and R1 are printed but only the VCO term is simulated;"
     puts $o "\"noise off\" is the same loop with every noise source off (the deterministic part: ripple, divider, time step).\n"
-    puts $o "| loop | VCO | VCO term | of it white FM only | kT/C | CP | R1 | predicted total | one-record spread (1 sigma) | simulated TIE | noise off (simulated) | predicted VCO term ⊕ noise off | sim / that | within 30 % |"
-    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts $o "\"periodic\" is the part of the simulated TIE that repeats every reference period (the mean TIE of each of the 48"
+    puts $o "edge positions: reference ripple on Vcont, divider pattern); \"rest\" is what is left, the part the noise budget predicts.\n"
+    puts $o "| loop | VCO | VCO term | of it white FM only | kT/C | CP | R1 | predicted total | one-record spread (1 sigma) | simulated TIE | of it periodic at fREF | rest | noise off (simulated) | rest / predicted total | within 30 % |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     variable table {}
     foreach {r k case loop} $rows {
         if {![dict exists $vco $k]} continue
@@ -298,6 +300,8 @@ proc budget::report {out} {
         set t [terms [dict get $lp $r] $r [list [dict get $v fit a] [dict get $v fit b]] [dict get $v f0] $trec_main]
         set w [windows $case $loop [list $win_main]]
         set sim [expr {[dict size $w] ? [dict get [lindex [dict values $w] 0] ls] : ""}]
+        set per [expr {[dict size $w] ? [dict get [lindex [dict values $w] 0] per] : ""}]
+        set aper [expr {[dict size $w] ? [dict get [lindex [dict values $w] 0] aper] : ""}]
         set q [windows ${case}_q $loop [list $win_main]]
         set qv [expr {[dict size $q] ? [dict get [lindex [dict values $q] 0] ls] : ""}]
         set pv [expr {[dict get $t vco]*1e12}]
@@ -306,13 +310,13 @@ proc budget::report {out} {
         set pw [expr {[tie_of [list apply {{G a f} { expr {[budget::svco $a 0.0 $f]*[budget::hp2 $G $f]} }} $G [dict get $v fit a]] [dict get $v f0] $trec_main]*1e12}]
         set spread [tie_spread $vcmd $trec_main]
         set pq [expr {$qv eq "" ? $pv : sqrt($pv*$pv + $qv*$qv)}]
-        set ratio [expr {$sim eq "" ? "" : $sim/$pq}]
-        dict set table $r|$k [dict create terms $t sim $sim quiet $qv pred_vq $pq ratio $ratio spread $spread white $pw]
-        puts $o [format "| %s | K = %d | %.2f | %.2f | %s | %s | %s | %.2f | +-%.0f %% | %s | %s | %.2f | %s | %s |" $loop $k $pv $pw \
+        set ratio [expr {$aper eq "" ? "" : $aper/([dict get $t total]*1e12)}]
+        dict set table $r|$k [dict create terms $t sim $sim quiet $qv pred_vq $pq ratio $ratio spread $spread white $pw per $per aper $aper]
+        puts $o [format "| %s | K = %d | %.2f | %.2f | %s | %s | %s | %.2f | +-%.0f %% | %s | %s | %s | %s | %s | %s |" $loop $k $pv $pw \
             [expr {[dict exists $t ktc] ? [fmt [expr {[dict get $t ktc]*1e12}]] : "-"}] \
             [expr {[dict exists $t cp] ? [fmt [expr {[dict get $t cp]*1e12}]] : "-"}] \
             [expr {[dict exists $t r1] ? [fmt [expr {[dict get $t r1]*1e12}]] : "-"}] \
-            [expr {[dict get $t total]*1e12}] [expr {100*$spread}] [fmt $sim] [fmt $qv] $pq [fmt $ratio] \
+            [expr {[dict get $t total]*1e12}] [expr {100*$spread}] [fmt $sim] [fmt $per] [fmt $aper] [fmt $qv] [fmt $ratio] \
             [expr {$ratio eq "" ? "-" : (abs($ratio-1) <= 0.3 ? "yes" : "**no**")}]]
     }
     # --- loop A as built (measured KPD and KVCO)
@@ -329,7 +333,14 @@ proc budget::report {out} {
     if {[dict size $ab]} {
         puts $o "\nLoop A as built (a sensitivity, not the sized loop): KPD = slope of the detector's measured Vcont(phase)"
         puts $o [format "(benches/phase/pd.tcl, design's XOR + nonoverlap + MSSF) at the locked Vcont %.3f V, KVCO the slope of the lock band's measured tuning curve" $vlock]
-        puts $o "(the VCO bench of the frozen copy) at 960 MHz; the same filter model otherwise. The K-wide ring's KVCO is the same (budget_runs.tcl kvco: 186.1 and 186.0 MHz/V at 1.06..1.26 V).\n"
+        puts $o "(the VCO bench of the frozen copy) at 960 MHz; the same filter model otherwise."
+        set kf [file join $::budget::data budget kvco.tcl]
+        if {[file exists $kf]} {
+            set kvco {}; source $kf
+            puts $o [format "The K-wide ring's KVCO is the K = 1 ring's (budget_runs.tcl kvco, band %d, Vcont %s V): %.1f and %.1f MHz/V." \
+                [dict get $kvco 1 band] [join [dict keys [dict get $kvco 1 f]] ..] [expr {[dict get $kvco 1 kvco]/1e6}] [expr {[dict get $kvco 4 kvco]/1e6}]]
+        }
+        puts $o ""
         puts $o "| loop | VCO | KPD V/rad | KVCO MHz/V | f_bw MHz | f_n,VCO MHz | VCO term | kT/C | predicted total | simulated TIE | noise off | sim / (VCO term ⊕ noise off) |"
         puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
         dict for {k x} $ab {
@@ -337,7 +348,7 @@ proc budget::report {out} {
             set pv [expr {[dict get $t vco]*1e12}]; set qv [dict get $row quiet]
             set pq [expr {$qv eq "" ? $pv : sqrt($pv*$pv+$qv*$qv)}]
             set sim [dict get $row sim]
-            dict set table AB|$k [dict create pred $pv pred_vq $pq]
+            dict set table AB|$k [dict create pred $pv pred_vq $pq f_nvco [dict get $d f_nvco]]
             puts $o [format "| loop_a as built | K = %d | %.3f | %.0f | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %s | %s |" $k [dict get $d kpd] [expr {[dict get $d kvco]/1e6}] \
                 [expr {[dict get $d f_bw]/1e6}] [expr {[dict get $d f_nvco]/1e6}] $pv [expr {[dict get $t ktc]*1e12}] [expr {[dict get $t total]*1e12}] \
                 [fmt $sim] [fmt $qv] [expr {$sim eq "" ? "-" : [format %.2f [expr {$sim/$pq}]]}]]
@@ -380,10 +391,83 @@ proc budget::report {out} {
         set w [windows $case $loop {0,1.4 0.2,0.6 0.4,1.4 1.0,1.4}]
         dict for {win d} $w { puts $o [format "| %s | %s | %s | %.2f | %.2f | %.2f |" $case $win [dict get $d n] [dict get $d ls] [dict get $d ends] [dict get $d quad]] }
     }
-    variable mechanism
-    if {[info exists mechanism]} { puts $o "\n$mechanism" }
+    puts $o "\n[mechanism $vco $table $ks]"
     close $o
     puts "wrote $out"
+}
+# band-averaged L(f) (dB of the mean linear density) of a free run between lo and hi
+proc budget::band_db {k lo hi} {
+    set s 0.0; set n 0
+    foreach p [read_cols [file join [free_dir $k] pn.txt]] { lassign $p f l; if {$f >= $lo && $f < $hi} { set s [expr {$s + pow(10, $l/10.0)}]; incr n } }
+    expr {$n ? 10*log10($s/$n) : ""}
+}
+# The K^-0.24 question: every candidate mechanism with the figure that measures it.
+proc budget::mechanism {vco table ks} {
+    set l4 [expr {log(4.0)}]
+    set t "## Why the loop's TIE falls slower with K than the free VCO's jitter (the study's K^-0.24 against K^-0.5)\n\n"
+    if {![dict exists $ks 1] || ![dict exists $ks 4]} { return "$t(needs the K = 1 and K = 4 runs)" }
+    set k1 [dict get $ks 1]; set k4 [dict get $ks 4]
+    set nsim [expr {log([dict get $k4 sim]/[dict get $k1 sim])/$l4}]
+    set npred [expr {log([dict get $k4 pred]/[dict get $k1 pred])/$l4}]
+    set nsig [expr {log([dict get $k4 sig]/[dict get $k1 sig])/$l4}]
+    set sp [dict get $table A|1 spread]
+    set nerr [expr {sqrt(2.0)*$sp/$l4}]
+    append t [format "Measured here with this bench's estimator (least squares, 1 us): loop_a %.2f ps at K = 1, %.2f ps at K = 4, n = %.2f;\n" [dict get $k1 sim] [dict get $k4 sim] $nsim]
+    append t [format "the free VCO's sigma(1 ns) falls with n = %.2f. The study's gap is reproduced. Candidates, each measured:\n\n" $nsig]
+    # 1. KVCO / bandwidth
+    set kf [file join $::budget::data budget kvco.tcl]
+    if {[file exists $kf]} {
+        set kvco {}; source $kf
+        append t [format "1. **Loop bandwidth through KVCO of the wider ring: excluded.** The K = 4 ring's KVCO is %.1f MHz/V against %.1f (same band, same Vcont; `budget_runs.tcl kvco`), and its f0 is the same (free runs: %.2f and %.2f MHz): the loop is the same loop.\n" \
+            [expr {[dict get $kvco 4 kvco]/1e6}] [expr {[dict get $kvco 1 kvco]/1e6}] [dict get $vco 1 meas fout_mhz] [dict get $vco 4 meas fout_mhz]]
+    }
+    # 2. deterministic
+    append t [format "2. **A deterministic part (reference ripple, divider, time step): excluded.** The same loops with every noise source off give %.2f and %.2f ps over the same window; in quadrature they change the K = 4 figure by %.1f %%. The part of the noisy TIE that repeats every reference period is %.2f / %.2f ps.\n" \
+        [dict get $k1 q] [dict get $k4 q] [expr {100*(1-sqrt(1-([dict get $k4 q]/[dict get $k4 sim])**2))}] [dict get $table A|1 per] [dict get $table A|4 per]]
+    # 3. settling
+    set q1 [windows a_k1_q loop_a {0.2,0.6 0.4,1.4}]; set q4 [windows a_k4_q loop_a {0.2,0.6 0.4,1.4}]
+    if {[dict size $q1] && [dict size $q4]} {
+        append t [format "3. **The record catching the end of acquisition: excluded from 0.6 us on.** Noise off, 0.4..0.8 us after t = 0: %.2f / %.2f ps (the start-up settling; %.2f / %.2f ps once a quadratic is removed); from 0.6 us: %.2f / %.2f ps.\n" \
+            [dict get $q1 0.2,0.6 ls] [dict get $q4 0.2,0.6 ls] [dict get $q1 0.2,0.6 quad] [dict get $q4 0.2,0.6 quad] [dict get $q1 0.4,1.4 ls] [dict get $q4 0.4,1.4 ls]]
+    }
+    # 4. estimator
+    set w1 [windows a_k1 loop_a {0.4,1.4}]; set w4 [windows a_k4 loop_a {0.4,1.4}]
+    set e1 [dict get $w1 0.4,1.4 ends]; set e4 [dict get $w4 0.4,1.4 ends]
+    append t [format "4. **The estimator moves the exponent, but not one way.** On the same two records the study's end-point clock gives %.2f and %.2f ps (n = %.2f) where least squares gives n = %.2f: the end-point estimator adds the two end edges' TIE as a ramp, a realization-dependent inflation (here +%.0f %% at K = 1, +%.0f %% at K = 4), so with one seed per width it adds scatter to n rather than a bias.\n" \
+        $e1 $e4 [expr {log($e4/$e1)/$l4}] $nsim [expr {100*($e1/[dict get $k1 sim]-1)}] [expr {100*($e4/[dict get $k4 sim]-1)}]]
+    # 5. the noise at the loop's offsets
+    set d13 [expr {[band_db 1 1e6 3e6]-[band_db 4 1e6 3e6]}]
+    set d310 [expr {[band_db 1 3e6 10e6]-[band_db 4 3e6 10e6]}]
+    set d30 [expr {[band_db 1 30e6 100e6]-[band_db 4 30e6 100e6]}]
+    append t [format "5. **The VCO's noise at the offsets the loop passes does not fall as its sigma(1 ns) does: measured, the main part.** sigma(1 ns) is set by white FM (L(f) far out); the locked loop's TIE is the VCO noise between about 1 and 10 MHz (|1-H|^2 with f_n,VCO = %.2f MHz sized, %s MHz as built, times the 1 us window). Free runs, L(f) averaged per band, K = 1 minus K = 4: 1..3 MHz %.1f dB, 3..10 MHz %.1f dB, 30..100 MHz %.1f dB (6.0 dB expected for K = 4). The fit gives white FM A falling with n = %.2f (as a TIE) but flicker FM B with n = %.2f: the 1/f-driven part, with its corner at %.2f MHz (K = 1) and %.2f MHz (K = 4), does not scale. The budget built from these measured L(f) predicts n = %.2f for the sized loop (%s as built) instead of %.2f.\n" \
+        [expr {[dict get [loops] A f_nvco]/1e6}] [expr {[dict exists $table AB|1] ? [format %.2f [expr {[dict get $table AB|1 f_nvco]/1e6}]] : "-"}] $d13 $d310 $d30 \
+        [expr {log([dict get $k4 a]/[dict get $k1 a])/$l4/2}] [expr {log([dict get $k4 b]/[dict get $k1 b])/$l4/2}] \
+        [expr {[dict get $k1 b]/[dict get $k1 a]/1e6}] [expr {[dict get $k4 b]/[dict get $k4 a]/1e6}] $npred \
+        [expr {[dict exists $table AB|4] ? [format %.2f [expr {log([dict get $table AB|4 pred]/[dict get $table AB|1 pred])/$l4}]] : "-"}] $nsig]
+    # 6. white-only loops
+    set ww1 [windows a_k1_w loop_a {0.4,1.4}]; set ww4 [windows a_k4_w loop_a {0.4,1.4}]
+    if {[dict size $ww1] && [dict size $ww4]} {
+        set a1 [dict get $ww1 0.4,1.4 ls]; set a4 [dict get $ww4 0.4,1.4 ls]
+        set nw [expr {log($a4/$a1)/$l4}]
+        set f1 [expr {[dict get $k1 sim] > $a1 ? sqrt([dict get $k1 sim]**2 - $a1**2) : 0.0}]
+        set f4 [expr {[dict get $k4 sim] > $a4 ? sqrt([dict get $k4 sim]**2 - $a4**2) : 0.0}]
+        append t [format "6. **The same loops with the 1/f part of the trnoise sources off** (`budget_runs.tcl loops a_k1_w a_k4_w`): %.2f and %.2f ps, n = %.2f. The 1/f part, sqrt(TIE^2 - TIE_white^2): %.2f and %.2f ps.\n" $a1 $a4 $nw $f1 $f4]
+        dict set ks white [list $a1 $a4 $nw $f1 $f4]
+    }
+    append t [format "7. **Statistics of one record.** The budget's own spread of a single 1 us TIE figure (Gaussian noise through the measured L(f), the loop and the window) is +-%.0f %% (1 sigma); between two such figures n carries +-%.2f. The study's 2 us records: +-%.0f %% per figure.\n" \
+        [expr {100*$sp}] $nerr [expr {100*[tie_spread [list apply {{G a b f} { expr {[budget::svco $a $b $f]*[budget::hp2 $G $f]} }} [dict get [loops] A G] [dict get $vco 1 fit a] [dict get $vco 1 fit b]] 2e-6]}]]
+    append t "\n**Conclusion.** "
+    if {[dict exists $ks white]} {
+        lassign [dict get $ks white] a1 a4 nw f1 f4
+        if {$nw < -0.38} {
+            append t [format "The white part of the ring noise scales through the loop as it does free-running (n = %.2f with the 1/f part off); the weak exponent comes from the 1/f (flicker-FM) part of the VCO noise, which sits at the loop's offsets, is invisible in sigma(1 ns), and did not fall with K in these runs (%.2f -> %.2f ps). Deterministic content, KVCO and the estimator are measured out. Comparing widths by sigma(1 ns) therefore overstates what widening the ring buys the locked loop; the budget must use the VCO's L(f) at 1..10 MHz (1/f included), which it does here." $nw $f1 $f4]
+        } else {
+            append t [format "With the 1/f part off the loop's TIE still falls only with n = %.2f: the non-scaling part is not the 1/f part alone. What is measured: the VCO's L(f) at the loop's offsets (1..3 MHz) falls far less than its sigma(1 ns) in the free runs, and the budget built from those measured L(f) predicts n = %.2f; the simulated %.2f is %.1f standard deviations of the one-record spread (+-%.2f on n) from it." $nw $npred $nsim [expr {abs($nsim-$npred)/$nerr}] $nerr]
+        }
+    } else {
+        append t [format "Deterministic content, KVCO and the record start are measured out. The VCO's own L(f) at the loop's offsets falls far less with K than sigma(1 ns) (item 5); the budget built from the measured L(f) predicts n = %.2f, and the simulated %.2f is %.1f standard deviations of the one-record spread (+-%.2f on n) from it." $npred $nsim [expr {abs($nsim-$npred)/$nerr}] $nerr]
+    }
+    return $t
 }
 # Vcont of a locked run: mean of the bench's Vcont trace over the compared window
 proc budget::lock_vcont {case loop} {

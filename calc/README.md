@@ -136,3 +136,33 @@ pole with tau_eq = T a/(1 - a) (-> 2 tau for tau >> T, -> 0 for tau << T), multi
 - C with zeta = 1 and f_bw = 2.5 MHz (~Gardner's fREF/10) meets bandwidth only with ~2 % margin at the
   slow KVCO corner, and its narrow VCO-noise suppression gives ~5.2 ps (over the 5 ps limit) for a
   -95 dBc/Hz @ 1 MHz ring.
+
+## Jitter budget (`budget.tcl`, issue 12 item 3)
+
+`tclsh calc/budget.tcl ?out.md?` (`make jitter-budget`) writes `reports/jitter_budget.md`: per rival, the rms TIE
+predicted from the MEASURED free-running VCO phase noise through the sized loop, beside the loop bench's trnoise
+TIE, at two VCO widths. Data: `tclsh benches/phase/budget_runs.tcl setup|free|free0|kvco|loops` (a frozen copy of
+the design in build/budget/tree; about an hour of ngspice at two processes).
+
+    TIE^2 = (2 pi f0)^-2 * integral S_phi,out(f) W(f) df
+    S_phi,out = S_vco |1-H|^2 + S_v,ktc (KVCO/f)^2 |1-H|^2   (A, B)
+              + S_i,cp |Z|^2 (KVCO/f)^2 |1-H|^2 + R1 term    (C: pll::cp_noise, pll::r1_noise)
+    W(f) = 1 - (sin x/x)^2 - 3 ((sin x - x cos x)/x^2)^2,  x = pi f Trec
+
+W is the least-squares ideal clock's own window (phase and period fitted over the record): it replaces the
+sizing's fixed 0.5 MHz lower limit. S_vco = A/f^2 + B/f^3 is fitted to the free-running bench's L(f) (1..50 MHz,
+weighted least squares on the densities); A is cross-checked by the accumulated jitter (A = 2 f0^2 sigma(tau)^2/tau).
+
+| proc | what |
+|---|---|
+| `budget::win_ls f trec` | W(f) above (x^4/45 below x = 0.01) |
+| `budget::tie_of cmd f0 trec` | rms TIE (s) of a one-sided S_phi,out given as a command |
+| `budget::tie_spread cmd trec` | 1-sigma relative spread of ONE record's TIE figure: sqrt(int S^2 / T)/(2 int S) |
+| `budget::fit_pn pts flo fhi` | `a b` of A/f^2 + B/f^3 from {f L(dBc/Hz)} points |
+| `budget::loops` | A/B/C as sized: loop gain G (pll::_Gs, pll::_G2) and the noise terms' parameters |
+| `budget::terms lp rival {a b} f0 trec` | TIE per term (`vco`, `ktc` or `cp`, `r1`) and `total` |
+| `budget::asbuilt_A` | loop A with the measured detector slope (benches/phase/pd.tcl) and KVCO |
+
+Tests (closed forms, no simulation): `tclsh tests/run.tcl tests/test_10_budget.tcl`: white FM through a
+first-order loop (sqrt(A pi/(2 fc))/(2 pi f0)), the LS window on a Wiener process (D T/15), a Vcont noise
+through the same loop, the L(f) fit, and the loops' f_n,VCO against the sizing.
