@@ -5,30 +5,181 @@ flow: tcl/signoff.tcl (drc(full) deck, netgen with the kit's sky130A_setup.tcl, 
 
 | block | area (um2) | w x h (um) | DRC errors (drc(full)) | LVS | property errors |
 |---|---|---|---|---|---|
-| vco_csr3 | 3765.1 | 53.06 x 70.96 | 0 | match uniquely | none |
+| vco_csr3 | 8079.2 | 58.66 x 137.73 | 0 | match uniquely | none |
 | div48 | 700.9 | 67.20 x 10.43 | 0 | match uniquely | none |
 
-## vco_csr3: tuning coverage, schematic vs extracted (capacitance only; spec row tuning: >= +-10 %)
+## vco_csr3: floorplan
 
-The VCO figures use the C-only extraction (tcl/signoff.tcl pex vco_csr3 C, as in CI). The RC path
-(make signoff-pex, tag vco_pex) puts 14.8 fF on ring node n1 against 8.3 fF from the C-only path and
-from an RC run without `select top cell`; until that difference is explained its figures are not used.
+Three identical tiles of the cell vco_stage (starver p, inverter p, inverter n, starver n stacked;
+dummy poly at both ends of every device row) abutted as XS1, XS3 (mirrored), XS2, with each ring
+node's loads in a slot beside its straps; ring nodes on metal3 over the gap between the n-well and
+p-substrate halves, each one tile pitch long (the return n3 included). Bias, band switches,
+resistors, MOS capacitors and the buffer's second stage in rows below, MIM capacitors beside them (blocks/vco_csr3/LAYOUT.md).
 
-| corner | schematic coverage | extracted coverage | schematic highest f (band 15, Vc 1.3 V) | extracted highest f | row (extracted) |
-|---|---|---|---|---|---|
-| tt_27_1.80 | +43.1 % | -42.7 % | 1513 MHz | 550 MHz | FAIL |
-| ss_125_1.71 | +33.5 % | -51.0 % | 1281 MHz | 470 MHz | FAIL |
-| ff_-40_1.89 | +43.9 % | -33.5 % | 1762 MHz | 639 MHz | FAIL |
+Bounding-box utilisation (placed device rows, ring core with its rings, capacitors; channels count as unused): **38 %**; per quadrant: ll 59 %, ul 61 %, lr 15 %, ur 18 %. No quadrant under 10 %: yes.
 
-A negative coverage means 960 MHz is not reached at all: the extracted ring's highest frequency is below it.
+## vco_csr3: ring nodes, device vs wiring capacitance (target: wiring <= 25 % of device)
+
+Device C: gate cgg of every device whose gate is on the node plus junction (capbd/capbs) and overlap
+(cgdo/cgso) of every drain/source on it, ngspice operating point of the extracted devices (tt, 27 C,
+1.8 V, Vcont 0.9 V, band MSB on; the ring sits at its switching point). Wiring C: total extracted
+capacitance on the node (grounded + coupling, C-only extraction). tcl/pexcheck.tcl pexcheck::devcap.
+
+| node | device C (fF) | wiring C (fF) | wiring / device | target <= 25 % |
+|---|---|---|---|---|
+| n1 | 38.19 | 9.04 | 23.7 % | met |
+| n2 | 38.19 | 8.11 | 21.2 % | met |
+| n3 | 38.19 | 8.60 | 22.5 % | met |
+
+## RC extraction checked against C-only extraction (every node, both blocks; tolerance 5 %)
+
+signoff::pex (RC) corrects Magic's extresist double count of coupling capacitance (signoff::fixcap,
+see tcl/signoff.tcl); tcl/pexcheck.tcl sums every node's total C (grounded + coupling, sub-nodes
+summed back) in both netlists. The uncorrected RC netlist (signoff::pex BLK RCraw) is shown for contrast.
+
+### vco_csr3: 46 nodes, worst difference 0.02 % (PASS); uncorrected RC: worst 100 %
+
+| node | C, RC netlist (fF) | C, C-only netlist (fF) | difference | uncorrected RC (fF) |
+|---|---|---|---|---|
+| b0 | 1.173 | 1.173 | -0.01 % | 1.758 |
+| b1 | 1.244 | 1.244 | +0.00 % | 1.980 |
+| b2 | 1.111 | 1.111 | -0.00 % | 1.682 |
+| b3 | 0.998 | 0.998 | +0.00 % | 1.515 |
+| L1.dm1 | 1.480 | 1.480 | -0.00 % | 2.559 |
+| L2.dm2 | 1.386 | 1.386 | +0.00 % | 2.266 |
+| L3.bm | 14.657 | 14.657 | +0.00 % | 24.989 |
+| n1 | 9.043 | 9.042 | +0.00 % | 16.270 |
+| n2 | 8.108 | 8.108 | +0.00 % | 14.136 |
+| n3 | 8.597 | 8.597 | +0.00 % | 15.036 |
+| nb | 78.632 | 78.634 | -0.00 % | 111.003 |
+| out | 10.499 | 10.499 | -0.00 % | 17.261 |
+| pb | 96.270 | 96.276 | -0.01 % | 180.240 |
+| s0 | 7.648 | 7.649 | -0.01 % | 10.295 |
+| s1 | 6.721 | 6.722 | -0.01 % | 11.305 |
+| s2 | 7.533 | 7.534 | -0.01 % | 12.817 |
+| s3 | 8.967 | 8.968 | -0.01 % | 12.229 |
+| sb | 4.102 | 4.102 | +0.00 % | 6.271 |
+| svc | 10.270 | 10.271 | -0.01 % | 16.846 |
+| vcont | 3.468 | 3.469 | -0.01 % | 5.539 |
+| vdd | 211.185 | 211.185 | +0.00 % | 211.185 |
+| vss | 239.092 | 239.102 | -0.00 % | 464.080 |
+| XRB0_x0 | 1.115 | 1.115 | +0.01 % | 1.574 |
+| XRB0_x1 | 1.780 | 1.780 | +0.00 % | 2.737 |
+| XRB0_x2 | 1.134 | 1.134 | +0.00 % | 1.611 |
+| XRB0_x3 | 1.926 | 1.925 | +0.00 % | 2.919 |
+| XRB1_x0 | 1.139 | 1.139 | +0.01 % | 1.622 |
+| XRB1_x1 | 3.061 | 3.062 | -0.02 % | 4.718 |
+| XRB1_x2 | 1.121 | 1.121 | +0.01 % | 1.585 |
+| XRB2_x0 | 1.136 | 1.136 | +0.00 % | 1.616 |
+| XRB_x0 | 1.110 | 1.110 | +0.00 % | 1.562 |
+| XRB_x1 | 1.403 | 1.403 | +0.00 % | 2.123 |
+| XRB_x2 | 1.110 | 1.109 | +0.01 % | 1.562 |
+| XRB_x3 | 1.411 | 1.411 | -0.00 % | 2.177 |
+| XRB_x4 | 1.110 | 1.109 | +0.00 % | 1.562 |
+| XRB_x5 | 1.407 | 1.407 | -0.00 % | 2.170 |
+| XRB_x6 | 1.112 | 1.112 | +0.01 % | 1.567 |
+| XRVC_x0 | 1.051 | 1.051 | -0.00 % | 1.278 |
+| XRVC_x1 | 3.398 | 3.398 | +0.02 % | 4.474 |
+| XRVC_x2 | 1.110 | 1.110 | -0.01 % | 1.563 |
+| XS1.ns | 4.286 | 4.286 | +0.00 % | 5.765 |
+| XS1.ps | 8.261 | 8.261 | +0.00 % | 16.523 |
+| XS2.ns | 4.241 | 4.241 | +0.01 % | 5.716 |
+| XS2.ps | 8.207 | 8.207 | -0.00 % | 16.415 |
+| XS3.ns | 4.230 | 4.230 | +0.01 % | 5.720 |
+| XS3.ps | 8.198 | 8.198 | +0.00 % | 16.395 |
+
+### div48: 59 nodes, worst difference 0.01 % (PASS); uncorrected RC: worst 275 %
+
+| node | C, RC netlist (fF) | C, C-only netlist (fF) | difference | uncorrected RC (fF) |
+|---|---|---|---|---|
+| a_135_n1017 | 2.327 | 2.327 | -0.00 % | 1.754 |
+| a_375_n1117 | 10.863 | 10.863 | +0.00 % | 9.415 |
+| a_527_n1217 | 3.453 | 3.453 | +0.00 % | 2.976 |
+| a_567_n895 | 5.420 | 5.420 | -0.00 % | 4.977 |
+| a_615_98 | 2.883 | 2.883 | +0.00 % | 2.797 |
+| a_615_n1217 | 3.801 | 3.802 | -0.00 % | 3.426 |
+| a_807_n895 | 6.509 | 6.509 | +0.00 % | 5.885 |
+| a_1007_n1117 | 1.458 | 1.458 | -0.01 % | 0.965 |
+| a_1335_n1117 | 3.536 | 3.536 | +0.00 % | 3.180 |
+| a_1487_n1117 | 2.456 | 2.456 | +0.00 % | 2.050 |
+| a_1575_98 | 3.988 | 3.988 | -0.00 % | 3.473 |
+| a_1727_98 | 3.002 | 3.002 | +0.00 % | 2.942 |
+| a_1815_98 | 4.437 | 4.437 | -0.00 % | 3.960 |
+| a_2055_n1017 | 9.424 | 9.423 | +0.00 % | 7.913 |
+| a_2687_n1117 | 2.432 | 2.432 | +0.00 % | 1.894 |
+| a_2775_98 | 3.904 | 3.903 | +0.00 % | 3.513 |
+| a_3167_n1117 | 2.641 | 2.641 | +0.00 % | 2.222 |
+| a_3647_n1067 | 3.064 | 3.064 | -0.00 % | 2.591 |
+| a_3687_n895 | 4.257 | 4.257 | -0.00 % | 3.363 |
+| a_3735_98 | 1.094 | 1.094 | +0.00 % | 1.048 |
+| a_3887_n1067 | 2.330 | 2.330 | -0.00 % | 1.867 |
+| a_4215_n1067 | 3.279 | 3.279 | -0.00 % | 2.929 |
+| a_4367_n1067 | 2.236 | 2.236 | +0.00 % | 1.837 |
+| a_4935_n1067 | 7.385 | 7.385 | +0.00 % | 6.329 |
+| a_5175_n1017 | 6.948 | 6.948 | +0.00 % | 6.293 |
+| a_5327_n1017 | 5.612 | 5.612 | +0.00 % | 5.018 |
+| a_5415_n1017 | 5.033 | 5.033 | -0.00 % | 4.309 |
+| a_5655_n1017 | 5.848 | 5.848 | -0.00 % | 5.247 |
+| a_5807_n1001 | 1.944 | 1.944 | +0.01 % | 1.655 |
+| a_5895_98 | 1.383 | 1.383 | +0.00 % | 1.289 |
+| a_6287_98 | 3.154 | 3.154 | -0.00 % | 3.004 |
+| a_6375_98 | 4.951 | 4.951 | +0.00 % | 4.381 |
+| a_6767_n1001 | 1.712 | 1.713 | -0.01 % | 1.420 |
+| a_7095_n1017 | 10.324 | 10.325 | -0.00 % | 8.886 |
+| a_7815_n1017 | 6.948 | 6.948 | +0.00 % | 6.291 |
+| a_7967_n1017 | 5.613 | 5.613 | +0.00 % | 5.019 |
+| a_8055_n1017 | 5.033 | 5.033 | +0.00 % | 4.309 |
+| a_8295_n1017 | 5.847 | 5.847 | +0.00 % | 5.248 |
+| a_8447_n1001 | 1.944 | 1.944 | +0.01 % | 1.657 |
+| a_8535_98 | 1.383 | 1.383 | +0.00 % | 1.291 |
+| a_8927_98 | 3.154 | 3.154 | -0.00 % | 3.004 |
+| a_9015_98 | 4.951 | 4.951 | +0.00 % | 4.381 |
+| a_9407_n1001 | 1.712 | 1.713 | -0.01 % | 1.420 |
+| a_9735_n1017 | 10.324 | 10.325 | -0.00 % | 8.886 |
+| a_10455_n1017 | 6.948 | 6.948 | +0.00 % | 6.291 |
+| a_10607_n1017 | 7.162 | 7.162 | +0.00 % | 6.249 |
+| a_10695_n1017 | 5.033 | 5.033 | +0.00 % | 4.309 |
+| a_10935_n1017 | 5.848 | 5.848 | -0.00 % | 5.247 |
+| a_11087_n1001 | 1.944 | 1.944 | +0.01 % | 1.657 |
+| a_11175_98 | 1.383 | 1.383 | +0.00 % | 1.291 |
+| a_11567_98 | 3.155 | 3.155 | -0.00 % | 3.002 |
+| a_11655_98 | 4.952 | 4.952 | -0.00 % | 4.380 |
+| a_12047_n1001 | 1.714 | 1.713 | +0.01 % | 1.417 |
+| a_12375_n1017 | 5.488 | 5.488 | +0.00 % | 4.509 |
+| clk | 1.188 | 1.188 | +0.00 % | 1.324 |
+| out | 1.702 | 1.702 | +0.00 % | 2.140 |
+| outb | 1.992 | 1.992 | -0.00 % | 2.620 |
+| vdd | 54.369 | 54.369 | +0.00 % | 35.588 |
+| vss | 65.133 | 65.132 | +0.00 % | 244.209 |
+
+## vco_csr3: tuning coverage, schematic vs RC-extracted (spec row tuning: >= +-10 %)
+
+Extracted: `tclsh blocks/vco_csr3/bench.tcl ci -netlist build/layout/vco_csr3/vco_csr3_pex.spice -tag vco_pex -dut vco_pex -cwire 0`
+(RC netlist, no bench wiring estimate; the schematic run carries the bench's per-node wiring estimate).
+
+| corner | schematic coverage | extracted coverage | schematic highest f | extracted highest f | extracted lowest f | row (extracted) |
+|---|---|---|---|---|---|---|
+| tt_27_1.80 | +47.7 % | +24.1 % | 1418 MHz | 1191 MHz | 436 MHz | PASS |
+| ss_125_1.71 | +17.6 % | +7.6 % | 1129 MHz | 1033 MHz | 482 MHz | FAIL |
+| ff_-40_1.89 | +52.8 % | +45.7 % | 1776 MHz | 1399 MHz | 405 MHz | PASS |
 
 ## div48: divide ratio at the top and bottom of the VCO range, schematic vs RC-extracted
 
+The extracted VCO spans 405..1399 MHz over the CI corners (table above); the divider cases below
+are driven at the frequencies of the divider bench (blocks/div48/bench.tcl).
+
 | corner | case | f in (MHz) | ratio schematic | ratio extracted | P schematic (mW) | P extracted (mW) |
 |---|---|---|---|---|---|---|
-| ff_-40_1.89 | top | 1769.4 | 48.000 | 48.000 | 0.304 | 0.561 |
-| ss_125_1.71 | bottom | 574.4 | 48.000 | 48.000 | 0.086 | 0.155 |
-| tt_27_1.80 | f960 | 960.0 | 48.000 | 48.000 | 0.154 | 0.280 |
+| ff_-40_1.89 | top | 2103.9 | 48.019 | 48.089 | 0.364 | 0.740 |
+| ss_125_1.71 | bottom | 605.5 | 48.156 | 48.222 | 0.088 | 0.184 |
+| tt_27_1.80 | f960 | 960.0 | 48.000 | 48.000 | 0.154 | 0.318 |
 
-The divider's RC netlist comes from the same RC path as above: its division is right, but its power may
-be overstated by the same double-counted node capacitance.
+Divider input range of the bench cases above: 606..2104 MHz; extracted VCO range: 405..1399 MHz (the bottom is not covered by these cases; see the pulse-driven cases below).
+
+RC-extracted divider driven by a pulse source at the RC-extracted VCO's highest and lowest frequency over the CI corners
+(tests/test_5_layout.tcl, 60 ps edges): ff_-40_1.89 top 1399.1 MHz: ratio 48.000; ff_-40_1.89 bottom 404.7 MHz: ratio 48.000.
+
+The VCO-driven bench cases (top, bottom; the schematic VCO drives, `tran ... uic`) read ratios off 48 by up to a
+few tenths for the schematic divider as well as for the extracted one (table above; the bench's tolerance is 0.05);
+a miscount would read 47 or 49. Their cause is not measured here (blocks/div48/bench.tcl and tb_div.sp are not part of
+the layout work); the pulse-driven cases above divide by exactly 48.000.
