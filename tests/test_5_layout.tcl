@@ -139,7 +139,11 @@ test "vco_csr3 extracted (RC): tuning coverage re-simulated at every CI corner a
     layout_drawn vco_csr3
     set p [signoff::pex vco_csr3 RC]
     assert {[dict get $p mode] eq "RC"}
-    set s [vco::main [list ci -netlist [dict get $p file] -tag vco_pex -dut vco_pex -cwire 0]]
+    # CI cost: the RC netlist runs ~5x slower than the schematic (about 16 CPU-min per corner with
+    # three Vcont points). Each band's interval in the window is its frequency at the window's ends
+    # (the bands are monotonic in Vcont at the CI corners), so the short form sweeps Vcont 0.5 and
+    # 1.3 V only: the same covered interval for 2/3 of the cost.
+    set s [vco::main [list ci -netlist [dict get $p file] -tag vco_pex -dut vco_pex -cwire 0 -vconts {0.5 1.3}]]
     set sch [file join $::root build vco vco_ci summary.tcl]
     assert {[file exists $sch]} "no schematic tuning results to compare with (run the vco tests first)"
     source $sch; set ssum $summary
