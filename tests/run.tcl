@@ -44,7 +44,9 @@ if {![info exists env(NOPLAN)] || !$env(NOPLAN)} {
     set t0 [clock seconds]
     for {set pass 1} {$pass <= 8} {incr pass} {
         file delete -force $pf
+        set tp [clock seconds]
         if {[catch {exec tclsh [info script] -plan $pf {*}$files 2>@1} msg]} { puts "plan pass $pass: $msg" }
+        puts "== plan pass $pass: [expr {[clock seconds]-$tp}] s"
         if {![file exists $pf]} { puts "plan pass $pass wrote no plan: the tests will run their own simulations"; break }
         set planned {}; source $pf
         if {![llength $planned]} break

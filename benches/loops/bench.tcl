@@ -220,6 +220,15 @@ proc loops::main {argv} {
         set p2 {}; foreach {l c d} $plan { if {$c in [dict get $opt -corners]} { lappend p2 $l $c $d } }; set plan $p2
     }
     set tag [dict get $opt -tag]; if {$tag eq ""} { set tag loops_$mode }
+    # in the suite's plan mode, the noise sizing of every corner is planned at once (each corner's
+    # chain .noise -> bias .noise -> unit calibration would otherwise take one plan pass per step)
+    if {$bench::planning} {
+        set n0 [llength $bench::planned]
+        set ov [dict get $opt -override]; if {[dict get $opt -vco] ne ""} { dict set ov vco_csr3 [dict get $opt -vco] }
+        set vnet [dict get [includes $ov] vco_csr3]
+        foreach c [lsort -unique [lmap {l c d} $plan {set c}]] { catch {noise_for $c $vnet} }
+        if {[llength $bench::planned] > $n0} { error "BENCH-PLAN: noise sizing planned" }
+    }
     set jobs {}
     foreach {l c ph} $plan {
         # extra seeds only where the jitter row is judged (the CI corners)
