@@ -19,7 +19,12 @@ if {$plan ne ""} {
     # plan mode: run the tests quietly, collect the simulations they would start
     source [file join $here .. tcl bench.tcl]
     set bench::planning 1
-    proc test {name body} { catch {uplevel #0 $body} }
+    # a test file may set ::plan_only to a pattern: only its tests matching it run while planning
+    # (the others have no simulation, e.g. DRC/LVS, and would only cost planning time)
+    proc test {name body} {
+        if {[info exists ::plan_only] && ![string match $::plan_only $name]} return
+        catch {uplevel #0 $body}
+    }
     foreach f $files { catch {uplevel #0 [list source $f]} }
     set seen {}; set out {}
     foreach j $bench::planned { if {![dict exists $seen [dict get $j deck]]} { dict set seen [dict get $j deck] 1; lappend out $j } }

@@ -14,7 +14,20 @@ source [file join $root blocks vco_csr3 bench.tcl]
 set layout_blocks {vco_csr3}
 if {[file exists [file join $root blocks div48 layout.tcl]]} { lappend layout_blocks div48 }
 
+# Planning (tests/run.tcl): only the extracted re-simulations start simulations; they reuse the
+# drawing and extraction of an earlier plan pass (the real pass draws and extracts again).
+set ::planning [expr {[info exists ::bench::planning] && $::bench::planning}]
+if {$::planning} {
+    set ::plan_only "*extracted*"
+    rename signoff::pex signoff::pex_now
+    proc signoff::pex {blk {want RC}} {
+        set f [file join [signoff::dir $blk] ${blk}_[dict get {RC pex C pexc RCraw pexraw} $want].spice]
+        if {[file exists $f]} { return [dict create file $f mode $want] }
+        signoff::pex_now $blk $want
+    }
+}
 proc layout_drawn {blk} {
+    if {$::planning && [file exists [file join [signoff::dir $blk] $blk.mag]]} { set ::layout_drawn($blk) 1 }
     if {![info exists ::layout_drawn($blk)]} { signoff::draw $blk; set ::layout_drawn($blk) 1 }
     return [file join [signoff::dir $blk] $blk.mag]
 }
@@ -200,3 +213,5 @@ test "div48 extracted (RC): divides by exactly 48 at the top (ff, -40 C, 1.89 V)
     assert {$bad == 0} "extracted divider cases failing: $out"
     foreach l $out { lassign $l c k st v; if {$k eq "top"} { assert {[dict get $v fin] > 1.2e9} "top case not at the top of the range: [dict get $v fin]" } }
 }
+# planning: the next test file runs all its tests again
+unset -nocomplain ::plan_only
