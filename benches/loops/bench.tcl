@@ -37,7 +37,8 @@ namespace eval loops {
     variable tran_step 20p
     variable tran_max 20p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
-    variable nphase 16                 ;# periods observed after the phase step
+    variable nphase 10                 ;# periods observed after the phase step (0.5 us: the step response of a 2..5 MHz loop
+                                       ;# settles within ~0.2 us; long form 16)
     variable trise 100e-12
     variable floor_max -60.0           ;# the spur pipeline must show leakage 20 dB below the -40 dBc limit
     variable loops {loop_a loop_b loop_c}
@@ -181,7 +182,7 @@ proc loops::floor_job {corner tag {vnet ""}} {
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]
 }
 # the schedule as loaded: every loops::main starts from it (a -locked or long run changes it)
-namespace eval loops { variable sched0 [list f0 $f0 tstep $tstep tsettle $tsettle nspur $nspur] }
+namespace eval loops { variable sched0 [list f0 $f0 tstep $tstep tsettle $tsettle nspur $nspur nphase $nphase] }
 proc loops::main {argv} {
     dict for {k v} $loops::sched0 { set loops::$k $v }
     set mode [lindex $argv 0]
@@ -197,7 +198,7 @@ proc loops::main {argv} {
         long {
             # the CI corners with the spec's 2 us record and three noise seeds (the jitter row takes
             # the worst), plus, for every process, the slow-hot-low and fast-cold-high supply points
-            set loops::nspur 40; set loops::tsettle 1.2e-6
+            set loops::nspur 40; set loops::tsettle 1.2e-6; set loops::nphase 16
             set cs [corners::ci]
             foreach p $corners::process { foreach {t v} {125 1.71 -40 1.89} { if {"${p}_${t}_$v" ni $cs} { lappend cs ${p}_${t}_$v } } }
             foreach l [dict get $opt -loops] { foreach c $cs { lappend plan $l $c 1 } }
