@@ -274,7 +274,7 @@ proc budget::report {out} {
             [dict get $m sig_1ns] [dict get $m acc_exp] $a [dict get $v a_acc] $b [expr {$b/$a/1e6}] \
             [expr {10*log10([svco $a $b 1e6]/2)}] [expr {10*log10([svco $a $b 10e6]/2)}] [dict get $v fit misfit_db] [dict get $m tie_ps]]
     }
-    puts $o "## Loops as sized (calc/sizing_lib.tcl, reports/sizing.md)\n"
+    puts $o "\n## Loops as sized (calc/sizing_lib.tcl, reports/sizing.md)\n"
     puts $o "| rival | KVCO MHz/V | KPD V/rad (A, B) / ICP uA (C) | f_bw MHz | f_n,VCO MHz | PM deg | kT/C S_v V^2/Hz (A, B) / CP S_i A^2/Hz (C) |"
     puts $o "|---|---|---|---|---|---|---|"
     dict for {r d} $lp {
@@ -454,13 +454,34 @@ proc budget::mechanism {vco table ks} {
         append t [format "6. **The same loops with the 1/f part of the trnoise sources off** (`budget_runs.tcl loops a_k1_w a_k4_w`): %.2f and %.2f ps, n = %.2f. The 1/f part, sqrt(TIE^2 - TIE_white^2): %.2f and %.2f ps.\n" $a1 $a4 $nw $f1 $f4]
         dict set ks white [list $a1 $a4 $nw $f1 $f4]
     }
+    # 8. the same free runs with another seed (1/f realization)
+    set s6 [file join $::budget::data jitter budget_free_k1_s6 free tt_27_1.80 acc.txt]
+    set s64 [file join $::budget::data jitter budget_free_k4_s6 free tt_27_1.80 acc.txt]
+    set sd6 ""
+    if {[file exists $s6] && [file exists $s64]} {
+        # (r5, r6 are read again by the conclusion)
+        set r5 [acc_ratio [file join [free_dir 1] acc.txt] [file join [free_dir 4] acc.txt]]
+        set r6 [acc_ratio $s6 $s64]
+        set sd6 [format "8. **The 1/f realization.** Accumulated jitter of the free runs, K = 1 over K = 4 (2.0 expected), at delays 1 / 40 / 130 / 240 / 420 ns: seed 5 (the loops' seed, 8 us) %s; seed 6 (4 us, `budget_runs.tcl free 6 4e-6`) %s. The same seed with the K = 4 amplitudes (NA, NAMP x 2) draws a different sequence, so each width gets its own 1/f realization, and a 1/f realization at 0.1..3 MHz has few degrees of freedom in a 1..2 us record.\n" $r5 $r6]
+    }
     append t [format "7. **Statistics of one record.** The budget's own spread of a single 1 us TIE figure (Gaussian noise through the measured L(f), the loop and the window) is +-%.0f %% (1 sigma); between two such figures n carries +-%.2f. The study's 2 us records: +-%.0f %% per figure.\n" \
         [expr {100*$sp}] $nerr [expr {100*[tie_spread [list apply {{G a b f} { expr {[budget::svco $a $b $f]*[budget::hp2 $G $f]} }} [dict get [loops] A G] [dict get $vco 1 fit a] [dict get $vco 1 fit b]] 2e-6]}]]
+    append t $sd6
     append t "\n**Conclusion.** "
     if {[dict exists $ks white]} {
         lassign [dict get $ks white] a1 a4 nw f1 f4
         if {$nw < -0.38} {
-            append t [format "The white part of the ring noise scales through the loop as it does free-running (n = %.2f with the 1/f part off); the weak exponent comes from the 1/f (flicker-FM) part of the VCO noise, which sits at the loop's offsets, is invisible in sigma(1 ns), and did not fall with K in these runs (%.2f -> %.2f ps). Deterministic content, KVCO and the estimator are measured out. Comparing widths by sigma(1 ns) therefore overstates what widening the ring buys the locked loop; the budget must use the VCO's L(f) at 1..10 MHz (1/f included), which it does here." $nw $f1 $f4]
+            append t [format "With the 1/f part of the ring noise off the loop's TIE falls with n = %.2f: the white part scales (at least) as the free VCO's sigma(1 ns) (n = %.2f; one-record spread +-%.2f on n). The whole gap is the 1/f part, sqrt(TIE^2 - TIE_white^2) = %.2f ps at K = 1 and %.2f ps at K = 4: in these runs it did not fall at all. It lives at 0.1..3 MHz offsets (flicker FM, corner %.2f..%.2f MHz in the free runs), where the loop's |1-H|^2 and the 1 us record pass it and where sigma(1 ns), the study's VCO figure, does not look. " \
+                $nw $nsig $nerr $f1 $f4 [expr {[dict get $k1 b]/[dict get $k1 a]/1e6}] [expr {[dict get $k4 b]/[dict get $k4 a]/1e6}]]
+            if {[info exists r6]} {
+                set x6 [string trim [lindex [split $r6 /] 3]]; set x5 [string trim [lindex [split $r5 /] 3]]
+                if {$x6 >= 1.8} {
+                    append t [format "With another seed the free VCO's long-delay jitter falls by %.2f between K = 1 and K = 4 (seed 5: %.2f): the 1/f part does scale physically, and the seed-5 pair drew a strong 1/f realization at K = 4. The K^-0.24 is therefore the 1/f part of the VCO noise (invisible in sigma(1 ns)) measured with one seed per width: its realization spread, not a law. " [string trim $x6] [string trim $x5]]
+                } else {
+                    append t [format "With another seed the free VCO's long-delay jitter again falls by only %.2f between K = 1 and K = 4 (seed 5: %.2f): the 1/f-driven jitter does not scale with K in this simulation, seed for seed. " [string trim $x6] [string trim $x5]]
+                }
+            }
+            append t "Deterministic content, KVCO and the record start are measured out. For the budget this means: rank VCO widths by their L(f) at 0.1..10 MHz (1/f included), not by sigma(1 ns); the budget above does, and with the measured L(f) it predicts the direction of the gap (n = [format %.2f $npred] sized) though not all of it."
         } else {
             append t [format "With the 1/f part off the loop's TIE still falls only with n = %.2f: the non-scaling part is not the 1/f part alone. What is measured: the VCO's L(f) at the loop's offsets (1..3 MHz) falls far less than its sigma(1 ns) in the free runs, and the budget built from those measured L(f) predicts n = %.2f; the simulated %.2f is %.1f standard deviations of the one-record spread (+-%.2f on n) from it." $nw $npred $nsim [expr {abs($nsim-$npred)/$nerr}] $nerr]
         }
@@ -468,6 +489,20 @@ proc budget::mechanism {vco table ks} {
         append t [format "Deterministic content, KVCO and the record start are measured out. The VCO's own L(f) at the loop's offsets falls far less with K than sigma(1 ns) (item 5); the budget built from the measured L(f) predicts n = %.2f, and the simulated %.2f is %.1f standard deviations of the one-record spread (+-%.2f on n) from it." $npred $nsim [expr {abs($nsim-$npred)/$nerr}] $nerr]
     }
     return $t
+}
+# K = 1 over K = 4 accumulated jitter at a few delays (free runs' acc.txt)
+proc budget::acc_ratio {f1 f4} {
+    set a [read_cols $f1]; set b [read_cols $f4]
+    set out {}
+    foreach d {1e-9 40e-9 130e-9 240e-9 420e-9} { lappend out [format %.2f [expr {[interp $a $d]/[interp $b $d]}]] }
+    join $out " / "
+}
+proc budget::interp {pts x} {
+    for {set i 0} {$i < [llength $pts]-1} {incr i} {
+        lassign [lindex $pts $i] x0 y0; lassign [lindex $pts $i+1] x1 y1
+        if {$x0 <= $x && $x1 >= $x} { return [expr {$y0 + ($x-$x0)*($y1-$y0)/($x1-$x0)}] }
+    }
+    return [lindex $pts end 1]
 }
 # Vcont of a locked run: mean of the bench's Vcont trace over the compared window
 proc budget::lock_vcont {case loop} {

@@ -4,7 +4,7 @@
 # because blocks/vco_csr3 is being redesigned in the working tree. The copy lives in
 # build/budget/tree (git archive of that commit); its own build/ holds every run.
 #   tclsh benches/phase/budget_runs.tcl setup        copy + VCO tuning at tt + the K-wide ring
-#   tclsh benches/phase/budget_runs.tcl free         free-running VCO, K = 1 and K = 4, 8 us record
+#   tclsh benches/phase/budget_runs.tcl free ?seed? ?trec?   free-running VCO, K = 1 and K = 4 (seed 5, 8 us record)
 #   tclsh benches/phase/budget_runs.tcl free0        the same with every noise source off, 4 us record
 #   tclsh benches/phase/budget_runs.tcl kvco         KVCO of the lock band at K = 1 and K = 4
 #   tclsh benches/phase/budget_runs.tcl loops ?names? locked loops (names of budget::cases, default all)
@@ -70,13 +70,14 @@ proc budget::sizing {k} {
     if {[dict get $ur status] ne "PASS"} { error "budget: unit calibration failed: [dict get $ur cause]" }
     return [list $sz [dict get $ur values flick_c]]
 }
-proc budget::free {} {
+proc budget::free {{seed 5} {trec 8.0e-6}} {
     variable corner; variable tree
     set jobs {}
+    set jit::seed $seed
     foreach k {1 4} {
         lassign [sizing $k] sz fc
-        set jit::trec 8.0e-6
-        lappend jobs [jit::free_job $corner $sz $fc budget_free_k$k]
+        set jit::trec $trec
+        lappend jobs [jit::free_job $corner $sz $fc budget_free_k$k[expr {$seed == 5 ? "" : "_s$seed"}]]
     }
     set res [bench::run $jobs -jobs [jobs]]
     set out {}
@@ -85,7 +86,7 @@ proc budget::free {} {
         puts "free K=$k: [dict get $r status] [dict get $r values] [dict get $r cause]"
         dict set out $k [dict create values [dict get $r values] dir [dict get $j dir]]
     }
-    set f [open [file join $tree build budget free.tcl] w]; puts $f [list set free $out]; close $f
+    set f [open [file join $tree build budget free_s$seed.tcl] w]; puts $f [list set free $out]; close $f
 }
 # the same free-running VCO with every noise source off (trnoise amplitudes 0): what the L(f) and
 # sigma(tau) hold that is not noise (start-up settling, the integration's own error)
@@ -148,7 +149,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set mode [lindex $argv 0]
     switch -- $mode {
         setup { budget::setup }
-        free  { budget::load; budget::free }
+        free  { budget::load; budget::free {*}[lrange $argv 1 end] }
         free0 { budget::load; budget::free0 }
         kvco  { budget::load; budget::kvco }
         loops { budget::load; budget::loops [lrange $argv 1 end] }
