@@ -66,20 +66,18 @@ strict test fails when the committed ones differ from what this run's data gives
 - `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line
 - `reports/` generated reports, committed
 
-## Status (see the reports for every figure)
+## Status (see the reports for every figure; what is not met is in spec/unmet.tcl)
 
 - Release 1 (calculator, sizing, milestone-1 review and freeze): landed.
-- Release 2 (schematic): VCO, divider and the three loops closed at transistor level; lock, spur,
-  bandwidth and power at the CI corners (`reports/loops.md`), VCO over 45 PVT corners and 30-run
-  Monte Carlo (`reports/vco.md`). The jitter bench (`make jitter`, `reports/jitter.md`) runs but the
-  jitter row fails today; its tests wait in `tests/pending/` and are not part of `make test` until
-  the design meets the row. `reports/ranking.md` marks every loop that fails a row.
-  `make jitter-study` (`reports/jitter_study.md`): widening the ring 8 times brings loop_a to 7.1 ps
-  at 3.24 mW, so the row needs a VCO with less jitter per mW or a wider loop. Static phase error
-  and capture range of loop_a: `bench.tcl phase|capture`, in `reports/loops.md`.
-- Release 3 groundwork (layout): `make signoff` draws vco_csr3 and div48 (Magic Tcl), checks DRC
-  (drc(full)), LVS (netgen) and the VCO's guard rings, and extracts RC; `make signoff-pex`
-  re-simulates both on the extracted netlists; `make layout-report` writes `reports/layout.md`.
-  Both blocks are DRC-clean and LVS-matched; the divider still divides by 48 after extraction,
-  but the extracted VCO does not reach 960 MHz (wiring on the ring nodes), so the VCO needs a
-  redesign (wider ring, compact core) before the loops are drawn.
+- Release 2 (schematic): the second VCO (vco_stage x3, 16x starver mirror, filtered bias; blocks/vco_csr3/NOTES.md),
+  div48, and the three loops closed at transistor level. One transient per loop and CI corner gives
+  lock, spur, power, jitter (trnoise on throughout) and, at typical, bandwidth (reports/loops.md,
+  reports/jitter.md). The VCO's phase-noise FoM and the loops' jitter row are not met yet.
+- Release 3 (layout): vco_csr3 (second design), div48, the seven loop blocks and the three whole
+  loops are drawn in Magic Tcl from their netlists, DRC-clean on drc(full) and LVS-matched (netgen),
+  with guard-ring and common-centroid MIM rule scripts and layout faults (reports/layout.md,
+  blocks/*/LAYOUT.md, reports/layout_loop_*.png). RC extraction without the double-counted coupling
+  C (tcl/pexcheck.tcl: RC vs C within 0.02 % per node). The RC-extracted VCO re-simulated at the CI
+  corners; the loops are not yet re-simulated from their extracted tops. The ranking uses the drawn
+  VCO + detector + filter bounding box (reports/ranking.md).
+- Jitter budget and the static-phase-error finding: reports/jitter_budget.md (make jitter-budget).
