@@ -24,18 +24,16 @@ namespace eval loops {
     variable nspur 10                  ;# locked record: 10 reference periods (0.5 us, 2 MHz bins; spurs 10 bins out) in the short
                                        ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
-    # Integration: gear-2 with a 20 ps step (the trnoise sample interval is 20 ps too). Side by side
-    # (reports/ci_time.md, make ci-time): 1.5x faster than trapezoidal at 10 ps, spur method floor
-    # -100 dBc (trapezoidal 10 ps: -111), VCO + divider frequency -0.28 %; trapezoidal at 15 ps gives a
-    # -71 dBc floor, trapezoidal at 20 ps stops with "timestep too small" near 95 ns in every loop deck,
-    # gear with a 50 ps maximum step puts the floor at -52 dBc and 6.8 ps of TIE on a noiseless loop.
+    # Integration: trapezoidal, 10 ps maximum step (the setting every earlier loop run used). Faster
+    # settings were tried and rejected (make ci-time, reports/ci_time.md): trapezoidal at 15 ps puts the
+    # spur method floor at -71 dBc; trapezoidal at 20 ps stops with "timestep too small" near 95 ns;
+    # gear-2 at 50 ps gives a -52 dBc floor and 6.8 ps of TIE on a noiseless loop; gear-2 at 20 ps
+    # (1.5x faster, -100 dBc floor) stopped with "timestep too small" at a reference edge in all three
+    # loops at ss/125/1.71, with or without a 1 Tohm rshunt.
     variable noise 1                   ;# 0: every noise source off (method checks only)
-    # rshunt: 1 Tohm from every node to ground (1.8 pA at the rail); without it gear at 20 ps stopped
-    # with "timestep too small" at a reference edge in loop_b at ss/125/1.71 ("trouble with node
-    # vb_b0#branch", a band-bit source with ~0 current); with it the same deck runs through.
-    variable tranopt ".option method=gear rshunt=1e12"
-    variable tran_step 20p
-    variable tran_max 20p
+    variable tranopt "* integration: trapezoidal (ngspice default), maximum step 10 ps"
+    variable tran_step 10p
+    variable tran_max 10p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
     variable nphase 10                 ;# periods observed after the phase step (0.5 us: the step response of a 2..5 MHz loop
                                        ;# settles within ~0.2 us; long form 16)
