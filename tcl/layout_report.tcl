@@ -111,9 +111,26 @@ if {[file exists $fr]} {
     w "\nRC-extracted divider driven by a pulse source at the RC-extracted VCO's highest and lowest frequency over the CI corners"
     w "(tests/test_5_layout.tcl, 60 ps edges): [join $divrange {; }]."
 }
-w "\nThe VCO-driven bench cases (top, bottom; the schematic VCO drives, `tran ... uic`) read ratios off 48 by up to a"
-w "few tenths for the schematic divider as well as for the extracted one (table above; the bench's tolerance is 0.05);"
-w "a miscount would read 47 or 49. Their cause is not measured here (blocks/div48/bench.tcl and tb_div.sp are not part of"
-w "the layout work); the pulse-driven cases above divide by exactly 48.000."
+w "\nThe VCO-driven bottom case read ratios off 48 when the VCO started from `uic` at Vcont 0 V, below the control"
+w "window (an irregular start-up mode of the VCO, blocks/vco_csr3/NOTES.md); the case now drives band 0 at the bottom of"
+w "the window (0.5 V). The pulse-driven cases above divide by exactly 48.000."
+# the loop blocks and the three whole loops (tests/test_7_blocks_layout.tcl, tests/test_8_loops_layout.tcl)
+w "\n## Loop blocks and the three loops laid out whole\n"
+w "Drawn by blocks/<block>/layout.tcl (tcl/layout_blocks.tcl, tcl/mimarray.tcl, tcl/looplayout.tcl) from their netlists;"
+w "DRC (drc(full)), LVS, the guard-ring and common-centroid MIM rules and the layout faults are asserted by"
+w "tests/test_7_blocks_layout.tcl and tests/test_8_loops_layout.tcl. Bounding boxes of this build:\n"
+w "| cell | w x h (um) | area (um2) |\n|---|---|---|"
+foreach b {xor_pd nonoverlap mssf ssf pfd cp rcfilt loop_a loop_b loop_c} {
+    set bb [file join $root build layout $b $b.bbox]
+    if {![file exists $bb]} { w "| $b | not drawn in this build | - |"; continue }
+    set c [open $bb]; lassign [read $c] x0 y0 x1 y1; close $c
+    set ww [expr {($x1-$x0)*0.005}]; set hh [expr {($y1-$y0)*0.005}]
+    w [format "| %s | %.2f x %.2f | %.0f |" $b $ww $hh [expr {$ww*$hh}]]
+}
+w "\nThe area row (VCO + detector + filter bounding box, div48 apart) is recorded by tests/test_8_loops_layout.tcl and"
+w "judged in reports/spec-check.md and reports/ranking.md.\n"
+foreach l {loop_a loop_b loop_c} {
+    if {[file exists [file join $root reports layout_$l.png]]} { w "!\[$l layout\](layout_$l.png)\n" }
+}
 close $o
 puts "wrote $out"
