@@ -262,8 +262,18 @@ proc loops::main {argv} {
         if {[dict get $opt -fault] ne ""} { set l $l+[dict get $opt -fault]; append note "; PLANTED FAULT [dict get $opt -fault]" }
         set first [expr {$sd == [lindex $seeds 0]}]
         if {[dict get $r status] ne "PASS"} {
-            if {$first} { foreach row [concat {lock spur power} [expr {[dict get $j phase] ? "bw" : ""}]] { bench::record $rf $row $l $c "" [dict get $r cause] } }
-            dict lappend jit $l|$c [list $sd "" [dict get $r cause]]
+            # a run whose analysis found no lock still measured what does not need one (power); every
+            # other row records the cause
+            if {$first} {
+                foreach {row key scale} [concat {lock lock_us 1 spur spur_dbc 1 power power 1e3} [expr {[dict get $j phase] ? "bw bw_mhz 1" : ""}]] {
+                    if {[dict exists $v $key] && ($row eq "power" || ![string match "*not locked*" [dict get $r cause]])} {
+                        bench::record $rf $row $l $c [expr {[dict get $v $key]*$scale}] "$note; [dict get $r cause]"
+                    } else { bench::record $rf $row $l $c "" [dict get $r cause] }
+                }
+            }
+            set why [dict get $r cause]
+            if {[dict exists $v fout_mhz]} { append why " (mean output [format %.3f [dict get $v fout_mhz]] MHz over the record, TIE [format %.1f [dict get $v tie_ps]] ps)" }
+            dict lappend jit $l|$c [list $sd "" $why]
         } else {
             if {$first} {
                 bench::record $rf lock $l $c [dict get $v lock_us] $note
