@@ -266,7 +266,7 @@ proc loops::main {argv} {
             # other row records the cause
             if {$first} {
                 foreach {row key scale} [concat {lock lock_us 1 spur spur_dbc 1 power power 1e3} [expr {[dict get $j phase] ? "bw bw_mhz 1" : ""}]] {
-                    if {[dict exists $v $key] && ($row eq "power" || ![string match "*not locked*" [dict get $r cause]])} {
+                    if {$row eq "power" && [dict exists $v $key]} {
                         bench::record $rf $row $l $c [expr {[dict get $v $key]*$scale}] "$note; [dict get $r cause]"
                     } else { bench::record $rf $row $l $c "" [dict get $r cause] }
                 }
