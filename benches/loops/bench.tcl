@@ -174,7 +174,9 @@ proc loops::floor_job {corner tag {vnet ""}} {
     set dir [file join $bench::root build loops $tag floor $corner]
     set deck [file join $dir tb_floor.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-    bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits \
+    # the VCO's filtered bias nodes preset at their operating point (they settle over microseconds from 0)
+    set bic [vco::bias_ic $vnet $corner $band $vc0 xvco]
+    bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits biasic $bic \
         tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max \
         tstop 1.25e-6 wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]

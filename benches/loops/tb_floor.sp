@@ -12,7 +12,7 @@ Vc vcont 0 @VC0@
 @BANDSRC@
 Xvco vdd 0 vcont @BANDPINS@ out vco_csr3
 Xdiv vdd 0 out fb fbb div48
-.ic v(xvco.n1)=0
+.ic v(xvco.n1)=0 @BIASIC@
 .save v(out) v(fb) v(vcont)
 .control
 set noaskquit
