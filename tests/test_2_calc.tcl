@@ -142,3 +142,11 @@ test calc_sizing_report_is_generated {
     set b [open $calcroot/reports/sizing.md]; set tb [read $b]; close $b
     assert {$ta eq $tb} "reports/sizing.md is stale: run make calc"
 }
+set ::root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::root tcl bench.tcl]
+source [file join $::root tcl speccheck.tcl]
+test "calc: the hand-estimated area of each rival recorded as the spec check's 'area <loop> est' rows (calc/record_area.tcl)" {
+    exec tclsh [file join $::root calc record_area.tcl]
+    set v [speccheck::verdicts [bench::rowsfile calc]]
+    foreach l {loop_a loop_b loop_c} { assert {[string is double -strict [lindex [dict get $v $l est area] 1]]} "$l: [dict get $v $l est area]" }
+}
