@@ -7,12 +7,35 @@ reports/spec-check.md. A loop that fails any row is ranked below every loop that
 
 | rank | loop | architecture | area (mm2) | area source | status | rows failing | rows not measured | hand estimate fails (reports/sizing.md) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | loop_c | PFD + charge pump + 2nd-order RC (type-II) | 0.007747 | estimate | FAILS | jitter@tt_27_1.80 | - | none |
-| 2 | loop_b | XOR + single sampling switch (type-I) | 0.007378 | estimate | FAILS | spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, jitter@tt_27_1.80 | - | spur (1.366) |
-| 3 | loop_a | XOR + master-slave sampling filter (type-I) | 0.01029 | estimate | FAILS | spur@ff_-40_1.89, jitter@tt_27_1.80 | - | none |
+| 1 | loop_b | XOR + single sampling switch (type-I) | 0.02063 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89 | - | spur (1.366) |
+| 2 | loop_a | XOR + master-slave sampling filter (type-I) | 0.03038 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | none |
+| 3 | loop_c | PFD + charge pump + 2nd-order RC (type-II) | 0.03243 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | none |
 
-## Rows passing, with margin
+## Drawn layout areas (bounding boxes, tcl/signoff.tcl)
 
-- loop_c: supply@tt_27_1.80 (0.09); supply@ss_125_1.71 (0); supply@ff_-40_1.89 (0); tuning@tt_27_1.80 (33.1); tuning@ss_125_1.71 (23.47); tuning@ff_-40_1.89 (33.94); tuning@mc11_27_1.80 (34.77); tuning@mc12_27_1.80 (29.21); tuning@mc13_27_1.80 (26.3); tuning@mc11_27_1.80 (34.77); tuning@mc12_27_1.80 (29.21); tuning@mc13_27_1.80 (26.3); tuning@mc14_27_1.80 (41.07); tuning@mc15_27_1.80 (41.82); tuning@mc16_27_1.80 (41.09); tuning@mc17_27_1.80 (32.91); tuning@mc18_27_1.80 (38.85); tuning@mc19_27_1.80 (33.36); tuning@mc20_27_1.80 (37.39); tuning@mc21_27_1.80 (40.97); tuning@mc22_27_1.80 (33.62); tuning@mc23_27_1.80 (34.33); tuning@mc24_27_1.80 (34.22); tuning@mc25_27_1.80 (29.35); tuning@mc26_27_1.80 (33.29); tuning@mc27_27_1.80 (38.26); tuning@mc28_27_1.80 (34.83); tuning@mc29_27_1.80 (34.22); tuning@mc30_27_1.80 (33.39); tuning@mc31_27_1.80 (34.85); tuning@mc32_27_1.80 (41.33); tuning@mc33_27_1.80 (33.18); tuning@mc34_27_1.80 (30.97); tuning@mc35_27_1.80 (34.92); tuning@mc36_27_1.80 (35.96); tuning@mc37_27_1.80 (40.84); tuning@mc38_27_1.80 (37.03); tuning@mc39_27_1.80 (27.04); tuning@mc40_27_1.80 (35.09); bw@tt_27_1.80 (2.328); spur@tt_27_1.80 (29.82); spur@ss_125_1.71 (18.87); spur@ff_-40_1.89 (44.26); lock@tt_27_1.80 (1.35); lock@ss_125_1.71 (1.1); lock@ff_-40_1.89 (1.5); power@tt_27_1.80 (2.242); power@ss_125_1.71 (2.277); power@ff_-40_1.89 (2.188); area@est (0.01725)
-- loop_b: supply@tt_27_1.80 (0.09); supply@ss_125_1.71 (0); supply@ff_-40_1.89 (0); tuning@tt_27_1.80 (33.1); tuning@ss_125_1.71 (23.47); tuning@ff_-40_1.89 (33.94); tuning@mc11_27_1.80 (34.77); tuning@mc12_27_1.80 (29.21); tuning@mc13_27_1.80 (26.3); tuning@mc11_27_1.80 (34.77); tuning@mc12_27_1.80 (29.21); tuning@mc13_27_1.80 (26.3); tuning@mc14_27_1.80 (41.07); tuning@mc15_27_1.80 (41.82); tuning@mc16_27_1.80 (41.09); tuning@mc17_27_1.80 (32.91); tuning@mc18_27_1.80 (38.85); tuning@mc19_27_1.80 (33.36); tuning@mc20_27_1.80 (37.39); tuning@mc21_27_1.80 (40.97); tuning@mc22_27_1.80 (33.62); tuning@mc23_27_1.80 (34.33); tuning@mc24_27_1.80 (34.22); tuning@mc25_27_1.80 (29.35); tuning@mc26_27_1.80 (33.29); tuning@mc27_27_1.80 (38.26); tuning@mc28_27_1.80 (34.83); tuning@mc29_27_1.80 (34.22); tuning@mc30_27_1.80 (33.39); tuning@mc31_27_1.80 (34.85); tuning@mc32_27_1.80 (41.33); tuning@mc33_27_1.80 (33.18); tuning@mc34_27_1.80 (30.97); tuning@mc35_27_1.80 (34.92); tuning@mc36_27_1.80 (35.96); tuning@mc37_27_1.80 (40.84); tuning@mc38_27_1.80 (37.03); tuning@mc39_27_1.80 (27.04); tuning@mc40_27_1.80 (35.09); bw@tt_27_1.80 (1.328); lock@tt_27_1.80 (1.487); lock@ss_125_1.71 (1.339); lock@ff_-40_1.89 (1.692); power@tt_27_1.80 (2.399); power@ss_125_1.71 (2.431); power@ff_-40_1.89 (2.356); area@est (0.01762)
-- loop_a: supply@tt_27_1.80 (0.09); supply@ss_125_1.71 (0); supply@ff_-40_1.89 (0); tuning@tt_27_1.80 (33.1); tuning@ss_125_1.71 (23.47); tuning@ff_-40_1.89 (33.94); tuning@mc11_27_1.80 (34.77); tuning@mc12_27_1.80 (29.21); tuning@mc13_27_1.80 (26.3); tuning@mc11_27_1.80 (34.77); tuning@mc12_27_1.80 (29.21); tuning@mc13_27_1.80 (26.3); tuning@mc14_27_1.80 (41.07); tuning@mc15_27_1.80 (41.82); tuning@mc16_27_1.80 (41.09); tuning@mc17_27_1.80 (32.91); tuning@mc18_27_1.80 (38.85); tuning@mc19_27_1.80 (33.36); tuning@mc20_27_1.80 (37.39); tuning@mc21_27_1.80 (40.97); tuning@mc22_27_1.80 (33.62); tuning@mc23_27_1.80 (34.33); tuning@mc24_27_1.80 (34.22); tuning@mc25_27_1.80 (29.35); tuning@mc26_27_1.80 (33.29); tuning@mc27_27_1.80 (38.26); tuning@mc28_27_1.80 (34.83); tuning@mc29_27_1.80 (34.22); tuning@mc30_27_1.80 (33.39); tuning@mc31_27_1.80 (34.85); tuning@mc32_27_1.80 (41.33); tuning@mc33_27_1.80 (33.18); tuning@mc34_27_1.80 (30.97); tuning@mc35_27_1.80 (34.92); tuning@mc36_27_1.80 (35.96); tuning@mc37_27_1.80 (40.84); tuning@mc38_27_1.80 (37.03); tuning@mc39_27_1.80 (27.04); tuning@mc40_27_1.80 (35.09); bw@tt_27_1.80 (1.773); spur@ss_125_1.71 (4.441); spur@tt_27_1.80 (26.32); spur@ss_125_1.71 (28.95); spur@ff_-40_1.89 (15.99); lock@ss_125_1.71 (1.745); lock@ff_-40_1.89 (1.447); lock@tt_27_1.80 (1.69); lock@ss_125_1.71 (1.641); lock@ff_-40_1.89 (1.795); power@ss_125_1.71 (2.23); power@ff_-40_1.89 (2.203); power@tt_27_1.80 (2.223); power@ss_125_1.71 (2.301); power@ff_-40_1.89 (2.248); area@est (0.01471)
+Bounding boxes of every drawn cell in this build (blocks and whole loops, build/layout/*/*.bbox). The
+area column above is the drawn VCO + detector + filter bounding box of each loop (div48 apart) where
+the loop is drawn, else the hand estimate.
+
+| block | w x h (um) | um2 | mm2 |
+|---|---|---|---|
+| cp | 72.72 x 94.56 | 6876.4 | 0.00688 |
+| div48 | 67.20 x 10.43 | 700.9 | 0.00070 |
+| loop_a | 229.00 x 155.36 | 35577.4 | 0.03558 |
+| loop_b | 158.17 x 155.36 | 24573.3 | 0.02457 |
+| loop_c | 243.88 x 155.36 | 37889.2 | 0.03789 |
+| mssf | 158.94 x 92.98 | 14778.2 | 0.01478 |
+| nonoverlap | 37.42 x 27.68 | 1035.8 | 0.00104 |
+| pfd | 45.97 x 31.28 | 1437.9 | 0.00144 |
+| rcfilt | 98.10 x 70.38 | 6904.3 | 0.00690 |
+| ssf | 88.11 x 76.40 | 6731.6 | 0.00673 |
+| vco_csr3 | 58.66 x 137.73 | 8079.2 | 0.00808 |
+| xor_pd | 30.35 x 28.48 | 864.4 | 0.00086 |
+
+## Worst margin per row (positive = passes; over every corner and Monte Carlo seed)
+
+| loop | supply | tuning | bw | spur | lock | jitter | power | area |
+|---|---|---|---|---|---|---|---|---|
+| loop_b | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | -0.4108 (tt_27_1.80) | -22.34 (tt_27_1.80) + 2 with no value | 1.092 (tt_27_1.80) + 2 with no value | -31.99 (tt_27_1.80) + 2 with no value | 1.998 (ff_-40_1.89) | 0.004372 (layout) |
+| loop_a | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.894 (ff_-40_1.89) | -0.005383 (layout) |
+| loop_c | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.825 (ff_-40_1.89) | -0.007433 (layout) |
