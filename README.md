@@ -80,4 +80,10 @@ strict test fails when the committed ones differ from what this run's data gives
   C (tcl/pexcheck.tcl: RC vs C within 0.02 % per node). The RC-extracted VCO re-simulated at the CI
   corners; the loops are not yet re-simulated from their extracted tops. The ranking uses the drawn
   VCO + detector + filter bounding box (reports/ranking.md).
-- Jitter budget and the static-phase-error finding: reports/jitter_budget.md (make jitter-budget).
+- Jitter budget and the static-phase-error finding: reports/jitter_budget.md, reports/phase_error.md (make jitter-budget).
+- `make test` on a clean clone (2026-12-16) is RED in 8 tests, each a design or layout defect of the
+  second VCO that this session measured but did not repair: the VCO-driven div48 cases (schematic and
+  extracted: ratio 48.16/48.22 at ss/125, band 0; the pulse-driven divider divides by exactly 48), the
+  jitter method floor (the noiseless VCO + divider shows 15 ps of TIE: its filtered bias is not settled
+  within the 1.25 us record), and loop_c's whole layout with the new VCO (3 met4.4a DRC errors, LVS pin
+  mismatch, so its two layout faults cannot be shown). Every failing spec row is in spec/unmet.tcl.
