@@ -425,6 +425,19 @@ proc ll::fsplit {w nf m wmax} {
 # buses along the starvers' outer gate heads and vdd/vss metal2 bars over the starvers' sources,
 # all four across the full tile width so that abutted tiles share them. The tile is closed by
 # the top cell (ring ends). Returns a dict of the geometry (um, tile coordinates).
+# Tap-ring sides across a tile of width W (p taps at ypb/ypt, n taps at ynb/ynt) and the n-well:
+# shared by the ring-stage tile and the ring-load slot, which must abut with identical rings.
+proc ll::tapsides {W ypb ypt ynb ynt} {
+    foreach {kind yc} [list p $ypb p $ypt n $ynb n $ynt] {
+        set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+        set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+        foreach {ly w} [list $diff 0.6 $cont 0.17 locali 0.33 viali 0.17 metal1 0.44] {
+            set x0 [expr {$ly in [list $cont viali] ? 0.3 : 0.0}]
+            rect $ly $x0 [expr {$yc-$w/2}] [expr {$W-$x0}] [expr {$yc+$w/2}]
+        }
+    }
+    rect nwell 0 [expr {$ynb-0.5}] $W [expr {$ynt+0.6}]
+}
 proc ll::stage {cell spec {wmax 4.0}} {
     variable stagegeo
     set gring 0.3 ; set gdev 0.4 ; set gap 1.2
@@ -486,15 +499,7 @@ proc ll::stage {cell spec {wmax 4.0}} {
         dict set D $d l [dict get $dd l]
     }
     # tap-ring sides across the tile (the top cell closes the rings)
-    foreach {kind yc} [list p $ypb p $ypt n $ynb n $ynt] {
-        set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-        set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-        foreach {ly w} [list $diff 0.6 $cont 0.17 locali 0.33 viali 0.17 metal1 0.44] {
-            set x0 [expr {$ly in [list $cont viali] ? 0.3 : 0.0}]
-            rect $ly $x0 [expr {$yc-$w/2}] [expr {$W-$x0}] [expr {$yc+$w/2}]
-        }
-    }
-    rect nwell 0 [expr {$ynb-0.5}] $W [expr {$ynt+0.6}]
+    tapsides $W $ypb $ypt $ynb $ynt
     # source/drain bars: upper and lower metal2 bar over each device
     set role {MPS {vdd ps} MPR {ps out} MNR {out ns} MNS {ns vss}}
     set bars {}
@@ -632,15 +637,7 @@ proc ll::loadslot {cell node p n geo} {
     set W [expr {ceil(($dw + 2*(0.3 + 0.16 + 0.35))/0.01)*0.01}]
     ::magic::load $cell -force; ::magic::snap internal
     set ypb [dict get $geo ypb]; set ypt [dict get $geo ypt]; set ynb [dict get $geo ynb]; set ynt [dict get $geo ynt]
-    foreach {kind yc} [list p $ypb p $ypt n $ynb n $ynt] {
-        set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
-        set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-        foreach {ly w} [list $diff 0.6 $cont 0.17 locali 0.33 viali 0.17 metal1 0.44] {
-            set x0 [expr {$ly in [list $cont viali] ? 0.3 : 0.0}]
-            rect $ly $x0 [expr {$yc-$w/2}] [expr {$W-$x0}] [expr {$yc+$w/2}]
-        }
-    }
-    rect nwell 0 [expr {$ynb-0.5}] $W [expr {$ynt+0.6}]
+    tapsides $W $ypb $ypt $ynb $ynt
     foreach bus {pbus nbus} { lassign [dict get $geo $bus] a b; rect metal1 0 $a $W $b }
     foreach {bar} {vddbar vssbar} { lassign [dict get $geo $bar] yb; rect metal2 0 [expr {$yb-0.16}] $W [expr {$yb+0.16}] }
     set xc [expr {$W/2.0}]
