@@ -26,7 +26,7 @@ namespace eval unmet {
          measured "no value: no locked record"
          reason "issue 12 item 1: follows the lock row (the loops are not re-sized to the second VCO)"}
         {row spur dut loop_b corners ci
-         measured "no value: ss/ff not locked; tt: the spur method floor of this run was not valid (floor deck without the VCO's bias preset, -13 dBc; fixed in the bench)"
+         measured "tt: -17.7 dBc (method floor -97.1 dBc); ss/ff: no value (not locked)"
          reason "issue 12 items 1 and 6: single-switch ripple (+5 dBc with the first VCO) and loops not re-sized"}
         {row spur dut loop_c corners ci
          measured "no value: no locked record"
