@@ -416,11 +416,14 @@ proc lp::typeII {loop} {
         stack $xd $yk 3 4; path metal4 [list $xd $yk $xd $yd]; stack $xd $yd 3 4
         dict set sites net_$n [list $xd $yd]
     }
-    # ---- fb: divider out -> metal4 up -> metal3 right above the PFD tracks and the strap -> down
-    # to the PFD's fb; on up to the top pin
+    # ---- fb: divider out -> metal4 riser to fb's metal3 run above the PFD tracks and the strap
+    # -> down to the PFD's fb; the riser goes on up to the top pin. The riser spans the divider's
+    # out, the run and the top pin whichever way they lie: the divider sits beside the PFD level
+    # (out below the run) only while the VCO is lower than the PFD's top plus its tracks; a
+    # taller VCO puts the divider, and its out, above the run (the riser then goes down to it)
     lassign [pxy XDIV out] xf yf
     lassign [pxy XPFD fb] xb yb
-    stack $xf $yf 2 4; path metal4 [list $xf $yf $xf $ytop]; stack $xf $yfb 3 4
+    stack $xf $yf 2 4; path metal4 [list $xf [expr {min($yf,$yfb)}] $xf $ytop]; stack $xf $yfb 3 4
     path metal3 [list $xf $yfb $xb $yfb]; stack $xb $yfb 3 4
     path metal4 [list $xb $yfb $xb $yb]; stack $xb $yb 3 4
     toppin fb metal4 $xf [expr {$ytop-0.3}] 9

@@ -22,10 +22,31 @@ generated .mag, never copied; a new VCO is a re-run.
 - up, upb, dn, dnb: one metal3 track each just above the PFD, metal4 drops onto the pump's pins.
   They cross the Vcont run (metal4 over metal3, 0.4 x 0.4 um each, no via): 4 crossings, the
   price of the pump's pin row (drives and out on one edge).
-- div48 upside down above the VCO (beside the PFD level, not above it); fb rises from its right
-  end and runs on metal3 above the PFD tracks and the metal5 vdd strap to the PFD's fb pin.
+- div48 upside down above the VCO; fb leaves its right end on a metal4 riser to a metal3 run
+  above the PFD tracks and the metal5 vdd strap, which takes it to the PFD's fb pin; the riser goes
+  on to the top pin. With a VCO lower than the PFD's top plus its tracks (the first vco_csr3) the
+  divider sits beside the PFD level and the riser goes up from its out; with a taller VCO (the
+  second vco_csr3, 137.7 um) the divider is above the run and the riser comes down from its out to
+  the run. The riser is drawn over the whole span of out, run and top pin, whichever way they lie
+  (before, it was drawn from out upwards only: with the second VCO the run's via3 was left as a
+  0.4 x 0.4 um metal4 island, 3 met4.4a edges, and the PFD's fb open, so LVS failed with one net
+  more and netgen, unable to match, reported the band pins b3 b2 b0 swapped).
 
-## Measured (vco_csr3 second design as committed in ce67cc4, drawn 232.6 x 76.3 um; the areas
+## Measured, second vco_csr3 (drawn 58.7 x 137.7 um; `NOPLAN=1 tclsh tests/run.tcl tests/test_8_loops_layout.tcl`)
+
+| figure | value |
+|---|---|
+| top cell bounding box (all, with ring and pins) | 243.9 x 155.4 um = 37889 um2 |
+| blocks' bounding box (all five placed blocks) | 235.5 x 150.2 um = 35360 um2 |
+| without div48 (VCO + PFD + pump + filter) | 235.5 x 137.7 um = 32433 um2 (the VCO sets the height; div48 above it) |
+| DRC, drc(full) at the top | 0 errors |
+| LVS at the top | "Circuits match uniquely.", no property errors, no black box but kit primitives |
+| guard rings | one p ring around all; uncovered gates = div48's own 53 nfet + 50 pfet |
+| Vcont drawn length (all branches) | 170.8 um |
+| fault: Vcont opened | LVS fails: layout net XVCO.vcont alone, one net more; DRC 0 |
+| fault: up shorted to Vcont | LVS fails: schematic up has no match, one net fewer; DRC 0 |
+
+## Measured earlier (first vco_csr3 as committed in ce67cc4, drawn 232.6 x 76.3 um; the areas
 follow the VCO: a new VCO is a re-run)
 
 | figure | value |
@@ -42,7 +63,7 @@ follow the VCO: a new VCO is a re-run)
 | fault: up (the pump's switch drive) shorted to Vcont (one via3 at their crossing) | LVS fails: schematic up has no match, one net fewer; DRC 0 |
 
 ## Not done / limits
-- Vcont is long here (201.6 um against 35.6 um in loop_a): the pump's and the filter's pins are on
+- Vcont is long here (second VCO: 170.8 um against 46.8 um in loop_a; first VCO: 201.6 against 35.6 um): the pump's and the filter's pins are on
   their top edges. Turning the pump upside down (pins at the bottom, Vcont along the bottom
   edge) would shorten it but brings the PFD drives down the pump's side; not drawn.
 - The Vcont run is crossed by the four switch drives (above).
