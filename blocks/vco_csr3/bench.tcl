@@ -161,7 +161,13 @@ proc vco::wire_lines {prefix {cwire ""}} {
 # 0 V would spend the first microsecond settling them. One operating point of the VCO alone at the
 # same corner, band and Vcont gives the values (cached per netlist/corner/band/Vcont).
 #   vco::bias_ic netlist corner band vcont prefix -> "v(prefix.pb)=.. v(prefix.nb)=.. v(prefix.nbd)=.."
-proc vco::bias_ic {netlist corner band vc prefix} {
+# The supply node is preset too (argument supply, the bench's net on the VCO's vdd pin): with uic
+# every node without an .ic starts at 0 V, so the MIM XCPB (pb to vdd) would take its initial
+# voltage against vdd = 0 and, once the source sets vdd, throw pb ~0.9 V above the supply: the
+# ring stops for ~150 ns and the bias settles over ~0.5 us (measured: div48 bottom case at
+# ss/125/1.71, pb 2.08 V for the first 50 ns, ratio 48.156 over the settling window; 48.0014
+# with vdd preset).
+proc vco::bias_ic {netlist corner band vc prefix {supply vdd}} {
     set netlist [file normalize $netlist]
     set f [open $netlist]; set t [read $f]; close $f
     set nodes {}; foreach n {pb nb nbd} { if {[regexp -line "^X\\S+\\s.*\\s$n\\s" $t]} { lappend nodes $n } }
@@ -181,7 +187,7 @@ proc vco::bias_ic {netlist corner band vc prefix} {
         set c [open [file join $dir .spiceinit] w]; puts $c "set num_threads=1"; close $c
         exec sh -c "cd [list $dir] && ngspice -b ic.sp > ic.log 2>&1"
     }
-    set ic ""
+    set ic "v($supply)=$vdd"
     set c [open $meas]; foreach l [split [read $c] \n] { if {[llength $l] == 2} { append ic " v($prefix.[lindex $l 0])=[lindex $l 1]" } }; close $c
     return [string trim $ic]
 }
