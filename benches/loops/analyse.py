@@ -2,9 +2,9 @@
 """Edge-timing and FFT arithmetic for tb_loop (numpy only). Prints "key value" lines.
 
 Input: ngspice wrdata file (single time scale): time v(ref) v(fb) v(vcont) v(out).
-  lock_us     time from the frequency step until the divided frequency stays within
-              --ftol of the reference AND the phase error stays within --ptol of its
-              final value (cycle by cycle, to the end of the settle window)
+  lock_us     time from the frequency step until the divided frequency (averaged over --navg
+              reference periods) stays within --ftol of the reference AND the phase error
+              stays within --ptol of its final value (edge by edge, to the end of the settle window)
   spe_deg     static phase error (fb rising edge after ref rising edge, degrees of fREF)
   vcont_lock  mean Vcont over the locked record
   spur_dbc    largest sideband at k*fREF (k=1..5) around the carrier, coherent FFT of v(out)
@@ -149,6 +149,7 @@ def main():
     ap.add_argument("--dphi", type=float, default=0.0, help="reference phase step, seconds")
     ap.add_argument("--tend", type=float, required=True)
     ap.add_argument("--ftol", type=float, default=1e-3)
+    ap.add_argument("--navg", type=int, default=4, help="lock: divided frequency averaged over this many reference periods")
     ap.add_argument("--ptol", type=float, default=0.01, help="phase settle, fraction of T_ref")
     ap.add_argument("--floor", action="store_true",
                     help="method floor: free-running VCO at constant Vcont; the pipeline is made coherent "
@@ -191,8 +192,13 @@ def main():
     fb = tf[(tf > a.tstep) & (tf <= tsettle_end)]
     if len(fb) < 10:
         print("# too few divider edges after the step: loop not running", file=sys.stderr); return
-    per = np.diff(fb)
-    ferr = np.abs(per - Tr) / Tr
+    # divided frequency averaged over --navg reference periods ending at each edge: with trnoise on
+    # throughout, a single divider period carries the period jitter (30-80 ps, 0.06-0.16 % of
+    # 50 ns, measured on a locked loop_a at ff/-40/1.89) and never stays within 0.1 %
+    k = np.maximum(np.arange(len(fb)) - np.maximum(np.arange(len(fb)) - a.navg, 0), 1)
+    pavg = (fb - fb[np.maximum(np.arange(len(fb)) - a.navg, 0)]) / k
+    ferr = np.abs(pavg - Tr) / Tr
+    ferr[0] = np.inf
     # phase of each fb edge against the most recent reference edge
     idx = np.searchsorted(tr, fb) - 1
     ok = idx >= 0
@@ -202,7 +208,7 @@ def main():
     final = (np.angle(np.mean(np.exp(2j*np.pi*ph[-10:]))) / (2*np.pi)) % 1.0
     ph = final + ((ph - final + 0.5) % 1.0 - 0.5)
     pbad = np.abs(ph - final) > a.ptol
-    fbad = np.concatenate([ferr > a.ftol, [False]])[ok]
+    fbad = (ferr > a.ftol)[ok]
     bad = pbad | fbad
     tl = None
     if bad[-10:].any():

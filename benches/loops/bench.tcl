@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Closed-loop benches for loop_a, loop_b, loop_c: lock after a -5 % reference step
-# (21 -> 20 MHz), locked record (reference spur by coherent FFT, rms jitter (TIE) with the ring
+# Closed-loop benches for loop_a, loop_b, loop_c: lock after a +5 % reference step
+# (19.05 -> 20 MHz), locked record (reference spur by coherent FFT, rms jitter (TIE) with the ring
 # stages' noise on, static phase error, power), and a reference phase step (closed-loop
 # bandwidth). ONE transient per loop and corner serves lock, spur, jitter, power and bandwidth:
 # the trnoise sources (sized from .noise, benches/jitter) run throughout; the coherent FFT still
@@ -17,11 +17,18 @@ source [file join $here .. .. blocks vco_csr3 bench.tcl]
 namespace eval loops {
     variable here [file dirname [file normalize [info script]]]
     variable f1 20e6                   ;# reference after the step: the 960 MHz operating point
-    variable f0 [expr {20e6/0.95}]     ;# before the step: exactly -5 % from f0 to f1 (21.05 MHz)
-    variable tstep 0.3e-6              ;# step time (aligned to a reference edge)
-    variable tsettle 1.0e-6            ;# locked record starts here after the step (lock measured 0.2..0.9 us); lock is judged to the record's end
-                                       ;# long form 1.2 us
-    variable nspur 10                  ;# locked record: 10 reference periods (0.5 us, 2 MHz bins; spurs 10 bins out) in the short
+    # The step goes UP by 5 % (19.05 -> 20 MHz, 914 -> 960 MHz): the band that holds the 960 MHz
+    # operating point near the middle of the Vcont window must also hold the step's other end, and
+    # the second VCO's bands are narrower at the top of its range (ss/125/1.71: 60 MHz per band
+    # above 940 MHz, 77 MHz below), so a step down from 1010 MHz forced a band whose floor lies above
+    # 960 MHz (band 6 at ss/125: locked nowhere, Vcont at 0 V and 971 MHz) or left 960 MHz at the
+    # bottom knee of the window (tt: band 4, Vcont 0.52 V, KVCO and loop gain low).
+    variable f0 [expr {20e6/1.05}]     ;# before the step: exactly +5 % from f0 to f1 (19.05 MHz)
+    variable tstep 0.2e-6              ;# step time (aligned to a reference edge); the loop starts locked at f0 from its operating point
+    variable tsettle 0.6e-6            ;# locked record starts here after the step; lock is judged to the record's end. The
+                                       ;# short form thus requires lock within 0.6 us (the row allows 2 us): a loop that needs
+                                       ;# longer shows as not locked here and is judged by the long form (1.2 us)
+    variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
     # Integration: trapezoidal, 10 ps maximum step (the setting every earlier loop run used). Faster
@@ -35,7 +42,7 @@ namespace eval loops {
     variable tran_step 10p
     variable tran_max 10p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
-    variable nphase 10                 ;# periods observed after the phase step (0.5 us: the step response of a 2..5 MHz loop
+    variable nphase 8                  ;# periods observed after the phase step (0.4 us: the step response of a 2..5 MHz loop
                                        ;# settles within ~0.2 us; long form 16)
     variable trise 100e-12
     variable floor_max -60.0           ;# the spur pipeline must show leakage 20 dB below the -40 dBc limit
@@ -68,26 +75,29 @@ proc loops::schedule {{phase 1}} {
                 text [format "%.2f MHz until %.3f us, then %.0f MHz (step %.1f %%); locked record %.3f..%.3f us; reference edges delayed %.3f ns from %.3f us; end %.3f us" \
                           [expr {$f0/1e6}] [expr {$ts*1e6}] [expr {$f1/1e6}] [expr {100.0*($f1-$f0)/$f0}] [expr {$tspur*1e6}] [expr {$tphase*1e6}] [expr {$dphi*1e9}] [expr {$tphase*1e6}] [expr {$tend*1e6}]]]
 }
-# Band for this corner from the VCO tuning summary: the band whose Vcont at the mid frequency
-# of the step is nearest mid-range; initial Vcont = its Vcont at the starting frequency.
+# Band for this corner from the VCO tuning summary: among the bands whose measured curve holds
+# both ends of the step (48 f0 and 48 f1), the one whose Vcont at the locked point (48 f1 = 960 MHz)
+# is nearest the middle of the valid window (the locked record's spur, jitter and bandwidth are
+# judged there, at the band's full KVCO); initial Vcont = its Vcont at the starting frequency.
 proc loops::band_for {corner} {
     variable f0; variable f1
+    set vmid [expr {($vco::vc_lo + $vco::vc_hi)/2.0}]
     foreach tag {vco_ci vco_long} {
         set f [file join $bench::root build vco $tag summary.tcl]
         if {![file exists $f]} continue
         source $f
         if {![dict exists $summary $corner]} continue
         set curves [dict get $summary $corner curves]
-        set fmid [expr {48*($f0+$f1)/2}]; set fst [expr {48*$f0}]
+        set flock [expr {48*$f1}]; set fst [expr {48*$f0}]
         set best ""; set bd 1e9
         dict for {b pts} $curves {
-            set vm [vinterp $pts $fmid]; set vs [vinterp $pts $fst]
-            if {$vm eq "" || $vs eq ""} continue
-            if {abs($vm-0.9) < $bd} { set bd [expr {abs($vm-0.9)}]; set best [list $b $vs] }
+            set vl [vinterp $pts $flock]; set vs [vinterp $pts $fst]
+            if {$vl eq "" || $vs eq ""} continue
+            if {abs($vl-$vmid) < $bd} { set bd [expr {abs($vl-$vmid)}]; set best [list $b $vs] }
         }
         if {$best ne ""} { return $best }
     }
-    error "loops: no VCO tuning result covers 960..1008 MHz at $corner (run the vco bench first: make vco)"
+    error "loops: no VCO band at $corner holds both [format %.0f [expr {48e-6*$f0}]] and [format %.0f [expr {48e-6*$f1}]] MHz inside its measured curve (run the vco bench first: make vco)"
 }
 proc loops::rmwave {w} { expr {[info exists ::env(KEEP_WAVES)] ? "* wave kept (KEEP_WAVES)" : "shell rm -f $w"} }
 # Vcont at frequency f on a band's curve, extended linearly past its end points (the operating point
@@ -178,7 +188,8 @@ proc loops::floor_job {corner tag {vnet ""}} {
     set bic [vco::bias_ic $vnet $corner $band $vc0 xvco]
     bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits biasic $bic \
         tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max \
-        tstop 1.25e-6 wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
+        tstop [format %.6e [expr {0.1e-6 + ($loops::nspur + 1)/$loops::f1}]] nspur $loops::nspur \
+        wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]
 }
 # the schedule as loaded: every loops::main starts from it (a -locked or long run changes it)
@@ -208,9 +219,9 @@ proc loops::main {argv} {
     }
     if {[dict get $opt -seeds] ne ""} { set seeds [dict get $opt -seeds] }
     # -locked 1 (the planted-fault runs): no frequency step; the reference at 20 MHz from the start,
-    # Vcont preset at the 960 MHz value, the locked record after 0.6 us (spur, jitter, power only)
+    # Vcont preset at the 960 MHz value, the locked record after 0.4 us (spur, jitter, power only)
     if {[dict exists $opt -locked] && [dict get $opt -locked]} {
-        set loops::f0 $loops::f1; set loops::tstep 0.0; set loops::tsettle 0.6e-6
+        set loops::f0 $loops::f1; set loops::tstep 0.0; set loops::tsettle 0.4e-6
         set plan [lmap {l c d} $plan {list $l $c 0}]; set plan [concat {*}$plan]
     }
     # -noise 0: every noise source off, rows kept out of build/results (a method check, not the design)

@@ -2,6 +2,8 @@
 * constant by an ideal source (bench stimulus): no reference, so any "sideband" the coherent
 * FFT reports at k x f_out/48 is the method's leakage and numerical noise. The same record gives the
 * jitter method's floor (TIE with no noise source: time step and edge interpolation only).
+* Record: from 0.1 us (bias preset at its operating point, vdd too), as many reference periods as the
+* loops' locked record, so both floors are measured over the record length they judge.
 @MODEL_LINES@
 @TRANOPT@
 .include @VCONET@
@@ -21,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata @WAVE@ v(out) v(fb) v(vcont) v(out)
-shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ --floor --vdd @VDD@ --fref1 20e6 --tstep 0 --tspur 0.1e-6 --tend @TSTOP@ --out @MEAS@
+shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ --floor --vdd @VDD@ --fref1 20e6 --tstep 0 --tspur 0.1e-6 --nspur @NSPUR@ --tend @TSTOP@ --out @MEAS@
 * the jitter method's floor: the same edge timing and least-squares clock on the noiseless VCO + divider
 shell @PYTHON@ @ROOT@/benches/jitter/jitter.py @WAVE@ --vdd @VDD@ --t0 0.1e-6 --t1 @TSTOP@ --col-out 1 --col-vc 3 --prefix tfloor_ --out @MEAS@
 * waves are large: deleted unless the bench ran with KEEP_WAVES=1
