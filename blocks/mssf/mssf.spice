@@ -9,7 +9,7 @@
 *   p2b  - S2 pfet gate (complement of p2)
 *   vout - Vcont (C2 node, to the VCO's capacitive control input)
 * Internal node va = master capacitor C1 (VA in the thesis).
-* S1 : TG Wn/L 2.02/0.15, Wp 4.04/0.15 (R_on ~ 1.25 kohm, tau1 = R_on C1 = 10 ns; reports/sizing.md)
+* S1 : TG Wn/L 1.68/0.15, Wp 3.36/0.15 (R_on ~ 1.5 kohm, tau1 = R_on C1 = 12 ns; reports/sizing.md, re-sized to the second VCO)
 * S2 : TG Wn/L 0.71/0.15, Wp 1.41/0.15 (R_on ~ 3.6 kohm, settles C2 within T/4)
 * Capacitors as identical unit cells cap_mim_m3_1 15.62 x 15.62 um (0.4998 pF each: 2 fF/um2 area
 *   + 0.19 fF/um perimeter), drawn as one common-centroid array (tcl/mimarray.tcl, 3 x 6 core):
@@ -20,8 +20,8 @@
 * MIM top plate (model pin c0) on the signal node, bottom plate (c1, metal 3) on vss.
 .subckt mssf vdd vss vin p1 p1b p2 p2b vout
 * S1: vin <-> va
-XS1N va p1  vin vss sky130_fd_pr__nfet_01v8 w=2.02 l=0.15
-XS1P va p1b vin vdd sky130_fd_pr__pfet_01v8 w=4.04 l=0.15
+XS1N va p1  vin vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+XS1P va p1b vin vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
 * S2: va <-> vout
 XS2N vout p2  va vss sky130_fd_pr__nfet_01v8 w=0.71 l=0.15
 XS2P vout p2b va vdd sky130_fd_pr__pfet_01v8 w=1.41 l=0.15

@@ -23,7 +23,7 @@ the schematic's `res_high_po_0p69` written as the generic `res_high_po w=0.69`, 
   rings through metal tracks, not only through substrate/well.
 
 ## Block
-- Switches S1 (TG 2.02/4.04 um) and S2 (TG 0.71/1.41 um) in the transistor rings (left), the MIM
+- Switches S1 (TG 1.68/3.36 um; 2.02/4.04 before the second VCO) and S2 (TG 0.71/1.41 um) in the transistor rings (left), the MIM
   array to their right, bottom-aligned: cheaper than above (19219 um2 measured with the array on
   top of the rings, 15808 with it beside them at uniform row gaps, 14778 now).
 - MIM array: unit cap_mim_m3_1 15.62 x 15.62 um (0.4998 pF), 5 x 8 units = 3 x 6 core + dummy

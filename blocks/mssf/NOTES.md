@@ -6,7 +6,7 @@ Clocking, following the thesis: the divider output, converted to two non-overlap
 (docs/refs/000_60f8d9d665645b71.txt:497-499). S1 samples VX onto C1 during the fb-low half, which ends on fb's
 rising edge: this is the window of eq. 3.3 (lines 738-780). S2 shares C1 onto C2 during the fb-high half.
 
-Sizes (reports/sizing.md): S1 TG Wn 2.02 / Wp 4.04, L 0.15; S2 TG Wn 0.71 / Wp 1.41, L 0.15.
+Sizes (reports/sizing.md): S1 TG Wn 1.68 / Wp 3.36, L 0.15 (tau1 12 ns, re-sized to the second VCO; was 2.02 / 4.04, 10 ns); S2 TG Wn 0.71 / Wp 1.41, L 0.15.
 C1 = 8.00 pF = 5 x cap_mim_m3_1 28.1 x 28.1 um (1.601 pF each); C2 = 0.50 pF = cap_mim_m3_1 15.62 x 15.62 um.
 Kit model: C = camimc (2 fF/um2) x W x L + cpmimc (0.19 fF/um) x 2(W+L), with W and L in um. Sides are kept at or below 30 um.
 Top plate (model pin c0) is on the signal, bottom plate on vss. No dummy switches: the complementary TG already
