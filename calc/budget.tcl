@@ -123,17 +123,19 @@ proc budget::loops {{in ""}} {
         set kv [dict get $d kvco]; set kpd [dict get $d kpd knom]
         set c1 [dict get $d c1]; set c2 [dict get $d c2]
         set teq [pll::_tau_eq [dict get $d tau] $fref]
-        set G [list pll::_Gs [expr {$kpd*2*$pi*$kv}] $n $c1 $c2 $fref $teq]
+        set x [dict get $d x]
+        set G [list pll::_Gx $x [list pll::_Gs [expr {$kpd*2*$pi*$kv}] $n $c1 $c2 $fref $teq]]
         set sv [expr {$r eq "A" ? [dict get [pll::ktc_noise $c2 $fref $n 1.0 $temp] sv] : [dict get [pll::ktc_noise_single $c1 $fref $n 1.0 $temp] sv]}]
-        dict set out $r [dict create G $G kvco $kv kpd $kpd c1 $c1 c2 $c2 tau [dict get $d tau] sv $sv \
+        dict set out $r [dict create G $G x $x kvco $kv kpd $kpd c1 $c1 c2 $c2 tau [dict get $d tau] sv $sv \
                              f_nvco [dict get $d f_nvco] f_bw [dict get $d f_bw] pm [dict get $d pm]]
     }
     set d [dict get $all C]
     set kv [dict get $d kvco]; set icp [dict get $d icp]; set r1 [dict get $d r1]
     set c1 [dict get $d c1]; set c2 [dict get $d c2]
-    set G [list pll::_G2 $icp [expr {2*$pi*$kv}] $n $r1 $c1 $c2]
+    set x [dict get $d x]
+    set G [list pll::_Gx $x [list pll::_G2 $icp [expr {2*$pi*$kv}] $n $r1 $c1 $c2]]
     set si [dict get [pll::cp_noise $icp [dict get $in cp_vov] [dict get $in cp_ton] $fref $n [dict get $in cp_gamma] $temp] si]
-    dict set out C [dict create G $G kvco $kv icp $icp r1 $r1 c1 $c1 c2 $c2 si $si \
+    dict set out C [dict create G $G x $x kvco $kv icp $icp r1 $r1 c1 $c1 c2 $c2 si $si \
                         f_nvco [dict get $d f_nvco] f_bw [dict get $d f_bw] pm [dict get $d pm]]
     return $out
 }
@@ -142,16 +144,19 @@ proc budget::terms {lp rival vco f0 trec} {
     variable pi
     lassign $vco a b
     set G [dict get $lp G]; set kvr [expr {2*$pi*[dict get $lp kvco]}]
+    # x: the loop's extra terms (VCO control-path pole, pll::_Gx); none when absent
+    set x [expr {[dict exists $lp x] ? [dict get $lp x] : {}}]
     set t [dict create]
     dict set t vco [tie_of [list apply {{G a b f} { expr {[budget::svco $a $b $f]*[budget::hp2 $G $f]} }} $G $a $b] $f0 $trec]
     if {$rival in {A B}} {
-        dict set t ktc [tie_of [list apply {{G sv kvr f} { set w [expr {2*acos(-1)*$f}]; expr {$sv*($kvr/$w)**2*[budget::hp2 $G $f]} }} $G [dict get $lp sv] $kvr] $f0 $trec]
+        dict set t ktc [tie_of [list apply {{G sv kvr x f} { set w [expr {2*acos(-1)*$f}]; set hv [pll::c::abs [pll::vco_factor $x $f]]; expr {$sv*($kvr*$hv/$w)**2*[budget::hp2 $G $f]} }} $G [dict get $lp sv] $kvr $x] $f0 $trec]
     } else {
         lassign [list [dict get $lp r1] [dict get $lp c1] [dict get $lp c2]] r1 c1 c2
-        dict set t cp [tie_of [list apply {{G si kvr r1 c1 c2 f} {
+        dict set t cp [tie_of [list apply {{G si kvr r1 c1 c2 x f} {
             set w [expr {2*acos(-1)*$f}]; set z [pll::c::abs [pll::_Zf $r1 $c1 $c2 $w]]
-            expr {$si*($z*$kvr/$w)**2*[budget::hp2 $G $f]} }} $G [dict get $lp si] $kvr $r1 $c1 $c2] $f0 $trec]
-        dict set t r1 [tie_of [list pll::r1_noise [dict get $lp icp] [dict get $lp kvco] 48 $r1 $c1 $c2] $f0 $trec]
+            set hv [pll::c::abs [pll::vco_factor $x $f]]
+            expr {$si*($z*$kvr*$hv/$w)**2*[budget::hp2 $G $f]} }} $G [dict get $lp si] $kvr $r1 $c1 $c2 $x] $f0 $trec]
+        dict set t r1 [tie_of [list pll::r1_noise_x $x [dict get $lp icp] [dict get $lp kvco] 48 $r1 $c1 $c2] $f0 $trec]
     }
     set s 0.0; dict for {k v} $t { set s [expr {$s+$v*$v}] }
     dict set t total [expr {sqrt($s)}]
@@ -186,8 +191,9 @@ proc budget::asbuilt_A {lp vc_lock k} {
     set d [dict get $lp A]
     set teq [pll::_tau_eq [dict get $d tau] 20e6]
     set K [expr {$kpd*2*$pi*$kv}]
-    set G [list pll::_Gs $K 48 [dict get $d c1] [dict get $d c2] 20e6 $teq]
-    set f [pll::loop_eval $G [list pll::_Ps $K 48 [dict get $d c1] [dict get $d c2] 20e6 $teq] {f_bw f_nvco}]
+    set x [dict get $d x]
+    set G [list pll::_Gx $x [list pll::_Gs $K 48 [dict get $d c1] [dict get $d c2] 20e6 $teq]]
+    set f [pll::loop_eval $G [list pll::_Px $x [list pll::_Ps $K 48 [dict get $d c1] [dict get $d c2] 20e6 $teq]] {f_bw f_nvco}]
     dict merge $d [dict create G $G kpd $kpd kvco $kv f_nvco [dict get $f f_nvco] f_bw [dict get $f f_bw]]
 }
 # dy/dx of a sorted point list {x y} at x (the segment that holds x)

@@ -134,6 +134,52 @@ proc pll::loop_eval {G phaseG {what {f_bw f_ugb f_nvco pm peaking_db}}} {
     return $d
 }
 
+# ---------------------------------------------------------------- extra loop terms
+# x = dict {vco_pole fp vco_frac a td t} (any key may be missing, {} = none): the VCO's
+# control path and the detector's sampling delay, multiplied into any loop gain G:
+#   Vcont -> frequency:  KVCO [(1-a) + a/(1 + j f/fp)]   (a fraction a of KVCO behind a real pole fp)
+#   delay:               exp(-j 2 pi f td)               (CP/PFD: td = T/2, the proportional path's
+#                                                          kick reaches the next sample, calc/README.md)
+proc pll::_xget {x key {def 0.0}} { expr {[dict exists $x $key] ? [dict get $x $key] : $def} }
+proc pll::vco_factor {x f} {
+    set fp [_xget $x vco_pole]; set a [_xget $x vco_frac]
+    if {$fp <= 0 || $a == 0} { return {1.0 0.0} }
+    c::add [c::mk [expr {1.0-$a}]] [c::scale [c::inv [c::mk 1.0 [expr {$f/$fp}]]] $a]
+}
+proc pll::_Gx {x G f} {
+    variable pi
+    set g [c::mul [{*}$G $f] [vco_factor $x $f]]
+    set td [_xget $x td]
+    if {$td > 0} { set g [c::mul $g [c::expj [expr {-2*$pi*$f*$td}]]] }
+    return $g
+}
+# unwrapped phase: the factor's own phase lies in (-90, 0] deg, the delay's is exact
+proc pll::_Px {x P f} {
+    variable pi
+    expr {[{*}$P $f] + [c::arg [vco_factor $x $f]] - 2*$pi*$f*[_xget $x td]}
+}
+
+# Exact impulse-sampled loop gain of a PFD/CP loop (cross-check of the T/2 delay model):
+#   L(f) = sum_k G(f + k fREF),  k = -K..K
+# G: the continuous loop gain WITHOUT the delay; it must fall as 1/f^2 or faster (C2 > 0), so the
+# sum converges and the tail beyond K (relative ~ 2 (f/fREF)^2/K) is negligible at the crossover.
+# Returns {f_c pm}: |L| = 1 by bisection in log f over lo..hi (|L| falls monotonically there), PM = 180 + arg L.
+proc pll::impulse_L {G fref f {K 50}} {
+    set s {0.0 0.0}
+    for {set k -$K} {$k <= $K} {incr k} { set s [c::add $s [{*}$G [expr {$f + $k*$fref}]]] }
+    return $s
+}
+proc pll::impulse_pm {G fref {lo 1e4} {hi ""} {K 50}} {
+    if {$hi eq ""} { set hi [expr {0.49*$fref}] }
+    if {[c::abs [impulse_L $G $fref $lo $K]] < 1.0 || [c::abs [impulse_L $G $fref $hi $K]] > 1.0} { return {"" ""} }
+    for {set i 0} {$i < 40} {incr i} {
+        set m [expr {sqrt($lo*$hi)}]
+        if {[c::abs [impulse_L $G $fref $m $K]] > 1.0} { set lo $m } else { set hi $m }
+    }
+    set f [expr {sqrt($lo*$hi)}]
+    list $f [expr {180.0 + [deg [c::arg [impulse_L $G $fref $f $K]]]}]
+}
+
 # ---------------------------------------------------------------- (1) type-I XOR + RC
 # G(s) = KPD*KVCO/(N s (1+s/w0)), thesis eq. 2.1 (docs/refs/000_60f8d9d665645b71.txt:197-242)
 proc pll::_G1 {k n w0 f} {
@@ -179,12 +225,15 @@ proc pll::_P2 {icp kv n r1 c1 c2 f} {
     if {$c2 > 0} { set p [expr {$p - atan($w*$r1*$c1*$c2/($c1+$c2))}] }
     return $p
 }
-proc pll::type2 {icp kvco n r1 c1 {c2 0.0}} {
+# x: optional extra loop terms (VCO control-path pole, sampling delay; see pll::_Gx)
+proc pll::type2 {icp kvco n r1 c1 {c2 0.0} {x {}}} {
     variable pi
     set kv [expr {2*$pi*$kvco}]
     set wn [expr {sqrt($icp*$kv/(2*$pi*$n*$c1))}]
     set zeta [expr {$r1/2.0*sqrt($icp*$kv*$c1/(2*$pi*$n))}]
-    set d [loop_eval [list pll::_G2 $icp $kv $n $r1 $c1 $c2] [list pll::_P2 $icp $kv $n $r1 $c1 $c2]]
+    set G [list pll::_G2 $icp $kv $n $r1 $c1 $c2]; set P [list pll::_P2 $icp $kv $n $r1 $c1 $c2]
+    if {[llength $x]} { set G [list pll::_Gx $x $G]; set P [list pll::_Px $x $P] }
+    set d [loop_eval $G $P]
     dict set d wn $wn
     dict set d fn [expr {$wn/(2*$pi)}]
     dict set d zeta $zeta
@@ -258,11 +307,15 @@ proc pll::_Ps {k n c1 c2 fref teq f} {
 }
 # sampled_loop kpd kvco n c1 c2 fref ?tau? : numeric figures for loop A (c2>0)
 # or loop B (c2 = 0: no charge-sharing pole, single hold capacitor).
-proc pll::sampled_loop {kpd kvco n c1 c2 fref {tau 0.0} {what {f_bw f_ugb f_nvco pm peaking_db}}} {
+# x: optional extra loop terms (VCO control-path pole; see pll::_Gx). The sampling delay of the
+# XOR + sampling filter is already in eq. 3.2.
+proc pll::sampled_loop {kpd kvco n c1 c2 fref {tau 0.0} {what {f_bw f_ugb f_nvco pm peaking_db}} {x {}}} {
     variable pi
     set k [expr {$kpd*2*$pi*$kvco}]
     set teq [_tau_eq $tau $fref]
-    set d [loop_eval [list pll::_Gs $k $n $c1 $c2 $fref $teq] [list pll::_Ps $k $n $c1 $c2 $fref $teq] $what]
+    set G [list pll::_Gs $k $n $c1 $c2 $fref $teq]; set P [list pll::_Ps $k $n $c1 $c2 $fref $teq]
+    if {[llength $x]} { set G [list pll::_Gx $x $G]; set P [list pll::_Px $x $P] }
+    set d [loop_eval $G $P $what]
     dict set d tau_eq $teq
     # eq. 3.6 (docs/refs/000_60f8d9d665645b71.txt:877-901)
     set fugb36 [expr {$kpd*$kvco/$n}]
@@ -385,7 +438,9 @@ proc pll::cp_noise {icp vov ton fref n {gamma 1.0} {temp 300.0}} {
 # R1 thermal noise -> output phase, one-sided rad^2/Hz at offset f:
 #   v_R (4kTR1) in series with R1; Vcont = v_R * ZC2/(ZC2+R1+ZC1);
 #   phi_out = Vcont * KVCO(rad/s/V)/(jw) / (1+G)
-proc pll::r1_noise {icp kvco n r1 c1 c2 f {temp 300.0}} {
+proc pll::r1_noise {icp kvco n r1 c1 c2 f {temp 300.0}} { r1_noise_x {} $icp $kvco $n $r1 $c1 $c2 $f $temp }
+# the same with the extra loop terms x (pll::_Gx): in 1+G and on the Vcont -> frequency path
+proc pll::r1_noise_x {x icp kvco n r1 c1 c2 f {temp 300.0}} {
     variable kB; variable pi
     set w [expr {2*$pi*$f}]
     set kv [expr {2*$pi*$kvco}]
@@ -393,7 +448,8 @@ proc pll::r1_noise {icp kvco n r1 c1 c2 f {temp 300.0}} {
     set zc1 [c::inv [c::scale $s $c1]]
     set zc2 [c::inv [c::scale $s $c2]]
     set div [c::div $zc2 [c::add [c::add $zc2 [c::mk $r1]] $zc1]]
-    set g [_G2 $icp $kv $n $r1 $c1 $c2 $f]
+    set g [_Gx $x [list pll::_G2 $icp $kv $n $r1 $c1 $c2] $f]
+    set div [c::mul $div [vco_factor $x $f]]
     set t [c::div [c::div [c::scale $div $kv] $s] [c::add {1.0 0.0} $g]]
     set m [c::abs $t]
     expr {4*$kB*$temp*$r1*$m*$m}

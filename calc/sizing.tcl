@@ -49,8 +49,9 @@ dict for {r d} $all {
 w ""
 w "Spec limits (spec/spec.tcl): bandwidth >= [lim bw] MHz, spur <= [lim spur] dBc, lock <= [lim lock] us,"
 w "jitter <= [lim jitter] ps, loop power <= [lim power] mW, VCO+detector+filter area <= [lim area] mm2."
-w "\"worst\" bandwidth is the slow corner (lowest KPD over the valid Vcont range, KVCO x (1 - [dict get $in kvco_spread]));"
-w "\"worst\" PM the fast corner (highest KPD, KVCO x (1 + [dict get $in kvco_spread])); for C, PM is the lower of the two."
+w "\"worst\" is the lowest value over the measured VCO corners (section VCO v2 corners): each corner's KVCO, locked Vcont and"
+w "VDD as measured on vco_csr3 v2, with the VCO's control-path pole in every loop gain; \"nom\" is the first corner ([lindex [dict get $in corners] 0])."
+w "The phase margin is not a spec row; the sizing requires PM >= [dict get $in pm_worst_min] deg at every corner where a design reaches it."
 w "Spur figures use the narrow-band FM relation spur = 20 log(KVCO V_k / (2 k fREF)); a value near or above 0 dBc"
 w "means the relation has left its range of validity and the sidebands are comparable to the carrier."
 w ""
@@ -59,7 +60,7 @@ w "## Design inputs (design choices, `sizing::inputs`)"
 w ""
 w "| key | value |"
 w "|---|---|"
-dict for {k v} $in { w "| $k | $v |" }
+dict for {k v} $in { w "| $k | [string trim [regsub -all {\s+} $v { }]] |" }
 w ""
 
 w "## Kit figures (read from the kit at run time)"
@@ -84,6 +85,27 @@ w "|Vtp| = [dict get $in vtp] V (input). Worst case over Vcont [dict get $in vc_
 w "**R_on x (W/L) = [f %.0f [dict get $ru ron_unit]] ohm** (k'n,eff = [f %.0f [expr {[dict get $ru kn_eff]*1e6}]] uA/V2)."
 w ""
 
+# ---------------------------------------------------------------- VCO corners
+w "## VCO v2 corners (the loop-gain inputs)"
+w ""
+w "KVCO is no longer a design choice: it is the measured fine-tune slope of vco_csr3 v2 at the band that holds 960 MHz"
+w "(blocks/vco_csr3/NOTES.md, \"Measured\": schematic + 10 fF wiring estimate per ring node). Vcont and VDD set the"
+w "XOR + S1/C1 gain KPD of loops A and B (eq. 3.5); the ICP factor is the charge pump's measured current relative to tt"
+w "(blocks/cp/NOTES.md; the ss/ff figures are applied to the slow/fast corners that were not measured)."
+w ""
+w "| corner | KVCO MHz/V | Vcont V | VDD V | ICP factor |"
+w "|---|---|---|---|---|"
+foreach c [sizing::corners $in] {
+    w "| [dict get $c name] | [M [dict get $c kvco]] | [dict get $c vcont] | [dict get $c vdd] | [dict get $c icp_f] |"
+}
+w ""
+w "KVCO spreads [M [sizing::kvco_ext $in min]] .. [M [sizing::kvco_ext $in max]] MHz/V, a ratio of [f %.2f [expr {[sizing::kvco_ext $in max]/[sizing::kvco_ext $in min]}]]."
+w "VCO control path: Vcont -> MVC/RVC current -> pb (0.8 pF MIM, no R: fast) and through the MPM/MND mirror to nb, which"
+w "carries the 5 pF MOS capacitor MCN: a real pole at [M [dict get $in vco_pole]] MHz on a fraction [dict get $in vco_frac] of KVCO,"
+w "i.e. the Vcont -> frequency transfer KVCO ((1 - a) + a/(1 + j f/fp)) in every loop gain (`pll::_Gx`). As a sensitivity the"
+w "worst-corner PM is also printed with a = [dict get $in pm_sens_frac] (the pole on all of KVCO)."
+w ""
+
 # ---------------------------------------------------------------- VCO bands
 set bA [dict get $all C bands]
 w "## VCO bands"
@@ -92,21 +114,9 @@ w "Required coverage: +-[dict get $in tune_pct] % around [M [expr {[dict get $in
 w "+-[expr {100*[dict get $in pvt_spread]}] % free-running spread of the ring over sign-off corners: the nominal design must reach"
 w "[M [dict get $bA f_need_lo]] .. [M [dict get $bA f_need_hi]] MHz (span [M [dict get $bA span]] MHz) inside the valid Vcont window"
 w "[dict get $in vc_lo]..[dict get $in vc_hi] V ([f %.1f [expr {[dict get $in vc_hi]-[dict get $in vc_lo]}]] V), bands overlapping by [expr {100*[dict get $in band_overlap]}] %."
-w ""
-w "| rival | KVCO per band MHz/V | band range MHz | bands needed |"
-w "|---|---|---|---|"
-dict for {r d} $all {
-    w "| $r | [M [dict get $d kvco]] | [M [dict get $d bands band_range]] | [dict get $d bands n_bands] |"
-}
-w ""
-set nbits [expr {int(ceil(log([dict get $all C bands n_bands])/log(2)))}]
-w "With the input KVCO of [M [dict get $in kvco]] MHz/V a band spans [M [dict get $all C bands band_range]] MHz and"
-w "[dict get $all C bands n_bands] bands cover the span: the VCO therefore carries a $nbits-bit coarse code ([expr {1<<$nbits}] bands)."
-w "A steeper single range is not used: the type-I loops cannot take a higher KVCO at N = [dict get $in n]. The"
-w "XOR+sampling-switch gain (eq. 3.5, $REF:783-804) is at least about VDD/pi"
-w "over the valid range, so KPD x KVCO / N puts f_UGB above fREF/4 and the phase margin below 45 deg (eq. 3.6,"
-w "$REF:887-907). The search in `sizing::search_sampled` lowers KVCO per band from the input value until the fast corner keeps"
-w "PM >= [dict get $in pm_worst_min] deg; the VCO then needs the band count shown (or a reduced-gain fine-tune port)."
+set nbits [expr {int(ceil(log([dict get $bA n_bands])/log(2)))}]
+w "With the tt KVCO of [M [dict get $in kvco]] MHz/V a band spans [M [dict get $bA band_range]] MHz and [dict get $bA n_bands] bands cover"
+w "the span: a $nbits-bit coarse code ([expr {1<<$nbits}] bands), which vco_csr3 v2 has. The same VCO serves all three rivals."
 w ""
 
 # ---------------------------------------------------------------- per rival
@@ -124,59 +134,166 @@ proc sw {s} {
         [expr {[dict get $s wn]*1e6}] [expr {[dict get $s l]*1e6}] [expr {[dict get $s wp]*1e6}] \
         [dict get $s wl] [dict get $s ron]
 }
+# per-corner table of a rival (kpd column for A/B, ICP and Gardner ratio for C)
+proc cornertable {d which} {
+    set ev [dict get $d corners]
+    if {$which eq "C"} {
+        w "| corner | KVCO MHz/V | ICP uA | f_UGB MHz | f_bw MHz | f_n,VCO MHz | PM deg | peaking dB | Gardner ratio | impulse-sampled f_c MHz / PM deg |"
+        w "|---|---|---|---|---|---|---|---|---|---|"
+    } else {
+        w "| corner | KVCO MHz/V | Vcont V | KPD V/rad | f_UGB MHz | f_bw MHz | f_n,VCO MHz | PM deg | peaking dB |"
+        w "|---|---|---|---|---|---|---|---|---|"
+    }
+    dict for {c x} [dict get $ev per] {
+        set pm [f %.1f [dict get $x pm]]; if {[dict get $x pm] < $::in_pmmin} { set pm "**$pm**" }
+        set bw [M [dict get $x f_bw]]; if {[dict get $x f_bw] < [lim bw]*1e6} { set bw "**$bw**" }
+        if {$which eq "C"} {
+            w "| $c | [M [dict get $x kvco]] | [f %.1f [expr {[dict get $x icp]*1e6}]] | [M [dict get $x f_ugb]] | $bw | [M [dict get $x f_nvco]] | $pm | [f %.2f [dict get $x peaking_db]] | [f %.3f [dict get $x gardner]] | [M [dict get $x f_c_sampled]] / [f %.1f [dict get $x pm_sampled]] |"
+        } else {
+            w "| $c | [M [dict get $x kvco]] | [dict get $x vcont] | [f %.3f [dict get $x kpd]] | [M [dict get $x f_ugb]] | $bw | [M [dict get $x f_nvco]] | $pm | [f %.2f [dict get $x peaking_db]] |"
+        }
+    }
+    w ""
+    w "Bold: below the bandwidth row ([lim bw] MHz) or below PM [dict get $::in pm_worst_min] deg."
+    w "Worst PM with the VCO pole on all of KVCO (a = [dict get $::in pm_sens_frac]): [f %.1f [dict get $ev sens_pm]] deg at [dict get $ev sens_pm_corner]."
+}
+proc verdictline {d} {
+    set ev [dict get $d corners]
+    set s "Worst corners: PM [f %.1f [dict get $d worst_pm]] deg at [dict get $ev pm_corner], f_bw [M [dict get $d worst_bw]] MHz at [dict get $ev bw_corner]"
+    append s " (PM >= [dict get $::in pm_worst_min] deg at every corner: [expr {[dict get $d pm_met] ? "reached" : "**not reachable** with this loop"}];"
+    append s " f_bw >= [lim bw] MHz x [dict get $::in bw_margin] at the slow corner: [expr {[dict get $d bw_met] ? "reached" : "**not reachable**"}])."
+    return $s
+}
+# the search's candidates: tau (A/B) or C1/C2/R1 (C) with their worst-corner figures
+proc candtable {d which} {
+    set ch [expr {$which eq "C" ? "C1 units | C2 units | R1 kohm" : "tau ns"}]
+    set sep [expr {$which eq "C" ? "|---|---|---" : "|---"}]
+    w ""
+    w "Search candidates (worst over the corners; the chosen design is listed above):"
+    w ""
+    w "| $ch | worst PM deg | worst f_bw MHz | [expr {$which eq "B" ? "spur dBc (tie-break)" : ($which eq "C" ? "area mm2 (tie-break)" : "-")}] |"
+    w "$sep|---|---|---|"
+    foreach c [dict get $d cands] {
+        if {$which eq "C"} {
+            set k "| [dict get $c n1] | [dict get $c n2] | [f %.1f [expr {[dict get $c r1]*1e-3}]]"
+            set sc [f %.4f [expr {[dict get $c score]*1e6}]]
+        } else {
+            set k "| [f %.0f [expr {[dict get $c tau]*1e9}]]"
+            set sc [expr {$which eq "B" ? [f %.1f [dict get $c score]] : "-"}]
+        }
+        w "$k | [f %.1f [dict get $c worst_pm]] | [M [dict get $c worst_bw]] | $sc |"
+    }
+}
+set ::in_pmmin [dict get $in pm_worst_min]
 set T [expr {1.0/[dict get $in fref]}]
+set bwreq [expr {[dict get $in bw_min]*[dict get $in bw_margin]}]
 set A [dict get $all A]
 w "## Rival A: XOR + master-slave sampling filter (type I)"
 w ""
-w "- KPD from eqs. 3.3-3.5 ($REF:733-804) with tau1 = R_on(S1) C1 = [f %.1f [expr {[dict get $A tau]*1e9}]] ns:"
-w "  KPD = [f %.3f [dict get $A kpd kmin]] .. [f %.3f [dict get $A kpd kmax]] V/rad over Vcont [dict get $in vc_lo]..[dict get $in vc_hi] V, [f %.3f [dict get $A kpd knom]] V/rad at [dict get $A kpd vmid] V."
-w "  tau1 is not << T_REF, so C1 keeps a fraction exp(-T/(2 tau1)) of its previous value: modelled as a pole with"
-w "  tau_eq = T a/(1-a) = [f %.2f [expr {[dict get $A nom tau_eq]*1e9}]] ns (calc/README.md)."
-w "- C2 = [f %.2f [expr {[dict get $A c2]*1e12}]] pF (smallest on the grid with kT/C jitter <= [f %.2f [expr {[dict get $in ktc_jitter_max]*1e12}]] ps), C1 = [dict get $in mssf_c1_over_c2] x C2 = [f %.2f [expr {[dict get $A c1]*1e12}]] pF"
-w "  (thesis: C1 10..20 x C2, $REF:1233-1237; C1 >> C2 keeps the charge-sharing pole small, $REF:657-660)."
+w "Loop gain KPD KVCO/N: the only design knob is tau1 = R_on(S1) C1, through KPD (eq. 3.5, $REF:733-804)."
+w "KPD = T (VDD/e - V1)/(2 pi tau1), e = 1 - exp(-T/(2 tau1)): it falls toward the plain XOR gain VDD/pi only as tau1 grows, and a"
+w "long tau1 adds the retention pole (tau_eq ~ 2 tau1, calc/README.md). The search (`sizing::search_sampled`) takes tau1 from the grid"
+w "by `sizing::pick`: PM >= [dict get $in pm_worst_min] deg at every corner (if no tau1 keeps it: within [dict get $in pm_tol] deg of the highest"
+w "worst-corner PM), then the widest worst-corner f_bw."
+w ""
+w "- tau1 = [f %.1f [expr {[dict get $A tau]*1e9}]] ns: KPD = [f %.3f [dict get $A kpd kmin]] .. [f %.3f [dict get $A kpd kmax]] V/rad over Vcont [dict get $in vc_lo]..[dict get $in vc_hi] V at [dict get $in vdd] V;"
+w "  at the corners' own Vcont and VDD see the table. Retention pole tau_eq = [f %.2f [expr {[dict get $A nom tau_eq]*1e9}]] ns."
+w "- C2 = [dict get $A n_c2] x [f %.4f [expr {[dict get $A unit]*1e12}]] pF unit = [f %.3f [expr {[dict get $A c2]*1e12}]] pF (smallest with kT/C jitter <= [f %.2f [expr {[dict get $in ktc_jitter_max]*1e12}]] ps),"
+w "  C1 = [dict get $in mssf_c1_over_c2] x C2 = [dict get $A n_c1] units = [f %.2f [expr {[dict get $A c1]*1e12}]] pF (thesis: C1 10..20 x C2, $REF:1233-1237)."
 w "- S1: [sw [dict get $A s1]] (sets tau1). S2: [sw [dict get $A s2]] ([dict get $in settle_ntau] tau of R_on C2 within [dict get $in settle_frac] x T/2)."
-w "- KVCO/band [M [dict get $A kvco]] MHz/V; nominal loop: [loopline $A]."
-w "  eq. 3.6 gives f_UGB = [M [dict get $A nom f_ugb_eq36]] MHz, PM = [f %.1f [dict get $A nom pm_eq36]] deg (sinc, charge-sharing and retention poles neglected)."
-w "- Worst corners: PM [f %.1f [dict get $A worst_pm]] deg (fast), f_bw [M [dict get $A worst_bw]] MHz (slow)."
+w "- Nominal ([lindex [dict get $in corners] 0]): [loopline $A]."
+w ""
+cornertable $A AB
+w ""
+w "- [verdictline $A]"
+candtable $A A
+w ""
+set ka [dict get $A corners kvco_allowed]; set kn [dict get $A corners kvco_needed]
+w "- What KVCO would do: with this tau1, [dict get $A corners bw_corner] (KVCO [M [dict get [dict get $A corners per] [dict get $A corners bw_corner] kvco]] MHz/V) reaches"
+w "  f_bw = [M $bwreq] MHz only at KVCO >= [expr {$kn eq "" ? "(none below 20x)" : "[M $kn] MHz/V"}], and [dict get $A corners pm_corner]"
+w "  (KVCO [M [dict get [dict get $A corners per] [dict get $A corners pm_corner] kvco]] MHz/V) keeps PM >= [dict get $in pm_worst_min] deg only at KVCO <= [expr {$ka eq "" ? "(none)" : "[M $ka] MHz/V"}]."
+w "  A type-I loop takes the VCO's KVCO spread as its loop-gain spread (x KPD's own spread with Vcont and VDD), so the"
+w "  measured [M [sizing::kvco_ext $in min]] .. [M [sizing::kvco_ext $in max]] MHz/V cannot give both; no filter sizing changes that."
 w "- Ripple/spur: the MSSF notches remove the XOR harmonics at k fREF ($REF:662-668); the residue is (i) VA swing"
 w "  [f %.2f [dict get $A ripple va_pp]] V coupled through S2's off capacitance [f %.2f [expr {[dict get $A ripple cds_off]*1e15}]] fF -> [f %.3f [expr {[dict get $A ripple d_feedthrough]*1e3}]] mV,"
-w "  (ii) TG charge-injection residue [f %.3f [expr {[dict get $A ripple d_injection]*1e3}]] mV; as a square wave at fREF: fundamental [f %.3f [expr {[dict get $A ripple v_fund]*1e3}]] mV -> spur [f %.1f [dict get $A spur_dbc]] dBc."
+w "  (ii) TG charge-injection residue [f %.3f [expr {[dict get $A ripple d_injection]*1e3}]] mV; as a square wave at fREF: fundamental [f %.3f [expr {[dict get $A ripple v_fund]*1e3}]] mV"
+w "  -> spur [f %.1f [dict get $A spur_dbc]] dBc at the highest KVCO ([M [sizing::kvco_ext $in max]] MHz/V)."
 w "- Capture range (eq. 3.8, $REF:1076-1081): [M [dict get $A capture f_lo]] .. [M [dict get $A capture f_hi]] MHz."
-w "- Lock after a [expr {100*[dict get $in lock_step]}] % reference step (linear model): [f %.3f [expr {[dict get $A lock_time]*1e6}]] us."
-w "- Jitter ([M [dict get $in jit_flo]]..[M [dict get $in jit_fhi]] MHz): [jitline $A]."
+w "- Lock after a [expr {100*[dict get $in lock_step]}] % reference step (linear model, nominal corner): [f %.3f [expr {[dict get $A lock_time]*1e6}]] us."
+w "- Jitter ([M [dict get $in jit_flo]]..[M [dict get $in jit_fhi]] MHz, nominal corner): [jitline $A]."
 w "- Power [f %.2f [expr {[dict get $A power]*1e3}]] mW; area: caps [f %.4f [dict get $A area_cap_mm2]] + active [f %.4f [dict get $A area_act_mm2]] = [f %.4f [dict get $A area_mm2]] mm2."
 w ""
 set B [dict get $all B]
 w "## Rival B: XOR + single sampling switch (Fig. 3.3, $REF:470-493)"
 w ""
-w "- One switch S0 and one capacitor C = [f %.2f [expr {[dict get $B c1]*1e12}]] pF: the ZOH sampling filter without the slave stage."
+w "- One switch S0 and one capacitor C = [dict get $B n_c1] x [f %.4f [expr {[dict get $B unit]*1e12}]] pF = [f %.2f [expr {[dict get $B c1]*1e12}]] pF: the ZOH sampling filter without the slave stage."
 w "  While S0 is on (T/2) the VCO sees C tracking VX, i.e. the full XOR transient: Vcont swings [f %.3f [dict get $B ripple vpp]] V"
-w "  within each period at the chosen point, and only the hold half is clean."
-w "- Chosen among all (KVCO, tau) meeting the same PM/bandwidth rules as A, for the lowest spur: tau = R_on C = [f %.1f [expr {[dict get $B tau]*1e9}]] ns,"
-w "  KVCO/band [M [dict get $B kvco]] MHz/V, KPD [f %.3f [dict get $B kpd kmin]] .. [f %.3f [dict get $B kpd kmax]] V/rad."
-w "  Larger tau lowers the ripple but its retention pole (tau_eq ~ 2 tau) destroys the phase margin: the type-I"
-w "  bandwidth/ripple trade-off of $REF:443-468."
+w "  within each period at the worst point, and only the hold half is clean."
+w "- tau = R_on C chosen by `sizing::pick` (as A, the spur estimate breaking ties): tau = [f %.1f [expr {[dict get $B tau]*1e9}]] ns,"
+w "  KPD [f %.3f [dict get $B kpd kmin]] .. [f %.3f [dict get $B kpd kmax]] V/rad over the window. Larger tau lowers the ripple but its retention"
+w "  pole (tau_eq ~ 2 tau) destroys the phase margin: the type-I bandwidth/ripple trade-off of $REF:443-468."
 w "- S0: [sw [dict get $B s0]]."
-w "- Nominal loop: [loopline $B]; worst PM [f %.1f [dict get $B worst_pm]] deg, worst f_bw [M [dict get $B worst_bw]] MHz."
-w "- Ripple: harmonic k = [dict get $B ripple k] amplitude [f %.3f [dict get $B ripple amp]] V at Vcont = [dict get $B ripple vcont] V -> spur [f %.1f [dict get $B spur_dbc]] dBc."
+w "- Nominal ([lindex [dict get $in corners] 0]): [loopline $B]."
+w ""
+cornertable $B AB
+w ""
+w "- [verdictline $B]"
+candtable $B B
+w ""
+set ka [dict get $B corners kvco_allowed]; set kn [dict get $B corners kvco_needed]
+w "- What KVCO would do: [dict get $B corners bw_corner] reaches f_bw = [M $bwreq] MHz at KVCO >= [expr {$kn eq "" ? "(none below 20x)" : "[M $kn] MHz/V"}];"
+w "  [dict get $B corners pm_corner] keeps PM >= [dict get $in pm_worst_min] deg at KVCO <= [expr {$ka eq "" ? "(none)" : "[M $ka] MHz/V"}]."
+w "- Ripple: harmonic k = [dict get $B ripple k] amplitude [f %.3f [dict get $B ripple amp]] V at Vcont = [dict get $B ripple vcont] V -> spur [f %.1f [dict get $B spur_dbc]] dBc"
+w "  (highest KVCO). The narrow-band FM estimate has left its range; the transistor-level loop measured -17.7 dBc at tt"
+w "  with the previous sizing (reports/loops.md): B fails the spur row at any tau that keeps the loop stable."
 w "- Lock (linear model, ripple ignored): [f %.3f [expr {[dict get $B lock_time]*1e6}]] us. Jitter: [jitline $B]."
 w "- Power [f %.2f [expr {[dict get $B power]*1e3}]] mW; area [f %.4f [dict get $B area_mm2]] mm2 (cap [f %.4f [dict get $B area_cap_mm2]])."
 w ""
 set C [dict get $all C]
 w "## Rival C: PFD + charge pump + R1/C1/C2 (type II, $REF:263-413)"
 w ""
-w "- ICP = [f %.0f [expr {[dict get $C icp]*1e6}]] uA, zeta = [dict get $in cp_zeta], omega_n chosen by bisection so that the numerical f_bw (C2 included) = [M [dict get $in cp_bw_target]] MHz"
-w "  (= fREF/[f %.1f [expr {[dict get $in fref]/[dict get $in cp_bw_target]}]]; the spec's 2 MHz sits at Gardner's fREF/10, $REF:375-384)."
-w "- omega_n/2pi = [M [expr {[dict get $C wn_design]/(2*$pi)}]] MHz, C1 = [f %.2f [expr {[dict get $C c1]*1e12}]] pF, R1 = [f %.2f [expr {[dict get $C r1]*1e-3}]] kohm,"
-w "  C2 = C1/10 = [f %.2f [expr {[dict get $C c2]*1e12}]] pF; zero [M [dict get $C nom f_zero]] MHz, third pole [M [dict get $C nom f_p3]] MHz."
-w "- 2.5/2.1/1.55 x omega_n relations ($REF:397-403) predict f_bw/f_UGB/f_nVCO = [M [dict get $C rel25 f_bw]] / [M [dict get $C rel25 f_ugb]] / [M [dict get $C rel25 f_nvco]] MHz without C2;"
-w "  numerical with C2: [loopline $C]."
-w "- Worst corners (KVCO +-[expr {100*[dict get $in kvco_spread]}] %): PM [f %.1f [dict get $C worst_pm]] deg, f_bw [M [dict get $C worst_bw]] MHz."
-w "- Spur: leakage [f %.1f [expr {[dict get $in cp_leak]*1e9}]] nA (impulse train, 2 I_leak per harmonic) plus UP/DN mismatch [expr {100*[dict get $in cp_mismatch]}] % over a"
-w "  [f %.0f [expr {[dict get $in cp_ton]*1e12}]] ps reset pulse (charge doublet), through |Z(j k wREF)|: [f %.1f [dict get $C spur_dbc]] dBc."
-w "- R1 in res_high_po, w = [f %.2f [expr {[dict get $kit res_w]*1e6}]] um: length [f %.1f [expr {[dict get $C r1_len]*1e6}]] um, area [f %.5f [dict get $C area_res_mm2]] mm2."
-w "- Lock: [f %.3f [expr {[dict get $C lock_time]*1e6}]] us. Jitter: [jitline $C]."
-w "- Power [f %.2f [expr {[dict get $C power]*1e3}]] mW (CP static [dict get $in cp_bias_factor] x ICP x VDD); area [f %.4f [dict get $C area_mm2]] mm2 (caps [f %.4f [dict get $C area_cap_mm2]])."
+w "Loop gain G = ICP/(2 pi) Z(s) KVCO H_vco(s)/(N s) exp(-s T/2): the PFD/CP is a sampler; its proportional (R1) kick"
+w "registers at the next reference edge, so the continuous model carries a delay of [dict get $in cp_td_frac] T_REF (calc/README.md)."
+w "Search (`sizing::search_cp`): ICP = [f %.0f [expr {[dict get $in cp_icp]*1e6}]] uA (the CP block as built); C1, C2 in rcfilt MIM units"
+w "([f %.4f [expr {[dict get $C unit]*1e12}]] pF each); for each pair the largest R1 with PM >= [dict get $in pm_worst_min] deg at every corner and"
+w "a spur estimate [dict get $in spur_margin_db] dB inside the spec; then `sizing::pick` (widest worst-corner f_bw, least area)."
+w ""
+w "- ICP = [f %.0f [expr {[dict get $C icp]*1e6}]] uA; R1 = [f %.2f [expr {[dict get $C r1]*1e-3}]] kohm = [dict get $in r1_segments] res_high_po_0p69 segments of l = [f %.1f [expr {[dict get $C r1_seg_len]*1e6}]] um"
+w "  (kit rcon + rsheet l each; as one stripe [f %.1f [expr {[dict get $C r1_len]*1e6}]] um)."
+w "- C1 = [dict get $C n_c1] units = [f %.3f [expr {[dict get $C c1]*1e12}]] pF, C2 = [dict get $C n_c2] unit(s) = [f %.3f [expr {[dict get $C c2]*1e12}]] pF;"
+w "  zero [M [dict get $C nom f_zero]] MHz, third pole [M [dict get $C nom f_p3]] MHz; omega_n/2pi (tt) = [M [expr {[dict get $C wn_design]/(2*$pi)}]] MHz, zeta (tt) = [f %.2f [dict get $C nom zeta]]."
+w "- Nominal ([lindex [dict get $in corners] 0]): [loopline $C]."
+w ""
+cornertable $C C
+w ""
+w "- [verdictline $C]"
+candtable $C C
+w ""
+set kn [dict get $C corners kvco_needed]
+w "- Gardner's stability ratio (omega_n^2 over omega_REF^2/(pi (R1 C1 omega_REF + pi)), C2 neglected; < 1 stable): at most"
+w "  [f %.3f [dict get $C corners gardner_max]]. The PM above already includes the sampling delay, the stricter condition."
+w "  The last column solves the exact impulse-sampled loop L = sum_k G(f + k fREF) (`pll::impulse_pm`, no delay term): its PM"
+w "  is higher than the T/2-delay model's, which the sizing keeps as the conservative figure (calc/README.md)."
+w "- What KVCO would do: [dict get $C corners bw_corner] reaches f_bw = [M $bwreq] MHz with this filter at KVCO >= [expr {$kn eq "" ? "(none below 20x)" : "[M $kn] MHz/V"}]."
+w "  With the delay T/2 the fast corner's f_UGB must stay near [M [dict get [dict get $C corners per] [dict get $C corners pm_corner] f_ugb]] MHz for PM [dict get $in pm_worst_min] deg; the KVCO x ICP spread"
+w "  then puts the slow corner's f_UGB at [M [dict get [dict get $C corners per] [dict get $C corners bw_corner] f_ugb]] MHz."
+set rp [dict get $C ripple]
+w "- Ripple per reference period on Vcont: the CP's largest locked-cycle charge excursion [f %.2f [expr {[dict get $rp q]*1e15}]] fC (measured, blocks/cp/NOTES.md)"
+w "  lands on C2: [f %.2f [expr {[dict get $rp dv]*1e3}]] mV peak ([f %.2f [expr {[dict get $rp df]/1e6}]] MHz at the highest KVCO), shared into C1 with"
+w "  R1 C1 C2/(C1+C2) = [f %.1f [expr {[dict get $rp tau3]*1e9}]] ns: [f %.3f [expr {[dict get $rp dv_end]*1e3}]] mV left at the end of the period. The mismatch model"
+w "  ([expr {100*[dict get $in cp_mismatch]}] % x ICP x [f %.0f [expr {[dict get $in cp_ton]*1e12}]] ps) gives [f %.2f [expr {[dict get $rp dv_model]*1e3}]] mV."
+w "- Spur: leakage [f %.1f [expr {[dict get $in cp_leak]*1e9}]] nA (impulse train) plus that charge as a doublet over the reset pulse, through |Z(j k wREF)|:"
+w "  [f %.1f [dict get $C spur_dbc]] dBc at the highest KVCO."
+w "- Lock (linear continuous model, no delay, nominal corner): [f %.3f [expr {[dict get $C lock_time]*1e6}]] us. Jitter: [jitline $C]."
+w "- Power [f %.2f [expr {[dict get $C power]*1e3}]] mW (CP static [dict get $in cp_bias_factor] x ICP x VDD); area [f %.4f [dict get $C area_mm2]] mm2 (caps [f %.4f [dict get $C area_cap_mm2]], R1 [f %.5f [dict get $C area_res_mm2]])."
+w ""
+w "## Netlist values (for blocks/mssf, blocks/ssf, blocks/cp + blocks/rcfilt)"
+w ""
+w "| rival | block | value |"
+w "|---|---|---|"
+w "| A | mssf | C1 [dict get $A n_c1] units, C2 [dict get $A n_c2] unit(s) of [f %.2f [dict get $in unit_mssf]] x [f %.2f [dict get $in unit_mssf]] um; S1 TG W_n [f %.2f [expr {[dict get $A s1 wn]*1e6}]] / W_p [f %.2f [expr {[dict get $A s1 wp]*1e6}]] um; S2 TG W_n [f %.2f [expr {[dict get $A s2 wn]*1e6}]] / W_p [f %.2f [expr {[dict get $A s2 wp]*1e6}]] um (L [f %.2f [expr {[dict get $in lsw]*1e6}]]) |"
+w "| B | ssf | C [dict get $B n_c1] units of [f %.2f [dict get $in unit_ssf]] x [f %.2f [dict get $in unit_ssf]] um; S0 TG W_n [f %.2f [expr {[dict get $B s0 wn]*1e6}]] / W_p [f %.2f [expr {[dict get $B s0 wp]*1e6}]] um |"
+w "| C | cp + rcfilt | ICP [f %.0f [expr {[dict get $C icp]*1e6}]] uA; R1 [dict get $in r1_segments] x res_high_po_0p69 l = [f %.1f [expr {[dict get $C r1_seg_len]*1e6}]] um; C1 [dict get $C n_c1] units, C2 [dict get $C n_c2] unit(s) of [f %.2f [dict get $in unit_rcf]] x [f %.2f [dict get $in unit_rcf]] um |"
 w ""
 w "## Method notes"
 w ""
@@ -185,9 +302,13 @@ w "  MIM sits on metal 3/4 and could overlap active circuitry; no credit is take
 w "- Jitter: one-sided S_phi integrated from [M [dict get $in jit_flo]] MHz (1/(2 us record)) to [M [dict get $in jit_fhi]] MHz;"
 w "  VCO L(f) = [dict get $in l_vco_1m] dBc/Hz at 1 MHz, 1/f^2, shaped by |1/(1+G)|^2; detector floor [dict get $in l_pd] dBc/Hz x N^2 shaped"
 w "  by |H|^2; kT/C (A: kT/(2 C2)/fREF, B: 2kT/(C fREF), V^2/Hz one-sided) and CP/R1 noise injected at their nodes"
-w "  and carried to the output by KVCO/(j w)/(1+G). Reference noise and VCO flicker are not included."
-w "- Lock: linear time-domain simulation (`pll::lock_sim`) of the same models; lock = |f_div error| < [expr {100*[dict get $in lock_ftol]}] % and"
+w "  and carried to the output by KVCO H_vco/(j w)/(1+G) (H_vco: the control-path pole). Reference noise and VCO flicker are not"
+w "  included; the VCO figure is an assumption (calc/budget.tcl and reports/jitter_budget.md use the measured VCO noise)."
+w "- Lock: linear time-domain simulation (`pll::lock_sim`) of the loop without the VCO pole and (loop C) without the sampling"
+w "  delay; lock = |f_div error| < [expr {100*[dict get $in lock_ftol]}] % and"
 w "  phase within [dict get $in lock_ptol_deg] deg of final. Cycle slipping and the KPD nonlinearity are not modelled."
+w "- Loop C's delay of T_REF/2 on the whole loop gain is conservative: in the exact impulse-sampled loop only the proportional"
+w "  (R1) path is late by half a period at the crossover, the integral (C1) path is not (calc/README.md)."
 w "- Area counts VCO + detector + filter (spec row 'area'); divider excluded. Active-area figures are design inputs."
 
 set fh [open $out w]; puts $fh [join $L \n]; close $fh

@@ -16,18 +16,19 @@ KPD in V/rad, angles in degrees. Tests: `tclsh tests/run.tcl tests/test_2_calc.t
 | proc | keys |
 |---|---|
 | `pll::type1 kpd kvco n w0` | `wn fn zeta f_bw f_bw_formula f_ugb f_nvco pm peaking_db` |
-| `pll::type2 icp kvco n r1 c1 ?c2?` | same + `f_zero f_p3` (C2 third pole included in every numerical figure) |
+| `pll::type2 icp kvco n r1 c1 ?c2? ?x?` | same + `f_zero f_p3` (C2 third pole included in every numerical figure); `x` below |
+| `pll::_Gx x G f`, `pll::_Px x P f`, `pll::vco_factor x f` | extra loop terms `x = {vco_pole fp vco_frac a td t}` multiplied into any loop gain (below) |
 | `pll::rel25 wn` | `f_bw f_ugb f_nvco` (2.5/2.1/1.55 x wn) and `*_exact` at zeta = 1 |
 | `pll::mssf c1 c2 fref f` | `re im h mag mag_db phase_deg f3db phase_at_f3db_deg` (eq. 3.2) |
 | `pll::mssf_loop kpd kvco n c1 c2 fref ?tau?` | numerical `f_bw f_ugb f_nvco pm`, `f_ugb_eq36 pm_eq36 alpha`, closed forms `f_bw_cf f_nvco_cf`, `tau_eq` |
-| `pll::sampled_loop ...` | the same loop with `c2 = 0` for rival B (no charge-sharing pole) |
+| `pll::sampled_loop kpd kvco n c1 c2 fref ?tau? ?what? ?x?` | the same loop (`c2 = 0` for rival B, no charge-sharing pole); `x` adds the VCO pole |
 | `pll::mssf_closed_form alpha fref`, `pll::delay_loop alpha fref` | section 3.1.5 closed forms; the loop K/(N j w) e^{-j pi f T} they approximate, solved numerically |
 | `pll::kpd_mssf vdd tau tref v1` | `dphi dphi_deg kpd v1_eq33` (eqs. 3.3-3.5) |
 | `pll::capture n fref` | `f_lo f_hi` (eq. 3.8: 2/3 .. 2 x N fREF) |
 | `pll::ktc_noise c2 fref n kpd ?temp?` | `sv s_phi s_phi_db l_dbc thesis_form_db` (MSSF, loop A) |
 | `pll::ktc_noise_single c fref n kpd ?temp?` | same for the single hold capacitor (loop B) |
 | `pll::cp_noise icp vov ton fref n ?gamma? ?temp?` | CP current noise `si` (A^2/Hz) and in-band `s_phi` |
-| `pll::r1_noise icp kvco n r1 c1 c2 f ?temp?` | output S_phi (rad^2/Hz) from R1 at offset f |
+| `pll::r1_noise icp kvco n r1 c1 c2 f ?temp?` | output S_phi (rad^2/Hz) from R1 at offset f (`pll::r1_noise_x x ...`: with the extra terms) |
 | `pll::lock_sim cfg` | `t_lock` after a reference frequency step (linear time-domain model) |
 
 Definitions (thesis 2.2.3, `docs/refs/000_60f8d9d665645b71.txt:389-395`): G = loop transmission,
@@ -124,7 +125,50 @@ lowered, which pushes tau = R_on C1 up to ~10 ns; then C1 keeps a fraction a = e
 previous value each period. This first-order recursion y_k = a y_{k-1} + (1-a) x_k is modelled as a
 pole with tau_eq = T a/(1 - a) (-> 2 tau for tau >> T, -> 0 for tau << T), multiplied into eq. 3.2.
 
+## VCO control-path pole and the charge pump's sampling delay (issue 12)
+
+The second VCO (vco_csr3 v2, blocks/vco_csr3/NOTES.md) tunes through pb (0.8 pF MIM, fast) and, through the
+MPM/MND mirror, through nb, which carries a 5 pF MOS capacitor: a real pole near 10 MHz on the n-starver half of
+KVCO. Every loop gain is multiplied by
+
+    H_vco(f) = (1 - a) + a/(1 + j f/fp)        fp = vco_pole, a = vco_frac (sizing::inputs: 10 MHz, 0.5)
+
+(`pll::vco_factor`; the same factor multiplies the Vcont-injected noise on its way to the output). The sizing
+also prints the worst PM with a = 1 (`pm_sens_frac`).
+
+Loop C: the PFD/CP delivers its charge as a pulse at the reference edge; the VCO phase it moves is seen at the
+next edge. In the exact impulse-sampled loop (L(z) = sum_k G(s + j k wREF)) the integral path (C1: a frequency
+step held from the edge on) adds no phase at all, while the proportional path (R1: a phase step completed
+right after the edge, observed one period later, 1/(z-1) instead of 1/s) is late by w T/2. The continuous model
+therefore carries exp(-j w td) with td = cp_td_frac x T = T/2 on the whole loop gain: conservative, since part of
+the gain at crossover is the integral path. Gardner's stability limit (Gardner 1980, no C2),
+wn^2 < wREF^2/(pi (R1 C1 wREF + pi)), is printed as a ratio per corner; the delayed PM is the stricter check.
+The A/B loops need no extra delay: eq. 3.2's exp(-j pi f T) sinc(f T) already is the sampling.
+
+Corners: KVCO is measured, not chosen. `sizing::inputs` `corners` holds, per measured VCO corner, KVCO at the
+band that holds 960 MHz, the locked Vcont, VDD (which set KPD of A/B by eq. 3.5) and the CP's current relative to
+tt (blocks/cp/NOTES.md). Every rival is evaluated at every corner; "worst" = lowest over them.
+
+Searches. A/B: tau1 (S1 width; A also C2 from kT/C). C: ICP fixed (the CP block as built), C1 and C2 in integer
+MIM units of the rcfilt array, for each pair the largest R1 of a log grid with PM >= pm_worst_min at every corner
+and the spur estimate spur_margin_db inside the spec row (`sizing::search_cp`, with `sizing::pm_fast`: |G|
+falls monotonically, so f_UGB by bisection). `sizing::pick` chooses: PM >= pm_worst_min at every corner (else
+within pm_tol of the best), then bw_min*bw_margin at the slow corner (else within bw_tol of the widest), then the
+lowest tie-break score (A: highest PM, B: spur, C: area). When a row is not reachable the report says so and gives
+the KVCO that would reach it (`kvco_needed_*`, `kvco_allowed_sampled`).
+
 ## Sizing outcome (see reports/sizing.md for the numbers)
+
+With vco_csr3 v2 (KVCO 62..277 MHz/V over the measured corners, a ratio of 4.5, and the 10 MHz pole):
+
+- No rival reaches f_bw >= 2 MHz at the slow corners with PM >= 45 deg at the fast ones: the loop gain spreads
+  with KVCO (type I: as KVCO x KPD(Vcont, VDD); type II: as KVCO x ICP). A and B cannot keep 45 deg at the fast
+  corners at all (KPD does not fall below about VDD/pi, and a long tau1 adds the retention pole); C keeps 45 deg
+  everywhere with a narrower loop (the T/2 delay caps the fast corner's f_UGB near 2 MHz). reports/sizing.md gives,
+  per rival, the KVCO the slow corner would need and (A, B) the KVCO the fast corner would tolerate.
+- B's single switch still fails the spur row at every stable tau (the trade-off the MSSF breaks, `:443-468`).
+
+Release-1 outcome (first VCO, KVCO 175 MHz/V +- 20 % assumed, no VCO pole), kept for the record:
 
 - At N = 48 and KVCO = 500 MHz/V the XOR loops have too much gain: KPD >= ~VDD/pi gives
   f_UGB = KPD KVCO/N > fREF/4. The sizing lowers KVCO per band for A and B (175 MHz/V -> 11 bands)

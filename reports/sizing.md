@@ -9,14 +9,15 @@ Thesis citations point into `docs/refs/000_60f8d9d665645b71.txt`.
 
 | rival | area mm2 | f_bw MHz (nom / worst) | PM deg (nom / worst) | ref spur dBc | lock us | rms jitter ps | loop power mW | KVCO/band MHz/V | bands |
 |---|---|---|---|---|---|---|---|---|---|
-| A: XOR + MSSF | 0.0103 (pass) | 5.99 / 2.33 (pass) | 55.4 / 36.1 | -54.6 (pass) | 0.20 (pass) | 3.95 (pass) | 1.30 (pass) | 175 | 11 |
-| B: XOR + single switch | 0.0074 (pass) | 4.37 / 2.38 (pass) | 54.4 / 40.1 | 1.4 (**FAIL**) | 0.27 (pass) | 4.51 (pass) | 1.30 (pass) | 175 | 11 |
-| C: PFD + CP type-II | 0.0077 (pass) | 3.5 / 2.85 (pass) | 56.4 / 55.7 | -68.5 (pass) | 0.70 (pass) | 4.38 (pass) | 1.37 (pass) | 175 | 11 |
+| A: XOR + MSSF | 0.0103 (pass) | 5.25 / 1.18 (**FAIL**) | 49.6 / 26.8 | -53.1 (pass) | 0.22 (pass) | 4.41 (pass) | 1.30 (pass) | 191 | 10 |
+| B: XOR + single switch | 0.0074 (pass) | 5.58 / 1.26 (**FAIL**) | 52.0 / 30.0 | 9.2 (**FAIL**) | 0.19 (pass) | 4.10 (pass) | 1.30 (pass) | 191 | 10 |
+| C: PFD + CP type-II | 0.0112 (pass) | 2.74 / 0.776 (**FAIL**) | 52.5 / 45.1 | -60.8 (pass) | 1.42 (pass) | 5.72 (**FAIL**) | 1.37 (pass) | 191 | 10 |
 
 Spec limits (spec/spec.tcl): bandwidth >= 2 MHz, spur <= -40 dBc, lock <= 2 us,
 jitter <= 5 ps, loop power <= 3 mW, VCO+detector+filter area <= 0.025 mm2.
-"worst" bandwidth is the slow corner (lowest KPD over the valid Vcont range, KVCO x (1 - 0.20));
-"worst" PM the fast corner (highest KPD, KVCO x (1 + 0.20)); for C, PM is the lower of the two.
+"worst" is the lowest value over the measured VCO corners (section VCO v2 corners): each corner's KVCO, locked Vcont and
+VDD as measured on vco_csr3 v2, with the VCO's control-path pole in every loop gain; "nom" is the first corner (tt_27_1.80).
+The phase margin is not a spec row; the sizing requires PM >= 45.0 deg at every corner where a design reaches it.
 Spur figures use the narrow-band FM relation spur = 20 log(KVCO V_k / (2 k fREF)); a value near or above 0 dBc
 means the relation has left its range of validity and the sidebands are comparable to the carrier.
 
@@ -28,8 +29,11 @@ means the relation has left its range of validity and the sidebands are comparab
 | n | 48 |
 | vdd | 1.8 |
 | temp | 300.0 |
-| kvco | 175e6 |
-| kvco_spread | 0.20 |
+| kvco | 191e6 |
+| corners | tt_27_1.80 191e6 1.00 1.80 1.000 ss_125_1.71 76e6 0.78 1.71 0.895 ff_-40_1.89 277e6 1.11 1.89 1.086 ss_-40_1.71 70e6 0.73 1.71 0.895 ff_125_1.89 242e6 0.72 1.89 1.086 sf_-40_1.71 62e6 0.93 1.71 0.895 |
+| vco_pole | 10e6 |
+| vco_frac | 0.5 |
+| cp_td_frac | 0.5 |
 | vc_lo | 0.5 |
 | vc_hi | 1.3 |
 | tune_pct | 10.0 |
@@ -39,15 +43,22 @@ means the relation has left its range of validity and the sidebands are comparab
 | l_pd | -165.0 |
 | jit_flo | 500e3 |
 | jit_fhi | 480e6 |
-| pm_worst_min | 35.0 |
+| pm_worst_min | 45.0 |
+| pm_sens_frac | 1.0 |
 | bw_min | 2e6 |
 | bw_margin | 1.05 |
+| pm_tol | 1.0 |
+| bw_tol | 0.02 |
+| spur_margin_db | 10.0 |
 | mssf_c1_over_c2 | 16 |
 | ktc_jitter_max | 0.5e-12 |
-| c2_grid | 0.25e-12 0.5e-12 1e-12 2e-12 4e-12 |
-| tau_grid | 2e-9 3e-9 4e-9 5e-9 6e-9 8e-9 10e-9 12e-9 16e-9 20e-9 |
-| kvco_grid_step | 25e6 |
-| cb | 4e-12 |
+| c2_units | 1 2 4 8 |
+| tau_grid | 2e-9 3e-9 4e-9 5e-9 6e-9 8e-9 10e-9 12e-9 16e-9 20e-9 25e-9 30e-9 40e-9 |
+| cb_units | 16 |
+| unit_mssf | 15.62 |
+| unit_ssf | 11.0 |
+| unit_rcf | 11.1 |
+| r1_segments | 4 |
 | tau_grid_b | 5e-9 10e-9 20e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 |
 | settle_ntau | 7.0 |
 | settle_frac | 0.5 |
@@ -58,10 +69,11 @@ means the relation has left its range of validity and the sidebands are comparab
 | wmin_sw | 0.42e-6 |
 | cds_off_per_w | 0.1e-9 |
 | inj_resid | 0.2 |
-| cp_bw_target | 3.5e6 |
-| cp_zeta | 1.0 |
 | cp_icp | 40e-6 |
-| cp_c2_ratio | 0.1 |
+| cp_c1_units | 4 6 8 10 12 14 16 20 24 28 32 40 48 |
+| cp_c2_units | 1 2 3 4 |
+| cp_r1_grid | 10e3 400e3 48 |
+| cp_q_meas | 2.85e-15 |
 | cp_mismatch | 0.05 |
 | cp_ton | 200e-12 |
 | cp_leak | 1e-9 |
@@ -104,76 +116,205 @@ G = k'n (W/L)(VDD - Vin - Vtn) + k'p (2W/L)(Vin - |Vtp|), k' = u0 Cox x 0.5 (mob
 |Vtp| = 0.6 V (input). Worst case over Vcont 0.5..1.3 V:
 **R_on x (W/L) = 16824 ohm** (k'n,eff = 133 uA/V2).
 
+## VCO v2 corners (the loop-gain inputs)
+
+KVCO is no longer a design choice: it is the measured fine-tune slope of vco_csr3 v2 at the band that holds 960 MHz
+(blocks/vco_csr3/NOTES.md, "Measured": schematic + 10 fF wiring estimate per ring node). Vcont and VDD set the
+XOR + S1/C1 gain KPD of loops A and B (eq. 3.5); the ICP factor is the charge pump's measured current relative to tt
+(blocks/cp/NOTES.md; the ss/ff figures are applied to the slow/fast corners that were not measured).
+
+| corner | KVCO MHz/V | Vcont V | VDD V | ICP factor |
+|---|---|---|---|---|
+| tt_27_1.80 | 191 | 1.00 | 1.80 | 1.000 |
+| ss_125_1.71 | 76 | 0.78 | 1.71 | 0.895 |
+| ff_-40_1.89 | 277 | 1.11 | 1.89 | 1.086 |
+| ss_-40_1.71 | 70 | 0.73 | 1.71 | 0.895 |
+| ff_125_1.89 | 242 | 0.72 | 1.89 | 1.086 |
+| sf_-40_1.71 | 62 | 0.93 | 1.71 | 0.895 |
+
+KVCO spreads 62 .. 277 MHz/V, a ratio of 4.47.
+VCO control path: Vcont -> MVC/RVC current -> pb (0.8 pF MIM, no R: fast) and through the MPM/MND mirror to nb, which
+carries the 5 pF MOS capacitor MCN: a real pole at 10 MHz on a fraction 0.5 of KVCO,
+i.e. the Vcont -> frequency transfer KVCO ((1 - a) + a/(1 + j f/fp)) in every loop gain (`pll::_Gx`). As a sensitivity the
+worst-corner PM is also printed with a = 1.0 (the pole on all of KVCO).
+
 ## VCO bands
 
 Required coverage: +-10.0 % around 960 MHz in every corner, with a
 +-35.0 % free-running spread of the ring over sign-off corners: the nominal design must reach
 640 .. 1.62e+03 MHz (span 985 MHz) inside the valid Vcont window
 0.5..1.3 V (0.8 V), bands overlapping by 30.0 %.
-
-| rival | KVCO per band MHz/V | band range MHz | bands needed |
-|---|---|---|---|
-| A | 175 | 140 | 11 |
-| B | 175 | 140 | 11 |
-| C | 175 | 140 | 11 |
-
-With the input KVCO of 175 MHz/V a band spans 140 MHz and
-11 bands cover the span: the VCO therefore carries a 4-bit coarse code (16 bands).
-A steeper single range is not used: the type-I loops cannot take a higher KVCO at N = 48. The
-XOR+sampling-switch gain (eq. 3.5, docs/refs/000_60f8d9d665645b71.txt:783-804) is at least about VDD/pi
-over the valid range, so KPD x KVCO / N puts f_UGB above fREF/4 and the phase margin below 45 deg (eq. 3.6,
-docs/refs/000_60f8d9d665645b71.txt:887-907). The search in `sizing::search_sampled` lowers KVCO per band from the input value until the fast corner keeps
-PM >= 35.0 deg; the VCO then needs the band count shown (or a reduced-gain fine-tune port).
+With the tt KVCO of 191 MHz/V a band spans 153 MHz and 10 bands cover
+the span: a 4-bit coarse code (16 bands), which vco_csr3 v2 has. The same VCO serves all three rivals.
 
 ## Rival A: XOR + master-slave sampling filter (type I)
 
-- KPD from eqs. 3.3-3.5 (docs/refs/000_60f8d9d665645b71.txt:733-804) with tau1 = R_on(S1) C1 = 10.0 ns:
-  KPD = 0.526 .. 1.163 V/rad over Vcont 0.5..1.3 V, 0.844 V/rad at 0.9 V.
-  tau1 is not << T_REF, so C1 keeps a fraction exp(-T/(2 tau1)) of its previous value: modelled as a pole with
-  tau_eq = T a/(1-a) = 4.47 ns (calc/README.md).
-- C2 = 0.50 pF (smallest on the grid with kT/C jitter <= 0.50 ps), C1 = 16 x C2 = 8.00 pF
-  (thesis: C1 10..20 x C2, docs/refs/000_60f8d9d665645b71.txt:1233-1237; C1 >> C2 keeps the charge-sharing pole small, docs/refs/000_60f8d9d665645b71.txt:657-660).
-- S1: W_n/L = 2.02/0.15 um (W_p = 4.04 um), W/L = 13.5, R_on = 1250 ohm (sets tau1). S2: W_n/L = 0.71/0.15 um (W_p = 1.41 um), W/L = 4.7, R_on = 3571 ohm (7.0 tau of R_on C2 within 0.5 x T/2).
-- KVCO/band 175 MHz/V; nominal loop: f_bw 5.99 MHz, f_UGB 2.95 MHz, f_n,VCO 2.03 MHz, PM 55.4 deg, peaking 0.65 dB.
-  eq. 3.6 gives f_UGB = 3.08 MHz, PM = 62.3 deg (sinc, charge-sharing and retention poles neglected).
-- Worst corners: PM 36.1 deg (fast), f_bw 2.33 MHz (slow).
+Loop gain KPD KVCO/N: the only design knob is tau1 = R_on(S1) C1, through KPD (eq. 3.5, docs/refs/000_60f8d9d665645b71.txt:733-804).
+KPD = T (VDD/e - V1)/(2 pi tau1), e = 1 - exp(-T/(2 tau1)): it falls toward the plain XOR gain VDD/pi only as tau1 grows, and a
+long tau1 adds the retention pole (tau_eq ~ 2 tau1, calc/README.md). The search (`sizing::search_sampled`) takes tau1 from the grid
+by `sizing::pick`: PM >= 45.0 deg at every corner (if no tau1 keeps it: within 1.0 deg of the highest
+worst-corner PM), then the widest worst-corner f_bw.
+
+- tau1 = 12.0 ns: KPD = 0.501 .. 1.032 V/rad over Vcont 0.5..1.3 V at 1.8 V;
+  at the corners' own Vcont and VDD see the table. Retention pole tau_eq = 7.11 ns.
+- C2 = 1 x 0.4998 pF unit = 0.500 pF (smallest with kT/C jitter <= 0.50 ps),
+  C1 = 16 x C2 = 16 units = 8.00 pF (thesis: C1 10..20 x C2, docs/refs/000_60f8d9d665645b71.txt:1233-1237).
+- S1: W_n/L = 1.68/0.15 um (W_p = 3.36 um), W/L = 11.2, R_on = 1500 ohm (sets tau1). S2: W_n/L = 0.71/0.15 um (W_p = 1.41 um), W/L = 4.7, R_on = 3573 ohm (7.0 tau of R_on C2 within 0.5 x T/2).
+- Nominal (tt_27_1.80): f_bw 5.25 MHz, f_UGB 2.62 MHz, f_n,VCO 1.75 MHz, PM 49.6 deg, peaking 1.70 dB.
+
+| corner | KVCO MHz/V | Vcont V | KPD V/rad | f_UGB MHz | f_bw MHz | f_n,VCO MHz | PM deg | peaking dB |
+|---|---|---|---|---|---|---|---|---|
+| tt_27_1.80 | 191 | 1.00 | 0.700 | 2.62 | 5.25 | 1.75 | 49.6 | 1.70 |
+| ss_125_1.71 | 76 | 0.78 | 0.778 | 1.22 | **1.92** | 0.95 | 71.1 | -0.00 |
+| ff_-40_1.89 | 277 | 1.11 | 0.696 | 3.58 | 6.64 | 2.24 | **35.1** | 5.32 |
+| ss_-40_1.71 | 70 | 0.73 | 0.811 | 1.17 | **1.81** | 0.92 | 71.9 | -0.00 |
+| ff_125_1.89 | 242 | 0.72 | 0.954 | 4.14 | 7.26 | 2.52 | **26.8** | 8.07 |
+| sf_-40_1.71 | 62 | 0.93 | 0.679 | 0.87 | **1.18** | 0.719 | 76.5 | -0.00 |
+
+Bold: below the bandwidth row (2 MHz) or below PM 45.0 deg.
+Worst PM with the VCO pole on all of KVCO (a = 1.0): 16.2 deg at ff_125_1.89.
+
+- Worst corners: PM 26.8 deg at ff_125_1.89, f_bw 1.18 MHz at sf_-40_1.71 (PM >= 45.0 deg at every corner: **not reachable** with this loop; f_bw >= 2 MHz x 1.05 at the slow corner: **not reachable**).
+
+Search candidates (worst over the corners; the chosen design is listed above):
+
+| tau ns | worst PM deg | worst f_bw MHz | - |
+|---|---|---|---|
+| 2 | -36.2 | 6.83 | - |
+| 3 | -17.6 | 4.93 | - |
+| 4 | -4.3 | 3.54 | - |
+| 5 | 5.3 | 2.63 | - |
+| 6 | 12.4 | 2.09 | - |
+| 8 | 21.0 | 1.54 | - |
+| 10 | 25.1 | 1.3 | - |
+| 12 | 26.8 | 1.18 | - |
+| 16 | 26.9 | 1.08 | - |
+| 20 | 25.4 | 1.06 | - |
+| 25 | 23.1 | 1.07 | - |
+| 30 | 21.0 | 1.1 | - |
+| 40 | 17.3 | 1.15 | - |
+
+- What KVCO would do: with this tau1, sf_-40_1.71 (KVCO 62 MHz/V) reaches
+  f_bw = 2.1 MHz only at KVCO >= 92.4 MHz/V, and ff_125_1.89
+  (KVCO 242 MHz/V) keeps PM >= 45.0 deg only at KVCO <= 159 MHz/V.
+  A type-I loop takes the VCO's KVCO spread as its loop-gain spread (x KPD's own spread with Vcont and VDD), so the
+  measured 62 .. 277 MHz/V cannot give both; no filter sizing changes that.
 - Ripple/spur: the MSSF notches remove the XOR harmonics at k fREF (docs/refs/000_60f8d9d665645b71.txt:662-668); the residue is (i) VA swing
-  0.98 V coupled through S2's off capacitance 0.21 fF -> 0.417 mV,
-  (ii) TG charge-injection residue 0.138 mV; as a square wave at fREF: fundamental 0.353 mV -> spur -54.6 dBc.
+  0.86 V coupled through S2's off capacitance 0.21 fF -> 0.364 mV,
+  (ii) TG charge-injection residue 0.138 mV; as a square wave at fREF: fundamental 0.320 mV
+  -> spur -53.1 dBc at the highest KVCO (277 MHz/V).
 - Capture range (eq. 3.8, docs/refs/000_60f8d9d665645b71.txt:1076-1081): 640 .. 1.92e+03 MHz.
-- Lock after a 5.0 % reference step (linear model): 0.198 us.
-- Jitter (0.5..480 MHz): vco 3.93 ps, pd 0.16 ps, ktc 0.39 ps; total 3.95 ps rms.
+- Lock after a 5.0 % reference step (linear model, nominal corner): 0.216 us.
+- Jitter (0.5..480 MHz, nominal corner): vco 4.39 ps, pd 0.16 ps, ktc 0.45 ps; total 4.41 ps rms.
 - Power 1.30 mW; area: caps 0.0055 + active 0.0048 = 0.0103 mm2.
 
 ## Rival B: XOR + single sampling switch (Fig. 3.3, docs/refs/000_60f8d9d665645b71.txt:470-493)
 
-- One switch S0 and one capacitor C = 4.00 pF: the ZOH sampling filter without the slave stage.
-  While S0 is on (T/2) the VCO sees C tracking VX, i.e. the full XOR transient: Vcont swings 0.541 V
-  within each period at the chosen point, and only the hold half is clean.
-- Chosen among all (KVCO, tau) meeting the same PM/bandwidth rules as A, for the lowest spur: tau = R_on C = 20.0 ns,
-  KVCO/band 175 MHz/V, KPD 0.487 .. 0.805 V/rad.
-  Larger tau lowers the ripple but its retention pole (tau_eq ~ 2 tau) destroys the phase margin: the type-I
-  bandwidth/ripple trade-off of docs/refs/000_60f8d9d665645b71.txt:443-468.
-- S0: W_n/L = 0.50/0.15 um (W_p = 1.01 um), W/L = 3.4, R_on = 5000 ohm.
-- Nominal loop: f_bw 4.37 MHz, f_UGB 2.22 MHz, f_n,VCO 1.53 MHz, PM 54.4 deg, peaking 0.79 dB; worst PM 40.1 deg, worst f_bw 2.38 MHz.
-- Ripple: harmonic k = 1 amplitude 0.223 V at Vcont = 1.1 V -> spur 1.4 dBc.
-- Lock (linear model, ripple ignored): 0.273 us. Jitter: vco 4.49 ps, pd 0.14 ps, ktc 0.32 ps; total 4.51 ps rms.
+- One switch S0 and one capacitor C = 16 x 0.2504 pF = 4.01 pF: the ZOH sampling filter without the slave stage.
+  While S0 is on (T/2) the VCO sees C tracking VX, i.e. the full XOR transient: Vcont swings 0.983 V
+  within each period at the worst point, and only the hold half is clean.
+- tau = R_on C chosen by `sizing::pick` (as A, the spur estimate breaking ties): tau = 10.0 ns,
+  KPD 0.526 .. 1.163 V/rad over the window. Larger tau lowers the ripple but its retention
+  pole (tau_eq ~ 2 tau) destroys the phase margin: the type-I bandwidth/ripple trade-off of docs/refs/000_60f8d9d665645b71.txt:443-468.
+- S0: W_n/L = 1.01/0.15 um (W_p = 2.02 um), W/L = 6.7, R_on = 2496 ohm.
+- Nominal (tt_27_1.80): f_bw 5.58 MHz, f_UGB 2.85 MHz, f_n,VCO 1.93 MHz, PM 52.0 deg, peaking 1.20 dB.
+
+| corner | KVCO MHz/V | Vcont V | KPD V/rad | f_UGB MHz | f_bw MHz | f_n,VCO MHz | PM deg | peaking dB |
+|---|---|---|---|---|---|---|---|---|
+| tt_27_1.80 | 191 | 1.00 | 0.765 | 2.85 | 5.58 | 1.93 | 52.0 | 1.20 |
+| ss_125_1.71 | 76 | 0.78 | 0.862 | 1.34 | 2.07 | 1.06 | 71.9 | -0.00 |
+| ff_-40_1.89 | 277 | 1.11 | 0.755 | 3.87 | 7.15 | 2.47 | **38.8** | 4.15 |
+| ss_-40_1.71 | 70 | 0.73 | 0.902 | 1.3 | **1.96** | 1.03 | 72.6 | -0.00 |
+| ff_125_1.89 | 242 | 0.72 | 1.066 | 4.56 | 7.97 | 2.82 | **30.0** | 6.75 |
+| sf_-40_1.71 | 62 | 0.93 | 0.742 | 0.952 | **1.26** | 0.793 | 77.2 | -0.00 |
+
+Bold: below the bandwidth row (2 MHz) or below PM 45.0 deg.
+Worst PM with the VCO pole on all of KVCO (a = 1.0): 18.5 deg at ff_125_1.89.
+
+- Worst corners: PM 30.0 deg at ff_125_1.89, f_bw 1.26 MHz at sf_-40_1.71 (PM >= 45.0 deg at every corner: **not reachable** with this loop; f_bw >= 2 MHz x 1.05 at the slow corner: **not reachable**).
+
+Search candidates (worst over the corners; the chosen design is listed above):
+
+| tau ns | worst PM deg | worst f_bw MHz | spur dBc (tie-break) |
+|---|---|---|---|
+| 5 | 12.5 | 2.5 | 13.1 |
+| 10 | 30.0 | 1.26 | 9.2 |
+| 20 | 29.0 | 1.03 | 3.8 |
+| 50 | 16.7 | 1.15 | -4.1 |
+| 100 | 9.9 | 1.01 | -10.0 |
+| 200 | 6.2 | 0.775 | -16.0 |
+| 500 | 3.6 | 0.509 | -24.0 |
+| 1000 | 2.5 | 0.364 | -30.0 |
+| 2000 | 1.7 | 0.259 | -36.0 |
+
+- What KVCO would do: sf_-40_1.71 reaches f_bw = 2.1 MHz at KVCO >= 89.2 MHz/V;
+  ff_125_1.89 keeps PM >= 45.0 deg at KVCO <= 167 MHz/V.
+- Ripple: harmonic k = 1 amplitude 0.419 V at Vcont = 1.3 V -> spur 9.2 dBc
+  (highest KVCO). The narrow-band FM estimate has left its range; the transistor-level loop measured -17.7 dBc at tt
+  with the previous sizing (reports/loops.md): B fails the spur row at any tau that keeps the loop stable.
+- Lock (linear model, ripple ignored): 0.193 us. Jitter: vco 4.09 ps, pd 0.16 ps, ktc 0.29 ps; total 4.10 ps rms.
 - Power 1.30 mW; area 0.0074 mm2 (cap 0.0026).
 
 ## Rival C: PFD + charge pump + R1/C1/C2 (type II, docs/refs/000_60f8d9d665645b71.txt:263-413)
 
-- ICP = 40 uA, zeta = 1.0, omega_n chosen by bisection so that the numerical f_bw (C2 included) = 3.5 MHz
-  (= fREF/5.7; the spec's 2 MHz sits at Gardner's fREF/10, docs/refs/000_60f8d9d665645b71.txt:375-384).
-- omega_n/2pi = 1.2 MHz, C1 = 2.55 pF, R1 = 103.76 kohm,
-  C2 = C1/10 = 0.25 pF; zero 0.602 MHz, third pole 6.62 MHz.
-- 2.5/2.1/1.55 x omega_n relations (docs/refs/000_60f8d9d665645b71.txt:397-403) predict f_bw/f_UGB/f_nVCO = 3.01 / 2.53 / 1.87 MHz without C2;
-  numerical with C2: f_bw 3.5 MHz, f_UGB 2.16 MHz, f_n,VCO 1.35 MHz, PM 56.4 deg, peaking 1.88 dB.
-- Worst corners (KVCO +-20.0 %): PM 55.7 deg, f_bw 2.85 MHz.
-- Spur: leakage 1.0 nA (impulse train, 2 I_leak per harmonic) plus UP/DN mismatch 5.0 % over a
-  200 ps reset pulse (charge doublet), through |Z(j k wREF)|: -68.5 dBc.
-- R1 in res_high_po, w = 0.69 um: length 210.4 um, area 0.00045 mm2.
-- Lock: 0.704 us. Jitter: vco 4.23 ps, pd 0.13 ps, cp 0.59 ps, r1 0.96 ps; total 4.38 ps rms.
-- Power 1.37 mW (CP static 2.0 x ICP x VDD); area 0.0077 mm2 (caps 0.0018).
+Loop gain G = ICP/(2 pi) Z(s) KVCO H_vco(s)/(N s) exp(-s T/2): the PFD/CP is a sampler; its proportional (R1) kick
+registers at the next reference edge, so the continuous model carries a delay of 0.5 T_REF (calc/README.md).
+Search (`sizing::search_cp`): ICP = 40 uA (the CP block as built); C1, C2 in rcfilt MIM units
+(0.2549 pF each); for each pair the largest R1 with PM >= 45.0 deg at every corner and
+a spur estimate 10.0 dB inside the spec; then `sizing::pick` (widest worst-corner f_bw, least area).
+
+- ICP = 40 uA; R1 = 56.22 kohm = 4 res_high_po_0p69 segments of l = 27.8 um
+  (kit rcon + rsheet l each; as one stripe 113.6 um).
+- C1 = 32 units = 8.155 pF, C2 = 1 unit(s) = 0.255 pF;
+  zero 0.347 MHz, third pole 11.5 MHz; omega_n/2pi (tt) = 0.703 MHz, zeta (tt) = 1.01.
+- Nominal (tt_27_1.80): f_bw 2.74 MHz, f_UGB 1.4 MHz, f_n,VCO 0.844 MHz, PM 52.5 deg, peaking 1.92 dB.
+
+| corner | KVCO MHz/V | ICP uA | f_UGB MHz | f_bw MHz | f_n,VCO MHz | PM deg | peaking dB | Gardner ratio | impulse-sampled f_c MHz / PM deg |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27_1.80 | 191 | 40.0 | 1.4 | 2.74 | 0.844 | 52.5 | 1.92 | 0.236 | 1.44 / 61.6 |
+| ss_125_1.71 | 76 | 35.8 | 0.573 | **0.916** | 0.342 | 49.1 | 3.31 | 0.084 | 0.58 / 53.4 |
+| ff_-40_1.89 | 277 | 43.4 | 2.13 | 4.51 | 1.27 | 45.1 | 2.31 | 0.372 | 2.23 / 58.1 |
+| ss_-40_1.71 | 70 | 35.8 | 0.538 | **0.855** | 0.322 | 48.1 | 3.47 | 0.077 | 0.544 / 52.1 |
+| ff_125_1.89 | 242 | 43.4 | 1.88 | 3.95 | 1.13 | 48.0 | 1.91 | 0.325 | 1.96 / 59.7 |
+| sf_-40_1.71 | 62 | 35.8 | 0.491 | **0.776** | 0.294 | 46.4 | 3.71 | 0.069 | 0.495 / 50.2 |
+
+Bold: below the bandwidth row (2 MHz) or below PM 45.0 deg.
+Worst PM with the VCO pole on all of KVCO (a = 1.0): 39.2 deg at ff_-40_1.89.
+
+- Worst corners: PM 45.1 deg at ff_-40_1.89, f_bw 0.776 MHz at sf_-40_1.71 (PM >= 45.0 deg at every corner: reached; f_bw >= 2 MHz x 1.05 at the slow corner: **not reachable**).
+
+Search candidates (worst over the corners; the chosen design is listed above):
+
+| C1 units | C2 units | R1 kohm | worst PM deg | worst f_bw MHz | area mm2 (tie-break) |
+|---|---|---|---|---|---|
+| 32 | 1 | 56.2 | 45.1 | 0.776 | 0.0057 |
+| 40 | 1 | 56.2 | 46.8 | 0.726 | 0.0070 |
+| 48 | 1 | 60.8 | 45.4 | 0.726 | 0.0083 |
+| 48 | 2 | 48.1 | 45.6 | 0.64 | 0.0084 |
+
+- Gardner's stability ratio (omega_n^2 over omega_REF^2/(pi (R1 C1 omega_REF + pi)), C2 neglected; < 1 stable): at most
+  0.372. The PM above already includes the sampling delay, the stricter condition.
+  The last column solves the exact impulse-sampled loop L = sum_k G(f + k fREF) (`pll::impulse_pm`, no delay term): its PM
+  is higher than the T/2-delay model's, which the sizing keeps as the conservative figure (calc/README.md).
+- What KVCO would do: sf_-40_1.71 reaches f_bw = 2.1 MHz with this filter at KVCO >= 172 MHz/V.
+  With the delay T/2 the fast corner's f_UGB must stay near 2.13 MHz for PM 45.0 deg; the KVCO x ICP spread
+  then puts the slow corner's f_UGB at 0.491 MHz.
+- Ripple per reference period on Vcont: the CP's largest locked-cycle charge excursion 2.85 fC (measured, blocks/cp/NOTES.md)
+  lands on C2: 11.18 mV peak (3.10 MHz at the highest KVCO), shared into C1 with
+  R1 C1 C2/(C1+C2) = 13.9 ns: 0.636 mV left at the end of the period. The mismatch model
+  (5.0 % x ICP x 200 ps) gives 1.57 mV.
+- Spur: leakage 1.0 nA (impulse train) plus that charge as a doublet over the reset pulse, through |Z(j k wREF)|:
+  -60.8 dBc at the highest KVCO.
+- Lock (linear continuous model, no delay, nominal corner): 1.417 us. Jitter: vco 5.57 ps, pd 0.11 ps, cp 0.51 ps, r1 1.16 ps; total 5.72 ps rms.
+- Power 1.37 mW (CP static 2.0 x ICP x VDD); area 0.0112 mm2 (caps 0.0054, R1 0.00025).
+
+## Netlist values (for blocks/mssf, blocks/ssf, blocks/cp + blocks/rcfilt)
+
+| rival | block | value |
+|---|---|---|
+| A | mssf | C1 16 units, C2 1 unit(s) of 15.62 x 15.62 um; S1 TG W_n 1.68 / W_p 3.36 um; S2 TG W_n 0.71 / W_p 1.41 um (L 0.15) |
+| B | ssf | C 16 units of 11.00 x 11.00 um; S0 TG W_n 1.01 / W_p 2.02 um |
+| C | cp + rcfilt | ICP 40 uA; R1 4 x res_high_po_0p69 l = 27.8 um; C1 32 units, C2 1 unit(s) of 11.10 x 11.10 um |
 
 ## Method notes
 
@@ -182,7 +323,11 @@ PM >= 35.0 deg; the VCO then needs the band count shown (or a reduced-gain fine-
 - Jitter: one-sided S_phi integrated from 0.5 MHz (1/(2 us record)) to 480 MHz;
   VCO L(f) = -95.0 dBc/Hz at 1 MHz, 1/f^2, shaped by |1/(1+G)|^2; detector floor -165.0 dBc/Hz x N^2 shaped
   by |H|^2; kT/C (A: kT/(2 C2)/fREF, B: 2kT/(C fREF), V^2/Hz one-sided) and CP/R1 noise injected at their nodes
-  and carried to the output by KVCO/(j w)/(1+G). Reference noise and VCO flicker are not included.
-- Lock: linear time-domain simulation (`pll::lock_sim`) of the same models; lock = |f_div error| < 0.1 % and
+  and carried to the output by KVCO H_vco/(j w)/(1+G) (H_vco: the control-path pole). Reference noise and VCO flicker are not
+  included; the VCO figure is an assumption (calc/budget.tcl and reports/jitter_budget.md use the measured VCO noise).
+- Lock: linear time-domain simulation (`pll::lock_sim`) of the loop without the VCO pole and (loop C) without the sampling
+  delay; lock = |f_div error| < 0.1 % and
   phase within 1.0 deg of final. Cycle slipping and the KPD nonlinearity are not modelled.
+- Loop C's delay of T_REF/2 on the whole loop gain is conservative: in the exact impulse-sampled loop only the proportional
+  (R1) path is late by half a period at the crossover, the integral (C1) path is not (calc/README.md).
 - Area counts VCO + detector + filter (spec row 'area'); divider excluded. Active-area figures are design inputs.
