@@ -384,12 +384,15 @@ proc lp::typeII {loop} {
     place XDIV div48 0 [expr {$hv + $g}] FY
     set content [bbof {XVCO XCP XF XPFD XDIV}]
     lassign $content cx1 cy1 cx2 cy2
+    # the vdd strap above the PFD's tracks, its level on the escape maze's grid (lp::P): the VCO's
+    # vdd escape lands on the strap's metal5 within 0.1 um of yv, so an off-grid level has no
+    # landing (the 32-unit rcfilt put it at 134.26 um, between the grid lines 134.05 and 134.40)
+    set yv [expr {$lp::P * ceil(($dy2 + 4*$tp + 0.4)/$lp::P - 1e-9)}]
     # fb's metal3 run above the PFD's tracks and the vdd strap
-    set yfb [expr {$dy2 + 4*$tp + 0.4 + 1.6}]
+    set yfb [expr {$yv + 1.6}]
     set ytop [expr {max($cy2, $yfb) + 2.0}]
     set xgl [expr {$wv + $gc/2.0}]; set xgr [expr {$px2 + $gc/2.0}]
     # ---- the VCO's pins (escapes over the VCO); the divider's vdd and clk with them
-    set yv [expr {$dy2 + 4*$tp + 0.4}]
     set esc [vco_escapes [expr {$wv + 0.8}] $yv $ytop [lindex [pxy XPFD vdd] 0]]
     lassign [dict get $esc vcont_end] xgl yvc
     # ---- Vcont: the pump's out up to a metal3 run above the pump, from the VCO's vcont riser

@@ -97,7 +97,10 @@ test "MIM rule fault: rcfilt with an edge dummy tied into C1 -> rule fails on th
     assert {![dict get $r pass]} "edge dummy ($desc) not caught"
     set f [dict get $r fails]
     assert {[lsearch -glob $f {M3: edge unit at * is nz, not a dummy}] >= 0} "fails: $f"
-    assert {[lsearch -glob $f {M1: nz has 11 units in the layout, 10 in the schematic}] >= 0} "fails: $f"
+    # C1's unit count from the netlist (the filter is re-sized by editing it): one more in the layout
+    set n [llength [regexp -all -inline -line {^XC1_\S+\s+nz\s} [signoff::rd [file join $::root blocks rcfilt rcfilt.spice]]]]
+    assert {$n > 0} "no C1 units in rcfilt.spice"
+    assert {[lsearch -exact $f "M1: nz has [expr {$n+1}] units in the layout, $n in the schematic"] >= 0} "fails: $f"
     assert {[llength [lsearch -all -glob $f {M2:*}]] == 0} "fails: $f"
 }
 

@@ -31,18 +31,24 @@ generated .mag, never copied; a new VCO is a re-run.
   (before, it was drawn from out upwards only: with the second VCO the run's via3 was left as a
   0.4 x 0.4 um metal4 island, 3 met4.4a edges, and the PFD's fb open, so LVS failed with one net
   more and netgen, unable to match, reported the band pins b3 b2 b0 swapped).
+- The vdd metal5 strap (above the PFD's tracks, at least 4.4 um over the PFD's top) is set on the
+  VCO escape maze's grid (0.35 um): the VCO's vdd escape ends on the strap within 0.1 um of its
+  level, so an off-grid level has no landing. The 32-unit rcfilt (96.6 um tall) put the PFD's top
+  at 129.86 um and the strap at 134.26 um, between the grid lines 134.05 and 134.40: the draw
+  failed ("lp::maze2: no path ... to rect5"); the strap is now at 134.40 um and fb's run 1.6 um
+  above it. The 10-unit filter's strap (108.06 um) happened to lie 0.09 um from a grid line.
 
-## Measured, second vco_csr3 (drawn 58.7 x 137.7 um; `NOPLAN=1 tclsh tests/run.tcl tests/test_8_loops_layout.tcl`)
+## Measured, second vco_csr3 (drawn 58.7 x 137.7 um) and rcfilt re-sized (C1 32 units, R1 4 x 27.8 um: 136.98 x 96.58 um; `NOPLAN=1 tclsh tests/run.tcl tests/test_8_loops_layout.tcl`)
 
 | figure | value |
 |---|---|
-| top cell bounding box (all, with ring and pins) | 243.9 x 155.4 um = 37889 um2 |
-| blocks' bounding box (all five placed blocks) | 235.5 x 150.2 um = 35360 um2 |
-| without div48 (VCO + PFD + pump + filter) | 235.5 x 137.7 um = 32433 um2 (the VCO sets the height; div48 above it) |
+| top cell bounding box (all, with ring and pins) | 282.8 x 155.4 um = 43930 um2 (10-unit rcfilt: 243.9 x 155.4 um = 37889 um2) |
+| blocks' bounding box (all five placed blocks) | 274.4 x 150.2 um = 41198 um2 (10-unit rcfilt: 235.5 x 150.2 um = 35360 um2) |
+| without div48 (VCO + PFD + pump + filter) | 274.4 x 137.7 um = 37788 um2 (10-unit rcfilt: 235.5 x 137.7 um = 32433 um2); the VCO sets the height, div48 above it; the filter's 38.9 um more width is all the growth |
 | DRC, drc(full) at the top | 0 errors |
 | LVS at the top | "Circuits match uniquely.", no property errors, no black box but kit primitives |
 | guard rings | one p ring around all; uncovered gates = div48's own 53 nfet + 50 pfet |
-| Vcont drawn length (all branches) | 170.8 um |
+| Vcont drawn length (all branches) | 195.0 um (10-unit rcfilt: 170.8 um; the shorter resistor row puts the filter's vout 24.2 um lower, its pin top at 39.8 um in the filter against 64.0 um, so the drop from the Vcont run is that much longer) |
 | fault: Vcont opened | LVS fails: layout net XVCO.vcont alone, one net more; DRC 0 |
 | fault: up shorted to Vcont | LVS fails: schematic up has no match, one net fewer; DRC 0 |
 
@@ -63,7 +69,7 @@ follow the VCO: a new VCO is a re-run)
 | fault: up (the pump's switch drive) shorted to Vcont (one via3 at their crossing) | LVS fails: schematic up has no match, one net fewer; DRC 0 |
 
 ## Not done / limits
-- Vcont is long here (second VCO: 170.8 um against 46.8 um in loop_a; first VCO: 201.6 against 35.6 um): the pump's and the filter's pins are on
+- Vcont is long here (second VCO, 32-unit rcfilt: 195.0 um against 46.8 um in loop_a; first VCO: 201.6 against 35.6 um): the pump's and the filter's pins are on
   their top edges. Turning the pump upside down (pins at the bottom, Vcont along the bottom
   edge) would shorten it but brings the PFD drives down the pump's side; not drawn.
 - The Vcont run is crossed by the four switch drives (above).

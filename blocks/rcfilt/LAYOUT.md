@@ -23,21 +23,30 @@ the schematic's `res_high_po_0p69` written as the generic `res_high_po w=0.69`, 
   rings through metal tracks, not only through substrate/well.
 
 ## Block
-- R1 as four res_high_po_0p69 segments (l = 52 um) in one row with a dummy segment of the same
-  length at each end (XRDa, XRDb, all terminals vss; listed in the netlist because netgen counts
-  them), inside the outer p-tap ring (no transistors, so no nfet/pfet rings); the MIM array to
-  the right, bottom-aligned (12608 um2 measured with the array above the resistors).
-- MIM array: unit cap_mim_m3_1 11.1 x 11.1 um (0.2549 pF), 5 x 6 = 3 x 4 core + dummy ring.
-  C1 (nz) 10 units = 2.549 pF (was 2 x 25.06 um = 2.550 pF), C2 (vout) 1 unit = 0.255 pF (was
-  0.250 pF, +1.8 %: one unit size for both), 19 dummies (18 ring + 1 core). Pattern:
+- R1 as four res_high_po_0p69 segments (l = 27.8 um, was 52.0 um) in one row with a dummy segment of
+  the same length at each end (XRDa, XRDb, all terminals vss; listed in the netlist because netgen
+  counts them), inside the outer p-tap ring (no transistors, so no nfet/pfet rings): 13.6 x 39.6 um
+  with the ring; the MIM array to the right, bottom-aligned (for the 10-unit array, 12608 um2 was
+  measured with the array above the resistors against 6904 um2 beside them).
+- MIM array: unit cap_mim_m3_1 11.1 x 11.1 um (0.2549 pF), 7 x 9 = 5 x 7 core + dummy ring
+  (`mim::coredims` for 33 units: 63 with the ring, the fewest; 3 x 11 and 4 x 9 cores would
+  take 65 and 66), 116.6 x 96.6 um.
+  C1 (nz) 32 units = 8.155 pF (was 10 units, 3 x 4 core, 2.549 pF), C2 (vout) 1 unit = 0.255 pF,
+  30 dummies (28 ring + 2 core; was 19 = 18 + 1). Pattern (top row first):
 
-      D D  D  D    D  D
-      D nz nz nz   nz D
-      D nz D  vout nz D
-      D nz nz nz   nz D
-      D D  D  D    D  D
+      D D  D  D  D    D  D  D  D
+      D D  nz nz nz   nz nz nz D
+      D nz nz nz nz   nz nz nz D
+      D nz nz nz vout nz nz nz D
+      D nz nz nz nz   nz nz nz D
+      D nz nz nz nz   nz nz D  D
+      D D  D  D  D    D  D  D  D
 
-  C1 centroid at the array centre (0.000 um), C2 half a pitch off (6.48 um, pitch 12.96 um).
+  C2 takes the exact centre (odd x odd core); C1's 32 units are 16 mirror pairs about it, the two
+  spare core positions (a mirror pair, opposite corners) are dummies: C1 and C2 centroids both at
+  the array centre (0.000 um, pitch 12.96 um; with the 3 x 4 core C2 sat half a pitch off, 6.48 um).
+  Row gaps 2.0 um, but 5.24 um on both sides of the centre row (two lines, nz and vout, above it;
+  made symmetric below).
 
 ## MIM arrays (tcl/mimarray.tcl)
 - One unit from the kit generator placed as identical instances; x pitch = the unit's metal3
@@ -59,5 +68,11 @@ the schematic's `res_high_po_0p69` written as the generic `res_high_po w=0.69`, 
   (M2 only, the variant still DRC/LVS clean) and on an edge dummy tied into C1 (M3 + M1); a capm
   bar 0.50 um from a unit fails DRC on capm.2a only.
 
-## Measured (this commit)
-Area (signoff::area, bounding box): 98.10 x 70.38 um = 6904.3 um2. drc(full): 0 errors. LVS (lb::lvs): Circuits match uniquely, no property errors.
+## Measured (this commit: C1 32 units, R1 4 x 27.8 um)
+Area (signoff::area, bounding box): 136.98 x 96.58 um = 13229.5 um2 (was 98.10 x 70.38 um = 6904.3 um2
+with C1 10 units, R1 4 x 52.0 um). drc(full): 0 errors.
+LVS (lb::lvs): Circuits match uniquely, no property errors. MIM rule (`mim::check`): 63 units, grid
+7 x 9, counts nz 32 / vout 1 / dummy 30 layout = schematic, CENTROID-SPREAD 0.000 um, PASS; the edge
+dummy tied into C1 fails M3 + M1 (nz 33 in the layout, 32 in the schematic; dummies 29 vs 30); the
+capm cut fails on capm.2a only. The test's re-sizing re-run (R1 l x0.8, unit w = l x0.9): 11278.0 um2
+(was 5928.1), DRC 0, LVS matches. In loop_c: blocks/loop_c/LAYOUT.md.
