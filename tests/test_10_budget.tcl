@@ -1,5 +1,7 @@
 # tests/test_10_budget.tcl -- the jitter budget's arithmetic (calc/budget.tcl) against closed forms.
 # Pure Tcl, no simulation. Sourced by tests/run.tcl.
+# No simulation: nothing to plan (the suite's plan passes would run the whole calculator each time)
+if {[info exists ::bench::planning] && $::bench::planning} { return }
 set ::budget_calc [file join [file dirname [file dirname [file normalize [info script]]]] calc budget.tcl]
 source $::budget_calc
 set ::pi [expr {acos(-1)}]

@@ -1,5 +1,7 @@
 # tests/test_2_calc.tcl -- proofs of calc/pll.tcl against the thesis, and checks on
 # the sizing (calc/sizing_lib.tcl). Sourced by tests/run.tcl.
+# No simulation: nothing to plan (the suite's plan passes would run the whole calculator each time)
+if {[info exists ::bench::planning] && $::bench::planning} { return }
 set ::calc_dir [file join [file dirname [file dirname [file normalize [info script]]]] calc]
 source [file join $::calc_dir pll.tcl]
 set ::pi [expr {acos(-1)}]
