@@ -3,6 +3,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl speccheck.tcl]
 source [file join $root tcl bench.tcl]
 set cases [file join $root tests cases speccheck]
+# while planning, only the bench-library tests run (they start the suite's only simulations here)
+set ::plan_only "bench library*"
 # the requirement used by these cases: every row for loop_a at typical (area: estimate)
 set req_all {}
 foreach id [spec::ids] { lappend req_all [list $id loop_a [expr {$id eq "area" ? "est" : "tt_27_1.80"}]] }
@@ -107,3 +109,4 @@ test "ranking: a loop failing a row ranks below a larger loop that passes" {
     assert {[regexp -line {^\| 1 \| loop_a \|.*\| 0.02 \| layout \| passes \|} $t]} $t
     assert {[regexp -line {^\| 3 \| loop_c \|.*\| FAILS \| spur@tt_27_1.80 \|} $t]} $t
 }
+unset -nocomplain ::plan_only

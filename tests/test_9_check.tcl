@@ -1,6 +1,8 @@
 # Last: the strict specification check over everything this suite measured (issue 13), and the
 # committed reports that CI's data produces must be what `make report` writes from that data.
 set root [file normalize [file join [file dirname [info script]] ..]]
+# No simulation of its own: nothing to plan (it reads what the suite measured)
+if {[info exists ::bench::planning] && $::bench::planning} { return }
 source [file join $root tcl speccheck.tcl]
 test "strict spec check over build/results: every FAIL or missing figure is in spec/unmet.tcl, no listed row passes, none names an unmeasured figure" {
     set rc [catch {exec tclsh $root/tcl/speccheck.tcl -unmet $root/spec/unmet.tcl -quiet 1 2>@1} out]
