@@ -86,12 +86,13 @@ proc bench::ncores {} {
     return 2
 }
 
-# Causes found in an ngspice log that make a run a failure even if it exited 0.
+# Causes found in an ngspice log that make a run a failure even if it exited 0. ("Dynamic gmin
+# stepping failed" is not one: ngspice goes on to true gmin and then source stepping, and only
+# the last one failing leaves the operating point unsolved.)
 proc bench::log_cause {log} {
     foreach {pat cause} {
         {[Tt]imestep too small}          "did not converge (timestep too small)"
         {[Nn]o convergence}              "did not converge"
-        {[Gg]min stepping failed}        "operating point did not converge"
         {source stepping failed}         "operating point did not converge"
         {simulation\(s\) aborted}        "simulation aborted"
         {[Cc]ould not find include file} "missing include file"
