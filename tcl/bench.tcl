@@ -122,6 +122,23 @@ proc bench::read_meas {file keys} {
     return [list $vals $missing]
 }
 
+# ngspice 45 seeds its trnoise generator (the Wallace pool) from its process id at start-up only:
+# `.option seed`, `setseed` and `set rndseed` (in .spiceinit, with -D, or before `source`) leave
+# the noise of two runs of one deck different (measured: the first transient step of a loop deck
+# differed in every run). So a deck runs in a PID namespace of its own, with as many short
+# processes before ngspice as its `.option seed=N` says: ngspice's pid, hence its noise, is a
+# function of the deck's seed and nothing else. Where unshare is not permitted the deck runs as
+# before and bench::seeded says so once (the noise is then not reproducible).
+proc bench::seeded {text} {
+    variable pidns
+    if {![info exists pidns]} {
+        set pidns [expr {![catch {exec unshare --pid --fork true}]}]
+        if {!$pidns} { puts "bench: unshare --pid is not permitted here: trnoise decks will not be reproducible (ngspice seeds them from its pid)" }
+    }
+    if {!$pidns} { return "" }
+    set n 0; regexp -nocase -line {^\.options?\s+.*\mseed\s*=\s*([0-9]+)} $text -> n
+    return "unshare --pid --fork sh -c 'i=0; while \[ \$i -lt $n \]; do /bin/true; i=\$((i+1)); done; exec \"\$@\"' seeded"
+}
 # Run jobs, at most N ngspice processes at once. Returns dict name -> result.
 proc bench::run {jobs args} {
     set opt [dict merge [dict create -jobs [ncores] -timeout 3600 -quiet 0] $args]
@@ -150,7 +167,7 @@ proc bench::run {jobs args} {
             set deck [dict get $j deck]
             set log [file rootname $deck].log
             set dir [file dirname $deck]
-            set cmd [list | sh -c "cd [list $dir] && timeout [dict get $opt -timeout] ngspice -b [list [file tail $deck]] > [list $log] 2>&1; echo rc=\$?"]
+            set cmd [list | sh -c "cd [list $dir] && [seeded [_slurp $deck]] timeout [dict get $opt -timeout] ngspice -b [list [file tail $deck]] > [list $log] 2>&1; echo rc=\$?"]
             set ch [open $cmd r]; fconfigure $ch -blocking 0
             set state($ch) [list $j [clock milliseconds] ""]
             fileevent $ch readable [list bench::_collect $ch]

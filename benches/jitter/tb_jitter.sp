@@ -6,7 +6,8 @@
 * current of one stage at its switching point, sized from .noise by noise_size.tcl:
 * @SIZING@
 * The .ic presets Vcont (and the filter node) at the VCO's 960 MHz value and kicks the ring.
-* Seed fixed: same seed, same noise, same result.
+* Seed fixed: same seed, same noise, same result (ngspice 45 seeds trnoise from its pid only:
+* bench::seeded runs the deck with a pid set by this .option seed).
 @MODEL_LINES@
 .option seed=@NSEED@
 @INCLUDES@

@@ -7,7 +7,8 @@
 * Divider: @DIVNOTE@
 * Noise (bench elements, on throughout): trnoise current sources on the VCO's ring nodes by
 * hierarchical name, sized from .noise of one stage (benches/jitter/noise_size.tcl): @SIZING@
-* Seed fixed: same seed, same noise, same result.
+* Seed fixed: same seed, same noise, same result (ngspice 45 seeds trnoise from its pid only:
+* bench::seeded runs the deck with a pid set by this .option seed).
 @MODEL_LINES@
 .option seed=@NSEED@
 @TRANOPT@
