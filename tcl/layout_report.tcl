@@ -111,9 +111,10 @@ if {[file exists $fr]} {
     w "\nRC-extracted divider driven by a pulse source at the RC-extracted VCO's highest and lowest frequency over the CI corners"
     w "(tests/test_5_layout.tcl, 60 ps edges): [join $divrange {; }]."
 }
-w "\nThe VCO-driven bottom case read ratios off 48 when the VCO started from `uic` at Vcont 0 V, below the control"
-w "window (an irregular start-up mode of the VCO, blocks/vco_csr3/NOTES.md); the case now drives band 0 at the bottom of"
-w "the window (0.5 V). The pulse-driven cases above divide by exactly 48.000."
+w "\nThe VCO-driven bottom case (band 0, Vcont 0.5 V) once read ratios off 48 (48.156 at ss/125/1.71): the deck starts"
+w "with uic, and the supply node, not preset, started at 0 V, so the MIM XCPB (pb to vdd) threw pb ~0.9 V above the"
+w "supply; the ring stopped for ~150 ns and its frequency was still settling over the measured window. With vdd preset"
+w "beside the bias nodes (vco::bias_ic) the same deck reads 48.0014. The pulse-driven cases above divide by exactly 48.000."
 # the loop blocks and the three whole loops (tests/test_7_blocks_layout.tcl, tests/test_8_loops_layout.tcl)
 w "\n## Loop blocks and the three loops laid out whole\n"
 w "Drawn by blocks/<block>/layout.tcl (tcl/layout_blocks.tcl, tcl/mimarray.tcl, tcl/looplayout.tcl) from their netlists;"
@@ -129,8 +130,12 @@ foreach b {xor_pd nonoverlap mssf ssf pfd cp rcfilt loop_a loop_b loop_c} {
 }
 w "\nThe area row (VCO + detector + filter bounding box, div48 apart) is recorded by tests/test_8_loops_layout.tcl and"
 w "judged in reports/spec-check.md and reports/ranking.md.\n"
+# the pictures from this build's GDS (KLayout, the kit's layer properties): lb::png
+if {[info commands ::lb::png] eq ""} { source [file join $root tcl layout_blocks.tcl] }
 foreach l {loop_a loop_b loop_c} {
-    if {[file exists [file join $root reports layout_$l.png]]} { w "!\[$l layout\](layout_$l.png)\n" }
+    set png [file join $root reports layout_$l.png]
+    if {[file exists [file join $root build layout $l $l.gds]]} { lb::png $l $png 1000 } else { file delete -force $png }
+    if {[file exists $png]} { w "!\[$l layout\](layout_$l.png)\n" }
 }
 close $o
 puts "wrote $out"
