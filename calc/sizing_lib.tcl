@@ -302,32 +302,29 @@ proc sizing::sampled_corners {in tau c1 c2 {what {f_bw f_ugb f_nvco pm peaking_d
     if {"f_bw" in $what} { lassign [worst_of $per f_bw] w wc; dict set r worst_bw $w; dict set r bw_corner $wc }
     return $r
 }
-# KVCO that the corner `cname` would need for f_bw = bw_min*bw_margin with the same KPD and filter
-proc sizing::kvco_needed_sampled {in tau c1 c2 cname} {
+# KVCO at which the corner `cname` reaches `tgt` on `key` (f_bw or pm) with the same KPD and filter,
+# bisected over [lo, hi] x its measured KVCO; the measured KVCO itself when it already does, "" if
+# the bracket holds no solution
+proc sizing::_kvco_for_sampled {in tau c1 c2 cname key tgt lo hi} {
     set fref [dict get $in fref]; set T [expr {1.0/$fref}]; set n [dict get $in n]
     set x [xloop $in AB]
     foreach c [corners $in] { if {[dict get $c name] eq $cname} break }
     set kpd [dict get [pll::kpd_mssf [dict get $c vdd] $tau $T [dict get $c vcont]] kpd]
-    set cmd [list apply {{kpd n c1 c2 fref tau x kv} {
-        dict get [pll::sampled_loop $kpd $kv $n $c1 $c2 $fref $tau f_bw $x] f_bw }} $kpd $n $c1 $c2 $fref $tau $x]
-    set tgt [expr {[dict get $in bw_min]*[dict get $in bw_margin]}]
-    if {[{*}$cmd [dict get $c kvco]] >= $tgt} { return [dict get $c kvco] }
-    if {[catch {pll::bisect $cmd $tgt [dict get $c kvco] [expr {20*[dict get $c kvco]}] 40} kv]} { return "" }
+    set cmd [list apply {{kpd n c1 c2 fref tau x key kv} {
+        dict get [pll::sampled_loop $kpd $kv $n $c1 $c2 $fref $tau $key $x] $key }} $kpd $n $c1 $c2 $fref $tau $x $key]
+    set kv0 [dict get $c kvco]
+    if {[{*}$cmd $kv0] >= $tgt} { return $kv0 }
+    if {[catch {pll::bisect $cmd $tgt [expr {$lo*$kv0}] [expr {$hi*$kv0}] 40} kv]} { return "" }
     return $kv
+}
+# KVCO that the corner `cname` would need for f_bw = bw_min*bw_margin with the same KPD and filter
+proc sizing::kvco_needed_sampled {in tau c1 c2 cname} {
+    _kvco_for_sampled $in $tau $c1 $c2 $cname f_bw [expr {[dict get $in bw_min]*[dict get $in bw_margin]}] 1 20
 }
 # highest KVCO at which the corner `cname` keeps PM >= pm_worst_min with the same KPD and filter
 # ("" when even a vanishing KVCO would not: cannot happen for these loops, PM -> 90 deg)
 proc sizing::kvco_allowed_sampled {in tau c1 c2 cname} {
-    set fref [dict get $in fref]; set T [expr {1.0/$fref}]; set n [dict get $in n]
-    set x [xloop $in AB]
-    foreach c [corners $in] { if {[dict get $c name] eq $cname} break }
-    set kpd [dict get [pll::kpd_mssf [dict get $c vdd] $tau $T [dict get $c vcont]] kpd]
-    set cmd [list apply {{kpd n c1 c2 fref tau x kv} {
-        dict get [pll::sampled_loop $kpd $kv $n $c1 $c2 $fref $tau pm $x] pm }} $kpd $n $c1 $c2 $fref $tau $x]
-    set tgt [dict get $in pm_worst_min]
-    if {[{*}$cmd [dict get $c kvco]] >= $tgt} { return [dict get $c kvco] }
-    if {[catch {pll::bisect $cmd $tgt [expr {[dict get $c kvco]/50.0}] [dict get $c kvco] 40} kv]} { return "" }
-    return $kv
+    _kvco_for_sampled $in $tau $c1 $c2 $cname pm [dict get $in pm_worst_min] 0.02 1
 }
 proc sizing::search_sampled {in c1 c2 grid {scorecmd ""}} {
     set cands {}

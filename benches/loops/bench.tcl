@@ -28,6 +28,11 @@ namespace eval loops {
     variable tsettle 0.6e-6            ;# locked record starts here after the step; lock is judged to the record's end. The
                                        ;# short form thus requires lock within 0.6 us (the row allows 2 us): a loop that needs
                                        ;# longer shows as not locked here and is judged by the long form (1.2 us)
+    # loop C (type II) settles its last 0.1 % with the filter zero's time constant R1 C1 (0.27 us with
+    # the first filter, 0.46 us with the re-sized one): measured on loop_c at tt, the divider phase still
+    # ramped 0.22 ns per 200 ns (0.11 %) 0.6 us after the step and settled by 0.9 us. Its record
+    # starts at least this long after the step (the type-I loops have no integrator tail).
+    variable settle_min {loop_c 1.0e-6}
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
@@ -142,7 +147,10 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
     if {$vnet ne ""} { dict set override vco_csr3 $vnet }
     set inc [includes $override]
     set vnet [dict get $inc vco_csr3]
+    set ts0 $loops::tsettle
+    if {[dict exists $loops::settle_min $loop] && $loops::tstep > 0} { set loops::tsettle [expr {max($ts0, [dict get $loops::settle_min $loop])}] }
     set s [schedule $phase]
+    set loops::tsettle $ts0
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins $vnet]
     lassign [band_for $corner] band vc0
