@@ -212,7 +212,10 @@ proc bench::_judge {j out secs} {
     if {$rc == 124} { set cause "timed out" } elseif {$rc != 0 && $cause eq ""} { set cause "ngspice exited $rc" }
     if {$cause eq "" && [llength $missing]} { set cause "measure returned nothing: [join $missing {, }]" }
     if {$cause ne ""} {
-        return [dict create status FAIL values $vals cause "$where: $cause (log $log)" secs $secs]
+        # the log named relative to the repository: the cause reaches the committed reports, which
+        # must read the same from any clone
+        set rlog [expr {[string first "$bench::root/" $log] == 0 ? [string range $log [string length "$bench::root/"] end] : $log}]
+        return [dict create status FAIL values $vals cause "$where: $cause (log $rlog)" secs $secs]
     }
     return [dict create status PASS values $vals cause "" secs $secs]
 }

@@ -30,9 +30,11 @@ namespace eval loops {
                                        ;# longer shows as not locked here and is judged by the long form (1.2 us)
     # loop C (type II) settles its last 0.1 % with the filter zero's time constant R1 C1 (0.27 us with
     # the first filter, 0.46 us with the re-sized one): measured on loop_c at tt, the divider phase still
-    # ramped 0.22 ns per 200 ns (0.11 %) 0.6 us after the step and settled by 0.9 us. Its record
-    # starts at least this long after the step (the type-I loops have no integrator tail).
-    variable settle_min {loop_c 1.0e-6}
+    # ramped 0.22 ns per 200 ns (0.11 %) 0.6 us after the step and settled by 0.9 us; with the re-sized
+    # filter it was still 0.08 % off (960.79 MHz over the record) 1.0 us after the step, the calculator's
+    # linear model says 1.42 us. Its record starts at least this long after the step (the type-I loops
+    # have no integrator tail).
+    variable settle_min {loop_c 1.6e-6}
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
