@@ -7,53 +7,55 @@
 # `make release` refuses while this list holds a row.
 # Fields: row (spec row id), dut, corners (list of corner names; "ci" = the CI set; MC corners by
 # name), measured (the last measured value, with the command that gave it), reason (why, which issue).
-# Values below: `make test` on a clean clone of main, 2026-12-16 (build/results; reports/spec-check.md).
+# Values below: `make test` on a clean clone of main, 2026-12-16 (build/results; reports/spec-check.md);
+# the loop runs are one transient each (benches/loops/bench.tcl ci: +5 % step 0.2 us after the start,
+# locked record 0.6 us after the step, loop C 1.6 us, 0.4 us long; noise on, seed 5, reproducible).
 namespace eval unmet {
     variable rows {
         {row tuning dut vco_pex corners {ss_125_1.71}
          measured "+7.60 % (RC-extracted VCO, Vcont 0.5/1.3 V, top 1033 MHz; schematic +17.6 %)"
          reason "issue 11: the extracted ring is 8-25 % slower; the top bands at ss/125 do not reach 1056 MHz. The band code needs more top margin (or a lower-capacitance ring core)"}
         {row lock dut loop_a corners ci
-         measured "no value: not locked within 1.0 us + the 0.5 us record after the -5 % step (tt: 959.94 MHz mean, Vcont still drifting 56 mV)"
-         reason "issue 12 item 1: the loops are still sized for the first VCO; the second VCO (lower KVCO at ss, ~10 MHz pole on nb) changes the loop dynamics. Re-size with calc first"}
-        {row lock dut loop_b corners {ss_125_1.71 ff_-40_1.89}
-         measured "no value: not locked within the CI record (ff: 959.80 MHz mean)"
-         reason "issue 12 item 1: loops not re-sized to the second VCO"}
-        {row lock dut loop_c corners ci
-         measured "no value: not locked within the CI record (ss: 969.97 MHz mean)"
-         reason "issue 12 item 1: loops not re-sized to the second VCO"}
+         measured "no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.53 / 959.32 / 958.94 MHz (tt / ss125 / ff-40), Vcont drifting 35 / 29 / 16 mV over the record"
+         reason "issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.31 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO"}
         {row spur dut loop_a corners ci
-         measured "no value: no locked record"
-         reason "issue 12 item 1: follows the lock row (the loops are not re-sized to the second VCO)"}
-        {row spur dut loop_b corners ci
-         measured "tt: -17.7 dBc (method floor -97.1 dBc); ss/ff: no value (not locked)"
-         reason "issue 12 items 1 and 6: single-switch ripple (+5 dBc with the first VCO) and loops not re-sized"}
-        {row spur dut loop_c corners ci
-         measured "no value: no locked record"
-         reason "issue 12 item 1: loops not re-sized to the second VCO"}
+         measured "no value: no locked record at any CI corner"
+         reason "follows the lock row (issue 12)"}
         {row bw dut loop_a corners {tt_27_1.80}
-         measured "no value: no locked record before the phase step"
-         reason "issue 12 item 1: loops not re-sized to the second VCO"}
-        {row bw dut loop_b corners {tt_27_1.80}
-         measured "1.589 MHz"
-         reason "issue 12 item 1: the second VCO's KVCO and nb pole lower the loop gain; re-size for bandwidth"}
-        {row bw dut loop_c corners {tt_27_1.80}
-         measured "no value: no locked record before the phase step"
-         reason "issue 12 item 1: loops not re-sized to the second VCO"}
+         measured "no value (the run did not lock); the phase-step response of the same run reads 4.31 MHz, 5.3 dB peaking"
+         reason "follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11"}
         {row jitter dut loop_a corners ci
-         measured "no value: not locked over the record (tt: TIE 25.6 ps at 959.94 MHz mean)"
-         reason "issues 11/12: VCO FoM -153.8 dB (target -157: shared bias 1/f noise, blocks/vco_csr3/NOTES.md) and loops not re-sized"}
+         measured "no value (not locked): TIE 75.7 / 62.9 / 288.0 ps over the record (tt / ss125 / ff-40)"
+         reason "the lock row (issue 12) and the VCO's FoM -153.8 dB against the -157 target (issue 11, blocks/vco_csr3/NOTES.md)"}
+        {row lock dut loop_b corners ci
+         measured "no lock within 0.6 us of the step and over the 0.4 us record: mean output 958.90 / 961.08 / 959.55 MHz (tt / ss125 / ff-40)"
+         reason "issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.63 MHz with 7.6 dB of peaking; the single switch adds the hold ripple (calc spur estimate +9.2 dBc, issue 12 item 6)"}
+        {row spur dut loop_b corners ci
+         measured "no value: no locked record at any CI corner"
+         reason "follows the lock row; the single-switch hold ripple (calc: +9.2 dBc) is not yet designed out (issue 12 item 6)"}
+        {row bw dut loop_b corners {tt_27_1.80}
+         measured "no value (the run did not lock); the phase-step response of the same run reads 4.63 MHz, 7.6 dB peaking"
+         reason "follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11"}
         {row jitter dut loop_b corners ci
-         measured "tt: 36.99 ps (0.5 us record, seed 5); ss/ff: no value (not locked)"
-         reason "issues 11/12: single-switch ripple and VCO noise; loops not re-sized"}
+         measured "no value (not locked): TIE 148.4 / 85.7 / 502.6 ps over the record (tt / ss125 / ff-40)"
+         reason "the lock row and the hold ripple (issue 12) and the VCO's FoM (issue 11)"}
+        {row lock dut loop_c corners {ss_125_1.71}
+         measured "no lock within 1.6 us of the step and over the 0.4 us record: mean output 965.59 MHz, Vcont still falling 105 mV over the record (tt and ff-40 lock in 1.40 us)"
+         reason "issue 12: the calculator's loop C (fixed 40 uA pump, R1 56 k, C1 8.16 pF, chosen for PM >= 45 deg at ff/125) has 0.78 MHz at the slow corners (KVCO 62..76 MHz/V): the step's slew takes longer than the short form's window; the 4.5:1 KVCO spread of the second VCO (issue 11) sets the trade"}
+        {row spur dut loop_c corners {ss_125_1.71 ff_-40_1.89}
+         measured "ss125: no value (not locked); ff-40: -38.68 dBc (tt: -45.57 dBc passes)"
+         reason "issue 12: at ff/-40 the pump's reference-edge charge and mismatch reach Vcont at KVCO 277 MHz/V; C2 is one 0.255 pF unit. A larger C2 or a lower KVCO at the fast corner (issue 11)"}
+        {row bw dut loop_c corners {tt_27_1.80}
+         measured "1.919 MHz (phase-step response, no peaking)"
+         reason "issue 12: the calculator sized loop C for PM >= 45 deg at the fast corner with the T/2 sampling delay: 2.74 MHz predicted at tt, 1.92 measured (the 10 MHz nb pole on part of KVCO and the model's delay); the 4.5:1 KVCO spread (issue 11) leaves no room for both ends"}
         {row jitter dut loop_c corners ci
-         measured "no value: not locked over the record (ss: TIE 4.8 ps at 969.97 MHz)"
-         reason "issues 11/12: VCO noise; loops not re-sized"}
+         measured "no value: the mean output over the record is 959.78 (tt) / 965.59 (ss125) / 959.71 MHz (ff-40), not within 0.1 MHz of 960: the integral path is still settling; TIE 21.4 / 123.9 / 31.0 ps"
+         reason "issue 12: loop C's slow R1 C1 tail (0.46 us) and the VCO's FoM -153.8 dB against -157 (issue 11)"}
         {row area dut loop_a corners {layout}
          measured "0.03038 mm2 (drawn VCO + detector + filter bounding box, div48 apart)"
-         reason "issue 14: the MSSF's 8 pF C1 as 16 MIM units in a dummy-ringed array (mssf alone 14778 um2) plus the 8079 um2 VCO; re-size C1 with the loop (issue 12) and tighten the floorplan"}
+         reason "issue 14: the MSSF's 8 pF C1 as 16 MIM units in a dummy-ringed array (mssf alone 14778 um2) beside the 8079 um2 VCO; C1 is set by the kT/C and retention of the calculator's sizing"}
         {row area dut loop_c corners {layout}
-         measured "0.03243 mm2 (drawn, div48 apart)"
-         reason "issue 14: charge pump 6876 um2 and RC filter 6904 um2 beside the VCO; loop_c's floorplan (Vcont 201 um) not compacted"}
+         measured "0.03779 mm2 (drawn VCO + detector + filter bounding box, div48 apart)"
+         reason "issue 14: the re-sized RC filter (C1 8.16 pF = 32 MIM units in a 7 x 9 dummy-ringed array, 13230 um2) and the charge pump (6876 um2) beside the VCO; C1 follows from the fixed 40 uA pump and PM >= 45 deg at every corner (reports/sizing.md)"}
     }
 }

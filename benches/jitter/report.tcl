@@ -5,6 +5,8 @@
 #   tclsh benches/jitter/report.tcl ?out.md? ?tag?     (tag: jitter_ci by default)
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tcl bench.tcl]
+# jit::fom and the bench's settings (one definition of the FoM for the bench and this report)
+source [file join $here bench.tcl]
 lassign [concat $argv {{} {}}] out tag
 if {$out eq ""} { set out [file join $bench::root reports jitter.md] }
 if {$tag eq ""} { set tag jitter_ci }
@@ -57,7 +59,7 @@ foreach c [dict get $jitsum corners] {
     if {[file exists $lsf]} {
         set loopsum {}; set tfloor ""; source $lsf
         w "### Jitter of the locked loops (loop bench, one transient per loop and corner, noise on throughout)\n"
-        w "From `tclsh benches/loops/bench.tcl ci` (build/loops/loops_ci): TIE over the locked record after the -5 % step"
+        w "From `tclsh benches/loops/bench.tcl ci` (build/loops/loops_ci): TIE over the locked record after the +5 % step"
         w "and the settle time, least-squares ideal clock over all edges of the record (\"ends\": the old estimate, clock"
         w "through the first and last edge). Jitter method floor (noiseless VCO + divider, same edge timing): [expr {$tfloor eq {} ? {not measured} : [format {%.3f ps} $tfloor]}].\n"
         w "| loop | corner | TIE rms (ps) | ends estimate (ps) | period jitter (ps) | f (MHz) | L(5 MHz) | L(10 MHz) (dBc/Hz) | P (mW) | FoM (dB) | row |"

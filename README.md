@@ -81,9 +81,15 @@ strict test fails when the committed ones differ from what this run's data gives
   corners; the loops are not yet re-simulated from their extracted tops. The ranking uses the drawn
   VCO + detector + filter bounding box (reports/ranking.md).
 - Jitter budget and the static-phase-error finding: reports/jitter_budget.md, reports/phase_error.md (make jitter-budget).
-- `make test` on a clean clone (2026-12-16) is RED in 8 tests, each a design or layout defect of the
-  second VCO that this session measured but did not repair: the VCO-driven div48 cases (schematic and
-  extracted: ratio 48.16/48.22 at ss/125, band 0; the pulse-driven divider divides by exactly 48), the
-  jitter method floor (the noiseless VCO + divider shows 15 ps of TIE: its filtered bias is not settled
-  within the 1.25 us record), and loop_c's whole layout with the new VCO (3 met4.4a DRC errors, LVS pin
-  mismatch, so its two layout faults cannot be shown). Every failing spec row is in spec/unmet.tcl.
+- Loops re-sized to the second VCO with the calculator first (reports/sizing.md: measured KVCO per corner,
+  the 10 MHz nb pole, loop C's sampling delay): mssf S1 1.68/3.36 um (tau1 12 ns), rcfilt R1 56.2 k, C1 8.16 pF
+  (32 MIM units). At transistor level (reports/loops.md) loop C locks at tt and ff/-40 (1.40 us; spur -45.6 /
+  -38.7 dBc, bandwidth 1.92 MHz at tt); the type-I loops A and B lock at no CI corner (under-damped at the
+  centred band: 4.3 / 4.6 MHz with 5.3 / 7.6 dB peaking at tt). The second VCO's KVCO spread (62..277 MHz/V
+  over the corners, 4.5:1) is the limit the calculator names; every unmet row is in spec/unmet.tcl with its figure.
+- Benches: uic decks preset the supply with the VCO bias (the divider's bottom case and the jitter method floor
+  were start-up artefacts: pb thrown above vdd); loop decks start from the operating point; the trnoise decks
+  run with a pid set by their seed (ngspice 45 seeds trnoise from its pid only), so a loop run is reproducible.
+- `make test` on a clean clone, 8 cores (2026-12-16): all tests pass; the list of unmet figures holds 15 rows.
+  .ci/run prints the wall and CPU time (a clean clone: 28 min, 120 CPU-minutes before the loop C record was
+  lengthened; see the closing note of the last session for the final figures).

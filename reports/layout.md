@@ -170,16 +170,45 @@ are driven at the frequencies of the divider bench (blocks/div48/bench.tcl).
 
 | corner | case | f in (MHz) | ratio schematic | ratio extracted | P schematic (mW) | P extracted (mW) |
 |---|---|---|---|---|---|---|
-| ff_-40_1.89 | top | 2103.9 | 48.019 | 48.089 | 0.364 | 0.740 |
-| ss_125_1.71 | bottom | 605.5 | 48.156 | 48.222 | 0.088 | 0.184 |
+| ff_-40_1.89 | top | 2119.6 | 48.003 | 47.993 | 0.365 | 0.746 |
+| ss_125_1.71 | bottom | 643.9 | 48.001 | 48.001 | 0.097 | 0.196 |
 | tt_27_1.80 | f960 | 960.0 | 48.000 | 48.000 | 0.154 | 0.318 |
 
-Divider input range of the bench cases above: 606..2104 MHz; extracted VCO range: 405..1399 MHz (the bottom is not covered by these cases; see the pulse-driven cases below).
+Divider input range of the bench cases above: 644..2120 MHz; extracted VCO range: 405..1399 MHz (the bottom is not covered by these cases; see the pulse-driven cases below).
 
 RC-extracted divider driven by a pulse source at the RC-extracted VCO's highest and lowest frequency over the CI corners
 (tests/test_5_layout.tcl, 60 ps edges): ff_-40_1.89 top 1399.1 MHz: ratio 48.000; ff_-40_1.89 bottom 404.7 MHz: ratio 48.000.
 
-The VCO-driven bench cases (top, bottom; the schematic VCO drives, `tran ... uic`) read ratios off 48 by up to a
-few tenths for the schematic divider as well as for the extracted one (table above; the bench's tolerance is 0.05);
-a miscount would read 47 or 49. Their cause is not measured here (blocks/div48/bench.tcl and tb_div.sp are not part of
-the layout work); the pulse-driven cases above divide by exactly 48.000.
+The VCO-driven bottom case (band 0, Vcont 0.5 V) once read ratios off 48 (48.156 at ss/125/1.71): the deck starts
+with uic, and the supply node, not preset, started at 0 V, so the MIM XCPB (pb to vdd) threw pb ~0.9 V above the
+supply; the ring stopped for ~150 ns and its frequency was still settling over the measured window. With vdd preset
+beside the bias nodes (vco::bias_ic) the same deck reads 48.0014. The pulse-driven cases above divide by exactly 48.000.
+
+## Loop blocks and the three loops laid out whole
+
+Drawn by blocks/<block>/layout.tcl (tcl/layout_blocks.tcl, tcl/mimarray.tcl, tcl/looplayout.tcl) from their netlists;
+DRC (drc(full)), LVS, the guard-ring and common-centroid MIM rules and the layout faults are asserted by
+tests/test_7_blocks_layout.tcl and tests/test_8_loops_layout.tcl. Bounding boxes of this build:
+
+| cell | w x h (um) | area (um2) |
+|---|---|---|
+| xor_pd | 30.35 x 28.48 | 864 |
+| nonoverlap | 37.42 x 27.68 | 1036 |
+| mssf | 158.94 x 92.98 | 14778 |
+| ssf | 88.11 x 76.40 | 6732 |
+| pfd | 45.97 x 31.28 | 1438 |
+| cp | 72.72 x 94.56 | 6876 |
+| rcfilt | 136.98 x 96.58 | 13230 |
+| loop_a | 229.00 x 155.36 | 35577 |
+| loop_b | 158.17 x 155.36 | 24573 |
+| loop_c | 282.76 x 155.36 | 43930 |
+
+The area row (VCO + detector + filter bounding box, div48 apart) is recorded by tests/test_8_loops_layout.tcl and
+judged in reports/spec-check.md and reports/ranking.md.
+
+![loop_a layout](layout_loop_a.png)
+
+![loop_b layout](layout_loop_b.png)
+
+![loop_c layout](layout_loop_c.png)
+

@@ -7,9 +7,9 @@ reports/spec-check.md. A loop that fails any row is ranked below every loop that
 
 | rank | loop | architecture | area (mm2) | area source | status | rows failing | rows not measured | hand estimate fails (reports/sizing.md) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | loop_b | XOR + single sampling switch (type-I) | 0.02063 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89 | - | spur (1.366) |
-| 2 | loop_a | XOR + master-slave sampling filter (type-I) | 0.03038 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | none |
-| 3 | loop_c | PFD + charge pump + 2nd-order RC (type-II) | 0.03243 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | none |
+| 1 | loop_b | XOR + single sampling switch (type-I) | 0.02063 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89 | - | bw (1.262), spur (9.248) |
+| 2 | loop_a | XOR + master-slave sampling filter (type-I) | 0.03038 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | bw (1.179) |
+| 3 | loop_c | PFD + charge pump + 2nd-order RC (type-II) | 0.03779 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@ss_125_1.71, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | bw (0.7757), jitter (5.719) |
 
 ## Drawn layout areas (bounding boxes, tcl/signoff.tcl)
 
@@ -23,11 +23,11 @@ the loop is drawn, else the hand estimate.
 | div48 | 67.20 x 10.43 | 700.9 | 0.00070 |
 | loop_a | 229.00 x 155.36 | 35577.4 | 0.03558 |
 | loop_b | 158.17 x 155.36 | 24573.3 | 0.02457 |
-| loop_c | 243.88 x 155.36 | 37889.2 | 0.03789 |
+| loop_c | 282.76 x 155.36 | 43929.6 | 0.04393 |
 | mssf | 158.94 x 92.98 | 14778.2 | 0.01478 |
 | nonoverlap | 37.42 x 27.68 | 1035.8 | 0.00104 |
 | pfd | 45.97 x 31.28 | 1437.9 | 0.00144 |
-| rcfilt | 98.10 x 70.38 | 6904.3 | 0.00690 |
+| rcfilt | 136.98 x 96.58 | 13229.5 | 0.01323 |
 | ssf | 88.11 x 76.40 | 6731.6 | 0.00673 |
 | vco_csr3 | 58.66 x 137.73 | 8079.2 | 0.00808 |
 | xor_pd | 30.35 x 28.48 | 864.4 | 0.00086 |
@@ -36,6 +36,6 @@ the loop is drawn, else the hand estimate.
 
 | loop | supply | tuning | bw | spur | lock | jitter | power | area |
 |---|---|---|---|---|---|---|---|---|
-| loop_b | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | -0.4108 (tt_27_1.80) | -22.34 (tt_27_1.80) + 2 with no value | 1.092 (tt_27_1.80) + 2 with no value | -31.99 (tt_27_1.80) + 2 with no value | 1.998 (ff_-40_1.89) | 0.004372 (layout) |
-| loop_a | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.894 (ff_-40_1.89) | -0.005383 (layout) |
-| loop_c | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.825 (ff_-40_1.89) | -0.007433 (layout) |
+| loop_b | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 2.012 (ff_-40_1.89) | 0.004372 (layout) |
+| loop_a | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.775 (ff_-40_1.89) | -0.005383 (layout) |
+| loop_c | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | -0.08096 (tt_27_1.80) | -1.322 (ff_-40_1.89) + 1 with no value | 0.5997 (ff_-40_1.89) + 1 with no value | - + 3 with no value | 1.835 (ff_-40_1.89) | -0.01279 (layout) |

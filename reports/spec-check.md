@@ -8,61 +8,61 @@ limit in every row). Planted-fault runs are never in these results. "FAIL (liste
 
 | row | corner | limit | measured | margin | verdict |
 |---|---|---|---|---|---|
-| bw | tt_27_1.80 | >= 2 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | tt_27_1.80 | <= -40 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | ss_125_1.71 | <= -40 | no value: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | ff_-40_1.89 | <= -40 | no value: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | tt_27_1.80 | <= 2 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | ss_125_1.71 | <= 2 | no value: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | ff_-40_1.89 | <= 2 | no value: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) (mean output 959.943 MHz over the record, TIE 25.6 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) (mean output 969.980 MHz over the record, TIE 12.1 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) (mean output 960.083 MHz over the record, TIE 52.5 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| power | tt_27_1.80 | <= 3 | 1.046 | 1.954 | PASS |
-| power | ss_125_1.71 | <= 3 | 1.032 | 1.968 | PASS |
-| power | ff_-40_1.89 | <= 3 | 1.106 | 1.894 | PASS |
-| area | est | <= 0.025 | 0.01029 | 0.01471 | PASS |
+| bw | tt_27_1.80 | >= 2 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | tt_27_1.80 | <= -40 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | ss_125_1.71 | <= -40 | no value: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | ff_-40_1.89 | <= -40 | no value: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | tt_27_1.80 | <= 2 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | ss_125_1.71 | <= 2 | no value: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | ff_-40_1.89 | <= 2 | no value: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
+| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) (mean output 959.525 MHz over the record, TIE 75.7 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) (mean output 959.319 MHz over the record, TIE 62.9 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) (mean output 958.941 MHz over the record, TIE 288.0 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| power | tt_27_1.80 | <= 3 | 1.116 | 1.884 | PASS |
+| power | ss_125_1.71 | <= 3 | 1.019 | 1.981 | PASS |
+| power | ff_-40_1.89 | <= 3 | 1.225 | 1.775 | PASS |
+| area | est | <= 0.025 | 0.01028 | 0.01472 | PASS |
 | area | layout | <= 0.025 | 0.03038 | -0.005383 | FAIL (listed unmet) |
 
 ## loop_b
 
 | row | corner | limit | measured | margin | verdict |
 |---|---|---|---|---|---|
-| bw | tt_27_1.80 | >= 2 | 1.589 | -0.4108 | FAIL (listed unmet) |
-| spur | tt_27_1.80 | <= -40 | -17.66 | -22.34 | FAIL (listed unmet) |
-| spur | ss_125_1.71 | <= -40 | no value: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | ff_-40_1.89 | <= -40 | no value: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | tt_27_1.80 | <= 2 | 0.9082 | 1.092 | PASS |
-| lock | ss_125_1.71 | <= 2 | no value: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | ff_-40_1.89 | <= 2 | no value: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| jitter | tt_27_1.80 | <= 5 | 36.99 | -31.99 | FAIL (listed unmet) |
-| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) (mean output 970.823 MHz over the record, TIE 44.0 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) (mean output 959.802 MHz over the record, TIE 73.8 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| power | tt_27_1.80 | <= 3 | 0.9484 | 2.052 | PASS |
-| power | ss_125_1.71 | <= 3 | 0.9256 | 2.074 | PASS |
-| power | ff_-40_1.89 | <= 3 | 1.002 | 1.998 | PASS |
-| area | est | <= 0.025 | 0.007378 | 0.01762 | PASS |
+| bw | tt_27_1.80 | >= 2 | no value: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | tt_27_1.80 | <= -40 | no value: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | ss_125_1.71 | <= -40 | no value: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | ff_-40_1.89 | <= -40 | no value: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | tt_27_1.80 | <= 2 | no value: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | ss_125_1.71 | <= 2 | no value: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | ff_-40_1.89 | <= 2 | no value: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
+| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) (mean output 958.896 MHz over the record, TIE 148.4 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) (mean output 961.084 MHz over the record, TIE 85.7 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) (mean output 959.552 MHz over the record, TIE 502.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| power | tt_27_1.80 | <= 3 | 0.9464 | 2.054 | PASS |
+| power | ss_125_1.71 | <= 3 | 0.9144 | 2.086 | PASS |
+| power | ff_-40_1.89 | <= 3 | 0.9882 | 2.012 | PASS |
+| area | est | <= 0.025 | 0.007382 | 0.01762 | PASS |
 | area | layout | <= 0.025 | 0.02063 | 0.004372 | PASS |
 
 ## loop_c
 
 | row | corner | limit | measured | margin | verdict |
 |---|---|---|---|---|---|
-| bw | tt_27_1.80 | >= 2 | no value: loop_c @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | tt_27_1.80 | <= -40 | no value: loop_c @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | ss_125_1.71 | <= -40 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | ff_-40_1.89 | <= -40 | no value: loop_c @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | tt_27_1.80 | <= 2 | no value: loop_c @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | ss_125_1.71 | <= 2 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | ff_-40_1.89 | <= 2 | no value: loop_c @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_c @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/tt_27_1.80/tb_loop.log) (mean output 946.463 MHz over the record, TIE 55.4 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) (mean output 969.969 MHz over the record, TIE 4.8 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_c @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log /work/clean/build/loops/loops_ci/loop_c/ff_-40_1.89/tb_loop.log) (mean output 968.581 MHz over the record, TIE 542.1 ps) (0.50 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| power | tt_27_1.80 | <= 3 | 1.098 | 1.902 | PASS |
-| power | ss_125_1.71 | <= 3 | 1.08 | 1.92 | PASS |
-| power | ff_-40_1.89 | <= 3 | 1.175 | 1.825 | PASS |
-| area | est | <= 0.025 | 0.007747 | 0.01725 | PASS |
-| area | layout | <= 0.025 | 0.03243 | -0.007433 | FAIL (listed unmet) |
+| bw | tt_27_1.80 | >= 2 | 1.919 | -0.08096 | FAIL (listed unmet) |
+| spur | tt_27_1.80 | <= -40 | -45.57 | 5.566 | PASS |
+| spur | ss_125_1.71 | <= -40 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
+| spur | ff_-40_1.89 | <= -40 | -38.68 | -1.322 | FAIL (listed unmet) |
+| lock | tt_27_1.80 | <= 2 | 1.4 | 0.5998 | PASS |
+| lock | ss_125_1.71 | <= 2 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
+| lock | ff_-40_1.89 | <= 2 | 1.4 | 0.5997 | PASS |
+| jitter | tt_27_1.80 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.78476 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) (mean output 965.588 MHz over the record, TIE 123.9 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.7143 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| power | tt_27_1.80 | <= 3 | 1.108 | 1.892 | PASS |
+| power | ss_125_1.71 | <= 3 | 1.071 | 1.929 | PASS |
+| power | ff_-40_1.89 | <= 3 | 1.165 | 1.835 | PASS |
+| area | est | <= 0.025 | 0.01118 | 0.01382 | PASS |
+| area | layout | <= 0.025 | 0.03779 | -0.01279 | FAIL (listed unmet) |
 
 ## vco
 
@@ -89,38 +89,38 @@ limit in every row). Planted-fault runs are never in these results. "FAIL (liste
 | tuning | ss_125_1.71 | >= 10 | 7.599 | -2.401 | FAIL (listed unmet) |
 | tuning | ff_-40_1.89 | >= 10 | 45.74 | 35.74 | PASS |
 
-spec check: 62 lines, 32 failing (0 not measured); 32 of them listed in spec/unmet.tcl
+spec check: 62 lines, 30 failing (0 not measured); 30 of them listed in spec/unmet.tcl
 
 ```
-unmet figures (spec/unmet.tcl): 15 rows, 32 lines
+unmet figures (spec/unmet.tcl): 15 rows, 30 lines
   area    loop_a    layout                       limit <= 0.025 last 0.03038 mm2 (drawn VCO + detector + filter bounding box, div48 apart)
-          why: issue 14: the MSSF's 8 pF C1 as 16 MIM units in a dummy-ringed array (mssf alone 14778 um2) plus the 8079 um2 VCO; re-size C1 with the loop (issue 12) and tighten the floorplan
-  area    loop_c    layout                       limit <= 0.025 last 0.03243 mm2 (drawn, div48 apart)
-          why: issue 14: charge pump 6876 um2 and RC filter 6904 um2 beside the VCO; loop_c's floorplan (Vcont 201 um) not compacted
-  bw      loop_a    tt_27_1.80                   limit >= 2     last no value: no locked record before the phase step
-          why: issue 12 item 1: loops not re-sized to the second VCO
-  bw      loop_b    tt_27_1.80                   limit >= 2     last 1.589 MHz
-          why: issue 12 item 1: the second VCO's KVCO and nb pole lower the loop gain; re-size for bandwidth
-  bw      loop_c    tt_27_1.80                   limit >= 2     last no value: no locked record before the phase step
-          why: issue 12 item 1: loops not re-sized to the second VCO
-  jitter  loop_a    ci                           limit <= 5     last no value: not locked over the record (tt: TIE 25.6 ps at 959.94 MHz mean)
-          why: issues 11/12: VCO FoM -153.8 dB (target -157: shared bias 1/f noise, blocks/vco_csr3/NOTES.md) and loops not re-sized
-  jitter  loop_b    ci                           limit <= 5     last tt: 36.99 ps (0.5 us record, seed 5); ss/ff: no value (not locked)
-          why: issues 11/12: single-switch ripple and VCO noise; loops not re-sized
-  jitter  loop_c    ci                           limit <= 5     last no value: not locked over the record (ss: TIE 4.8 ps at 969.97 MHz)
-          why: issues 11/12: VCO noise; loops not re-sized
-  lock    loop_a    ci                           limit <= 2     last no value: not locked within 1.0 us + the 0.5 us record after the -5 % step (tt: 959.94 MHz mean, Vcont still drifting 56 mV)
-          why: issue 12 item 1: the loops are still sized for the first VCO; the second VCO (lower KVCO at ss, ~10 MHz pole on nb) changes the loop dynamics. Re-size with calc first
-  lock    loop_b    ss_125_1.71,ff_-40_1.89      limit <= 2     last no value: not locked within the CI record (ff: 959.80 MHz mean)
-          why: issue 12 item 1: loops not re-sized to the second VCO
-  lock    loop_c    ci                           limit <= 2     last no value: not locked within the CI record (ss: 969.97 MHz mean)
-          why: issue 12 item 1: loops not re-sized to the second VCO
-  spur    loop_a    ci                           limit <= -40   last no value: no locked record
-          why: issue 12 item 1: follows the lock row (the loops are not re-sized to the second VCO)
-  spur    loop_b    ci                           limit <= -40   last no value: ss/ff not locked; tt: the spur method floor of this run was not valid (floor deck without the VCO's bias preset, -13 dBc; fixed in the bench)
-          why: issue 12 items 1 and 6: single-switch ripple (+5 dBc with the first VCO) and loops not re-sized
-  spur    loop_c    ci                           limit <= -40   last no value: no locked record
-          why: issue 12 item 1: loops not re-sized to the second VCO
+          why: issue 14: the MSSF's 8 pF C1 as 16 MIM units in a dummy-ringed array (mssf alone 14778 um2) beside the 8079 um2 VCO; C1 is set by the kT/C and retention of the calculator's sizing
+  area    loop_c    layout                       limit <= 0.025 last 0.03779 mm2 (drawn VCO + detector + filter bounding box, div48 apart)
+          why: issue 14: the re-sized RC filter (C1 8.16 pF = 32 MIM units in a 7 x 9 dummy-ringed array, 13230 um2) and the charge pump (6876 um2) beside the VCO; C1 follows from the fixed 40 uA pump and PM >= 45 deg at every corner (reports/sizing.md)
+  bw      loop_a    tt_27_1.80                   limit >= 2     last no value (the run did not lock); the phase-step response of the same run reads 4.31 MHz, 5.3 dB peaking
+          why: follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11
+  bw      loop_b    tt_27_1.80                   limit >= 2     last no value (the run did not lock); the phase-step response of the same run reads 4.63 MHz, 7.6 dB peaking
+          why: follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11
+  bw      loop_c    tt_27_1.80                   limit >= 2     last 1.919 MHz (phase-step response, no peaking)
+          why: issue 12: the calculator sized loop C for PM >= 45 deg at the fast corner with the T/2 sampling delay: 2.74 MHz predicted at tt, 1.92 measured (the 10 MHz nb pole on part of KVCO and the model's delay); the 4.5:1 KVCO spread (issue 11) leaves no room for both ends
+  jitter  loop_a    ci                           limit <= 5     last no value (not locked): TIE 75.7 / 62.9 / 288.0 ps over the record (tt / ss125 / ff-40)
+          why: the lock row (issue 12) and the VCO's FoM -153.8 dB against the -157 target (issue 11, blocks/vco_csr3/NOTES.md)
+  jitter  loop_b    ci                           limit <= 5     last no value (not locked): TIE 148.4 / 85.7 / 502.6 ps over the record (tt / ss125 / ff-40)
+          why: the lock row and the hold ripple (issue 12) and the VCO's FoM (issue 11)
+  jitter  loop_c    ci                           limit <= 5     last no value: the mean output over the record is 959.78 (tt) / 965.59 (ss125) / 959.71 MHz (ff-40), not within 0.1 MHz of 960: the integral path is still settling; TIE 21.4 / 123.9 / 31.0 ps
+          why: issue 12: loop C's slow R1 C1 tail (0.46 us) and the VCO's FoM -153.8 dB against -157 (issue 11)
+  lock    loop_a    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.53 / 959.32 / 958.94 MHz (tt / ss125 / ff-40), Vcont drifting 35 / 29 / 16 mV over the record
+          why: issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.31 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO
+  lock    loop_b    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 958.90 / 961.08 / 959.55 MHz (tt / ss125 / ff-40)
+          why: issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.63 MHz with 7.6 dB of peaking; the single switch adds the hold ripple (calc spur estimate +9.2 dBc, issue 12 item 6)
+  lock    loop_c    ss_125_1.71                  limit <= 2     last no lock within 1.6 us of the step and over the 0.4 us record: mean output 965.59 MHz, Vcont still falling 105 mV over the record (tt and ff-40 lock in 1.40 us)
+          why: issue 12: the calculator's loop C (fixed 40 uA pump, R1 56 k, C1 8.16 pF, chosen for PM >= 45 deg at ff/125) has 0.78 MHz at the slow corners (KVCO 62..76 MHz/V): the step's slew takes longer than the short form's window; the 4.5:1 KVCO spread of the second VCO (issue 11) sets the trade
+  spur    loop_a    ci                           limit <= -40   last no value: no locked record at any CI corner
+          why: follows the lock row (issue 12)
+  spur    loop_b    ci                           limit <= -40   last no value: no locked record at any CI corner
+          why: follows the lock row; the single-switch hold ripple (calc: +9.2 dBc) is not yet designed out (issue 12 item 6)
+  spur    loop_c    ss_125_1.71,ff_-40_1.89      limit <= -40   last ss125: no value (not locked); ff-40: -38.68 dBc (tt: -45.57 dBc passes)
+          why: issue 12: at ff/-40 the pump's reference-edge charge and mismatch reach Vcont at KVCO 277 MHz/V; C2 is one 0.255 pF unit. A larger C2 or a lower KVCO at the fast corner (issue 11)
   tuning  vco_pex   ss_125_1.71                  limit >= 10    last +7.60 % (RC-extracted VCO, Vcont 0.5/1.3 V, top 1033 MHz; schematic +17.6 %)
           why: issue 11: the extracted ring is 8-25 % slower; the top bands at ss/125 do not reach 1056 MHz. The band code needs more top margin (or a lower-capacitance ring core)
 ```
