@@ -56,12 +56,15 @@ namespace eval loops {
     variable loops {loop_a loop_b loop_c}
 }
 # PWL of the reference: f0 until tstep, then f1; after tphase every edge later by dphi.
-proc loops::schedule {{phase 1}} {
+# loop: the loop it is for (its settle_min, if any, lengthens the settle after a step)
+proc loops::schedule {{phase 1} {loop ""}} {
     variable f0; variable f1; variable tstep; variable tsettle; variable nspur; variable dphi_frac; variable nphase; variable trise
+    variable settle_min
+    set settle $tsettle
+    if {[dict exists $settle_min $loop] && $tstep > 0} { set settle [expr {max($tsettle, [dict get $settle_min $loop])}] }
     set T0 [expr {1.0/$f0}]; set T1 [expr {1.0/$f1}]
     set n0 [expr {int(ceil($tstep/$T0))}]; set ts [expr {$n0*$T0}]
-    set tspur [expr {$ts + $tsettle}]
-    set n1 [expr {int(ceil($tsettle/$T1))}]; set tspur [expr {$ts + $n1*$T1}]
+    set n1 [expr {int(ceil($settle/$T1))}]; set tspur [expr {$ts + $n1*$T1}]
     set tphase [expr {$tspur + $nspur*$T1}]
     set tend [expr {$phase ? $tphase + $nphase*$T1 : $tphase}]
     set dphi [expr {$phase ? $dphi_frac*$T1 : 0.0}]
@@ -149,10 +152,7 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
     if {$vnet ne ""} { dict set override vco_csr3 $vnet }
     set inc [includes $override]
     set vnet [dict get $inc vco_csr3]
-    set ts0 $loops::tsettle
-    if {[dict exists $loops::settle_min $loop] && $loops::tstep > 0} { set loops::tsettle [expr {max($ts0, [dict get $loops::settle_min $loop])}] }
-    set s [schedule $phase]
-    set loops::tsettle $ts0
+    set s [schedule $phase $loop]
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins $vnet]
     lassign [band_for $corner] band vc0
