@@ -195,8 +195,8 @@ def main():
     # divided frequency averaged over --navg reference periods ending at each edge: with trnoise on
     # throughout, a single divider period carries the period jitter (30-80 ps, 0.06-0.16 % of
     # 50 ns, measured on a locked loop_a at ff/-40/1.89) and never stays within 0.1 %
-    k = np.maximum(np.arange(len(fb)) - np.maximum(np.arange(len(fb)) - a.navg, 0), 1)
-    pavg = (fb - fb[np.maximum(np.arange(len(fb)) - a.navg, 0)]) / k
+    i = np.arange(len(fb)); j = np.maximum(i - a.navg, 0)
+    pavg = (fb - fb[j]) / np.maximum(i - j, 1)
     ferr = np.abs(pavg - Tr) / Tr
     ferr[0] = np.inf
     # phase of each fb edge against the most recent reference edge
