@@ -90,6 +90,5 @@ strict test fails when the committed ones differ from what this run's data gives
 - Benches: uic decks preset the supply with the VCO bias (the divider's bottom case and the jitter method floor
   were start-up artefacts: pb thrown above vdd); loop decks start from the operating point; the trnoise decks
   run with a pid set by their seed (ngspice 45 seeds trnoise from its pid only), so a loop run is reproducible.
-- `make test` on a clean clone, 8 cores (2026-12-16): all tests pass; the list of unmet figures holds 15 rows.
-  .ci/run prints the wall and CPU time (a clean clone: 28 min, 120 CPU-minutes before the loop C record was
-  lengthened; see the closing note of the last session for the final figures).
+- `./.ci/run` on a clean clone, 8 cores, JOBS=8 (2026-12-16): 129 passed, 0 failed in 1826 s of wall time
+  (30 min) and 131.7 CPU-minutes; the list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.
