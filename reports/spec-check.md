@@ -110,7 +110,7 @@ unmet figures (spec/unmet.tcl): 15 rows, 30 lines
   jitter  loop_c    ci                           limit <= 5     last no value: the mean output over the record is 959.78 (tt) / 965.59 (ss125) / 959.71 MHz (ff-40), not within 0.1 MHz of 960: the integral path is still settling; TIE 21.4 / 123.9 / 31.0 ps
           why: issue 12: loop C's slow R1 C1 tail (0.46 us) and the VCO's FoM -153.8 dB against -157 (issue 11)
   lock    loop_a    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.53 / 959.32 / 958.94 MHz (tt / ss125 / ff-40), Vcont drifting 35 / 29 / 16 mV over the record
-          why: issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.31 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO
+          why: at tt the loop rings after the step (phase-step response 4.31 MHz, 5.3 dB peaking): a kept wave of the same deck with another noise realisation stays within 0.1 % only from ~0.8 us after the step, after the short form's 0.6 us window (the long form's 1.2 us judges the 2 us row); issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.31 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO
   lock    loop_b    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 958.90 / 961.08 / 959.55 MHz (tt / ss125 / ff-40)
           why: issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.63 MHz with 7.6 dB of peaking; the single switch adds the hold ripple (calc spur estimate +9.2 dBc, issue 12 item 6)
   lock    loop_c    ss_125_1.71                  limit <= 2     last no lock within 1.6 us of the step and over the 0.4 us record: mean output 965.59 MHz, Vcont still falling 105 mV over the record (tt and ff-40 lock in 1.40 us)
