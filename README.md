@@ -91,4 +91,5 @@ strict test fails when the committed ones differ from what this run's data gives
   were start-up artefacts: pb thrown above vdd); loop decks start from the operating point; the trnoise decks
   run with a pid set by their seed (ngspice 45 seeds trnoise from its pid only), so a loop run is reproducible.
 - `./.ci/run` on a clean clone, 8 cores, JOBS=8 (2026-12-16): 129 passed, 0 failed in 1826 s of wall time
-  (30 min) and 131.7 CPU-minutes; the list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.
+  (30 min) and 131.7 CPU-minutes; pinned to 2 cores (JOBS=2): 3997 s (66.6 min, over the 60 min a 2-core
+  machine allows) and 123.0 CPU-minutes. The list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.
