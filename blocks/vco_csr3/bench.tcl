@@ -160,7 +160,7 @@ proc vco::wire_lines {prefix {cwire ""}} {
 # locked jitter): the second design filters nb (RC ~250 ns) and decouples pb, so a uic start at
 # 0 V would spend the first microsecond settling them. One operating point of the VCO alone at the
 # same corner, band and Vcont gives the values (cached per netlist/corner/band/Vcont).
-#   vco::bias_ic netlist corner band vcont prefix -> "v(prefix.pb)=.. v(prefix.nb)=.. v(prefix.nbd)=.."
+#   vco::bias_ic netlist corner band vcont prefix ?supply? -> "v(supply)=VDD v(prefix.pb)=.. v(prefix.nb)=.. v(prefix.nbd)=.."
 # The supply node is preset too (argument supply, the bench's net on the VCO's vdd pin): with uic
 # every node without an .ic starts at 0 V, so the MIM XCPB (pb to vdd) would take its initial
 # voltage against vdd = 0 and, once the source sets vdd, throw pb ~0.9 V above the supply: the
