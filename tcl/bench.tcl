@@ -40,10 +40,16 @@ proc bench::deck {template out corner {subs {}}} {
     set map [list @LIB@ [dict get $c lib] @TEMP@ [dict get $c temp] @VDD@ [dict get $c vdd] \
                  @CORNER@ $corner @SEED@ [dict get $c seed] @ROOT@ $root @MODELS@ [models] \
                  @MEAS@ [file rootname $out].meas @PDK_ROOT@ [pdk_root]]
-    lappend map @MODEL_LINES@ [model_lines $corner]
     # the caller's substitutions first, so that their text may use the standard placeholders
     set umap {}; dict for {k v} $subs { lappend umap @[string toupper $k]@ $v }
-    set text [string map $map [string map $umap $text]]
+    set text [string map $umap $text]
+    # The linear solver comes with the model lines: KLU (built into ngspice 45) gives the same
+    # timepoints, iterations and measured values as the default Sparse 1.3, 1.10x faster on a loop
+    # deck and 1.14x on the extracted VCO's tuning deck (make ci-time, reports/ci_time.md). ngspice 45
+    # refuses a noise analysis with KLU ("not (yet) supported"): such decks keep Sparse 1.3.
+    set solver [expr {[regexp -nocase -line {^\s*\.?noise\s} $text] ? "" : ".option klu\n"}]
+    lappend map @MODEL_LINES@ "$solver[model_lines $corner]"
+    set text [string map $map $text]
     if {[regexp {@[A-Z_0-9]+@} $text left]} { error "bench::deck: $template: placeholder $left not substituted" }
     file mkdir [file dirname $out]
     # one ngspice thread per process: several processes run in parallel instead

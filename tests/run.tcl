@@ -34,15 +34,30 @@ if {$plan ne ""} {
 
 if {![info exists env(NOPLAN)] || !$env(NOPLAN)} {
     source [file join $here .. tcl bench.tcl]
-    # simulated time of a deck: the sum of its transient stop times (loop decks with the divider weigh 3x)
+    # a deck's weight, to start the longest first: simulated time (the sum of its transient stop
+    # times) x the devices it evaluates each step, from the netlists it includes: a transistor counts
+    # 1, any other element 0.03 (measured: the RC-extracted VCO, 22 transistors and ~1300 R/C, runs
+    # its tuning deck 3x as long as the 22-transistor schematic; the divider's 103 transistors make a
+    # loop deck several times a VCO deck)
     proc simweight {j} {
         set t [bench::_slurp [dict get $j deck]]; set w 0.0
         foreach {m stop} [regexp -all -inline -line -nocase {^\s*\.?tran\s+\S+\s+(\S+)} $t] {
             set v [string map -nocase {u e-6 n e-9 p e-12} $stop]
             if {[string is double -strict $v]} { set w [expr {$w + $v}] }
         }
-        if {[regexp -nocase {div48} $t]} { set w [expr {3*$w}] }
-        return $w
+        set n 1.0
+        foreach {m inc} [regexp -all -inline -line -nocase {^\.include\s+(\S+)} $t] {
+            if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname [dict get $j deck]] $inc] }
+            if {![info exists ::incweight($inc)]} {
+                set mos 0; set other 0
+                foreach line [split [bench::_slurp $inc] \n] {
+                    if {[regexp -nocase {^[xm]\S*\s.*\m(sky130_fd_pr__[np]fet\S*)} $line]} { incr mos } elseif {[regexp {^[A-Za-z]} $line] && ![regexp {^\.} $line]} { incr other }
+                }
+                set ::incweight($inc) [expr {$mos + 0.03*$other}]
+            }
+            set n [expr {$n + $::incweight($inc)}]
+        }
+        return [expr {$w*$n}]
     }
     set pf [file join [file dirname $here] build tests plan.tcl]
     file mkdir [file dirname $pf]
@@ -55,7 +70,7 @@ if {![info exists env(NOPLAN)] || !$env(NOPLAN)} {
         if {![file exists $pf]} { puts "plan pass $pass wrote no plan: the tests will run their own simulations"; break }
         set planned {}; source $pf
         if {![llength $planned]} break
-        set planned [lsort -decreasing -command {apply {{a b} {expr {[simweight $a] < [simweight $b] ? -1 : ([simweight $a] > [simweight $b] ? 1 : 0)}}}} $planned]
+        set planned [lmap p [lsort -decreasing -real -index 0 [lmap j $planned {list [simweight $j] $j}]] {lindex $p 1}]
         puts "== simulations, pass $pass: [llength $planned] decks, [bench::ncores] at a time"
         bench::run $planned
     }

@@ -135,5 +135,5 @@ test "jitter method floor: TIE of the noiseless VCO + divider is below 0.5 ps (a
     source $::root/build/loops/loops_ci/summary.tcl
     puts -nonewline "(TIE floor $tfloor ps, spur floor $floor dBc) "
     assert {[string is double -strict $tfloor]} "no jitter method floor measured"
-    assert {$tfloor < 0.5} "TIE with noise off $tfloor ps: the method, not the noise, would set the jitter figures"
+    assert {$tfloor < $loops::tie_floor_max} "TIE with noise off $tfloor ps: the method, not the noise, would set the jitter figures"
 }

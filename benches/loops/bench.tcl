@@ -38,12 +38,14 @@ namespace eval loops {
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
-    # Integration: trapezoidal, 10 ps maximum step (the setting every earlier loop run used). Faster
-    # settings were tried and rejected (make ci-time, reports/ci_time.md): trapezoidal at 15 ps puts the
-    # spur method floor at -71 dBc; trapezoidal at 20 ps stops with "timestep too small" near 95 ns;
-    # gear-2 at 50 ps gives a -52 dBc floor and 6.8 ps of TIE on a noiseless loop; gear-2 at 20 ps
-    # (1.5x faster, -100 dBc floor) stopped with "timestep too small" at a reference edge in all three
-    # loops at ss/125/1.71, with or without a 1 Tohm rshunt.
+    # Integration: trapezoidal, 10 ps maximum step (the setting of the VCO tuning curves the bands come
+    # from, and of every earlier loop run); the KLU solver comes with the model lines (bench::deck).
+    # Device evaluation is ~70 % of a loop deck's time (make ci-time, reports/ci_time.md): of the
+    # settings compared there, gear-2 at 20 ps stops with "timestep too small" (loop_a, tt) and
+    # trapezoidal at 15 ps keeps both method floors inside their bounds but integrates differently
+    # from the tuning bench and the long forms, so it is not taken. The trnoise sources' breakpoints
+    # (one every NT = 50 ps, each restarting the integration with a short step) cost about 1.4x: they
+    # are the noise the jitter row measures and stay.
     variable noise 1                   ;# 0: every noise source off (method checks only)
     variable tranopt "* integration: trapezoidal (ngspice default), maximum step 10 ps"
     variable tran_step 10p
@@ -53,6 +55,7 @@ namespace eval loops {
                                        ;# settles within ~0.2 us; long form 16)
     variable trise 100e-12
     variable floor_max -60.0           ;# the spur pipeline must show leakage 20 dB below the -40 dBc limit
+    variable tie_floor_max 0.5         ;# ps: the jitter method's floor (noiseless record) a tenth of the 5 ps row
     variable loops {loop_a loop_b loop_c}
 }
 # PWL of the reference: f0 until tstep, then f1; after tphase every edge later by dphi.
@@ -89,6 +92,7 @@ proc loops::schedule {{phase 1} {loop ""}} {
 # both ends of the step (48 f0 and 48 f1), the one whose Vcont at the locked point (48 f1 = 960 MHz)
 # is nearest the middle of the valid window (the locked record's spur, jitter and bandwidth are
 # judged there, at the band's full KVCO); initial Vcont = its Vcont at the starting frequency.
+# Returns {band vcont_at_48f0 vcont_at_48f1}.
 proc loops::band_for {corner} {
     variable f0; variable f1
     set vmid [expr {($vco::vc_lo + $vco::vc_hi)/2.0}]
@@ -103,7 +107,7 @@ proc loops::band_for {corner} {
         dict for {b pts} $curves {
             set vl [vinterp $pts $flock]; set vs [vinterp $pts $fst]
             if {$vl eq "" || $vs eq ""} continue
-            if {abs($vl-$vmid) < $bd} { set bd [expr {abs($vl-$vmid)}]; set best [list $b $vs] }
+            if {abs($vl-$vmid) < $bd} { set bd [expr {abs($vl-$vmid)}]; set best [list $b $vs $vl] }
         }
         if {$best ne ""} { return $best }
     }
@@ -189,14 +193,17 @@ proc loops::floor_job {corner tag {vnet ""}} {
     set vnet [file normalize $vnet]
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins $vnet]
-    lassign [band_for $corner] band vc0
+    # at the locked point (960 MHz: the loops' record) with the wiring estimate the loops carry
+    # (without it the floor ran the ring 16 % fast: 1118 MHz at the pre-step Vcont, tt)
+    lassign [band_for $corner] band - vc0
     set src [vco::band_sources $bits $band $vdd]
+    set wire [expr {$vnet eq [file normalize [file join $bench::root blocks vco_csr3 vco_csr3.spice]] ? [vco::wire_lines xvco] : "* extracted VCO: its own wiring"}]
     set dir [file join $bench::root build loops $tag floor $corner]
     set deck [file join $dir tb_floor.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     # the VCO's filtered bias nodes preset at their operating point (they settle over microseconds from 0)
     set bic [vco::bias_ic $vnet $corner $band $vc0 xvco]
-    bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits biasic $bic \
+    bench::deck [file join $here tb_floor.sp] $deck $corner [dict create vconet $vnet vc0 $vc0 bandsrc $src bandpins $bits biasic $bic wire $wire \
         tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max \
         tstop [format %.6e [expr {0.1e-6 + ($loops::nspur + 1)/$loops::f1}]] nspur $loops::nspur \
         wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]

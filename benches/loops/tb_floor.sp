@@ -1,5 +1,6 @@
 * tb_floor: the spur pipeline's own floor. vco_csr3 + div48 (as in the loops) with Vcont held
-* constant by an ideal source (bench stimulus): no reference, so any "sideband" the coherent
+* constant by an ideal source (bench stimulus) at the loops' locked point (960 MHz), the ring nodes
+* with the loops' wiring estimate: no reference, so any "sideband" the coherent
 * FFT reports at k x f_out/48 is the method's leakage and numerical noise. The same record gives the
 * jitter method's floor (TIE with no noise source: time step and edge interpolation only).
 * Record: from 0.1 us (bias preset at its operating point, vdd too), as many reference periods as the
@@ -14,7 +15,7 @@ Vc vcont 0 @VC0@
 @BANDSRC@
 Xvco vdd 0 vcont @BANDPINS@ out vco_csr3
 Xdiv vdd 0 out fb fbb div48
-.ic v(xvco.n1)=0 @BIASIC@
+@WIRE@.ic v(xvco.n1)=0 @BIASIC@
 .save v(out) v(fb) v(vcont)
 .control
 set noaskquit
