@@ -78,6 +78,17 @@ test "bench library: a measure that returns nothing is a FAIL" {
     set r [dict get [bench::run [list [dict create name e bench empty corner tt_27_1.80 deck $d keys x]] -quiet 1] e]
     assert {[dict get $r status] eq "FAIL" && [string match "*measure returned nothing: x*" [dict get $r cause]]} [dict get $r cause]
 }
+test "bench library: KLU on a transient deck; a noise deck keeps Sparse 1.3 and measures sqrt(kT/C) of an RC" {
+    set d [bench::deck $root/benches/loops/tb_floor.sp $root/build/tests/solver/floor.sp tt_27_1.80 \
+               [dict create vconet x vc0 0 bandsrc "" bandpins "" biasic "" wire "" tranopt "" tstep 10p tmax 10p tstop 1n nspur 1 wave w python p rmwave ""]]
+    assert {[regexp -line {^\.option klu$} [bench::_slurp $d]]} "transient deck without .option klu"
+    set d [bench::deck $root/tests/cases/noise_rc.sp $root/build/tests/solver/noise.sp tt_27_1.80]
+    assert {![regexp -line {^\.option klu$} [bench::_slurp $d]]} "noise deck with .option klu"
+    set r [dict get [bench::run [list [dict create name n bench noise_rc corner tt_27_1.80 deck $d keys vn]] -quiet 1] n]
+    assert {[dict get $r status] eq "PASS"} [dict get $r cause]
+    set kTC [expr {sqrt(1.380649e-23*300.15/1e-12)}]
+    assert_near [dict get $r values vn] $kTC [expr {0.02*$kTC}] "RC output noise (V rms)"
+}
 test "corners: 45 sign-off PVT points and the CI set inside them" {
     assert {[llength [corners::signoff]] == 45}
     foreach c [corners::ci] { assert {$c in [corners::signoff]} }
