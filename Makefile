@@ -83,7 +83,7 @@ check: ## specification check over every measured figure -> reports/spec-check.m
 ranking: ## area ranking of the three rivals -> reports/ranking.md
 	@$(TCLSH) tcl/ranking.tcl reports/ranking.md
 
-ci-time: deps ## where the loop benches' time goes: integration settings side by side -> reports/ci_time.md (~5 min, 6 processes)
+ci-time: deps ## where the loop benches' time goes: solver, step, saves and noise side by side on one loop deck and the floor deck -> reports/ci_time.md (~3 min, 9 processes)
 	$(TCLSH) benches/loops/steptime.tcl reports/ci_time.md
 
 report: ## reports/spec-check.md and reports/ranking.md from build/results (what CI compares)

@@ -36,7 +36,8 @@ namespace eval loops {
     # have no integrator tail).
     variable settle_min {loop_c 1.6e-6}
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
-                                       ;# form, for spur and jitter; long form 40 (2 us, the jitter row's record)
+                                       ;# form, for spur and jitter; long form nspur_long (2 us, the jitter row's record)
+    variable nspur_long 40
     variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
     # Integration: trapezoidal, 10 ps maximum step (the setting of the VCO tuning curves the bands come
     # from, and of every earlier loop run); the KLU solver comes with the model lines (bench::deck).
@@ -59,21 +60,26 @@ namespace eval loops {
     variable loops {loop_a loop_b loop_c}
 }
 # PWL of the reference: f0 until tstep, then f1; after tphase every edge later by dphi.
-# loop: the loop it is for (its settle_min, if any, lengthens the settle after a step)
-proc loops::schedule {{phase 1} {loop ""}} {
+# loop: the loop it is for (its settle_min, if any, lengthens the settle after a step).
+# lag: the fraction of a period by which the divider's edge lags the reference's at lock. The run
+# starts as if locked: the divider preset just after its output rose at t = 0 (loops::state_ic), the
+# reference's last rising edge lag x T0 earlier (the level at t = 0 follows from it), its next one
+# T0 after that.
+proc loops::schedule {{phase 1} {loop ""} {lag 0.0}} {
     variable f0; variable f1; variable tstep; variable tsettle; variable nspur; variable dphi_frac; variable nphase; variable trise
     variable settle_min
     set settle $tsettle
     if {[dict exists $settle_min $loop] && $tstep > 0} { set settle [expr {max($tsettle, [dict get $settle_min $loop])}] }
     set T0 [expr {1.0/$f0}]; set T1 [expr {1.0/$f1}]
-    set n0 [expr {int(ceil($tstep/$T0))}]; set ts [expr {$n0*$T0}]
+    set toff [expr {0.0 - $lag*$T0}]
+    set n0 [expr {max(1, int(ceil($tstep/$T0)))}]; set ts [expr {$toff + $n0*$T0}]
     set n1 [expr {int(ceil($settle/$T1))}]; set tspur [expr {$ts + $n1*$T1}]
     set tphase [expr {$tspur + $nspur*$T1}]
     set tend [expr {$phase ? $tphase + $nphase*$T1 : $tphase}]
     set dphi [expr {$phase ? $dphi_frac*$T1 : 0.0}]
     # rising edges
     set edges {}
-    for {set i 0} {$i < $n0} {incr i} { lappend edges [list [expr {$i*$T0}] $T0] }
+    for {set i 0} {$i < $n0} {incr i} { lappend edges [list [expr {$toff + $i*$T0}] $T0] }
     for {set t $ts} {$t < $tend + $T1} {set t [expr {$t + $T1}]} {
         lappend edges [list [expr {$t >= $tphase - 1e-12 ? $t + $dphi : $t}] $T1]
     }
@@ -82,11 +88,16 @@ proc loops::schedule {{phase 1} {loop ""}} {
         if {[incr k] % 4 == 0} { append pwl "\n+" }
         lassign $e t T
         set h [expr {$T/2}]
+        if {$t <= 0} {
+            # the edge at or before t = 0: the reference is high from the start until its falling edge
+            append pwl [format " 0 @VDD@ %.6e @VDD@ %.6e 0" [expr {$t+$h}] [expr {$t+$h+$trise}]]
+            continue
+        }
         append pwl [format " %.6e 0 %.6e @VDD@ %.6e @VDD@ %.6e 0" $t [expr {$t+$trise}] [expr {$t+$h}] [expr {$t+$h+$trise}]]
     }
     return [dict create pwl $pwl tstep $ts tspur $tspur tphase $tphase tend $tend dphi $dphi \
-                text [format "%.2f MHz until %.3f us, then %.0f MHz (step %.1f %%); locked record %.3f..%.3f us; reference edges delayed %.3f ns from %.3f us; end %.3f us" \
-                          [expr {$f0/1e6}] [expr {$ts*1e6}] [expr {$f1/1e6}] [expr {100.0*($f1-$f0)/$f0}] [expr {$tspur*1e6}] [expr {$tphase*1e6}] [expr {$dphi*1e9}] [expr {$tphase*1e6}] [expr {$tend*1e6}]]]
+                text [format "%.2f MHz (last edge before the start at %.3f ns) until %.3f us, then %.0f MHz (step %.1f %%); locked record %.3f..%.3f us; reference edges delayed %.3f ns from %.3f us; end %.3f us" \
+                          [expr {$f0/1e6}] [expr {$toff*1e9}] [expr {$ts*1e6}] [expr {$f1/1e6}] [expr {100.0*($f1-$f0)/$f0}] [expr {$tspur*1e6}] [expr {$tphase*1e6}] [expr {$dphi*1e9}] [expr {$tphase*1e6}] [expr {$tend*1e6}]]]
 }
 # Band for this corner from the VCO tuning summary: among the bands whose measured curve holds
 # both ends of the step (48 f0 and 48 f1), the one whose Vcont at the locked point (48 f1 = 960 MHz)
@@ -151,17 +162,50 @@ proc loops::noise_for {corner vnet} {
     if {[dict get $ur status] ne "PASS"} { error "loops: noise unit calibration failed at $corner: [dict get $ur cause]" }
     return [list $sz [dict get $ur values flick_c]]
 }
+# The state a loop deck starts in (bench .ic, held during the operating point): the divider just
+# after its output rose, and loop C's PFD reset. The latches of div48 and the PFD have more than one
+# DC solution, so without it the operating point picks one by the solver's path: measured, Sparse 1.3
+# and KLU started loop_b at ss/125 with fb high and low (t3, t4 and the XOR output differing) and the
+# two runs acquired along different paths (mean output 961.08 / 959.99 MHz over the record).
+# div48 after a rising edge of out: every ripple stage has just toggled high (q1, t1..t4 rise
+# together); each static master-slave stage Tk (clock t(k-1), master open while the clock is low)
+# then holds master = 1, slave = 0, tk = 1, tkb = 0, Tk_cb = 0; the TSPC toggle T1 (clock q1, in
+# evaluation) holds s1 = 0, s2 = 1, t1b = 0; the /3 pair has gone 00 -> 10 (F1: s1 = 0, s2 = 1,
+# q1b_n = 0; F2: s1 = 0, s2 = 0, q2b = 1). The input buffer and the stacks' inner nodes are left to
+# the operating point. PFD reset: x = 0, y = 1 (q = 0) in both flip-flops.
+proc loops::state_ic {loop vdd} {
+    set one $vdd
+    set div {F1_s1 0 F1_s2 1 q1b_n 0 q1 1 q1b 0 F2_s1 0 F2_s2 0 q2b 1 T1_s1 0 T1_s2 1 t1b 0 t1 1}
+    foreach k {2 3 4} { lappend div T${k}_cb 0 T${k}_m 1 T${k}_mb 0 T${k}_s 0 t$k 1 t${k}b 0 }
+    lappend div out 1 outb 0
+    set blocks [list div48 xl.xdiv $div]
+    if {$loop eq "loop_c"} { lappend blocks pfd xl.xpfd {ux 0 uy 1 uq 0 dx 0 dy 1 dq 0} }
+    set ic ""
+    foreach {b inst nodes} $blocks {
+        set net [bench::_slurp [file join $bench::root blocks $b $b.spice]]
+        dict for {n v} $nodes {
+            # a renamed node would leave the state open again: refuse rather than preset nothing
+            if {![regexp "\\s$n\\s" $net]} { error "loops::state_ic: no node $n in blocks/$b/$b.spice" }
+            append ic " v($inst.$n)=[expr {$v ? $one : 0}]"
+        }
+    }
+    return $ic
+}
+# The divider's lag behind the reference at lock, as a fraction of a period: the XOR loops hold
+# Vcont near the XOR's average, VDD x phase / pi (the start estimate; the loop settles the rest
+# before the step); the PFD loop locks at zero phase.
+proc loops::lag_for {loop vc vdd} { expr {$loop eq "loop_c" ? 0.0 : 0.5*$vc/$vdd} }
 proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}} {
     variable here; variable nspur
     if {$vnet ne ""} { dict set override vco_csr3 $vnet }
     set inc [includes $override]
     set vnet [dict get $inc vco_csr3]
-    set s [schedule $phase $loop]
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins $vnet]
     lassign [band_for $corner] band vc0
+    set s [schedule $phase $loop [lag_for $loop $vc0 $vdd]]
     set src [vco::band_sources $bits $band $vdd]
-    set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0 [vco::bias_ic $vnet $corner $band $vc0 xl.xvco]"
+    set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0 [vco::bias_ic $vnet $corner $band $vc0 xl.xvco][state_ic $loop $vdd]"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc0" } loop_c { append ics " v(xl.xf.nz)=$vc0" } }
     set divnote "transistor-level div48"
     set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
@@ -226,7 +270,7 @@ proc loops::main {argv} {
         long {
             # the CI corners with the spec's 2 us record and three noise seeds (the jitter row takes
             # the worst), plus, for every process, the slow-hot-low and fast-cold-high supply points
-            set loops::nspur 40; set loops::tsettle 1.2e-6; set loops::nphase 16
+            set loops::nspur $loops::nspur_long; set loops::tsettle 1.2e-6; set loops::nphase 16
             set cs [corners::ci]
             foreach p $corners::process { foreach {t v} {125 1.71 -40 1.89} { if {"${p}_${t}_$v" ni $cs} { lappend cs ${p}_${t}_$v } } }
             foreach l [dict get $opt -loops] { foreach c $cs { lappend plan $l $c 1 } }
@@ -401,7 +445,7 @@ proc loops::lock_job {loop corner band fref vinit tend tag name purpose analyse 
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins [dict get $inc vco_csr3]]
     set src [vco::band_sources $bits $band $vdd]
-    set ics "v(vcont)=$vinit v(xl.xvco.n1)=0 [vco::bias_ic [dict get $inc vco_csr3] $corner $band $vinit xl.xvco]"
+    set ics "v(vcont)=$vinit v(xl.xvco.n1)=0 [vco::bias_ic [dict get $inc vco_csr3] $corner $band $vinit xl.xvco][state_ic $loop $vdd]"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vinit" } loop_c { append ics " v(xl.xf.nz)=$vinit" } }
     # loop A: the XOR output and S1's gate too (the phase analysis times S1's window against the XOR)
     set saves ""; set s1arg ""

@@ -34,9 +34,10 @@ foreach tag $tags {
     source $f; incr any
     w "## Results: $tag\n"
     set tfloor ""; source $f
-    w "Spur method floor (VCO + divider at constant Vcont through the same pipeline, tt): [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}];"
+    w "Spur method floor (VCO + divider at the locked point's constant Vcont through the same pipeline, tt): [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}];"
     w "jitter method floor (TIE of the same noiseless run): [expr {$tfloor eq "" ? "not measured" : [format "%.3f ps" $tfloor]}]. The jitter column is one"
-    w "seed's TIE over the locked record (short form 0.5 us; long form 2 us, three seeds: the row takes the worst).\n"
+    w [format "seed's TIE over the locked record (short form %.2g us; long form %.2g us, three seeds: the row takes the worst).\n" \
+           [expr {1e6*$loops::nspur/$loops::f1}] [expr {1e6*$loops::nspur_long/$loops::f1}]]
     w "| loop | corner | band | lock us (<= 2) | spur dBc (<= -40) | jitter ps (<= 5; seed 5) | bw MHz (>= 2) | power mW (<= 3) | static phase error deg | Vcont locked V |"
     w "|---|---|---|---|---|---|---|---|---|---|"
     dict for {l cs} $loopsum {

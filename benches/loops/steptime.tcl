@@ -4,7 +4,7 @@
 # CPU seconds per variant and the ratio to trap10 (trapezoidal, 10 ps maximum step), and
 # the figures a 600 ns run gives (mean Vcont over the last 200 ns, output edges) to show that the
 # faster setting measures the same thing.
-#   tclsh benches/loops/steptime.tcl ?out.md?        (make ci-time -> reports/ci_time.md, ~4 min on 6 cores)
+#   tclsh benches/loops/steptime.tcl ?out.md?        (make ci-time -> reports/ci_time.md, ~3 min, 9 processes)
 set here [file dirname [file normalize [info script]]]
 source [file join $here bench.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $bench::root reports ci_time.md]}]

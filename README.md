@@ -39,6 +39,10 @@ report whose data they produce (spec-check, ranking, layout, loops, jitter). The
 PVT corners, 30-run Monte Carlo, the loops with the 2 us jitter record and three seeds) are
 `make benches-long`; their reports are committed. Generated files go to `build/` (git-ignored).
 `JOBS=N` limits parallel ngspice processes (default: the core count; each runs one thread).
+Every deck without a noise analysis runs with ngspice's KLU solver (set by `bench::deck`): the same
+timepoints, iterations and figures as the default solver, about 1.1x faster; `make ci-time` measures
+where a loop deck's time goes (solver, step, saved vectors, the trnoise breakpoints) side by side
+(`reports/ci_time.md`).
 
 ## Unmet figures, the strict check, releases
 
