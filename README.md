@@ -94,6 +94,10 @@ strict test fails when the committed ones differ from what this run's data gives
 - Benches: uic decks preset the supply with the VCO bias (the divider's bottom case and the jitter method floor
   were start-up artefacts: pb thrown above vdd); loop decks start from the operating point; the trnoise decks
   run with a pid set by their seed (ngspice 45 seeds trnoise from its pid only), so a loop run is reproducible.
+  A loop deck starts in a stated state: the divider just after its output rose, loop C's PFD reset, the
+  reference's last edge the lock lag earlier (the latches have several DC solutions: without the preset the
+  solver chose the divider's state, and Sparse 1.3 and KLU ran loop_b at ss/125 along different paths; with it
+  both give the same run). The spur/jitter method floor runs at the loops' locked point with their wiring estimate.
 - `./.ci/run` on a clean clone, 8 cores, JOBS=8 (2026-12-16): 129 passed, 0 failed in 1826 s of wall time
   (30 min) and 131.7 CPU-minutes; pinned to 2 cores (JOBS=2): 3997 s (66.6 min, over the 60 min a 2-core
   machine allows) and 123.0 CPU-minutes. The list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.

@@ -34,7 +34,7 @@ Stand-in: noiseless R = 982.8 ohm (|Z(0)| of the real node), C = 5.11e-14 F, the
 
 From `tclsh benches/loops/bench.tcl ci` (build/loops/loops_ci): TIE over the locked record after the +5 % step
 and the settle time, least-squares ideal clock over all edges of the record ("ends": the old estimate, clock
-through the first and last edge). Jitter method floor (noiseless VCO + divider, same edge timing): 0.378 ps.
+through the first and last edge). Jitter method floor (noiseless VCO + divider, same edge timing): 0.256 ps.
 
 | loop | corner | TIE rms (ps) | ends estimate (ps) | period jitter (ps) | f (MHz) | L(5 MHz) | L(10 MHz) (dBc/Hz) | P (mW) | FoM (dB) | row |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ through the first and last edge). Jitter method floor (noiseless VCO + divider, 
 | loop_b | tt_27_1.80 | FAILED: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) |||||||| FAIL |
 | loop_b | ss_125_1.71 | FAILED: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) |||||||| FAIL |
 | loop_b | ff_-40_1.89 | FAILED: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) |||||||| FAIL |
-| loop_c | tt_27_1.80 | 21.358 | 30.877 | 0.711 | 959.7848 | -99.7 | -99.7 | 1.108 | -213.0 | FAIL (not locked) |
+| loop_c | tt_27_1.80 | 21.414 | 30.970 | 0.712 | 959.7855 | -99.7 | -99.7 | 1.108 | -212.9 | FAIL (not locked) |
 | loop_c | ss_125_1.71 | FAILED: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) |||||||| FAIL |
-| loop_c | ff_-40_1.89 | 30.984 | 44.191 | 1.030 | 959.7143 | -96.1 | -96.1 | 1.165 | -209.5 | FAIL (not locked) |
+| loop_c | ff_-40_1.89 | 30.563 | 43.762 | 1.041 | 959.6552 | -96.1 | -96.1 | 1.165 | -209.6 | FAIL (not locked) |
 
 ![L(f) of the locked loops](jitter_loops_pn_tt_27_1.80.png)
 

@@ -10,9 +10,9 @@ power of VCO + divider + detector + filter), then a reference phase step of 5 % 
 
 ## Results: loops_ci
 
-Spur method floor (VCO + divider at constant Vcont through the same pipeline, tt): -91.8 dBc;
-jitter method floor (TIE of the same noiseless run): 0.378 ps. The jitter column is one
-seed's TIE over the locked record (short form 0.5 us; long form 2 us, three seeds: the row takes the worst).
+Spur method floor (VCO + divider at the locked point's constant Vcont through the same pipeline, tt): -94.5 dBc;
+jitter method floor (TIE of the same noiseless run): 0.256 ps. The jitter column is one
+seed's TIE over the locked record (short form 0.4 us; long form 2 us, three seeds: the row takes the worst).
 
 | loop | corner | band | lock us (<= 2) | spur dBc (<= -40) | jitter ps (<= 5; seed 5) | bw MHz (>= 2) | power mW (<= 3) | static phase error deg | Vcont locked V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -22,9 +22,9 @@ seed's TIE over the locked record (short form 0.5 us; long form 2 us, three seed
 | loop_b | tt_27_1.80 | 3 | FAIL: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) |||||||
 | loop_b | ss_125_1.71 | 4 | FAIL: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) |||||||
 | loop_b | ff_-40_1.89 | 2 | FAIL: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) |||||||
-| loop_c | tt_27_1.80 | 3 | 1.4 (pass) | -45.6 (pass) | 21.4 (**FAIL**) | 1.92 (**FAIL**) | 1.11 (pass) | -0.1 | 1.008 |
+| loop_c | tt_27_1.80 | 3 | 1.4 (pass) | -45.4 (pass) | 21.4 (**FAIL**) | 1.92 (**FAIL**) | 1.11 (pass) | -0.1 | 1.008 |
 | loop_c | ss_125_1.71 | 4 | FAIL: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) |||||||
-| loop_c | ff_-40_1.89 | 2 | 1.4 (pass) | -38.7 (**FAIL**) | 31 (**FAIL**) | -  | 1.16 (pass) | 0.1 | 1.133 |
+| loop_c | ff_-40_1.89 | 2 | 1.4 (pass) | -40 (**FAIL**) | 30.6 (**FAIL**) | -  | 1.16 (pass) | -0.0 | 1.133 |
 
 ![Vcont against time](loops_loops_ci_vcont.png)
 

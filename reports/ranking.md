@@ -36,6 +36,6 @@ the loop is drawn, else the hand estimate.
 
 | loop | supply | tuning | bw | spur | lock | jitter | power | area |
 |---|---|---|---|---|---|---|---|---|
-| loop_b | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 2.012 (ff_-40_1.89) | 0.004372 (layout) |
-| loop_a | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.775 (ff_-40_1.89) | -0.005383 (layout) |
-| loop_c | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | -0.08096 (tt_27_1.80) | -1.322 (ff_-40_1.89) + 1 with no value | 0.5997 (ff_-40_1.89) + 1 with no value | - + 3 with no value | 1.835 (ff_-40_1.89) | -0.01279 (layout) |
+| loop_b | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 2.01 (ff_-40_1.89) | 0.004372 (layout) |
+| loop_a | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | - + 1 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.774 (ff_-40_1.89) | -0.005383 (layout) |
+| loop_c | 0 (vco ss_125_1.71) | -2.401 (vco_pex ss_125_1.71) | -0.08096 (tt_27_1.80) | -0.0259 (ff_-40_1.89) + 1 with no value | 0.5998 (tt_27_1.80) + 1 with no value | - + 3 with no value | 1.835 (ff_-40_1.89) | -0.01279 (layout) |

@@ -15,12 +15,12 @@ limit in every row). Planted-fault runs are never in these results. "FAIL (liste
 | lock | tt_27_1.80 | <= 2 | no value: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
 | lock | ss_125_1.71 | <= 2 | no value: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
 | lock | ff_-40_1.89 | <= 2 | no value: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) (mean output 959.525 MHz over the record, TIE 75.7 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) (mean output 959.319 MHz over the record, TIE 62.9 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) (mean output 958.941 MHz over the record, TIE 288.0 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) (mean output 959.987 MHz over the record, TIE 85.7 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) (mean output 959.293 MHz over the record, TIE 25.1 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) (mean output 959.598 MHz over the record, TIE 93.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
 | power | tt_27_1.80 | <= 3 | 1.116 | 1.884 | PASS |
-| power | ss_125_1.71 | <= 3 | 1.019 | 1.981 | PASS |
-| power | ff_-40_1.89 | <= 3 | 1.225 | 1.775 | PASS |
+| power | ss_125_1.71 | <= 3 | 1.02 | 1.98 | PASS |
+| power | ff_-40_1.89 | <= 3 | 1.226 | 1.774 | PASS |
 | area | est | <= 0.025 | 0.01028 | 0.01472 | PASS |
 | area | layout | <= 0.025 | 0.03038 | -0.005383 | FAIL (listed unmet) |
 
@@ -35,12 +35,12 @@ limit in every row). Planted-fault runs are never in these results. "FAIL (liste
 | lock | tt_27_1.80 | <= 2 | no value: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) | - | FAIL (listed unmet) |
 | lock | ss_125_1.71 | <= 2 | no value: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
 | lock | ff_-40_1.89 | <= 2 | no value: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) | - | FAIL (listed unmet) |
-| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) (mean output 958.896 MHz over the record, TIE 148.4 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) (mean output 961.084 MHz over the record, TIE 85.7 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) (mean output 959.552 MHz over the record, TIE 502.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| power | tt_27_1.80 | <= 3 | 0.9464 | 2.054 | PASS |
-| power | ss_125_1.71 | <= 3 | 0.9144 | 2.086 | PASS |
-| power | ff_-40_1.89 | <= 3 | 0.9882 | 2.012 | PASS |
+| jitter | tt_27_1.80 | <= 5 | no value: seed 5: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) (mean output 959.421 MHz over the record, TIE 113.8 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) (mean output 959.960 MHz over the record, TIE 27.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) (mean output 960.096 MHz over the record, TIE 141.0 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| power | tt_27_1.80 | <= 3 | 0.9466 | 2.053 | PASS |
+| power | ss_125_1.71 | <= 3 | 0.9135 | 2.086 | PASS |
+| power | ff_-40_1.89 | <= 3 | 0.9901 | 2.01 | PASS |
 | area | est | <= 0.025 | 0.007382 | 0.01762 | PASS |
 | area | layout | <= 0.025 | 0.02063 | 0.004372 | PASS |
 
@@ -49,17 +49,17 @@ limit in every row). Planted-fault runs are never in these results. "FAIL (liste
 | row | corner | limit | measured | margin | verdict |
 |---|---|---|---|---|---|
 | bw | tt_27_1.80 | >= 2 | 1.919 | -0.08096 | FAIL (listed unmet) |
-| spur | tt_27_1.80 | <= -40 | -45.57 | 5.566 | PASS |
+| spur | tt_27_1.80 | <= -40 | -45.4 | 5.405 | PASS |
 | spur | ss_125_1.71 | <= -40 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| spur | ff_-40_1.89 | <= -40 | -38.68 | -1.322 | FAIL (listed unmet) |
+| spur | ff_-40_1.89 | <= -40 | -39.97 | -0.0259 | FAIL (listed unmet) |
 | lock | tt_27_1.80 | <= 2 | 1.4 | 0.5998 | PASS |
 | lock | ss_125_1.71 | <= 2 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) |
-| lock | ff_-40_1.89 | <= 2 | 1.4 | 0.5997 | PASS |
-| jitter | tt_27_1.80 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.78476 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) (mean output 965.588 MHz over the record, TIE 123.9 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
-| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.7143 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| lock | ff_-40_1.89 | <= 2 | 1.4 | 0.5998 | PASS |
+| jitter | tt_27_1.80 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.78552 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ss_125_1.71 | <= 5 | no value: seed 5: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) (mean output 970.029 MHz over the record, TIE 40.5 ps) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
+| jitter | ff_-40_1.89 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.65515 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | FAIL (listed unmet) |
 | power | tt_27_1.80 | <= 3 | 1.108 | 1.892 | PASS |
-| power | ss_125_1.71 | <= 3 | 1.071 | 1.929 | PASS |
+| power | ss_125_1.71 | <= 3 | 1.079 | 1.921 | PASS |
 | power | ff_-40_1.89 | <= 3 | 1.165 | 1.835 | PASS |
 | area | est | <= 0.025 | 0.01118 | 0.01382 | PASS |
 | area | layout | <= 0.025 | 0.03779 | -0.01279 | FAIL (listed unmet) |
@@ -97,29 +97,29 @@ unmet figures (spec/unmet.tcl): 15 rows, 30 lines
           why: issue 14: the MSSF's 8 pF C1 as 16 MIM units in a dummy-ringed array (mssf alone 14778 um2) beside the 8079 um2 VCO; C1 is set by the kT/C and retention of the calculator's sizing
   area    loop_c    layout                       limit <= 0.025 last 0.03779 mm2 (drawn VCO + detector + filter bounding box, div48 apart)
           why: issue 14: the re-sized RC filter (C1 8.16 pF = 32 MIM units in a 7 x 9 dummy-ringed array, 13230 um2) and the charge pump (6876 um2) beside the VCO; C1 follows from the fixed 40 uA pump and PM >= 45 deg at every corner (reports/sizing.md)
-  bw      loop_a    tt_27_1.80                   limit >= 2     last no value (the run did not lock); the phase-step response of the same run reads 4.31 MHz, 5.3 dB peaking
+  bw      loop_a    tt_27_1.80                   limit >= 2     last no value (the run did not lock); the phase-step response of the same run reads 4.29 MHz, 5.3 dB peaking
           why: follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11
-  bw      loop_b    tt_27_1.80                   limit >= 2     last no value (the run did not lock); the phase-step response of the same run reads 4.63 MHz, 7.6 dB peaking
+  bw      loop_b    tt_27_1.80                   limit >= 2     last no value (the run did not lock); the phase-step response of the same run reads 4.60 MHz, 7.4 dB peaking
           why: follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11
   bw      loop_c    tt_27_1.80                   limit >= 2     last 1.919 MHz (phase-step response, no peaking)
           why: issue 12: the calculator sized loop C for PM >= 45 deg at the fast corner with the T/2 sampling delay: 2.74 MHz predicted at tt, 1.92 measured (the 10 MHz nb pole on part of KVCO and the model's delay); the 4.5:1 KVCO spread (issue 11) leaves no room for both ends
-  jitter  loop_a    ci                           limit <= 5     last no value (not locked): TIE 75.7 / 62.9 / 288.0 ps over the record (tt / ss125 / ff-40)
+  jitter  loop_a    ci                           limit <= 5     last no value (not locked): TIE 85.7 / 25.1 / 93.6 ps over the record (tt / ss125 / ff-40)
           why: the lock row (issue 12) and the VCO's FoM -153.8 dB against the -157 target (issue 11, blocks/vco_csr3/NOTES.md)
-  jitter  loop_b    ci                           limit <= 5     last no value (not locked): TIE 148.4 / 85.7 / 502.6 ps over the record (tt / ss125 / ff-40)
+  jitter  loop_b    ci                           limit <= 5     last no value (not locked): TIE 113.8 / 27.6 / 141.0 ps over the record (tt / ss125 / ff-40)
           why: the lock row and the hold ripple (issue 12) and the VCO's FoM (issue 11)
-  jitter  loop_c    ci                           limit <= 5     last no value: the mean output over the record is 959.78 (tt) / 965.59 (ss125) / 959.71 MHz (ff-40), not within 0.1 MHz of 960: the integral path is still settling; TIE 21.4 / 123.9 / 31.0 ps
+  jitter  loop_c    ci                           limit <= 5     last no value: the mean output over the record is 959.79 (tt) / 970.03 (ss125) / 959.66 MHz (ff-40), not within 0.1 MHz of 960: the integral path is still settling; TIE 21.4 / 40.5 / 30.6 ps
           why: issue 12: loop C's slow R1 C1 tail (0.46 us) and the VCO's FoM -153.8 dB against -157 (issue 11)
-  lock    loop_a    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.53 / 959.32 / 958.94 MHz (tt / ss125 / ff-40), Vcont drifting 35 / 29 / 16 mV over the record
-          why: at tt the loop rings after the step (phase-step response 4.31 MHz, 5.3 dB peaking): a kept wave of the same deck with another noise realisation stays within 0.1 % only from ~0.8 us after the step, after the short form's 0.6 us window (the long form's 1.2 us judges the 2 us row); issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.31 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO
-  lock    loop_b    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 958.90 / 961.08 / 959.55 MHz (tt / ss125 / ff-40)
-          why: issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.63 MHz with 7.6 dB of peaking; the single switch adds the hold ripple (calc spur estimate +9.2 dBc, issue 12 item 6)
-  lock    loop_c    ss_125_1.71                  limit <= 2     last no lock within 1.6 us of the step and over the 0.4 us record: mean output 965.59 MHz, Vcont still falling 105 mV over the record (tt and ff-40 lock in 1.40 us)
+  lock    loop_a    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.99 / 959.29 / 959.60 MHz (tt / ss125 / ff-40), Vcont drifting -34.8 / +10.5 / +5.8 mV over the record
+          why: at tt the loop rings after the step (phase-step response 4.29 MHz, 5.3 dB peaking): a kept wave of the same deck with another noise realisation stays within 0.1 % only from ~0.8 us after the step, after the short form's 0.6 us window (the long form's 1.2 us judges the 2 us row); issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.29 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO
+  lock    loop_b    ci                           limit <= 2     last no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.42 / 959.96 / 960.10 MHz (tt / ss125 / ff-40), Vcont drifting -35.3 / -2.6 / +24.5 mV over the record
+          why: issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.60 MHz with 7.4 dB of peaking; the single switch adds the hold ripple (calc spur estimate +9.2 dBc, issue 12 item 6)
+  lock    loop_c    ss_125_1.71                  limit <= 2     last no lock within 1.6 us of the step and over the 0.4 us record: mean output 970.03 MHz, Vcont still falling 84 mV over the record (tt and ff-40 lock in 1.40 us)
           why: issue 12: the calculator's loop C (fixed 40 uA pump, R1 56 k, C1 8.16 pF, chosen for PM >= 45 deg at ff/125) has 0.78 MHz at the slow corners (KVCO 62..76 MHz/V): the step's slew takes longer than the short form's window; the 4.5:1 KVCO spread of the second VCO (issue 11) sets the trade
   spur    loop_a    ci                           limit <= -40   last no value: no locked record at any CI corner
           why: follows the lock row (issue 12)
   spur    loop_b    ci                           limit <= -40   last no value: no locked record at any CI corner
           why: follows the lock row; the single-switch hold ripple (calc: +9.2 dBc) is not yet designed out (issue 12 item 6)
-  spur    loop_c    ss_125_1.71,ff_-40_1.89      limit <= -40   last ss125: no value (not locked); ff-40: -38.68 dBc (tt: -45.57 dBc passes)
+  spur    loop_c    ss_125_1.71,ff_-40_1.89      limit <= -40   last ss125: no value (not locked); ff-40: -39.97 dBc (tt: -45.40 dBc passes)
           why: issue 12: at ff/-40 the pump's reference-edge charge and mismatch reach Vcont at KVCO 277 MHz/V; C2 is one 0.255 pF unit. A larger C2 or a lower KVCO at the fast corner (issue 11)
   tuning  vco_pex   ss_125_1.71                  limit >= 10    last +7.60 % (RC-extracted VCO, Vcont 0.5/1.3 V, top 1033 MHz; schematic +17.6 %)
           why: issue 11: the extracted ring is 8-25 % slower; the top bands at ss/125 do not reach 1056 MHz. The band code needs more top margin (or a lower-capacitance ring core)
