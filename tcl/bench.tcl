@@ -44,8 +44,8 @@ proc bench::deck {template out corner {subs {}}} {
     set umap {}; dict for {k v} $subs { lappend umap @[string toupper $k]@ $v }
     set text [string map $umap $text]
     # The linear solver comes with the model lines: KLU (built into ngspice 45) gives the same
-    # timepoints, iterations and measured values as the default Sparse 1.3, 1.10x faster on a loop
-    # deck and 1.14x on the extracted VCO's tuning deck (make ci-time, reports/ci_time.md). ngspice 45
+    # timepoints, iterations and measured values as the default Sparse 1.3, about 1.1x faster on a
+    # loop deck and 1.14x on the extracted VCO's tuning deck (make ci-time, reports/ci_time.md). ngspice 45
     # refuses a noise analysis with KLU ("not (yet) supported"): such decks keep Sparse 1.3.
     set solver [expr {[regexp -nocase -line {^\s*\.?noise\s} $text] ? "" : ".option klu\n"}]
     lappend map @MODEL_LINES@ "$solver[model_lines $corner]"

@@ -51,7 +51,7 @@ if {![info exists env(NOPLAN)] || !$env(NOPLAN)} {
             if {![info exists ::incweight($inc)]} {
                 set mos 0; set other 0
                 foreach line [split [bench::_slurp $inc] \n] {
-                    if {[regexp -nocase {^[xm]\S*\s.*\m(sky130_fd_pr__[np]fet\S*)} $line]} { incr mos } elseif {[regexp {^[A-Za-z]} $line] && ![regexp {^\.} $line]} { incr other }
+                    if {[regexp -nocase {^[xm]\S*\s.*\m(sky130_fd_pr__[np]fet\S*)} $line]} { incr mos } elseif {[regexp {^[A-Za-z]} $line]} { incr other }
                 }
                 set ::incweight($inc) [expr {$mos + 0.03*$other}]
             }

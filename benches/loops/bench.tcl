@@ -174,7 +174,6 @@ proc loops::noise_for {corner vnet} {
 # q1b_n = 0; F2: s1 = 0, s2 = 0, q2b = 1). The input buffer and the stacks' inner nodes are left to
 # the operating point. PFD reset: x = 0, y = 1 (q = 0) in both flip-flops.
 proc loops::state_ic {loop vdd} {
-    set one $vdd
     set div {F1_s1 0 F1_s2 1 q1b_n 0 q1 1 q1b 0 F2_s1 0 F2_s2 0 q2b 1 T1_s1 0 T1_s2 1 t1b 0 t1 1}
     foreach k {2 3 4} { lappend div T${k}_cb 0 T${k}_m 1 T${k}_mb 0 T${k}_s 0 t$k 1 t${k}b 0 }
     lappend div out 1 outb 0
@@ -186,7 +185,7 @@ proc loops::state_ic {loop vdd} {
         dict for {n v} $nodes {
             # a renamed node would leave the state open again: refuse rather than preset nothing
             if {![regexp "\\s$n\\s" $net]} { error "loops::state_ic: no node $n in blocks/$b/$b.spice" }
-            append ic " v($inst.$n)=[expr {$v ? $one : 0}]"
+            append ic " v($inst.$n)=[expr {$v ? $vdd : 0}]"
         }
     }
     return $ic
@@ -238,7 +237,8 @@ proc loops::floor_job {corner tag {vnet ""}} {
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins $vnet]
     # at the locked point (960 MHz: the loops' record) with the wiring estimate the loops carry
-    # (without it the floor ran the ring 16 % fast: 1118 MHz at the pre-step Vcont, tt)
+    # (without it, at the Vcont of the tuning curves' 914 MHz point, the floor's ring ran at 1118 MHz
+    # at tt; with it, at the 960 MHz point, 956 MHz: reports/ci_time.md)
     lassign [band_for $corner] band - vc0
     set src [vco::band_sources $bits $band $vdd]
     set wire [expr {$vnet eq [file normalize [file join $bench::root blocks vco_csr3 vco_csr3.spice]] ? [vco::wire_lines xvco] : "* extracted VCO: its own wiring"}]
