@@ -98,6 +98,9 @@ strict test fails when the committed ones differ from what this run's data gives
   reference's last edge the lock lag earlier (the latches have several DC solutions: without the preset the
   solver chose the divider's state, and Sparse 1.3 and KLU ran loop_b at ss/125 along different paths; with it
   both give the same run). The spur/jitter method floor runs at the loops' locked point with their wiring estimate.
-- `./.ci/run` on a clean clone, 8 cores, JOBS=8 (2026-12-16): 129 passed, 0 failed in 1826 s of wall time
-  (30 min) and 131.7 CPU-minutes; pinned to 2 cores (JOBS=2): 3997 s (66.6 min, over the 60 min a 2-core
-  machine allows) and 123.0 CPU-minutes. The list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.
+- `./.ci/run` on clean clones of ea652f1 (2026-12-17), two at once: pinned to 2 cores (JOBS=2), 130 passed,
+  0 failed in 2614 s of wall time (43.6 min; a 2-core machine is allowed 60) and 80.5 CPU-minutes; on the other
+  6 cores (JOBS=6), 130 passed, 0 failed in 1073 s (17.9 min) and 81.9 CPU-minutes; 60b9e50 on 8 cores
+  (JOBS=8): 130 passed, 0 failed in 1270 s (21.2 min) and 104.1 CPU-minutes (eight processes at once run
+  slower each: the same suite took 79.4 to 104.1 CPU-minutes on 8 cores this session). Where a loop deck's time
+  goes: reports/ci_time.md (make ci-time). The list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.
