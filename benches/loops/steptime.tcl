@@ -24,17 +24,20 @@ set variants {
 set j [loops::job loop_a tt_27_1.80 transistor steptime]
 set deck [bench::_slurp [dict get $j deck]]
 set dir [file join $bench::root build steptime]; file delete -force $dir; file mkdir $dir
+# a deck with the bench's own solver/integration option lines out and a variant's in (before .temp)
+proc with_option {t opt} {
+    regsub -all -line {^\.option (method=gear|klu)$} $t "" t
+    if {$opt ne ""} { regsub -line {^(\.temp .*)$} $t "$opt\n\\1" t }
+    return $t
+}
 set jobs {}
 foreach {name opt tran saves what} $variants {
-    set t $deck
-    # the bench's own solver/integration option lines out: each variant states its own
-    regsub -all -line {^\.option (method=gear|klu)$} $t "" t
+    set t [with_option $deck $opt]
     regsub -line {^tran .*$} $t [string map [list @T@ $tstop] $tran] t
     # after the run: mean Vcont over the last 200 ns (ngspice prints its analysis time itself)
     # (an & in a regsub replacement stands for the match: ngspice's $&vcm is written \\&)
     regsub -line {^meas tran iavg .*$} $t "meas tran vcm avg v(vcont) from=400n to=$tstop\necho \"vcm \$\\&vcm\" > @MEAS@\nrusage all" t
     regsub -all -line {^(let p |echo "power"|set wr_|option numdgt|wrdata |shell ).*$} $t "* (steptime: analysis removed)" t
-    if {$opt ne ""} { regsub -line {^(\.temp .*)$} $t "$opt\n\\1" t }
     if {$saves eq "one"} { regsub -line {^\.save .*$} $t ".save v(vcont) v(out)" t }
     if {$saves eq "quiet"} { regsub -all -line {^(I[nb]_\S+ .*trnoise.*)$} $t "* (steptime: noise source off) \\1" t }
     set d [file join $dir $name tb.sp]
@@ -51,9 +54,7 @@ foreach {name opt tran saves what} $variants {
     # the floor deck as the bench writes it (uic start, bias preset, its own record length):
     # only the step and the option line change
     set st [lindex $tran 1]
-    set t $fdeck
-    regsub -all -line {^\.option (method=gear|klu)$} $t "" t
-    if {$opt ne ""} { regsub -line {^(\.temp .*)$} $t "$opt\n\\1" t }
+    set t [with_option $fdeck $opt]
     if {![regsub -line {^tran \S+ (\S+) 0 \S+ uic$} $t "tran $st \\1 0 $st uic" t]} { error "steptime: the floor deck's tran line changed" }
     set d [file join $dir floor_$name tb.sp]; file mkdir [file dirname $d]
     # the measure file first: string map takes the first key that matches at a position
@@ -76,9 +77,9 @@ proc acct {log} {
     }
     return $a
 }
-proc cpu {log} { set a [acct $log]; expr {[dict exists $a secs] ? [dict get $a secs] : ""} }
 proc share {a k} { expr {[dict exists $a $k] && [dict exists $a tran] && [dict get $a tran] > 0 ? [format "%.0f %%" [expr {100.0*[dict get $a $k]/[dict get $a tran]}]] : "-"} }
 proc field {a k} { expr {[dict exists $a $k] ? [dict get $a $k] : "-"} }
+proc cpu {log} { set s [field [acct $log] secs]; expr {$s eq "-" ? "" : $s} }
 set base [cpu [file join $dir trap10 tb.log]]
 set o [open $out w]
 puts $o "# Where the loop benches' time goes\n"
@@ -91,11 +92,10 @@ puts $o "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach jb $jobs {
     set n [dict get $jb name]; set r [dict get $res $n]
     if {[string match floor_* $n]} continue
-    set c [cpu [file join $dir $n tb.log]]
+    set a [acct [file join $dir $n tb.log]]; set c [field $a secs]
     set vcm [expr {[dict exists $r values vcm] ? [format %.4f [dict get $r values vcm]] : "-"}]
-    set ratio [expr {$c ne "" && $base ne "" ? [format %.2f [expr {$base/$c}]] : "-"}]
-    set a [acct [file join $dir $n tb.log]]
-    puts $o "| $n | [dict get $jb what] | [expr {$c eq "" ? "-" : $c}] | $ratio | [field $a points] | [field $a rejected] | [field $a iters] | [share $a load] | [share $a factor] | $vcm | [expr {[dict get $r status] eq "PASS" ? "ran" : [dict get $r cause]}] |"
+    set ratio [expr {$c ne "-" && $base ne "" ? [format %.2f [expr {$base/$c}]] : "-"}]
+    puts $o "| $n | [dict get $jb what] | $c | $ratio | [field $a points] | [field $a rejected] | [field $a iters] | [share $a load] | [share $a factor] | $vcm | [expr {[dict get $r status] eq "PASS" ? "ran" : [dict get $r cause]}] |"
 }
 set fbase [cpu [file join $dir floor_trap10 tb.log]]
 puts $o "\nThe same settings on the method floors (the bench's floor deck: VCO + divider at the locked point's constant"
