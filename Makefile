@@ -6,7 +6,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 export JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
-.PHONY: report release ci-time unmet strict jitter-report
+.PHONY: report release ci-time unmet strict jitter-report conditions
 .PHONY: all help deps refs spec calc benches benches-long vco vco-long vco-fault vco-report loops loops-long loops-report jitter check ranking signoff signoff-pex signoff-test layout-report jitter-study test clean
 
 all: deps spec calc benches ## main job: full comparison (the benches' short forms) ending in reports/ranking.md
@@ -43,10 +43,15 @@ vco: deps ## VCO tuning coverage (CI corners, 3-run MC) and divider range, short
 	$(TCLSH) blocks/vco_csr3/bench.tcl mc-ci
 	$(TCLSH) blocks/div48/bench.tcl ci
 
-vco-long: deps ## VCO over all 45 PVT corners, 30-run MC, divider at every corner
+VCO_FILES := blocks/vco_csr3/vco_csr3.spice blocks/vco_csr3/tb_tuning.sp
+LOOP_FILES := $(foreach b,vco_csr3 div48 xor_pd nonoverlap mssf ssf pfd cp rcfilt loop_a loop_b loop_c,blocks/$(b)/$(b).spice) benches/loops/tb_loop.sp
+
+vco-long: deps ## VCO over all 45 PVT corners, 30-run MC, divider at every corner; rows committed to reports/long/ with the netlists' sha256
 	$(TCLSH) blocks/vco_csr3/bench.tcl long
 	$(TCLSH) blocks/vco_csr3/bench.tcl mc-long
 	$(TCLSH) blocks/div48/bench.tcl long
+	$(TCLSH) tcl/longform.tcl commit vco_long "tclsh blocks/vco_csr3/bench.tcl long" $(VCO_FILES)
+	$(TCLSH) tcl/longform.tcl commit vco_mc-long "tclsh blocks/vco_csr3/bench.tcl mc-long" $(VCO_FILES)
 
 vco-fault: deps ## the planted VCO fault (stage XS2's ring pfet at half width) where the tuning row is tightest
 	$(TCLSH) blocks/vco_csr3/bench.tcl fault
@@ -57,8 +62,9 @@ vco-report: ## reports/vco.md and its pictures from the long-form results
 loops: vco ## the three loops closed at transistor level at the CI corners: lock, spur, power, jitter, bandwidth (one transient each)
 	$(TCLSH) benches/loops/bench.tcl ci
 
-loops-long: deps ## the three loops at the sign-off corner set, static phase error and capture range (long forms)
+loops-long: deps ## the three loops at every sign-off corner (2 us record, three seeds at the CI corners), static phase error and capture range; rows committed to reports/long/
 	$(TCLSH) benches/loops/bench.tcl long
+	$(TCLSH) tcl/longform.tcl commit loops_long "tclsh benches/loops/bench.tcl long" $(LOOP_FILES)
 	$(TCLSH) benches/loops/bench.tcl phase long
 	$(TCLSH) benches/loops/bench.tcl capture long
 
@@ -93,7 +99,10 @@ report: ## reports/spec-check.md and reports/ranking.md from build/results (what
 unmet: ## print the one list of unmet figures (spec/unmet.tcl)
 	@$(TCLSH) tcl/release.tcl -list-only
 
-strict: ## strict check: every FAIL listed in spec/unmet.tcl, no listed row passing (what CI asserts)
+conditions: ## what every bench applied (corner, temperature, supply, record, seeds) against spec/spec.tcl and spec/corners.tcl
+	@$(TCLSH) tcl/conditions.tcl
+
+strict: ## strict check: every FAIL listed in spec/unmet.tcl, no listed row passing, every unlisted item of spec/items.tcl proven (after make test)
 	@$(TCLSH) tcl/speccheck.tcl -unmet spec/unmet.tcl -quiet 1
 
 release: ## tag a release; refuses (prints the list) while spec/unmet.tcl holds a row

@@ -177,17 +177,13 @@ proc budget::asbuilt_A {lp vc_lock k} {
     foreach r $pd { if {[dict get $r variant] eq "tg"} { lappend pts [list [dict get $r vcont] [expr {[dict get $r dphi]*$pi/180}]] } }
     set kpd [slope_at [lsort -real -index 0 $pts] $vc_lock]
     if {$kpd ne ""} { set kpd [expr {1.0/$kpd}] }
-    # the lock band: the one whose curve holds 960 MHz nearest mid-range (as loops::band_for)
-    set best ""; set bd 1e9
-    dict for {b c} [dict get $summary tt_27_1.80 curves] {
-        set cc [lmap p $c {lrange $p 0 1}]
-        for {set i 0} {$i < [llength $cc]-1} {incr i} {
-            lassign [lindex $cc $i] v0 f0; lassign [lindex $cc $i+1] v1 f1
-            if {($f0-960e6)*($f1-960e6) <= 0} { set v [expr {$v0+(960e6-$f0)*($v1-$v0)/($f1-$f0)}]; if {abs($v-0.9) < $bd} { set bd [expr {abs($v-0.9)}]; set best $cc } }
-        }
-    }
-    if {$kpd eq "" || $best eq ""} { return "" }
-    set kv [expr {1.0/[slope_at [lmap p $best {list [lindex $p 1] [lindex $p 0]}] 960e6]}]
+    # the lock band and its KVCO at 960 MHz: vco::op_rule, the one band rule (blocks/vco_csr3/bench.tcl),
+    # with the start at 960 MHz: the budget's loop runs hold the reference at 20 MHz (no step,
+    # budget_runs.tcl loops), so their band is the one holding 960 MHz nearest mid-window
+    if {[info commands ::vco::op_rule] eq ""} { uplevel #0 [list source [file join $root blocks vco_csr3 bench.tcl]] }
+    set op [vco::op_rule [dict get $summary tt_27_1.80 curves] {} $vco::fc]
+    if {$kpd eq "" || $op eq ""} { return "" }
+    set kv [dict get $op kvco]
     set d [dict get $lp A]
     set teq [pll::_tau_eq [dict get $d tau] 20e6]
     set K [expr {$kpd*2*$pi*$kv}]

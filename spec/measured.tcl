@@ -1,18 +1,33 @@
-# What the spec check must find measured: one entry per {row dut corner-set}.
-# corner-set: "ci" (spec/corners.tcl CI set), "est" (hand estimate, release 1), or a list.
-# A required entry with no measurement is NOT MEASURED = FAIL. This list only grows:
-# each release appends what it measures (tests/test_spec.tcl checks the entries below stay).
+# What the spec check must find measured: one entry per {row dut corner-set}. The corner set of a
+# row comes from its own `at` (spec/spec.tcl: signoff = every PVT corner, ci, layout; mcN = the
+# first N fixed Monte Carlo seeds at tt/27/1.80), so the requirement is the row's stated conditions,
+# not what a short form happens to run. A required entry with no measurement is NOT MEASURED = FAIL.
+# A row of kind "condition" (supply) is applied by every bench and checked by tcl/conditions.tcl,
+# not measured. The hand estimate of release 1 (area ... est) stays required beside the layout.
 namespace eval spec {
-    variable required {
-        {area loop_a est}
-        {area loop_b est}
-        {area loop_c est}
-        {tuning vco ci}
-        {supply vco ci}
-        {lock loop_a ci}   {spur loop_a ci}   {power loop_a ci}   {bw loop_a tt_27_1.80}
-        {lock loop_b ci}   {spur loop_b ci}   {power loop_b ci}   {bw loop_b tt_27_1.80}
-        {lock loop_c ci}   {spur loop_c ci}   {power loop_c ci}   {bw loop_c tt_27_1.80}
-        {jitter loop_a ci} {jitter loop_b ci} {jitter loop_c ci}
-        {area loop_a layout} {area loop_b layout} {area loop_c layout}
+    # the block each row is judged on
+    variable judged_on {
+        tuning {vco}
+        bw     {loop_a loop_b loop_c}
+        spur   {loop_a loop_b loop_c}
+        lock   {loop_a loop_b loop_c}
+        jitter {loop_a loop_b loop_c}
+        power  {loop_a loop_b loop_c}
+        area   {loop_a loop_b loop_c}
     }
+    variable required_extra { {area loop_a est} {area loop_b est} {area loop_c est} }
 }
+proc spec::required_list {} {
+    variable judged_on; variable required_extra
+    set l $required_extra
+    foreach id [ids] {
+        if {[is_condition $id]} continue
+        set a [at $id]
+        foreach dut [dict get $judged_on $id] {
+            lappend l [list $id $dut [dict get $a corners]]
+            if {[dict get $a mc] > 0} { lappend l [list $id $dut mc[dict get $a mc]] }
+        }
+    }
+    return $l
+}
+namespace eval spec { variable required [required_list] }

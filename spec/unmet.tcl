@@ -1,62 +1,100 @@
-# The ONE list of unmet figures. A figure not yet met is a row here; nothing else may be skipped.
-# CI (.ci/run, via tests/test_9_check.tcl and tcl/speccheck.tcl -unmet) prints this list on every
-# run and fails when
-#   (a) a measured line FAILS (or a required one is NOT MEASURED) and is not listed here,
-#   (b) a listed line now PASSES (the row must leave the list: the list shrinks when the design does better),
-#   (c) a listed line names something no bench measures and nothing requires.
-# `make release` refuses while this list holds a row.
-# Fields: row (spec row id), dut, corners (list of corner names; "ci" = the CI set; MC corners by
-# name), measured (the last measured value, with the command that gave it), reason (why, which issue).
-# Values below: `make test` on a clean clone of main, 2026-12-16, after the loop decks' stated start
-# (divider and PFD preset) and the KLU solver (build/results; reports/spec-check.md);
-# the loop runs are one transient each (benches/loops/bench.tcl ci: +5 % step 0.2 us after the start,
-# locked record 0.6 us after the step, loop C 1.6 us, 0.4 us long; noise on, seed 5, reproducible).
+# The ONE list of what is not met or not built. CI (.ci/run; tests/test_9_check.tcl, tcl/speccheck.tcl)
+# prints it on every run and fails when
+#   (a) a judged figure FAILS (or a required one is NOT MEASURED, or its long-form data is stale) and is not listed,
+#   (b) a listed figure now PASSES (the list shrinks when the design does better),
+#   (c) a listed figure names something no bench measures and nothing requires,
+#   (d) a listed item's proof test passed in this run (remove the row),
+#   (e) an item of spec/items.tcl that is not listed has no passing proof test in this run.
+# `make release` refuses while this list holds a row of either kind.
+# Two kinds of row:
+#   figure: {row R dut D corners C measured M reason Y}: C a list of corners, or ci / signoff / mcN
+#   item:   {item I measured M reason Y}: an item of spec/items.tcl (its release and proof are there)
+# measured: the last or best figure, with where it came from; reason: one sentence and a pointer.
+# Figures: `make test` on a clean clone of main, 2026-12-17 (build/results, reports/spec-check.md),
+# and the committed long form (reports/long/).
 namespace eval unmet {
     variable rows {
         {row tuning dut vco_pex corners {ss_125_1.71}
-         measured "+7.60 % (RC-extracted VCO, Vcont 0.5/1.3 V, top 1033 MHz; schematic +17.6 %)"
-         reason "issue 11: the extracted ring is 8-25 % slower; the top bands at ss/125 do not reach 1056 MHz. The band code needs more top margin (or a lower-capacitance ring core)"}
+         measured "+7.60 % (RC-extracted VCO, top 1033 MHz; schematic +17.6 %)"
+         reason "the extracted ring is 8-25 % slower than the schematic and the top bands miss 1056 MHz at ss/125 (issue 19, reports/layout.md)"}
         {row lock dut loop_a corners ci
-         measured "no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.99 / 959.29 / 959.60 MHz (tt / ss125 / ff-40), Vcont drifting -34.8 / +10.5 / +5.8 mV over the record"
-         reason "at tt the loop rings after the step (phase-step response 4.29 MHz, 5.3 dB peaking): a kept wave of the same deck with another noise realisation stays within 0.1 % only from ~0.8 us after the step, after the short form's 0.6 us window (the long form's 1.2 us judges the 2 us row); issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.29 MHz with 5.3 dB of peaking: under-damped at the centred band's full KVCO"}
+         measured "no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run"
+         reason "the type-I loop is under-damped at the second VCO's 4.5:1 KVCO spread (issue 19, reports/sizing.md)"}
         {row spur dut loop_a corners ci
          measured "no value: no locked record at any CI corner"
-         reason "follows the lock row (issue 12)"}
-        {row bw dut loop_a corners {tt_27_1.80}
-         measured "no value (the run did not lock); the phase-step response of the same run reads 4.29 MHz, 5.3 dB peaking"
-         reason "follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11"}
+         reason "follows the lock row (issue 20)"}
+        {row bw dut loop_a corners signoff
+         measured "no value at tt (not locked; its phase step reads 4.29 MHz, 5.3 dB peaking); the other 44 sign-off corners need the long form"
+         reason "follows the lock row; the loops' long form (every sign-off corner) is not run (issue 20, item loops_long)"}
         {row jitter dut loop_a corners ci
-         measured "no value (not locked): TIE 85.7 / 25.1 / 93.6 ps over the record (tt / ss125 / ff-40)"
-         reason "the lock row (issue 12) and the VCO's FoM -153.8 dB against the -157 target (issue 11, blocks/vco_csr3/NOTES.md)"}
+         measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)"
+         reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
         {row lock dut loop_b corners ci
-         measured "no lock within 0.6 us of the step and over the 0.4 us record: mean output 959.42 / 959.96 / 960.10 MHz (tt / ss125 / ff-40), Vcont drifting -35.3 / -2.6 / +24.5 mV over the record"
-         reason "issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11. At tt the phase step shows 4.60 MHz with 7.4 dB of peaking; the single switch adds the hold ripple (calc spur estimate +9.2 dBc, issue 12 item 6)"}
+         measured "no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run"
+         reason "the type-I loop is under-damped at the second VCO's 4.5:1 KVCO spread and the single switch adds hold ripple (issue 19, reports/sizing.md)"}
         {row spur dut loop_b corners ci
          measured "no value: no locked record at any CI corner"
-         reason "follows the lock row; the single-switch hold ripple (calc: +9.2 dBc) is not yet designed out (issue 12 item 6)"}
-        {row bw dut loop_b corners {tt_27_1.80}
-         measured "no value (the run did not lock); the phase-step response of the same run reads 4.60 MHz, 7.4 dB peaking"
-         reason "follows the lock row; issues 11/12: the type-I loop gain is KPD x KVCO / N and the second VCO's KVCO at the 960 MHz band spreads 62..277 MHz/V (4.5:1) over the corners; reports/sizing.md (calc, with the measured KVCO per corner and the 10 MHz nb pole) finds no tau1 that keeps PM >= 45 deg at ff and 2 MHz at the slow corners: a type-I XOR loop tolerates about 1.7:1. Needs a VCO whose fine-tune gain tracks the band (KVCO/f constant), issue 11"}
+         reason "follows the lock row; the single-switch hold ripple (calc +9.2 dBc, reports/sizing.md)"}
+        {row bw dut loop_b corners signoff
+         measured "no value at tt (not locked; its phase step reads 4.60 MHz, 7.4 dB peaking); the other 44 sign-off corners need the long form"
+         reason "follows the lock row; the loops' long form (every sign-off corner) is not run (item loops_long)"}
         {row jitter dut loop_b corners ci
-         measured "no value (not locked): TIE 113.8 / 27.6 / 141.0 ps over the record (tt / ss125 / ff-40)"
-         reason "the lock row and the hold ripple (issue 12) and the VCO's FoM (issue 11)"}
+         measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)"
+         reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
         {row lock dut loop_c corners {ss_125_1.71}
-         measured "no lock within 1.6 us of the step and over the 0.4 us record: mean output 970.03 MHz, Vcont still falling 84 mV over the record (tt and ff-40 lock in 1.40 us)"
-         reason "issue 12: the calculator's loop C (fixed 40 uA pump, R1 56 k, C1 8.16 pF, chosen for PM >= 45 deg at ff/125) has 0.78 MHz at the slow corners (KVCO 62..76 MHz/V): the step's slew takes longer than the short form's window; the 4.5:1 KVCO spread of the second VCO (issue 11) sets the trade"}
+         measured "no lock within the 2.0 us window after the step: mean output 970.03 MHz over the record (tt and ff-40 lock in 1.40 us)"
+         reason "0.78 MHz of bandwidth at the slow corners where KVCO is 62..76 MHz/V (issue 19, reports/sizing.md)"}
         {row spur dut loop_c corners {ss_125_1.71 ff_-40_1.89}
-         measured "ss125: no value (not locked); ff-40: -39.97 dBc (tt: -45.40 dBc passes)"
-         reason "issue 12: at ff/-40 the pump's reference-edge charge and mismatch reach Vcont at KVCO 277 MHz/V; C2 is one 0.255 pF unit. A larger C2 or a lower KVCO at the fast corner (issue 11)"}
-        {row bw dut loop_c corners {tt_27_1.80}
-         measured "1.919 MHz (phase-step response, no peaking)"
-         reason "issue 12: the calculator sized loop C for PM >= 45 deg at the fast corner with the T/2 sampling delay: 2.74 MHz predicted at tt, 1.92 measured (the 10 MHz nb pole on part of KVCO and the model's delay); the 4.5:1 KVCO spread (issue 11) leaves no room for both ends"}
+         measured "ss125: no value (not locked); ff-40: -39.97 dBc (tt -45.40 dBc passes)"
+         reason "the pump's reference-edge charge reaches Vcont at KVCO 277 MHz/V with a one-unit C2 (issue 19, reports/loops.md)"}
+        {row bw dut loop_c corners signoff
+         measured "1.919 MHz at tt (phase step, no peaking); the other 44 sign-off corners need the long form"
+         reason "sized for PM >= 45 deg at the fast corner, the 4.5:1 KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)"}
         {row jitter dut loop_c corners ci
-         measured "no value: the mean output over the record is 959.79 (tt) / 970.03 (ss125) / 959.66 MHz (ff-40), not within 0.1 MHz of 960: the integral path is still settling; TIE 21.4 / 40.5 / 30.6 ps"
-         reason "issue 12: loop C's slow R1 C1 tail (0.46 us) and the VCO's FoM -153.8 dB against -157 (issue 11)"}
+         measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (the integral path still settling over the record)"
+         reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
         {row area dut loop_a corners {layout}
-         measured "0.03038 mm2 (drawn VCO + detector + filter bounding box, div48 apart)"
-         reason "issue 14: the MSSF's 8 pF C1 as 16 MIM units in a dummy-ringed array (mssf alone 14778 um2) beside the 8079 um2 VCO; C1 is set by the kT/C and retention of the calculator's sizing"}
+         measured "0.03038 mm2 (drawn VCO + detector + filter bounding box)"
+         reason "the MSSF's 8 pF C1 (14778 um2) beside the 8079 um2 VCO (issue 20 item 2, reports/layout.md)"}
         {row area dut loop_c corners {layout}
-         measured "0.03779 mm2 (drawn VCO + detector + filter bounding box, div48 apart)"
-         reason "issue 14: the re-sized RC filter (C1 8.16 pF = 32 MIM units in a 7 x 9 dummy-ringed array, 13230 um2) and the charge pump (6876 um2) beside the VCO; C1 follows from the fixed 40 uA pump and PM >= 45 deg at every corner (reports/sizing.md)"}
+         measured "0.03779 mm2 (drawn VCO + detector + filter bounding box)"
+         reason "the 8.16 pF C1 (13230 um2) and the charge pump (6876 um2) beside the VCO (reports/sizing.md, reports/layout.md)"}
+
+        {item loops_long
+         measured "not run for this design (the 2 us, three-seed records and the 45-corner bandwidths)"
+         reason "transistor-level loops at 45 corners cost ~2000 CPU-minutes: needs a per-corner behavioural VCO checked at the extremes (issue 20, ../shared/notes/flow-notes.md)"}
+        {item fault_mssf_sw_x10
+         measured "not shown: the design's spur row passes at no CI corner"
+         reason "loop A locks at no CI corner, so no row is there for the fault to fail (issue 20 item 5)"}
+        {item fault_mssf_c2cut
+         measured "not shown: the design's jitter passes at no CI corner"
+         reason "loop A has no jitter value at any CI corner (issue 20 item 5)"}
+        {item spe_loop_a
+         measured "not shown: loop A has no locked record at any CI corner"
+         reason "follows loop A's lock row; 41 vs 27 deg against eq. 3.4 open (issue 20 item 6, reports/phase_error.md)"}
+        {item pex_corners
+         measured "one nominal extraction (Magic style ngspice()) re-simulated at every CI corner"
+         reason "the tech's hrhc/lrlc extraction styles are not yet paired with the slow/fast PVT corners (tcl/signoff.tcl, reports/layout.md)"}
+        {item pex_loops
+         measured "not built: the loop tops are extracted for LVS only"
+         reason "the loops are not re-simulated from their RC-extracted tops (reports/layout.md)"}
+        {item handover_symbol
+         reason "no winner yet: no rival meets every row (reports/ranking.md)"}
+        {item handover_lef
+         reason "no winner yet: no rival meets every row (reports/ranking.md)"}
+        {item handover_veriloga
+         reason "no winner yet: no rival meets every row (reports/ranking.md)"}
+        {item datasheet
+         reason "no winner yet: no rival meets every row (reports/ranking.md)"}
+        {item ptmon
+         reason "release 4 not started (brief: a process/temperature monitor picking the VCO band)"}
+        {item ptmon_band
+         reason "release 4 not started (brief: a process/temperature monitor picking the VCO band)"}
+        {item sg13_schematic
+         reason "the SG13G2 port follows release 4 (brief)"}
+        {item sg13_layout
+         reason "the SG13G2 port follows release 4 (brief)"}
+        {item gyrator_trap
+         reason "the gyrator harmonic-trap option follows the SG13G2 port (brief)"}
     }
 }

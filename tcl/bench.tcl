@@ -14,6 +14,7 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable results [file join $root build results]
 }
+source [file join $bench::root spec spec.tcl]
 source [file join $bench::root spec corners.tcl]
 
 proc bench::pdk_root {} {
@@ -146,6 +147,9 @@ proc bench::seeded {text} {
     return "unshare --pid --fork sh -c 'i=0; while \[ \$i -lt $n \]; do /bin/true; i=\$((i+1)); done; exec \"\$@\"' seeded"
 }
 # Run jobs, at most N ngspice processes at once. Returns dict name -> result.
+# -timeout: a wall-clock BACKSTOP only (a hung process), never a verdict: a run that hits it stops the
+# bench with an error naming the deck (a harness failure, not a FAIL row of the design). What decides
+# a verdict is counted: simulated time, periods, Newton iterations (ngspice's own limits).
 proc bench::run {jobs args} {
     set opt [dict merge [dict create -jobs [ncores] -timeout 3600 -quiet 0] $args]
     variable state; array unset state
@@ -187,7 +191,7 @@ proc bench::run {jobs args} {
             set r [_judge $j [string map {EOF ""} $out] [expr {([clock milliseconds]-$t0)/1000.0}]]
             dict set results [dict get $j name] $r
             # a finished run (not a timeout: that depends on the machine) is the result of this deck
-            if {![string match "*timed out*" [dict get $r cause]]} {
+            if {![string match "*wall-clock backstop*" [dict get $r cause]]} {
                 set f [open [file rootname [dict get $j deck]].done w]; puts -nonewline $f [stamp [dict get $j deck]]; close $f
                 set rcl rc=1; regexp {rc=[0-9]+} $out rcl; set f [open [file rootname [dict get $j deck]].rc w]; puts $f $rcl; close $f
             }
@@ -197,6 +201,9 @@ proc bench::run {jobs args} {
             }
         }
     }
+    set hung {}
+    dict for {n r} $results { if {[string match "*wall-clock backstop*" [dict get $r cause]]} { lappend hung [dict get $r cause] } }
+    if {[llength $hung]} { error "bench: [llength $hung] run(s) stopped by the wall-clock backstop ([dict get $opt -timeout] s; a machine or solver hang, not a design verdict): [join $hung {; }]" }
     return $results
 }
 proc bench::_collect {ch} {
@@ -215,7 +222,7 @@ proc bench::_judge {j out secs} {
     set keys [expr {[dict exists $j keys] ? [dict get $j keys] : {}}]
     lassign [read_meas [file rootname $deck].meas $keys] vals missing
     set cause [log_cause $text]
-    if {$rc == 124} { set cause "timed out" } elseif {$rc != 0 && $cause eq ""} { set cause "ngspice exited $rc" }
+    if {$rc == 124} { set cause "hit the wall-clock backstop (not a verdict)" } elseif {$rc != 0 && $cause eq ""} { set cause "ngspice exited $rc" }
     if {$cause eq "" && [llength $missing]} { set cause "measure returned nothing: [join $missing {, }]" }
     if {$cause ne ""} {
         # the log named relative to the repository: the cause reaches the committed reports, which
@@ -227,12 +234,35 @@ proc bench::_judge {j out secs} {
 }
 
 # One measured figure for the spec check. Value "" means the bench failed: note says why.
-# Format (tab separated): row dut corner value note
-proc bench::record {rowsfile row dut corner value {note ""}} {
+# Format (tab separated): row dut corner value note conds. conds (bench::conds) states what the
+# deck applied (process section, temperature, supply, the deck) and what the bench adds (record
+# length, seeds): tcl/conditions.tcl holds it against spec/spec.tcl and spec/corners.tcl.
+proc bench::record {rowsfile row dut corner value {note ""} {conds ""}} {
     file mkdir [file dirname $rowsfile]
     set f [open $rowsfile a]
-    puts $f [join [list $row $dut $corner $value [string map {\t " " \n " "} $note]] \t]
+    puts $f [join [list $row $dut $corner $value [string map {\t " " \n " "} $note] [string map {\t " " \n " "} $conds]] \t]
     close $f
+}
+# What a deck applies, read from its text: dict lib temp vdd (the first .lib section, .temp, the
+# value of the source named Vdd on node vdd).
+proc bench::applied {deck} {
+    set t [_slurp $deck]
+    set d [dict create lib "" temp "" vdd ""]
+    if {[regexp -line -nocase {^\.lib\s+\S+\s+(\S+)\s*$} $t -> x]} { dict set d lib $x }
+    if {[regexp -line -nocase {^\.temp\s+(\S+)} $t -> x]} { dict set d temp $x }
+    if {[regexp -line -nocase {^Vdd\s+vdd\s+0\s+(?:dc\s+)?(\S+)} $t -> x]} { dict set d vdd $x }
+    return $d
+}
+# The conditions field of a figure from a deck: "lib=tt temp=27 vdd=1.80 deck=build/... k=v ..."
+proc bench::conds {deck {extra {}}} {
+    variable root
+    set d [applied $deck]
+    set rel [expr {[string first "$root/" $deck] == 0 ? [string range $deck [string length "$root/"] end] : $deck}]
+    set l {}
+    dict for {k v} $d { lappend l $k=$v }
+    lappend l deck=$rel
+    dict for {k v} $extra { lappend l $k=$v }
+    return [join $l " "]
 }
 # Rows of a planted-fault variant (tag containing "fault") are kept out of build/results: the
 # spec check and the ranking judge the design, the fault tests read their own file.

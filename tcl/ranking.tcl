@@ -21,7 +21,8 @@ proc est_fails {rival} {
 }
 set rdir [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build results]}]
 set req [expr {[llength $argv] > 2 ? [lindex $argv 2] : $spec::required}]
-set res [speccheck::check $rdir $req]
+# the committed long-form data beside this run's results (as the spec check reads them)
+set res [speccheck::check $rdir $req 0 [expr {[llength $argv] > 1 ? "" : [file join $root reports long]}]]
 set table {}
 dict for {dut name} $loops {
     set area ""; set asrc ""; set pass {}; set fail {}; set nm {}
@@ -37,6 +38,7 @@ dict for {dut name} $loops {
         if {$verdict eq "PASS"} { lappend pass "$row@$tagc ($mg)" } elseif {$verdict eq "FAIL"} { lappend fail "$row@$tagc" }
     }
     foreach r [spec::ids] {
+        if {[spec::is_condition $r]} continue
         set seen 0
         foreach l [dict get $res lines] { if {[lindex $l 0] eq $r && ([lindex $l 1] eq $dut || [string match vco* [lindex $l 1]]) && [lindex $l 7] in {PASS FAIL}} { set seen 1 } }
         if {!$seen} { lappend nm $r }

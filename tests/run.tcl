@@ -77,6 +77,8 @@ if {![info exists env(NOPLAN)] || !$env(NOPLAN)} {
     puts "== simulations done in [expr {[clock seconds]-$t0}] s; the tests read their results"
 }
 
+# this run's outcomes only (the strict check reads them)
+file delete -force $::th::outcomes
 foreach f $files {
     puts "== [file tail $f]"
     if {[catch {uplevel #0 [list source $f]} msg]} {
@@ -85,6 +87,7 @@ foreach f $files {
     }
 }
 if {$::th::failures ne ""} { puts "failed: [join $::th::failures {, }]" }
+if {$::th::listed} { puts "listed: $::th::listed proof tests of items in spec/unmet.tcl failed as the list says (neither passed nor failed)" }
 puts "$::th::passed passed, $::th::failed failed"
-if {$::th::passed + $::th::failed == 0} { puts "harness error: no test executed"; exit 2 }
+if {$::th::passed + $::th::failed + $::th::listed == 0} { puts "harness error: no test executed"; exit 2 }
 exit [expr {$::th::failed ? 1 : 0}]

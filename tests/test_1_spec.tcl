@@ -11,7 +11,7 @@ foreach id [spec::ids] { lappend req_all [list $id loop_a [expr {$id eq "area" ?
 
 # Run the check as the Makefile does (a separate tclsh), return {exitcode output}.
 proc run_check {dir req} {
-    set rc [catch {exec tclsh $::root/tcl/speccheck.tcl -results $dir -required $req 2>@1} out opts]
+    set rc [catch {exec tclsh $::root/tcl/speccheck.tcl -results $dir -required $req -long "" -outcomes none 2>@1} out opts]
     if {$rc} { set code [lindex [dict get $opts -errorcode] 2] } else { set code 0 }
     return [list $code $out]
 }
@@ -111,8 +111,32 @@ test "freeze check catches a changed limit (planted: spur limit -40 -> -30)" {
     assert {[spec::frozen_part $r] ne [lsearch -inline -index 0 $spec::frozen spur]}
     assert {[spec::frozen_part [spec::row spur]] eq [lsearch -inline -index 0 $spec::frozen spur]}
 }
-test "required-measurement list only grows (release 1 entries present)" {
-    foreach e {{area loop_a est} {area loop_b est} {area loop_c est} {tuning vco ci} {supply vco ci} {lock loop_a ci} {spur loop_a ci} {power loop_a ci}} { assert {$e in $spec::required} "missing $e" }
+test "required list: each row's figures are required over its own conditions (spec at), at least the CI corners; the release-1 estimates stay; supply is a condition" {
+    foreach e {{area loop_a est} {area loop_b est} {area loop_c est}} { assert {$e in $spec::required} "missing $e" }
+    foreach {row dut} {tuning vco lock loop_a spur loop_a power loop_a bw loop_a jitter loop_a lock loop_c bw loop_c} {
+        set cs {}
+        foreach e $spec::required { if {[lindex $e 0] eq $row && [lindex $e 1] eq $dut} { lappend cs {*}[speccheck::expand [lindex $e 2]] } }
+        foreach c [corners::ci] { assert {$c in $cs} "$row $dut not required at $c" }
+        assert {[llength $cs] >= [llength [speccheck::expand [dict get [spec::at $row] corners]]]} "$row $dut: fewer corners than the row's at"
+    }
+    assert {[llength [lsearch -all -inline -index 0 $spec::required tuning]] == 2} "tuning: sign-off corners and the Monte Carlo"
+    assert {[llength [speccheck::expand mc30]] == 30}
+    assert {[spec::is_condition supply] && [lsearch -index 0 $spec::required supply] < 0} "supply must be a condition, not a required measurement"
+}
+test "screens: a figure from a shorter record or fewer seeds than its row is named as a screen, never the row" {
+    assert {[spec::judged_id jitter 0.4e-6 1] eq "jitter_0.4us"}
+    assert {[spec::judged_id jitter 2e-6 1] eq "jitter_1seed"}
+    assert {[spec::judged_id jitter 2e-6 3] eq "jitter"}
+    assert {[spec::judged_id lock 1.0e-6] eq "lock_1us" && [spec::judged_id lock 2.0e-6] eq "lock"}
+    assert {[spec::screen_of jitter_0.4us] eq "jitter" && [spec::screen_of nokit_1us] eq ""}
+    # a screen is printed beside its row, not judged as it: a failing screen adds no failing line
+    set d [file join $root build tests screen]; file delete -force $d; file mkdir $d
+    file copy -force $cases/conforming/set.rows.tsv $d
+    set f [open $d/screen.rows.tsv w]; puts $f "jitter_0.4us\tloop_a\ttt_27_1.80\t9.5\tscreen case"; close $f
+    set res [speccheck::check $d $req_all]
+    assert {[dict get $res nfail] == 0} "a screen counted as a failing row"
+    assert {[lsearch -index 0 -inline [dict get $res lines] jitter_0.4us] ne ""}
+    assert {[lindex [lsearch -index 0 -inline [dict get $res lines] jitter_0.4us] 7] eq "screen FAIL"}
 }
 test "ranking: a loop failing a row ranks below a larger loop that passes" {
     exec tclsh $root/tcl/ranking.tcl $root/build/tests/ranking.md $root/tests/cases/ranking {}
@@ -121,3 +145,25 @@ test "ranking: a loop failing a row ranks below a larger loop that passes" {
     assert {[regexp -line {^\| 3 \| loop_c \|.*\| FAILS \| spur@tt_27_1.80 \|} $t]} $t
 }
 unset -nocomplain ::plan_only
+# What the benches apply against the spec (tcl/conditions.tcl): corner, process section, temperature,
+# supply, record length and seeds of every figure, from its conditions field and its deck.
+source [file join $root tcl conditions.tcl]
+test "conditions: a figure taken in its row's conditions passes; planted: a deck at 25 C for a 27 C corner, the jitter row from a 0.4 us record, a supply of no spec corner each fail" {
+    set cc [file join $root tests cases conditions]
+    set r [conditions::check $cc/good]
+    assert {[dict get $r checked] == 4 && ![llength [dict get $r violations]]} [dict get $r violations]
+    set v [dict get [conditions::check $cc/wrong_temp] violations]
+    assert {[llength $v] == 1 && [string match "*deck tests/cases/conditions/decks/tt_25_1.80.sp applies temp=25, its corner says 27*" [lindex $v 0]]} $v
+    set v [dict get [conditions::check $cc/short_record] violations]
+    assert {[llength $v] == 1 && [string match "*judged as row jitter from a 4e-07 s record; the row needs >= 2e-6 s*jitter_0.4us*" [lindex $v 0]]} $v
+    set v [dict get [conditions::check $cc/off_corner] violations]
+    assert {[llength $v] == 1 && [string match "*corner tt_27_1.85 is not a corner of spec/corners.tcl*" [lindex $v 0]]} $v
+    assert {![llength [conditions::check_corners]]} [conditions::check_corners]
+}
+test "conditions: a supply corner set that does not span the supply row fails (planted: 1.75 V as the low corner)" {
+    set keep $corners::supplies
+    set corners::supplies {1.75 1.80 1.89}
+    set v [conditions::check_corners]
+    set corners::supplies $keep
+    assert {[lsearch -glob $v "*supplies 1.75 1.80 1.89 do not span the supply row 1.71..1.89*"] >= 0} $v
+}

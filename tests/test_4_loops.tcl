@@ -18,8 +18,6 @@ proc tightest {tag loop row} {
     }
     return $best
 }
-# a row of the design listed in spec/unmet.tcl (a fault cannot be shown caught by a row the design fails)
-proc listed_unmet {row dut corner} { dict exists [speccheck::unmet_keys] "$row|$dut|$corner" }
 # MSSF fault variants, generated from the real mssf netlist
 proc mssf_switch_x10 {} {
     set f $::root/blocks/mssf/mssf.spice
@@ -42,9 +40,13 @@ test "loops: one transient per loop and CI corner: lock, spur, power and jitter 
     foreach l {loop_a loop_b loop_c} {
         foreach c [corners::ci] {
             foreach row {lock spur power jitter} {
-                assert {[dict exists $v $l $c $row]} "no $row row for $l at $c"
-                assert {[lindex [dict get $v $l $c $row] 0] in {PASS FAIL}} "$l $c $row: [dict get $v $l $c $row]"
+                # the row itself, or its screen when the short form's record is shorter than the row's (lock_1us, jitter_0.4us)
+                set k ""; foreach x [dict keys [dict get $v $l $c]] { if {$x eq $row || [spec::screen_of $x] eq $row} { set k $x } }
+                assert {$k ne ""} "no $row row for $l at $c"
+                assert {[lindex [dict get $v $l $c $k] 0] in {PASS FAIL {screen PASS} {screen FAIL}}} "$l $c $k: [dict get $v $l $c $k]"
             }
+            # the jitter row needs a 2 us record and three seeds: the short form's figure is a screen
+            assert {![dict exists $v $l $c jitter] && [dict exists $v $l $c jitter_0.4us]} "$l $c: the short form's jitter must be the screen jitter_0.4us"
         }
         assert {[dict exists $v $l tt_27_1.80 bw]} "$l: no bw row at tt"
     }
@@ -55,45 +57,44 @@ test "loops: the spur method's own floor (VCO at constant Vcont, same pipeline) 
     source $::root/build/loops/loops_ci/summary.tcl
     assert {$floor ne "" && $floor < -60} "floor $floor"
 }
+# Planted faults (spec/items.tcl fault_mssf_sw_x10, fault_mssf_c2cut): each test SHOWS its fault
+# caught (the named row FAILs on the fault and PASSes on the design, at the CI corner where the design's
+# row is tightest) or fails with "not shown"; while the design fails the row the fault's item is a row
+# of spec/unmet.tcl and the harness reports the test as listed (neither passed nor failed).
 # Fault (a) is judged at the CI corner where the unfaulted loop_a has the least spur margin
-# (charge injection and feedthrough scale with switch width and edge speed: ff/-40/1.89 so far).
+# (charge injection and feedthrough scale with switch width and edge speed).
 test "planted fault (a): MSSF switches widened tenfold fail loop_a's spur row where it is tightest; the unfaulted loop passes it" {
-    set c [tightest loops_ci loop_a spur]
     set good [loop_rows loops_ci]
+    set c [tightest loops_ci loop_a spur]
     if {$c eq "" || [lindex [dict get $good loop_a $c spur] 0] ne "PASS"} {
-        # no CI corner where the design passes its spur row: the fault cannot be shown caught. Every
-        # such row must be in spec/unmet.tcl (it is then the design that is unmet, not the test).
-        foreach cc [corners::ci] { assert {[lindex [dict get $good loop_a $cc spur] 0] eq "PASS" || [listed_unmet spur loop_a $cc]} "design spur at $cc fails and is not listed" }
-        puts -nonewline "(not shown: loop_a's spur row passes at no CI corner; listed in spec/unmet.tcl) "
-    } else {
-        loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_sw -fault sw_x10 -floor 0 -locked 1 -override [list mssf [mssf_switch_x10]]]
-        set bad [loop_rows fault_mssf_sw]
-        puts -nonewline "(at $c: fault [dict get $bad loop_a+sw_x10 $c spur], design [dict get $good loop_a $c spur]) "
-        assert {[lindex [dict get $bad loop_a+sw_x10 $c spur] 0] eq "FAIL"} "fault not caught at $c: [dict get $bad loop_a+sw_x10 $c spur]"
+        error "not shown: the design's spur row passes at no CI corner ([join [lmap cc [corners::ci] {format "%s %s" $cc [lindex [dict get $good loop_a $cc spur] 1]}] {; }])"
     }
+    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_sw -fault sw_x10 -floor 0 -locked 1 -override [list mssf [mssf_switch_x10]]]
+    set bad [loop_rows fault_mssf_sw]
+    puts -nonewline "(at $c: fault [dict get $bad loop_a+sw_x10 $c spur], design [dict get $good loop_a $c spur]) "
+    assert {[lindex [dict get $bad loop_a+sw_x10 $c spur] 0] eq "FAIL"} "fault not caught at $c: [dict get $bad loop_a+sw_x10 $c spur]"
 }
 # Fault (b): MSSF C2 = 0.1 pF must fail the jitter row, at the CI corner where loop_a's jitter is
-# tightest. While the unfaulted loop_a itself fails that row (listed in spec/unmet.tcl), the fault
-# cannot be shown caught: the test then asserts that the faulted loop's jitter was measured and
-# prints it beside the design's (the list names why); once the design passes, it asserts the catch.
+# tightest. In CI the jitter figure is the screen of the locked record (jitter_0.4us, one seed): the
+# fault is judged by that screen against the design's screen in the same conditions.
+proc jitter_key {rows} { foreach k [dict keys $rows] { if {$k eq "jitter" || [spec::screen_of $k] eq "jitter"} { return $k } }; return "" }
 test "planted fault (b): MSSF C2 cut to 0.1 pF fails loop_a's jitter row where it is tightest; the unfaulted loop passes it" {
-    set c [tightest loops_ci loop_a jitter]
     set good [loop_rows loops_ci]
-    if {$c eq "" || [lindex [dict get $good loop_a $c jitter] 0] ne "PASS"} {
-        # the design's jitter row passes at no CI corner: the fault cannot be shown caught (every such
-        # row must be in spec/unmet.tcl); the faulted loop still runs where the design has a value
-        foreach cc [corners::ci] { assert {[lindex [dict get $good loop_a $cc jitter] 0] eq "PASS" || [listed_unmet jitter loop_a $cc]} "design jitter at $cc fails and is not listed" }
-        if {$c ne ""} {
-            loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_c2 -fault c2cut -floor 0 -locked 1 -override [list mssf [mssf_c2_cut]]]
-            set b [dict get [loop_rows fault_mssf_c2] loop_a+c2cut $c jitter]
-            puts -nonewline "(not shown: design [dict get $good loop_a $c jitter] at $c, listed unmet; fault $b) "
-        } else { puts -nonewline "(not shown: loop_a's jitter has no value at any CI corner; listed in spec/unmet.tcl) " }
-    } else {
-        loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_c2 -fault c2cut -floor 0 -locked 1 -override [list mssf [mssf_c2_cut]]]
-        set b [dict get [loop_rows fault_mssf_c2] loop_a+c2cut $c jitter]
-        puts -nonewline "(at $c: fault $b, design [dict get $good loop_a $c jitter]) "
-        assert {[lindex $b 0] eq "FAIL"} "fault not caught at $c: $b"
+    set c ""; set best 1e9
+    foreach cc [corners::ci] {
+        set k [jitter_key [dict get $good loop_a $cc]]
+        if {$k eq ""} continue
+        lassign [dict get $good loop_a $cc $k] vd m
+        if {[string match *PASS $vd] && [spec::margin jitter $m] < $best} { set best [spec::margin jitter $m]; set c $cc; set key $k }
     }
+    if {$c eq ""} {
+        error "not shown: the design's jitter passes at no CI corner ([join [lmap cc [corners::ci] {set k [jitter_key [dict get $good loop_a $cc]]; format "%s %s" $cc [expr {$k eq "" ? "none" : [lindex [dict get $good loop_a $cc $k] 1]}]}] {; }])"
+    }
+    loops::main [list ci -loops loop_a -corners $c -tag fault_mssf_c2 -fault c2cut -floor 0 -locked 1 -override [list mssf [mssf_c2_cut]]]
+    set fr [dict get [loop_rows fault_mssf_c2] loop_a+c2cut $c]
+    set b [dict get $fr [jitter_key $fr]]
+    puts -nonewline "(at $c: fault $b, design [dict get $good loop_a $c $key]) "
+    assert {[string match *FAIL [lindex $b 0]]} "fault not caught at $c: $b"
 }
 test "planted fault (b) wiring: the C2 = 0.1 pF MSSF variant is generated from the design (used by the jitter bench)" {
     set f [mssf_c2_cut]
@@ -111,14 +112,10 @@ test "planted fault (b) wiring: the C2 = 0.1 pF MSSF variant is generated from t
 # are long forms (make loops-long, reports/loops.md).
 test "loops: loop_a's static phase error at every CI corner lies between eq. 3.4 (sized tau1) and 180 Vcont/VDD" {
     if {[info commands ::pll::kpd_mssf] eq ""} { uplevel #0 [list source [file join $::root calc pll.tcl]] }
-    set n 0
+    set n 0; set none {}
     foreach c [corners::ci] {
         set v [dict get $::loopsum loop_a $c values]
-        if {![dict exists $v vcont_lock]} {
-            # no locked record at this corner: its lock row fails and must be listed
-            assert {[listed_unmet lock loop_a $c]} "loop_a has no locked record at $c and its lock row is not listed"
-            puts -nonewline "($c: no locked record, lock row listed unmet) "; continue
-        }
+        if {![dict exists $v vcont_lock]} { lappend none $c; continue }
         incr n
         set vc [dict get $v vcont_lock]; set vdd [dict get [corners::parse $c] vdd]
         set m [expr {abs([dict get $v spe_deg])}]; if {$m > 180} { set m [expr {360-$m}] }
@@ -127,6 +124,8 @@ test "loops: loop_a's static phase error at every CI corner lies between eq. 3.4
         puts -nonewline "($c: Vcont [format %.3f $vc] V, [format %.1f $m] deg, eq. 3.4 [format %.1f $p]) "
         assert {$m >= $p && $m <= $lim} "static phase error $m deg at $c (Vcont $vc V) outside eq. 3.4's bracket [format %.1f $p]..[format %.1f $lim] deg"
     }
+    # asserted over every CI corner, or not shown: a corner without a locked record is not a pass
+    assert {![llength $none]} "not shown: loop_a has no locked record at [join $none {, }] ($n of [llength [corners::ci]] CI corners asserted)"
 }
 # The jitter estimator's floor: the noiseless VCO + divider of the spur floor run (no noise source,
 # same time step, same edge timing and least-squares clock): what it reports is the method's, and it
@@ -136,4 +135,21 @@ test "jitter method floor: TIE of the noiseless VCO + divider is below 0.5 ps (a
     puts -nonewline "(TIE floor $tfloor ps, spur floor $floor dBc) "
     assert {[string is double -strict $tfloor]} "no jitter method floor measured"
     assert {$tfloor < $loops::tie_floor_max} "TIE with noise off $tfloor ps: the method, not the noise, would set the jitter figures"
+}
+# The loops' long form (make benches-long): the jitter row from a 2 us locked record with three seeds at
+# the CI corners, the bandwidth row at every sign-off corner, committed with the netlists' checksums.
+test "long form: the loops' 2 us jitter records and sign-off bandwidths are committed and match the netlists" {
+    source [file join $::root tcl longform.tcl]
+    set f [file join $::root reports long loops_long.tsv]
+    assert {[file exists $f]} "no committed long form reports/long/loops_long.tsv (make loops-long: not run for this design)"
+    set d [longform::read_file $f]
+    set ch [longform::changed $d]
+    assert {![llength $ch]} "loops_long stale: [join $ch {, }] changed since [dict get $d date]"
+    set got {}; foreach l [dict get $d lines] { dict set got [lindex $l 0]|[lindex $l 1]|[lindex $l 2] 1 }
+    set miss {}
+    foreach l {loop_a loop_b loop_c} {
+        foreach c [corners::ci] { if {![dict exists $got jitter|$l|$c]} { lappend miss "jitter $l $c" } }
+        foreach c [corners::signoff] { if {![dict exists $got bw|$l|$c]} { lappend miss "bw $l $c" } }
+    }
+    assert {![llength $miss]} "[llength $miss] figures missing: [join [lrange $miss 0 5] {, }]..."
 }

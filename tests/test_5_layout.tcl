@@ -161,14 +161,18 @@ test "vco_csr3 extracted (RC): tuning coverage re-simulated at every CI corner a
     assert {[file exists $sch]} "no schematic tuning results to compare with (run the vco tests first)"
     source $sch; set ssum $summary
     set v [row_verdicts vco_pex tuning]
-    set msg {}
+    set msg {}; set slow {}
     foreach c [corners::ci] {
         assert {[dict exists $s $c]} "no extracted result at $c"
         assert {[dict exists $v $c] && [lindex [dict get $v $c] 0] in {PASS FAIL}} "tuning row at $c not measured: [expr {[dict exists $v $c] ? [dict get $v $c] : {none}}]"
         set hi_pex [dict get $s $c fmax]; set hi_sch [dict get $ssum $c fmax]
-        lappend msg [format "%s %+.1f %% (%s, highest %.0f MHz vs schematic %.0f)" $c [dict get $s $c cover_pct] [lindex [dict get $v $c] 0] [expr {$hi_pex/1e6}] [expr {$hi_sch/1e6}]]
+        lappend msg [format "%s %+.1f %% (%s, highest %.0f MHz vs schematic %.0f: %.1f %% slower)" $c [dict get $s $c cover_pct] [lindex [dict get $v $c] 0] [expr {$hi_pex/1e6}] [expr {$hi_sch/1e6}] [expr {100.0*(1-$hi_pex/$hi_sch)}]]
+        lappend slow $c $hi_pex $hi_sch
     }
     puts -nonewline "(extracted: [join $msg {; }]) "
+    # asserted, not printed: the extracted ring is slower than the schematic (with its 10 fF wiring
+    # estimate) at every CI corner; as fast or faster would mean the parasitics were lost
+    foreach {c hp hs} $slow { assert {$hp < $hs} "extracted ring at $c not slower than the schematic: highest [expr {$hp/1e6}] vs [expr {$hs/1e6}] MHz" }
 }
 # div48 over the extracted VCO's whole range: the RC-extracted divider driven at the highest
 # frequency of the RC-extracted VCO (its fastest corner) and at its lowest (slowest corner), by a

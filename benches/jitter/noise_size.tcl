@@ -84,19 +84,11 @@ proc nsize::bias_netlist {vconet out} {
     close $f
     return $bits
 }
-# Band and Vcont of the VCO at 960 MHz at this corner (the tuning summary, as the loop bench)
+# Band and Vcont of the VCO at 960 MHz at this corner: the loops' operating point (loops::band_for,
+# i.e. vco::operating_point, the one band rule), so the noise is sized where the loop decks run
 proc nsize::bias {corner} {
-    variable fout
-    lassign [loops::band_for $corner] band vc0
-    foreach tag {vco_ci vco_long} {
-        set f [file join $bench::root build vco $tag summary.tcl]
-        if {![file exists $f]} continue
-        source $f
-        if {![dict exists $summary $corner curves $band]} continue
-        set v [loops::vextrap [dict get $summary $corner curves $band] $fout]
-        if {$v ne ""} { return [list $band $v] }
-    }
-    error "noise_size: no Vcont for 960 MHz in band $band at $corner"
+    lassign [loops::band_for $corner] band - vc
+    return [list $band $vc]
 }
 proc nsize::job {corner} {
     variable here; variable rterm

@@ -23,7 +23,7 @@ namespace eval loops {
     # above 940 MHz, 77 MHz below), so a step down from 1010 MHz forced a band whose floor lies above
     # 960 MHz (band 6 at ss/125: locked nowhere, Vcont at 0 V and 971 MHz) or left 960 MHz at the
     # bottom knee of the window (tt: band 4, Vcont 0.52 V, KVCO and loop gain low).
-    variable f0 [expr {20e6/1.05}]     ;# before the step: exactly +5 % from f0 to f1 (19.05 MHz)
+    variable f0 [expr {$f1/(1+$vco::step)}] ;# before the step: +5 % from f0 to f1 (19.05 MHz; vco::step, the spec's lock row)
     variable tstep 0.2e-6              ;# step time (aligned to a reference edge); the loop starts locked at f0 from its operating point
     variable tsettle 0.6e-6            ;# locked record starts here after the step; lock is judged to the record's end. The
                                        ;# short form thus requires lock within 0.6 us (the row allows 2 us): a loop that needs
@@ -38,7 +38,8 @@ namespace eval loops {
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form nspur_long (2 us, the jitter row's record)
     variable nspur_long 40
-    variable seeds {5}                 ;# noise seeds (long form: three); the jitter row takes the worst seed
+    variable seeds {5}                 ;# noise seeds (long form: seeds_long); the jitter row takes the worst seed
+    variable seeds_long {5 6 7}        ;# as many as the jitter row's at (spec/spec.tcl; tcl/conditions.tcl checks)
     # Integration: trapezoidal, 10 ps maximum step (the setting of the VCO tuning curves the bands come
     # from, and of every earlier loop run); the KLU solver comes with the model lines (bench::deck).
     # Device evaluation is ~70 % of a loop deck's time (make ci-time, reports/ci_time.md): of the
@@ -99,30 +100,20 @@ proc loops::schedule {{phase 1} {loop ""} {lag 0.0}} {
                 text [format "%.2f MHz (last edge before the start at %.3f ns) until %.3f us, then %.0f MHz (step %.1f %%); locked record %.3f..%.3f us; reference edges delayed %.3f ns from %.3f us; end %.3f us" \
                           [expr {$f0/1e6}] [expr {$toff*1e9}] [expr {$ts*1e6}] [expr {$f1/1e6}] [expr {100.0*($f1-$f0)/$f0}] [expr {$tspur*1e6}] [expr {$tphase*1e6}] [expr {$dphi*1e9}] [expr {$tphase*1e6}] [expr {$tend*1e6}]]]
 }
-# Band for this corner from the VCO tuning summary: among the bands whose measured curve holds
-# both ends of the step (48 f0 and 48 f1), the one whose Vcont at the locked point (48 f1 = 960 MHz)
-# is nearest the middle of the valid window (the locked record's spur, jitter and bandwidth are
-# judged there, at the band's full KVCO); initial Vcont = its Vcont at the starting frequency.
+# Band for this corner: vco::operating_point (blocks/vco_csr3/bench.tcl), the one band rule: among the
+# bands whose measured curve holds both ends of the step (48 f0 and 48 f1 = fc = 960 MHz), the one whose
+# Vcont at the locked point is nearest the middle of the valid window (the locked record's spur,
+# jitter and bandwidth are judged there, at the band's full KVCO), with this bench's own start 48 f0
+# (48 f1 in a -locked run). Initial Vcont = its Vcont at the starting frequency.
 # Returns {band vcont_at_48f0 vcont_at_48f1}.
 proc loops::band_for {corner} {
-    variable f0; variable f1
-    set vmid [expr {($vco::vc_lo + $vco::vc_hi)/2.0}]
-    foreach tag {vco_ci vco_long} {
-        set f [file join $bench::root build vco $tag summary.tcl]
-        if {![file exists $f]} continue
-        source $f
-        if {![dict exists $summary $corner]} continue
-        set curves [dict get $summary $corner curves]
-        set flock [expr {48*$f1}]; set fst [expr {48*$f0}]
-        set best ""; set bd 1e9
-        dict for {b pts} $curves {
-            set vl [vinterp $pts $flock]; set vs [vinterp $pts $fst]
-            if {$vl eq "" || $vs eq ""} continue
-            if {abs($vl-$vmid) < $bd} { set bd [expr {abs($vl-$vmid)}]; set best [list $b $vs $vl] }
-        }
-        if {$best ne ""} { return $best }
-    }
-    error "loops: no VCO band at $corner holds both [format %.0f [expr {48e-6*$f0}]] and [format %.0f [expr {48e-6*$f1}]] MHz inside its measured curve (run the vco bench first: make vco)"
+    variable f0
+    # the band of the lock row's step (vco::op_rule), in every mode: a -locked run (no step, f0 = f1)
+    # runs the design's band too, started at its Vcont for 48 f0
+    set op [vco::operating_point $corner]
+    set vs [vinterp [dict get $op curve] [expr {48*$f0}]]
+    if {$vs eq ""} { error "loops: band [dict get $op band] at $corner does not hold [expr {48e-6*$f0}] MHz" }
+    return [list [dict get $op band] $vs [dict get $op vcont]]
 }
 proc loops::rmwave {w} { expr {[info exists ::env(KEEP_WAVES)] ? "* wave kept (KEEP_WAVES)" : "shell rm -f $w"} }
 # Vcont at frequency f on a band's curve, extended linearly past its end points (the operating point
@@ -226,6 +217,7 @@ proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}}
         tstop [format %.6e [expr {[dict get $s tend] + 5e-9}]] tp0 [format %.6e [dict get $s tspur]] tp1 [format %.6e [dict get $s tphase]] \
         wave [file join $dir wave.txt] python $py args "$args --trace [file join $dir trace.txt] --spec [file join $dir spectrum.txt]" rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/$loop/$corner/s$seed bench $loop corner $corner deck $deck seed $seed \
+                tstep [dict get $s tstep] tspur [dict get $s tspur] tphase [dict get $s tphase] \
                 keys [concat {power lock_us spur_dbc spe_deg vcont_lock tie_ps fout_mhz} [expr {$phase ? "bw_mhz" : ""}]] loop $loop band $band vc0 $vc0 div $div \
                 phase $phase override $override]
 }
@@ -268,13 +260,12 @@ proc loops::main {argv} {
             set seeds $loops::seeds
         }
         long {
-            # the CI corners with the spec's 2 us record and three noise seeds (the jitter row takes
-            # the worst), plus, for every process, the slow-hot-low and fast-cold-high supply points
+            # the rows' own conditions (spec/spec.tcl at): every sign-off corner for the bandwidth (a phase
+            # step in every run), the 2 us record with three seeds at the CI corners for the jitter row
             set loops::nspur $loops::nspur_long; set loops::tsettle 1.2e-6; set loops::nphase 16
-            set cs [corners::ci]
-            foreach p $corners::process { foreach {t v} {125 1.71 -40 1.89} { if {"${p}_${t}_$v" ni $cs} { lappend cs ${p}_${t}_$v } } }
+            set cs [corners::signoff]
             foreach l [dict get $opt -loops] { foreach c $cs { lappend plan $l $c 1 } }
-            set seeds {5 6 7}
+            set seeds $loops::seeds_long
         }
         default { error "usage: bench.tcl ci|long ?-loops L? ?-corners L?" }
     }
@@ -328,21 +319,32 @@ proc loops::main {argv} {
     set rf [bench::rowsfile $tag]; bench::reset $tag
     if {!$loops::noise || [dict exists $opt -tmax]} { set rf [file join $bench::root build loops $tag rows.tsv]; file delete -force $rf }
     set summary {}
-    set jit {}
+    set jit {}; set jcd {}
     foreach j $jobs {
         set r [dict get $res [dict get $j name]]; set v [dict get $r values]
         set l [dict get $j loop]; set c [dict get $j corner]; set sd [dict get $j seed]
         set note "band [dict get $j band], divider [dict get $j div]"
         if {[dict get $opt -fault] ne ""} { set l $l+[dict get $opt -fault]; append note "; PLANTED FAULT [dict get $opt -fault]" }
         set first [expr {$sd == [lindex $seeds 0]}]
+        # what the run applied (tcl/conditions.tcl holds it against the spec): the lock row is judged
+        # over the window from the step to the record's end, the locked record for spur and jitter
+        set win [expr {[dict get $j tphase] - [dict get $j tstep]}]
+        set rec [expr {[dict get $j tphase] - [dict get $j tspur]}]
+        set nsd [llength [expr {$c in [corners::ci] ? $seeds : [lindex $seeds 0]}]]
+        set cd [bench::conds [dict get $j deck] [dict create record [format %.4g $rec] seeds $nsd]]
+        # a lock window shorter than the lock row's is a screen (lock_1us), never the row (spec::judged_id);
+        # its record is that window
+        set lockid [spec::judged_id lock $win]
+        set cdl [bench::conds [dict get $j deck] [dict create record [format %.4g $win] seeds $nsd]]
         if {[dict get $r status] ne "PASS"} {
             # a run whose analysis found no lock still measured what does not need one (power); every
             # other row records the cause
             if {$first} {
-                foreach {row key scale} [concat {lock lock_us 1 spur spur_dbc 1 power power 1e3} [expr {[dict get $j phase] ? "bw bw_mhz 1" : ""}]] {
+                foreach {row key scale} [concat [list $lockid lock_us 1] {spur spur_dbc 1 power power 1e3} [expr {[dict get $j phase] ? "bw bw_mhz 1" : ""}]] {
+                    set cdx [expr {$row eq $lockid ? $cdl : $cd}]
                     if {$row eq "power" && [dict exists $v $key]} {
-                        bench::record $rf $row $l $c [expr {[dict get $v $key]*$scale}] "$note; [dict get $r cause]"
-                    } else { bench::record $rf $row $l $c "" [dict get $r cause] }
+                        bench::record $rf $row $l $c [expr {[dict get $v $key]*$scale}] "$note; [dict get $r cause]" $cdx
+                    } else { bench::record $rf $row $l $c "" [dict get $r cause] $cdx }
                 }
             }
             set why [dict get $r cause]
@@ -350,20 +352,21 @@ proc loops::main {argv} {
             dict lappend jit $l|$c [list $sd "" $why]
         } else {
             if {$first} {
-                bench::record $rf lock $l $c [dict get $v lock_us] $note
+                bench::record $rf $lockid $l $c [dict get $v lock_us] $note $cdl
                 if {$floor ne "" && $floor < $loops::floor_max} {
-                    bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; method floor [format %.1f $floor] dBc"
+                    bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; method floor [format %.1f $floor] dBc" $cd
                 } else {
-                    bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless"
+                    bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cd
                 }
-                bench::record $rf power $l $c [expr {[dict get $v power]*1e3}] $note
-                if {[dict get $j phase]} { bench::record $rf bw $l $c [dict get $v bw_mhz] $note }
+                bench::record $rf power $l $c [expr {[dict get $v power]*1e3}] $note $cd
+                if {[dict get $j phase]} { bench::record $rf bw $l $c [dict get $v bw_mhz] $note $cd }
             }
             # jitter only from a locked record: the mean output frequency at 960 MHz
             if {abs([dict get $v fout_mhz] - 960.0) > 0.1} {
                 dict lappend jit $l|$c [list $sd "" "not locked over the jitter record (mean [dict get $v fout_mhz] MHz)"]
             } else { dict lappend jit $l|$c [list $sd [dict get $v tie_ps] ""] }
         }
+        dict set jcd $l|$c $cd
         dict set summary $l $c s$sd [dict merge [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]]
         if {$first} { dict set summary $l $c [dict merge [dict get $summary $l $c] [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]] }
         puts [format "  %-7s %-13s s%-2d %s" $l $c $sd [expr {[dict get $r status] eq "PASS" ? [format "lock %.3f us spur %.1f dBc bw %s MHz P %.3f mW spe %.1f deg Vc %.3f V TIE %.2f ps f %.4f MHz" [dict get $v lock_us] [dict get $v spur_dbc] [expr {[dict exists $v bw_mhz] ? [format %.2f [dict get $v bw_mhz]] : "-"}] [expr {[dict get $v power]*1e3}] [dict get $v spe_deg] [dict get $v vcont_lock] [dict get $v tie_ps] [dict get $v fout_mhz]] : [dict get $r cause]}]]
@@ -374,7 +377,11 @@ proc loops::main {argv} {
         set worst ""; set why ""
         foreach x $lst { lassign $x sd val cause; if {$val eq ""} { set why "seed $sd: $cause"; break }; if {$worst eq "" || $val > $worst} { set worst $val } }
         set rec [format "%.2f us locked record, seeds %s, worst of [llength $lst]" [expr {$loops::nspur/20.0}] [join [lmap x $lst {lindex $x 0}] ,]]
-        if {$why ne ""} { bench::record $rf jitter $l $c "" "$why ($rec)" } else { bench::record $rf jitter $l $c $worst "TIE rms, least-squares ideal clock; $rec" }
+        # the jitter row needs the spec's record and seeds (spec/spec.tcl at): a shorter record or fewer
+        # seeds is the screen jitter_0.4us / jitter_1seed (spec::judged_id), never the row
+        set jid [spec::judged_id jitter [expr {$loops::nspur/$loops::f1}] [llength $lst]]
+        set cd [dict get $jcd $k]
+        if {$why ne ""} { bench::record $rf $jid $l $c "" "$why ($rec)" $cd } else { bench::record $rf $jid $l $c $worst "TIE rms, least-squares ideal clock; $rec" $cd }
     }
     file mkdir [file join $bench::root build loops $tag]
     set f [open [file join $bench::root build loops $tag summary.tcl] w]; puts $f [list set loopsum $summary]; puts $f [list set floor $floor]; puts $f [list set tfloor $tfloor]; close $f
@@ -564,17 +571,12 @@ proc loops::phase_main {opt} {
     set f [open $pf w]; puts $f [list set phase $all]; puts $f [list set tau1 [tau1]]; close $f
     return $rows
 }
-# the lock band's tuning curve at a corner from the VCO bench summary (vco_ci, else vco_long)
+# the lock band's tuning curve {{vcont f} ..} at a corner: the band vco::operating_point picks (as
+# band_for), from the summary it picked it in; band (the caller's, from band_for) must be that band
 proc loops::band_curve {corner band} {
-    foreach tag {vco_ci vco_long} {
-        set f [file join $bench::root build vco $tag summary.tcl]
-        if {![file exists $f]} continue
-        source $f
-        if {![dict exists $summary $corner curves $band]} continue
-        set pts {}; foreach p [dict get $summary $corner curves $band] { lappend pts [lrange $p 0 1] }
-        return $pts
-    }
-    error "loops: no VCO tuning curve for band $band at $corner (run the vco bench first: make vco)"
+    set op [vco::operating_point $corner {vco_ci vco_long} [expr {48*$loops::f0}]]
+    if {[dict get $op band] ne $band} { error "loops: band $band is not the lock band at $corner (band [dict get $op band], vco::operating_point)" }
+    return [lmap p [dict get $op curve] {lrange $p 0 1}]
 }
 # Capture: for each loop, starts in the 960 MHz band with the reference at 20 MHz (Vcont and the
 # filter preset over 0..VDD), plus starts as far below N fREF as this VCO allows: in one band the

@@ -105,10 +105,24 @@ proc budget::free0 {} {
         puts "free, noise off, K=$k: [dict get $r status] [dict get $r values] [dict get $r cause]"
     }
 }
-# KVCO of the 960 MHz band at K = 1 and K = 4 (the VCO alone, 100 ns per point, tb_tuning)
+# The lock band of the budget's loop runs by the one band rule, vco::op_rule of the working tree's
+# blocks/vco_csr3/bench.tcl (in a child interpreter: this process runs the frozen copy's vco procs),
+# on the frozen copy's tuning summary, with the start at 960 MHz (the loop runs have no step).
+# Returns op_rule's dict {band vcont vstart kvco power ..}.
+proc budget::lock_op {} {
+    variable repo; variable tree; variable corner
+    set i [::interp create]
+    $i eval [list source [file join $repo blocks vco_csr3 bench.tcl]]
+    $i eval [list set bench::root $tree]
+    set op [$i eval [list vco::operating_point $corner vco_ci 960e6]]
+    ::interp delete $i
+    return [dict remove $op tag curve]
+}
+# KVCO of the 960 MHz band at K = 1 and K = 4 (the VCO alone, 100 ns per point, tb_tuning): the lock
+# band of the loop runs (budget::lock_op), around its Vcont at 960 MHz
 proc budget::kvco {} {
     variable corner; variable tree
-    lassign [loops::band_for $corner] band vc0
+    set op [lock_op]; set band [dict get $op band]; set vc0 [dict get $op vcont]
     set vcs [list [format %.3f [expr {$vc0-0.1}]] [format %.3f $vc0] [format %.3f [expr {$vc0+0.1}]]]
     set out {}
     foreach k {1 4} {
@@ -128,6 +142,9 @@ proc budget::loops {names} {
     variable cases; variable corner; variable tree
     if {$names eq ""} { set names [dict keys $cases] }
     set loops::f0 20e6; set loops::f1 20e6
+    # the frozen loops::job takes its band from the frozen loops::band_for: it must be the one rule's
+    set op [lock_op]
+    if {[lindex [loops::band_for $corner] 0] ne [dict get $op band]} { error "budget: the frozen loops::band_for picks band [lindex [loops::band_for $corner] 0], vco::op_rule band [dict get $op band]" }
     set loops::tstep 0.0; set loops::tsettle 0.2e-6; set loops::nspur 28
     set ::env(KEEP_WAVES) 1     ;# read when the deck is written: the waveform stays for re-analysis
     set jobs {}

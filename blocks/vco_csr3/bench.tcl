@@ -18,6 +18,10 @@ namespace eval vco {
     # an extracted netlist, which carries its own wiring
     variable cwire 10f
     variable tightest ss_-40_1.71         ;# corner where the tuning row is tightest (long run)
+    # the lock row's reference step (spec/spec.tcl, row "lock": "reference stepped 5 %"): the loops
+    # start at fc/(1+step) and lock at fc (benches/loops/bench.tcl: f0 = f1/(1+step)); the band rule
+    # (vco::op_rule) requires both ends inside the band's measured curve
+    variable step 0.05
 }
 # band pins of the subcircuit (b<k> ... b0), MSB first
 proc vco::bandpins {netlist} {
@@ -91,7 +95,6 @@ proc vco::job {corner netlist tag vconts {cwire ""}} {
 # From measured values: per band curve, coverage (+-x % around fc), KVCO and power at fc.
 proc vco::analyse {vals nbands vconts} {
     variable fc; variable vc_lo; variable vc_hi
-    set vdd_of_vals [expr {[dict exists $vals vsup] ? [dict get $vals vsup] : 1.8}]
     set curves {}; set ivals {}
     for {set c 0} {$c < $nbands} {incr c} {
         set pts {}
@@ -118,33 +121,77 @@ proc vco::analyse {vals nbands vconts} {
         set d 1e12; foreach m $merged { foreach e $m { set d [expr {min($d,abs($e-$fc))}] } }
         set x [expr {-100.0*$d/$fc}]
     }
-    # band for fc: the one whose Vcont at fc is nearest mid-range; KVCO by linear slope there
-    set best ""; set bestd 1e9
-    dict for {c pts} $curves {
-        for {set i 0} {$i < [llength $pts]-1} {incr i} {
-            lassign [lindex $pts $i] v0 f0 p0; lassign [lindex $pts $i+1] v1 f1 p1
-            if {($f0-$fc)*($f1-$fc) <= 0 && $f1 != $f0} {
-                set vx [expr {$v0 + ($fc-$f0)*($v1-$v0)/($f1-$f0)}]
-                if {abs($vx-0.5*($vc_lo+$vc_hi)) < $bestd} {
-                    set bestd [expr {abs($vx-0.5*($vc_lo+$vc_hi))}]
-                    set best [dict create band $c vcont $vx kvco [expr {($f1-$f0)/($v1-$v0)}] \
-                                  power [expr {$p0 + ($vx-$v0)*($p1-$p0)/($v1-$v0)}]]
-                # bias branches as a fraction of the supply current at fc (where measured)
-                if {[dict exists $vals ib_${c}_$v0] && [dict exists $vals ib_${c}_$v1]} {
-                    set i0 [dict get $vals ib_${c}_$v0]; set i1 [dict get $vals ib_${c}_$v1]
-                    set ib [expr {$i0 + ($vx-$v0)*($i1-$i0)/($v1-$v0)}]
-                    dict set best ibias $ib
-                    dict set best bias_pct [expr {100.0*$ib*$vdd_of_vals/[dict get $best power]}]
-                }
-                }
-            }
-        }
-    }
+    # the operating point at fc: the one band rule (the loops' band)
+    set best [op_rule $curves $vals]
     # the whole measured span (also when fc is not reached: the extracted view)
     set fs {}; dict for {b pts} $curves { foreach p $pts { lappend fs [lindex $p 1] } }
     set fmin [expr {[llength $fs] ? [tcl::mathfunc::min {*}$fs] : ""}]
     set fmax [expr {[llength $fs] ? [tcl::mathfunc::max {*}$fs] : ""}]
     return [dict create curves $curves cover_pct $x cover_lo $lo cover_hi $hi at_fc $best fmin $fmin fmax $fmax]
+}
+# THE band rule: the VCO's operating point at fc for a corner. Every user calls it (this bench's
+# summary at_fc, loops::band_for and band_curve, nsize::bias, budget::asbuilt_A, budget_runs.tcl).
+# Among the bands whose measured curve holds both ends of the lock row's step (fstart = fc/(1+step)
+# and fc), the one whose Vcont at fc is nearest the middle of the valid window (the loops judge
+# spur, jitter and bandwidth there, at the band's full KVCO).
+#   vco::op_rule curves ?vals? ?fstart? -> {band B vcont V vstart V0 kvco K power P ?ibias I bias_pct X?}, "" if no band
+# curves: band -> {{vcont f p} ..} in Vcont order (a summary's curves); vals: the tuning deck's
+# measured values (ib_<band>_<vcont> and vsup: the bias branches' share of the supply current);
+# fstart: the step's start frequency (default fc/(1+step); the loop bench passes its own 48 f0,
+# which is fc in its runs without a step). On a curve the first segment holding a frequency gives
+# its Vcont (linear); kvco is that segment's slope at fc, power and ibias are interpolated on it.
+proc vco::op_rule {curves {vals {}} {fstart ""}} {
+    variable fc; variable vc_lo; variable vc_hi; variable step
+    if {$fstart eq ""} { set fstart [expr {$fc/(1+$step)}] }
+    set vmid [expr {($vc_lo + $vc_hi)/2.0}]
+    # index of the first segment holding f and the Vcont there, or ""
+    set at {{pts f} {
+        for {set i 0} {$i < [llength $pts]-1} {incr i} {
+            lassign [lindex $pts $i] v0 f0; lassign [lindex $pts $i+1] v1 f1
+            if {($f0-$f)*($f1-$f) <= 0 && $f1 != $f0} { return [list $i [expr {$v0 + ($f-$f0)*($v1-$v0)/($f1-$f0)}]] }
+        }
+        return ""
+    }}
+    set best ""; set bd 1e9
+    dict for {b pts} $curves {
+        set lk [apply $at $pts $fc]; set st [apply $at $pts $fstart]
+        if {$lk eq "" || $st eq ""} continue
+        lassign $lk i vx
+        if {abs($vx-$vmid) < $bd} { set bd [expr {abs($vx-$vmid)}]; set best [list $b $i $vx [lindex $st 1]] }
+    }
+    if {$best eq ""} { return "" }
+    lassign $best b i vx vs
+    lassign [lindex [dict get $curves $b] $i] v0 f0 p0; lassign [lindex [dict get $curves $b] $i+1] v1 f1 p1
+    set op [dict create band $b vcont $vx vstart $vs kvco [expr {($f1-$f0)/($v1-$v0)}]]
+    if {$p0 eq "" || $p1 eq ""} { return $op }
+    dict set op power [expr {$p0 + ($vx-$v0)*($p1-$p0)/($v1-$v0)}]
+    # bias branches as a fraction of the supply current at fc (where measured)
+    if {[dict exists $vals ib_${b}_$v0] && [dict exists $vals ib_${b}_$v1]} {
+        set i0 [dict get $vals ib_${b}_$v0]; set i1 [dict get $vals ib_${b}_$v1]
+        set ib [expr {$i0 + ($vx-$v0)*($i1-$i0)/($v1-$v0)}]
+        set vdd [expr {[dict exists $vals vsup] ? [dict get $vals vsup] : 1.8}]
+        dict set op ibias $ib
+        dict set op bias_pct [expr {100.0*$ib*$vdd/[dict get $op power]}]
+    }
+    return $op
+}
+# The operating point at a corner from the tuning summaries build/vco/<tag>/summary.tcl, the first
+# of tags that has the corner and a band by op_rule: op_rule's dict (no bias figures: the summary
+# keeps curves only) plus tag (that summary) and curve (the band's measured points).
+#   vco::operating_point corner ?tags? ?fstart? ; error when no summary has a band
+proc vco::operating_point {corner {tags {vco_ci vco_long}} {fstart ""}} {
+    variable fc; variable step
+    foreach tag $tags {
+        set f [file join $bench::root build vco $tag summary.tcl]
+        if {![file exists $f]} continue
+        set summary {}; source $f
+        if {![dict exists $summary $corner]} continue
+        set curves [dict get $summary $corner curves]
+        set op [op_rule $curves {} $fstart]
+        if {$op ne ""} { return [dict merge $op [dict create tag $tag curve [dict get $curves [dict get $op band]]]] }
+    }
+    if {$fstart eq ""} { set fstart [expr {$fc/(1+$step)}] }
+    error "loops: no VCO band at $corner holds both [format %.0f [expr {$fstart/1e6}]] and [format %.0f [expr {$fc/1e6}]] MHz inside its measured curve (run the vco bench first: make vco)"
 }
 # The wiring estimate as bench lines on a VCO instance's ring nodes (bench-only capacitors): the
 # tuning summary that loops and jitter benches take their band and Vcont from is measured with it,
@@ -253,12 +300,13 @@ proc vco::main {argv} {
         set r [dict get $res [dict get $j name]]; set c [dict get $j corner]
         set a [analyse [dict get $r values] [dict get $j nbands] $vcs]
         dict set summary $c [dict merge $a [dict create status [dict get $r status] cause [dict get $r cause]]]
+        set cd [bench::conds [dict get $j deck] [dict create vconts [join $vcs ,] cwire [dict get $j cwire]]]
         if {[dict get $r status] ne "PASS"} {
-            bench::record $rf tuning [dict get $opt -dut] $c "" [dict get $r cause]
+            bench::record $rf tuning [dict get $opt -dut] $c "" [dict get $r cause] $cd
             continue
         }
-        bench::record $rf tuning [dict get $opt -dut] $c [dict get $a cover_pct] [expr {[dict get $a cover_lo] ne "" ? "covered [expr {[dict get $a cover_lo]/1e6}]..[expr {[dict get $a cover_hi]/1e6}] MHz" : "960 MHz not reached: span [expr {[dict get $a fmin]/1e6}]..[expr {[dict get $a fmax]/1e6}] MHz"}]
-        if {![string match mc* $c]} { bench::record $rf supply [dict get $opt -dut] $c [dict get [dict get $r values] vsup] "op point" }
+        bench::record $rf tuning [dict get $opt -dut] $c [dict get $a cover_pct] [expr {[dict get $a cover_lo] ne "" ? "covered [expr {[dict get $a cover_lo]/1e6}]..[expr {[dict get $a cover_hi]/1e6}] MHz" : "960 MHz not reached: span [expr {[dict get $a fmin]/1e6}]..[expr {[dict get $a fmax]/1e6}] MHz"}] $cd
+        # (the supply is a condition of every row, not a measurement: spec/spec.tcl row supply, tcl/conditions.tcl)
     }
     file mkdir [file join $bench::root build vco $tag]
     set f [open [file join $bench::root build vco $tag summary.tcl] w]; puts $f [list set summary $summary]; close $f

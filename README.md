@@ -19,15 +19,19 @@ and a datasheet.
     make          # main job: specification, calculator, benches, spec check, ranking report
     make test     # the test suite (what .ci/run runs); ends with "N passed, N failed"
 
-Both first run `make deps` (`tools/deps.sh`), which stops with a clear message if `$PDK_ROOT`
-or the SKY130 kit is missing, and installs what is missing:
+Both first run `make deps` (`tools/deps.sh`), which stops with one line naming all that is
+missing (`$PDK_ROOT`, the SKY130 kit `${PDK:-sky130A}`, a program below) and installs, if missing:
 
 | package | from | used for |
 |---|---|---|
 | numpy | PyPI (pip) | FFT and edge-timing arithmetic (spur, jitter benches) |
-| gnuplot-nox | Debian (apt-get) | PNG plots in `reports/` |
+| gnuplot-nox | Debian (apt-get) | `gnuplot`: PNG plots in `reports/` |
+| tcl | Debian (apt-get) | `tclsh` 8.6: benches, tests, reports |
+| util-linux | Debian (apt-get) | `unshare`: ngspice in its own pid namespace (reproducible trnoise seeds) |
+| coreutils, git | Debian (apt-get) | `sha256sum`, `git`: netlist checksums, release tags |
 
-Expected on PATH, not installed by the project: tclsh 8.6, ngspice (45), magic, netgen, klayout.
+Expected on PATH, checked, not installed by the project: ngspice >= 45, magic, netgen, klayout,
+python3 (or `$PYTHON`). `DEPS_CHECK_ONLY=1 ./tools/deps.sh` installs nothing, reports what is missing.
 The charge pump's bias and the loop-C filter use `res_high_po_0p69`, the kit's fixed-width
 (0.69 um) variant of res_high_po.
 Every package named in the brief is served here; none is substituted.
@@ -38,7 +42,9 @@ then the tests read the results; `make` (the main job) runs the same benches and
 report whose data they produce (spec-check, ranking, layout, loops, jitter). The long forms (all 45
 PVT corners, 30-run Monte Carlo, the loops with the 2 us jitter record and three seeds) are
 `make benches-long`; their reports are committed. Generated files go to `build/` (git-ignored).
-`JOBS=N` limits parallel ngspice processes (default: the core count; each runs one thread).
+`JOBS=N` limits parallel ngspice processes (default: the core count; each runs one thread). Verdicts come from
+counts (simulated time, periods, iterations); the 3600 s wall-clock limit per deck is a backstop only: a run that
+hits it stops the bench with an error naming the deck, never a FAIL row.
 Every deck without a noise analysis runs with ngspice's KLU solver (set by `bench::deck`): the same
 timepoints, iterations and figures as the default solver, about 1.1x faster; `make ci-time` measures
 where a loop deck's time goes (solver, step, saved vectors, the trnoise breakpoints) side by side
@@ -46,19 +52,35 @@ where a loop deck's time goes (solver, step, saved vectors, the trnoise breakpoi
 
 ## Unmet figures, the strict check, releases
 
-A figure not yet met is a row of ONE list, `spec/unmet.tcl` (row, dut, corners, last measured
-value, reason). `.ci/run` prints it at the end of every run, with the wall and CPU time. The last
-test (`tests/test_9_check.tcl`) runs the strict check (`make strict`): CI fails on a FAIL or a
-missing measurement that is not listed, on a listed row that now passes (the list must shrink),
-and on a listed row that nothing measures. Planted-fault runs are recorded under their own device
-name (`loop_a+sw_x10`) and never reach the spec check or the ranking. `make release` refuses while
-the list holds a row. `make report` rewrites reports/spec-check.md and reports/ranking.md; the
-strict test fails when the committed ones differ from what this run's data gives.
+Everything not met or not built is a row of ONE list, `spec/unmet.tcl`, of two kinds: a figure
+(row, dut, corners, last value, reason) and an item of the brief (`spec/items.tcl`: a cell, view,
+bench, fault or port, with its release and the test that proves it built). `.ci/run` prints both at
+the end of every run, with the wall and CPU time. The strict check (`make strict`, the last tests in
+`tests/test_9_check.tcl`) fails on a FAIL or missing figure that is not listed, on a listed figure
+that now passes, on a listed item whose proof test passed, and on an unlisted item whose proof did
+not pass. A proof test that fails while its item is listed is reported `listed`, neither passed nor
+failed (a planted fault the design cannot show yet, say); unlisted, it fails. `make release`
+refuses while the list holds a row of either kind.
+
+Each row is judged in its own conditions (`spec/spec.tcl`, field `at`; the table heads
+`reports/spec-check.md`): tuning at every PVT corner and a 30-run Monte Carlo, bandwidth at every
+sign-off corner, jitter from a 2 us locked record with three seeds, lock over a 2 us window. A CI
+figure taken in shorter conditions is a screen under its own name (`jitter_0.4us`, `lock_1us`),
+printed, never judged as the row. The rows' long-form figures are committed in `reports/long/`
+(`make benches-long`, `tcl/longform.tcl`) with the sha256 of every netlist and deck template they
+ran; when one changes, those figures are stale and must be listed until the long form is re-run.
+Every figure records what its deck applied (process, temperature, supply, record, seeds);
+`tcl/conditions.tcl` (`make conditions`) holds it against `spec/spec.tcl` and `spec/corners.tcl`.
+The supply row is a condition, not a measurement: every deck applies its corner's supply and the
+check reads it from the deck (reading an ideal bench source back could not fail).
+Planted-fault runs are recorded under their own device name (`loop_a+sw_x10`) and never reach the
+spec check or the ranking. The strict test also fails when the committed reports/spec-check.md or
+reports/ranking.md differ from what this run's data gives (`make report` rewrites them).
 
 ## Layout of the repository
 
-- `spec/` the specification table (`spec.tcl`), the corners (`corners.tcl`), what is measured so far (`measured.tcl`)
-- `tcl/` the shared bench library (`bench.tcl`), the spec check (`speccheck.tcl`), the ranking (`ranking.tcl`)
+- `spec/` the specification table (`spec.tcl`, each row's conditions in `at`), the corners (`corners.tcl`), what must be measured (`measured.tcl`), the brief's items and their proofs (`items.tcl`), the one list (`unmet.tcl`)
+- `tcl/` the shared bench library (`bench.tcl`), the spec check (`speccheck.tcl`), the conditions check (`conditions.tcl`), the committed long form (`longform.tcl`), the ranking (`ranking.tcl`)
 - `calc/` the loop calculator (release 1)
 - `blocks/<name>/` one folder per block: netlist, NOTES.md (design reasons), benches:
   `vco_csr3` (3-stage current-starved ring, 4-bit coarse band code b3..b0, fine tune vcont),
@@ -68,7 +90,7 @@ strict test fails when the committed ones differ from what this run's data gives
 - `tcl/faults.tcl` planted faults: netlist variants generated from the design by command
 - `tests/` the runner (`run.tcl`), tests `test_*.tcl`, cases the project wrote (`cases/`), files from elsewhere (`fixtures/`)
 - `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line
-- `reports/` generated reports, committed
+- `reports/` generated reports, committed; `reports/long/` the long-form figures with their netlists' sha256
 
 ## Status (see the reports for every figure; what is not met is in spec/unmet.tcl)
 

@@ -82,6 +82,10 @@ Commands: `JOBS=2 tclsh blocks/vco_csr3/bench.tcl ci` (Vc 0.5/0.9/1.3),
 | sf/-40/1.71 | +16.85 % | 9 | 0.93 | **62** | 0.669 | 16.8 % |
 
 (The bias-branch limit is a tt figure; the other corners are printed for the record.)
+**One band rule**: `vco::op_rule` (bench.tcl) owns the 960 MHz operating point and everything calls it
+(summary at_fc, loops, noise sizing, budget): of the bands holding both ends of the lock row's +5 % step
+(914.3 and 960 MHz), Vcont at 960 MHz nearest mid-window. The table predates it: at ss/125/1.71 it gives
+band 4 (Vcont 1.26 V, KVCO 95 MHz/V), not 5.
 Band 0 at ff/125/1.89 is not monotonic in Vcont (843 / 822 / 935 MHz at 0.5 / 0.9 / 1.3 V): the
 low-current small-swing regime is not fully gone at L = 0.3; the loops use band 1 there.
 KVCO spreads 62..277 MHz/V over these corners: below the 130..250 window at the slow corners
