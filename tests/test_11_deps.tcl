@@ -65,8 +65,8 @@ proc deps::assert_fails {code out res} {
 
 test "deps.sh DEPS_CHECK_ONLY=1 with the real PATH passes: exit 0, last line deps: ok (versions)" {
     set d [deps::case real]
-    set extra [expr {[info exists ::env(PYTHON)] ? [list PYTHON=$::env(PYTHON)] : {}}]
-    lassign [deps::run $d $::env(PATH) $extra] code out
+    set deps_pyenv [expr {[info exists ::env(PYTHON)] ? [list PYTHON=$::env(PYTHON)] : {}}]
+    lassign [deps::run $d $::env(PATH) $deps_pyenv] code out
     assert {$code == 0} "exit $code: $out"
     set last [lindex [split $out \n] end]
     assert {[string match "deps: ok (*ngspice-*numpy *)" $last]} $out

@@ -36,8 +36,9 @@ foreach tag $tags {
     set tfloor ""; source $f
     w "Spur method floor (VCO + divider at the locked point's constant Vcont through the same pipeline, tt): [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}];"
     w "jitter method floor (TIE of the same noiseless run): [expr {$tfloor eq "" ? "not measured" : [format "%.3f ps" $tfloor]}]. The jitter column is one"
-    w [format "seed's TIE over the locked record (short form %.2g us; long form %.2g us, three seeds: the row takes the worst).\n" \
-           [expr {1e6*$loops::nspur/$loops::f1}] [expr {1e6*$loops::nspur_long/$loops::f1}]]
+    w [format "seed's TIE over the locked record (short form %.2g us: the screen jitter_%gus, never the row; the jitter row needs %.2g us and" \
+           [expr {1e6*$loops::nspur/$loops::f1}] [expr {1e6*$loops::nspur/$loops::f1}] [expr {1e6*$loops::nspur_long/$loops::f1}]]
+    w "three seeds, the long form: reports/spec-check.md says which figures judge the rows and where they came from).\n"
     w "| loop | corner | band | lock us (<= 2) | spur dBc (<= -40) | jitter ps (<= 5; seed 5) | bw MHz (>= 2) | power mW (<= 3) | static phase error deg | Vcont locked V |"
     w "|---|---|---|---|---|---|---|---|---|---|"
     dict for {l cs} $loopsum {

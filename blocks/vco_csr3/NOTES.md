@@ -91,8 +91,9 @@ low-current small-swing regime is not fully gone at L = 0.3; the loops use band 
 KVCO spreads 62..277 MHz/V over these corners: below the 130..250 window at the slow corners
 (the top bands compress) and above it at ff/-40.
 
-The 45-corner long form and the 30-run Monte Carlo were NOT run for this design (time): the
-table above is every corner measured.
+The long form (`make vco-long`, committed as reports/long/vco_long.tsv and vco_mc-long.tsv with the
+netlist's sha256; reports/vco.md) covers 960 MHz +-10 % at all 45 PVT corners (worst ss/-40/1.71,
++13.04 %) and in all 30 Monte Carlo runs at tt (worst +42.19 %).
 
 ## Planted fault: XMPR of stage XS2 at half width
 The stage is one subcircuit, so `vco::fault_netlist` (blocks/vco_csr3/bench.tcl) gives XS2 its
