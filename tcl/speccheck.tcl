@@ -29,7 +29,7 @@ proc speccheck::load {dir {longdir ""}} {
             lassign $fl row dut corner value note conds
             # the same figure from two files (a short and a long form of one bench): the later file wins
             dict set meas "$row|$dut|$corner" [dict create row $row dut $dut corner $corner value $value note $note \
-                conds $conds src "CI short form ([file tail $f])" stale 0]
+                conds $conds src "CI run ([file tail $f])" stale 0]
         }
         close $ch
     }
@@ -239,13 +239,25 @@ proc speccheck::report {res keys} {
     foreach l [dict get $res lines] { dict lappend bydut [lindex $l 1] $l }
     set out ""
     foreach dut [lsort [dict keys $bydut]] {
-        append out "\n## $dut\n\n| row | corner | limit | measured | margin | verdict | from |\n|---|---|---|---|---|---|---|\n"
-        set mc {}
+        append out "\n## [expr {$dut eq "-" ? "conditions (every bench)" : $dut}]\n\n| row | corner | limit | measured | margin | verdict | from |\n|---|---|---|---|---|---|---|\n"
+        set mc {}; set nm {}
         foreach l [dict get $bydut $dut] {
-            lassign $l row d corner brief lim v mg verdict src
+            lassign $l row d corner brief lim v mg verdict src conds
             if {[regexp {^mc([0-9]+)_(.*)$} $corner -> seed cond]} { dict lappend mc "$row|$cond" $l; continue }
             set tag [expr {$verdict eq "FAIL" && [dict exists $keys "$row|$dut|$corner"] ? "FAIL (listed unmet)" : $verdict}]
+            # a row's corners that nothing measured: one line
+            if {$v eq "NOT MEASURED"} { dict lappend nm "$row|$lim|$tag" $corner; continue }
+            # what the figure's run applied beyond its corner: record and seeds
+            set ap {}
+            if {[regexp {\mrecord=(\S+)} $conds -> x]} { lappend ap "[format %g [expr {$x*1e6}]] us record" }
+            if {[regexp {\mseeds=(\S+)} $conds -> x]} { lappend ap "$x seed[expr {$x == 1 ? "" : "s"}]" }
+            if {[llength $ap]} { append src "; [join $ap {, }]" }
             append out "| $row | $corner | $lim | $v | $mg | $tag | $src |\n"
+        }
+        dict for {k cs} $nm {
+            lassign [split $k |] row lim tag
+            set cl [expr {[llength $cs] > 3 ? "[llength $cs] corners ([join [lrange $cs 0 2] {, }], ...)" : [join $cs {, }]}]
+            append out "| $row | $cl | $lim | NOT MEASURED | - | $tag | - |\n"
         }
         dict for {k ls} $mc {
             lassign [split $k |] row cond

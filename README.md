@@ -109,20 +109,15 @@ reports/ranking.md differ from what this run's data gives (`make report` rewrite
 - Jitter budget and the static-phase-error finding: reports/jitter_budget.md, reports/phase_error.md (make jitter-budget).
 - Loops re-sized to the second VCO with the calculator first (reports/sizing.md: measured KVCO per corner,
   the 10 MHz nb pole, loop C's sampling delay): mssf S1 1.68/3.36 um (tau1 12 ns), rcfilt R1 56.2 k, C1 8.16 pF
-  (32 MIM units). At transistor level (reports/loops.md) loop C locks at tt and ff/-40 (1.40 us; spur -45.6 /
-  -38.7 dBc, bandwidth 1.92 MHz at tt); the type-I loops A and B lock at no CI corner (under-damped at the
+  (32 MIM units). At transistor level (reports/loops.md) loop C locks at tt and ff/-40 (1.40 us; spur -45.4 /
+  -40.0 dBc, bandwidth 1.92 MHz at tt); the type-I loops A and B lock at no CI corner (under-damped at the
   centred band: 4.3 / 4.6 MHz with 5.3 / 7.6 dB peaking at tt). The second VCO's KVCO spread (62..277 MHz/V
   over the corners, 4.5:1) is the limit the calculator names; every unmet row is in spec/unmet.tcl with its figure.
-- Benches: uic decks preset the supply with the VCO bias (the divider's bottom case and the jitter method floor
-  were start-up artefacts: pb thrown above vdd); loop decks start from the operating point; the trnoise decks
-  run with a pid set by their seed (ngspice 45 seeds trnoise from its pid only), so a loop run is reproducible.
-  A loop deck starts in a stated state: the divider just after its output rose, loop C's PFD reset, the
-  reference's last edge the lock lag earlier (the latches have several DC solutions: without the preset the
-  solver chose the divider's state, and Sparse 1.3 and KLU ran loop_b at ss/125 along different paths; with it
-  both give the same run). The spur/jitter method floor runs at the loops' locked point with their wiring estimate.
-- `./.ci/run` on clean clones of ea652f1 (2026-12-17), two at once: pinned to 2 cores (JOBS=2), 130 passed,
-  0 failed in 2614 s of wall time (43.6 min; a 2-core machine is allowed 60) and 80.5 CPU-minutes; on the other
-  6 cores (JOBS=6), 130 passed, 0 failed in 1073 s (17.9 min) and 81.9 CPU-minutes; 60b9e50 on 8 cores
-  (JOBS=8): 130 passed, 0 failed in 1270 s (21.2 min) and 104.1 CPU-minutes (eight processes at once run
-  slower each: the same suite took 79.4 to 104.1 CPU-minutes on 8 cores this session). Where a loop deck's time
-  goes: reports/ci_time.md (make ci-time). The list of unmet figures holds 15 rows (spec/unmet.tcl), so no release.
+- VCO long form (reports/long/, reports/vco.md): 960 MHz +-10 % covered at all 45 PVT corners (worst
+  ss/-40/1.71, +13.04 %) and in all 30 Monte Carlo runs (worst +42.19 %), schematic with the wiring estimate.
+  One band rule (vco::op_rule) gives the 960 MHz band, Vcont and KVCO to the tuning report, the loops, the
+  noise sizing and the budget.
+- Benches: loop decks start in a stated state (divider just after its output rose, loop C's PFD reset); trnoise
+  decks run with a pid set by their seed, so a loop run is reproducible.
+- `./.ci/run` on a clean clone: @CI@
+  The list holds @NROWS@ rows (spec/unmet.tcl: @NFIG@ figures, @NITEM@ items of the brief), so no release.
