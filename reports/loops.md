@@ -12,7 +12,8 @@ power of VCO + divider + detector + filter), then a reference phase step of 5 % 
 
 Spur method floor (VCO + divider at the locked point's constant Vcont through the same pipeline, tt): -94.5 dBc;
 jitter method floor (TIE of the same noiseless run): 0.256 ps. The jitter column is one
-seed's TIE over the locked record (short form 0.4 us; long form 2 us, three seeds: the row takes the worst).
+seed's TIE over the locked record (short form 0.4 us: the screen jitter_0.4us, never the row; the jitter row needs 2 us and
+three seeds, the long form: reports/spec-check.md says which figures judge the rows and where they came from).
 
 | loop | corner | band | lock us (<= 2) | spur dBc (<= -40) | jitter ps (<= 5; seed 5) | bw MHz (>= 2) | power mW (<= 3) | static phase error deg | Vcont locked V |
 |---|---|---|---|---|---|---|---|---|---|
