@@ -167,3 +167,17 @@ test "conditions: a supply corner set that does not span the supply row fails (p
     set corners::supplies $keep
     assert {[lsearch -glob $v "*supplies 1.75 1.80 1.89 do not span the supply row 1.71..1.89*"] >= 0} $v
 }
+# The wall-clock limit of bench::run is a backstop, never a verdict: a run that hits it stops the bench
+# with an error naming the deck and leaves no result (no .done: it is not cached as the deck's result).
+# Not a "bench library" test: the suite's planning pass would run the deck to the end first.
+test "backstop: a deck that outlasts bench::run's wall-clock limit stops the bench with an error naming it, not a FAIL row" {
+    set f [open $root/build/tests/backstop.sp w]
+    puts $f "* backstop case: an RC driven at 1 GHz for 20 us at 1 ps steps (longer than the 1 s limit given below)\nV1 a 0 sin(0 1 1G)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 20u\necho \"x 1\" > @MEAS@\n.endc\n.end"
+    close $f
+    set d [bench::deck $root/build/tests/backstop.sp $root/build/tests/backstop/run.sp tt_27_1.80]
+    file delete -force [file rootname $d].done
+    set rc [catch {bench::run [list [dict create name b bench backstop corner tt_27_1.80 deck $d keys x]] -quiet 1 -timeout 1} e]
+    assert {$rc == 1} "no error: $e"
+    assert {[string match "*stopped by the wall-clock backstop (1 s*not a design verdict*backstop @ tt_27_1.80*" $e]} $e
+    assert {![file exists [file rootname $d].done]} "a backstop hit was cached as the deck's result"
+}
