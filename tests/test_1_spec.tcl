@@ -144,7 +144,6 @@ test "ranking: a loop failing a row ranks below a larger loop that passes" {
     assert {[regexp -line {^\| 1 \| loop_a \|.*\| 0.02 \| layout \| passes \|} $t]} $t
     assert {[regexp -line {^\| 3 \| loop_c \|.*\| FAILS \| spur@tt_27_1.80 \|} $t]} $t
 }
-unset -nocomplain ::plan_only
 # What the benches apply against the spec (tcl/conditions.tcl): corner, process section, temperature,
 # supply, record length and seeds of every figure, from its conditions field and its deck.
 source [file join $root tcl conditions.tcl]
@@ -171,6 +170,8 @@ test "conditions: a supply corner set that does not span the supply row fails (p
 # with an error naming the deck and leaves no result (no .done: it is not cached as the deck's result).
 # Not a "bench library" test: the suite's planning pass would run the deck to the end first.
 test "backstop: a deck that outlasts bench::run's wall-clock limit stops the bench with an error naming it, not a FAIL row" {
+    # never planned: the suite's planning pass would run it to the end
+    if {$::bench::planning} return
     set f [open $root/build/tests/backstop.sp w]
     puts $f "* backstop case: an RC driven at 1 GHz for 20 us at 1 ps steps (longer than the 1 s limit given below)\nV1 a 0 sin(0 1 1G)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 20u\necho \"x 1\" > @MEAS@\n.endc\n.end"
     close $f
@@ -181,3 +182,4 @@ test "backstop: a deck that outlasts bench::run's wall-clock limit stops the ben
     assert {[string match "*stopped by the wall-clock backstop (1 s*not a design verdict*backstop @ tt_27_1.80*" $e]} $e
     assert {![file exists [file rootname $d].done]} "a backstop hit was cached as the deck's result"
 }
+unset -nocomplain ::plan_only
