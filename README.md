@@ -119,5 +119,7 @@ reports/ranking.md differ from what this run's data gives (`make report` rewrite
   noise sizing and the budget.
 - Benches: loop decks start in a stated state (divider just after its output rose, loop C's PFD reset); trnoise
   decks run with a pid set by their seed, so a loop run is reproducible.
-- `./.ci/run` on a clean clone: @CI@
-  The list holds @NROWS@ rows (spec/unmet.tcl: @NFIG@ figures, @NITEM@ items of the brief), so no release.
+- `./.ci/run` on clean clones of 0482bcd (2026-12-17), two at once: on 6 cores (JOBS=6) 155 passed, 0 failed
+  in 1012 s (16.9 min) and 74.6 CPU-minutes; pinned to 2 cores (JOBS=2) 155 passed, 0 failed in 2375 s
+  (39.6 min) and 73.8 CPU-minutes. Four proof tests print "listed" (their items are in the list).
+  The list holds 30 rows (spec/unmet.tcl: 15 figures, 15 items of the brief), so `make release` refuses.
