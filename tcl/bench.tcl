@@ -62,6 +62,11 @@ proc bench::deck {template out corner {subs {}}} {
     set f [open $out w]; puts -nonewline $f $text; close $f
     return $out
 }
+# a path inside the repository named relative to it (what reaches committed reports reads the same from any clone)
+proc bench::rel {path} {
+    variable root
+    expr {[string first "$root/" $path] == 0 ? [string range $path [string length "$root/"] end] : $path}
+}
 proc bench::_slurp {f} { if {![file exists $f]} { return "" }; set c [open $f]; set t [read $c]; close $c; return $t }
 # What a run's result depends on: the deck's text and the text of every netlist it .includes.
 proc bench::stamp {deck {text ""}} {
@@ -227,7 +232,7 @@ proc bench::_judge {j out secs} {
     if {$cause ne ""} {
         # the log named relative to the repository: the cause reaches the committed reports, which
         # must read the same from any clone
-        set rlog [expr {[string first "$bench::root/" $log] == 0 ? [string range $log [string length "$bench::root/"] end] : $log}]
+        set rlog [rel $log]
         return [dict create status FAIL values $vals cause "$where: $cause (log $rlog)" secs $secs]
     }
     return [dict create status PASS values $vals cause "" secs $secs]
@@ -255,12 +260,9 @@ proc bench::applied {deck} {
 }
 # The conditions field of a figure from a deck: "lib=tt temp=27 vdd=1.80 deck=build/... k=v ..."
 proc bench::conds {deck {extra {}}} {
-    variable root
-    set d [applied $deck]
-    set rel [expr {[string first "$root/" $deck] == 0 ? [string range $deck [string length "$root/"] end] : $deck}]
     set l {}
-    dict for {k v} $d { lappend l $k=$v }
-    lappend l deck=$rel
+    dict for {k v} [applied $deck] { lappend l $k=$v }
+    lappend l deck=[rel $deck]
     dict for {k v} $extra { lappend l $k=$v }
     return [join $l " "]
 }

@@ -59,6 +59,20 @@ proc longform::changed {d} {
     }
     return $ch
 }
+# A committed long form held against what it must hold: "" when reports/long/<tag>.tsv exists, its
+# files are unchanged, and it has a line for every key row|dut|corner; else why not.
+proc longform::verify {tag keys} {
+    variable dir
+    set f [file join $dir $tag.tsv]
+    if {![file exists $f]} { return "no committed long form [rel $f] (make benches-long)" }
+    set d [read_file $f]
+    set ch [changed $d]
+    if {[llength $ch]} { return "$tag stale: [join $ch {, }] changed since [dict get $d date]" }
+    set got {}; foreach l [dict get $d lines] { dict set got [join [lrange $l 0 2] |] 1 }
+    set miss {}; foreach k $keys { if {![dict exists $got $k]} { lappend miss [string map {| " "} $k] } }
+    if {[llength $miss]} { return "$tag: [llength $miss] figures missing: [join [lrange $miss 0 5] {, }][expr {[llength $miss] > 6 ? ", ..." : ""}]" }
+    return ""
+}
 # every committed line as a measurement dict (the spec check's format); stale ones carry no value
 proc longform::load {{dir ""}} {
     variable root
@@ -75,7 +89,7 @@ proc longform::load {{dir ""}} {
                 set note "stale: [join $ch {, }] changed since the long form of [dict get $d date] (last value $value): re-run make benches-long"
                 set value ""
             }
-            lappend meas [dict create row $row dut $dut corner $corner value $value note $note conds $conds src $src stale [llength $ch]]
+            lappend meas [dict create row $row dut $dut corner $corner value $value note $note conds $conds src $src]
         }
     }
     return $meas

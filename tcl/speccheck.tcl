@@ -29,7 +29,7 @@ proc speccheck::load {dir {longdir ""}} {
             lassign $fl row dut corner value note conds
             # the same figure from two files (a short and a long form of one bench): the later file wins
             dict set meas "$row|$dut|$corner" [dict create row $row dut $dut corner $corner value $value note $note \
-                conds $conds src "CI run ([file tail $f])" stale 0]
+                conds $conds src "CI run ([file tail $f])"]
         }
         close $ch
     }
@@ -199,9 +199,13 @@ proc speccheck::print_unmet {keys {res ""} {uitems ""}} {
     foreach r $rows {
         set lim [spec::fmt_limit [spec::row [dict get $r row]] limit]
         append out [format "  %-7s %-9s %-28s limit %-8s last %s\n" [dict get $r row] [dict get $r dut] [join [dict get $r corners] ,] $lim [dict get $r measured]]
-        foreach c [expand [dict get $r corners]] {
-            set k "[dict get $r row]|[dict get $r dut]|$c"
-            if {[dict exists $now $k] && [llength [expand [dict get $r corners]]] <= 6} { append out [format "  %-7s %-9s   %-26s this run: %s\n" "" "" $c [dict get $now $k]] }
+        # this run's value beside each corner of a short corner list
+        set cs [expand [dict get $r corners]]
+        if {[llength $cs] <= 6} {
+            foreach c $cs {
+                set k "[dict get $r row]|[dict get $r dut]|$c"
+                if {[dict exists $now $k]} { append out [format "  %-7s %-9s   %-26s this run: %s\n" "" "" $c [dict get $now $k]] }
+            }
         }
         append out "          why: [dict get $r reason]\n"
     }

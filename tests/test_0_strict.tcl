@@ -99,7 +99,7 @@ proc harness_case {unmet} {
     puts $s [list set ::th::outcomes $d/outcomes.tsv]
     puts $s [list set ::th::unmet_file $unmet]
     puts $s [list file delete -force $d/outcomes.tsv]
-    puts $s [list test $pr {error "not shown: the design fails the spur row at every CI corner"}]
+    puts $s [list test $pr {error "planted case: the design fails the spur row at every CI corner, so the fault cannot be caught"}]
     puts $s {puts "$::th::passed passed, $::th::failed failed, $::th::listed listed"}
     close $s
     exec tclsh $d/case.tcl 2>@1

@@ -104,15 +104,9 @@ test "one band rule: op_rule takes the band holding both ends of the step, not t
 # changed netlist makes them stale (the rows then need listing until the long form is re-run).
 test "long form: vco_csr3's 45-corner tuning and 30-run Monte Carlo are committed and match the netlists" {
     source [file join $::root tcl longform.tcl]
-    foreach {tag want} [list vco_long [corners::signoff] vco_mc-long [speccheck::expand mc[dict get [spec::at tuning] mc]]] {
-        set f [file join $::root reports long $tag.tsv]
-        assert {[file exists $f]} "no committed long form $f (make benches-long)"
-        set d [longform::read_file $f]
-        set ch [longform::changed $d]
-        assert {![llength $ch]} "$tag stale: [join $ch {, }] changed since [dict get $d date]"
-        assert {"blocks/vco_csr3/vco_csr3.spice" in [dict get $d files]} "$tag: the netlist's checksum is not recorded"
-        set got {}; foreach l [dict get $d lines] { if {[lindex $l 0] eq "tuning" && [lindex $l 1] eq "vco"} { lappend got [lindex $l 2] } }
-        set miss {}; foreach c $want { if {$c ni $got} { lappend miss $c } }
-        assert {![llength $miss]} "$tag: no tuning figure at [join $miss {, }]"
+    foreach {tag cs} [list vco_long [corners::signoff] vco_mc-long [speccheck::expand mc[dict get [spec::at tuning] mc]]] {
+        set e [longform::verify $tag [lmap c $cs {list tuning|vco|$c}]]
+        assert {$e eq ""} $e
+        assert {"blocks/vco_csr3/vco_csr3.spice" in [dict get [longform::read_file [file join $::root reports long $tag.tsv]] files]} "$tag: the netlist's checksum is not recorded"
     }
 }

@@ -140,16 +140,11 @@ test "jitter method floor: TIE of the noiseless VCO + divider is below 0.5 ps (a
 # the CI corners, the bandwidth row at every sign-off corner, committed with the netlists' checksums.
 test "long form: the loops' 2 us jitter records and sign-off bandwidths are committed and match the netlists" {
     source [file join $::root tcl longform.tcl]
-    set f [file join $::root reports long loops_long.tsv]
-    assert {[file exists $f]} "no committed long form reports/long/loops_long.tsv (make loops-long: not run for this design)"
-    set d [longform::read_file $f]
-    set ch [longform::changed $d]
-    assert {![llength $ch]} "loops_long stale: [join $ch {, }] changed since [dict get $d date]"
-    set got {}; foreach l [dict get $d lines] { dict set got [lindex $l 0]|[lindex $l 1]|[lindex $l 2] 1 }
-    set miss {}
+    set keys {}
     foreach l {loop_a loop_b loop_c} {
-        foreach c [corners::ci] { if {![dict exists $got jitter|$l|$c]} { lappend miss "jitter $l $c" } }
-        foreach c [corners::signoff] { if {![dict exists $got bw|$l|$c]} { lappend miss "bw $l $c" } }
+        foreach c [corners::ci] { lappend keys jitter|$l|$c }
+        foreach c [corners::signoff] { lappend keys bw|$l|$c }
     }
-    assert {![llength $miss]} "[llength $miss] figures missing: [join [lrange $miss 0 5] {, }]..."
+    set e [longform::verify loops_long $keys]
+    assert {$e eq ""} $e
 }

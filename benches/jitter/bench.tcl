@@ -185,22 +185,23 @@ proc jit::main {argv} {
                 if {$fault} { set l $l+[string range $lab [string length $l]+1 end] }
                 set file [expr {$fault ? $ff : $rf}]
                 # one seed over jit::trec: the screen jitter_1seed (the row takes the worst of its seeds, spec/spec.tcl)
+                set jid [spec::judged_id jitter $jit::trec 1]
                 if {$ok} {
                     set fom [fom [dict get $v tie_ps] [dict get $v power]]
                     set note [format "TIE over %.1f us, seed %d; period jitter %.3f ps; f %.4f MHz; P %.3f mW; FoM %.1f dB (thesis %d dB, 45 nm 2.4 GHz: not like for like)" \
                                   [expr {$jit::trec*1e6}] $jit::seed [dict get $v per_ps] [dict get $v fout_mhz] [expr {[dict get $v power]*1e3}] $fom $jit::fom_thesis]
                     if {$fault} { append note "; PLANTED FAULT: MSSF C2 = 0.1 pF" }
                     if {abs([dict get $v fout_mhz] - 960.0) > 0.1} {
-                        bench::record $file [spec::judged_id jitter $jit::trec 1] $l $c "" "not locked at 960 MHz over the record (mean [dict get $v fout_mhz] MHz)"
+                        bench::record $file $jid $l $c "" "not locked at 960 MHz over the record (mean [dict get $v fout_mhz] MHz)"
                     } else {
-                        bench::record $file [spec::judged_id jitter $jit::trec 1] $l $c [dict get $v tie_ps] $note
+                        bench::record $file $jid $l $c [dict get $v tie_ps] $note
                     }
                     puts [format "  %-13s %s: TIE %.3f ps rms (vs 960 MHz %.3f), period jitter %.3f ps, f %.4f MHz, Vc drift %.1f mV, L(5M) %.1f L(10M) %.1f dBc/Hz, P %.3f mW, FoM %.1f dB (thesis %d)" \
                               $lab $c [dict get $v tie_ps] [dict get $v tie960_ps] [dict get $v per_ps] [dict get $v fout_mhz] [dict get $v vc_drift] \
                               [dict get $v pn5] [dict get $v pn10] [expr {[dict get $v power]*1e3}] $fom $jit::fom_thesis]
                     dict set v fom $fom
                 } else {
-                    bench::record $file [spec::judged_id jitter $jit::trec 1] $l $c "" [dict get $r cause]
+                    bench::record $file $jid $l $c "" [dict get $r cause]
                     puts "  $lab $c: [dict get $r cause]"
                 }
                 dict set summary $c loops $lab [dict create status [dict get $r status] cause [dict get $r cause] values $v dir [dict get $j dir]]

@@ -21,7 +21,6 @@ source [file join $here .. .. tcl bench.tcl]
 if {[info commands ::loops::job] eq ""} { source [file join $here .. loops bench.tcl] }
 namespace eval nsize {
     variable here [file dirname [file normalize [info script]]]
-    variable fout 960e6
     variable rterm 1e3          ;# noiseless termination, << stage output resistance? no need: Z is measured
     variable nt 50e-12          ;# trnoise sample interval: white to 1/(2 NT) = 10 GHz (a 20 ps NT in the 20 ps-step loop decks cut every step at the
                                 ;# sample breakpoints: 5x the run time; 50 ps: +6 %, benches/loops/steptime.tcl)

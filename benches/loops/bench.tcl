@@ -116,19 +116,6 @@ proc loops::band_for {corner} {
     return [list [dict get $op band] $vs [dict get $op vcont]]
 }
 proc loops::rmwave {w} { expr {[info exists ::env(KEEP_WAVES)] ? "* wave kept (KEEP_WAVES)" : "shell rm -f $w"} }
-# Vcont at frequency f on a band's curve, extended linearly past its end points (the operating point
-# of the noise sizing when 960 MHz lies just outside the swept Vcont window of the lock band)
-proc loops::vextrap {pts f} {
-    set v [vinterp $pts $f]; if {$v ne ""} { return $v }
-    set pts [lsort -real -index 0 $pts]
-    foreach {i j} [list 0 1 end-1 end] {
-        lassign [lindex $pts $i] v0 f0; lassign [lindex $pts $j] v1 f1
-        if {$f1 == $f0} continue
-        set x [expr {$v0 + ($f-$f0)*($v1-$v0)/($f1-$f0)}]
-        if {($i eq "0" && $x <= $v0) || ($i ne "0" && $x >= $v1)} { return $x }
-    }
-    return ""
-}
 proc loops::vinterp {pts f} {
     for {set i 0} {$i < [llength $pts]-1} {incr i} {
         lassign [lindex $pts $i] v0 f0; lassign [lindex $pts $i+1] v1 f1
@@ -296,8 +283,9 @@ proc loops::main {argv} {
     set jobs {}
     foreach {l c ph} $plan {
         # extra seeds only where the jitter row is judged (the CI corners)
-        foreach sd [expr {$c in [corners::ci] ? $seeds : [lindex $seeds 0]}] {
-            lappend jobs [job $l $c transistor $tag [dict get $opt -vco] $ph [dict get $opt -override] $sd]
+        set sds [expr {$c in [corners::ci] ? $seeds : [lindex $seeds 0]}]
+        foreach sd $sds {
+            lappend jobs [dict merge [job $l $c transistor $tag [dict get $opt -vco] $ph [dict get $opt -override] $sd] [dict create nseeds [llength $sds]]]
         }
     }
     set all $jobs
@@ -330,12 +318,12 @@ proc loops::main {argv} {
         # over the window from the step to the record's end, the locked record for spur and jitter
         set win [expr {[dict get $j tphase] - [dict get $j tstep]}]
         set rec [expr {[dict get $j tphase] - [dict get $j tspur]}]
-        set nsd [llength [expr {$c in [corners::ci] ? $seeds : [lindex $seeds 0]}]]
-        set cd [bench::conds [dict get $j deck] [dict create record [format %.4g $rec] seeds $nsd]]
+        set cd0 [bench::conds [dict get $j deck]]
+        set cd [format "%s record=%.4g seeds=%d" $cd0 $rec [dict get $j nseeds]]
         # a lock window shorter than the lock row's is a screen (lock_1us), never the row (spec::judged_id);
         # its record is that window
         set lockid [spec::judged_id lock $win]
-        set cdl [bench::conds [dict get $j deck] [dict create record [format %.4g $win] seeds $nsd]]
+        set cdl [format "%s record=%.4g seeds=%d" $cd0 $win [dict get $j nseeds]]
         if {[dict get $r status] ne "PASS"} {
             # a run whose analysis found no lock still measured what does not need one (power); every
             # other row records the cause
@@ -574,7 +562,7 @@ proc loops::phase_main {opt} {
 # the lock band's tuning curve {{vcont f} ..} at a corner: the band vco::operating_point picks (as
 # band_for), from the summary it picked it in; band (the caller's, from band_for) must be that band
 proc loops::band_curve {corner band} {
-    set op [vco::operating_point $corner {vco_ci vco_long} [expr {48*$loops::f0}]]
+    set op [vco::operating_point $corner]
     if {[dict get $op band] ne $band} { error "loops: band $band is not the lock band at $corner (band [dict get $op band], vco::operating_point)" }
     return [lmap p [dict get $op curve] {lrange $p 0 1}]
 }

@@ -144,7 +144,8 @@ proc budget::loops {names} {
     set loops::f0 20e6; set loops::f1 20e6
     # the frozen loops::job takes its band from the frozen loops::band_for: it must be the one rule's
     set op [lock_op]
-    if {[lindex [loops::band_for $corner] 0] ne [dict get $op band]} { error "budget: the frozen loops::band_for picks band [lindex [loops::band_for $corner] 0], vco::op_rule band [dict get $op band]" }
+    set fb [lindex [loops::band_for $corner] 0]
+    if {$fb ne [dict get $op band]} { error "budget: the frozen loops::band_for picks band $fb, vco::op_rule band [dict get $op band]" }
     set loops::tstep 0.0; set loops::tsettle 0.2e-6; set loops::nspur 28
     set ::env(KEEP_WAVES) 1     ;# read when the deck is written: the waveform stays for re-analysis
     set jobs {}
