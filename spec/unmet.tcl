@@ -19,7 +19,7 @@ namespace eval unmet {
          reason "the extracted ring is 8-25 % slower than the schematic and the top bands miss 1056 MHz at ss/125 (issue 19, reports/layout.md)"}
         {row lock dut loop_a corners ci
          measured "no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run"
-         reason "the type-I loop is under-damped at the second VCO's 4.5:1 KVCO spread (issue 19, reports/sizing.md)"}
+         reason "the type-I loop gain follows KVCO, 78..270 MHz/V (3.5:1) at the 960 MHz band over the 45 corners, under-damped at the fast end (issue 19, reports/vco.md)"}
         {row spur dut loop_a corners ci
          measured "no value: no locked record at any CI corner"
          reason "follows the lock row (issue 20)"}
@@ -31,7 +31,7 @@ namespace eval unmet {
          reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
         {row lock dut loop_b corners ci
          measured "no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run"
-         reason "the type-I loop is under-damped at the second VCO's 4.5:1 KVCO spread and the single switch adds hold ripple (issue 19, reports/sizing.md)"}
+         reason "the type-I loop gain follows KVCO, 78..270 MHz/V (3.5:1) over the 45 corners, and the single switch adds hold ripple (issue 19, reports/vco.md)"}
         {row spur dut loop_b corners ci
          measured "no value: no locked record at any CI corner"
          reason "follows the lock row; the single-switch hold ripple (calc +9.2 dBc, reports/sizing.md)"}
@@ -43,13 +43,13 @@ namespace eval unmet {
          reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
         {row lock dut loop_c corners {ss_125_1.71}
          measured "no lock within the 2.0 us window after the step: mean output 970.03 MHz over the record (tt and ff-40 lock in 1.40 us)"
-         reason "0.78 MHz of bandwidth at the slow corners where KVCO is 62..76 MHz/V (issue 19, reports/sizing.md)"}
+         reason "the calculator's loop C has 0.78 MHz at the slow corners, where KVCO is lowest (reports/sizing.md; its KVCO inputs predate the one band rule, issue 20)"}
         {row spur dut loop_c corners {ss_125_1.71 ff_-40_1.89}
          measured "ss125: no value (not locked); ff-40: -39.97 dBc (tt -45.40 dBc passes)"
          reason "the pump's reference-edge charge reaches Vcont at KVCO 277 MHz/V with a one-unit C2 (issue 19, reports/loops.md)"}
         {row bw dut loop_c corners signoff
          measured "1.919 MHz at tt (phase step, no peaking); the other 44 sign-off corners need the long form"
-         reason "sized for PM >= 45 deg at the fast corner, the 4.5:1 KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)"}
+         reason "sized for PM >= 45 deg at the fast corner, the KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)"}
         {row jitter dut loop_c corners ci
          measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (the integral path still settling over the record)"
          reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}

@@ -8,11 +8,16 @@ loop with a single sampling switch, (C) PFD + charge pump + second-order RC filt
 All drive one three-stage current-starved ring VCO (`blocks/vco_csr3`) and a divide-by-48
 (`blocks/div48`) from a 20 MHz reference: 960 MHz out, SKY130 at 1.8 V (SG13G2 port later).
 
-What you get: the specification table with the brief's figure beside each limit, a Tcl loop
-calculator and sizing report (`reports/sizing.md`), transistor-level benches over PVT corners
-and Monte Carlo, the specification check (`reports/spec-check.md`) and the area ranking
-(`reports/ranking.md`). Later releases add layout (DRC/LVS/PEX), the winner's hand-over views
-and a datasheet.
+## What passes today (figures: reports/spec-check.md, reports/vco.md, reports/loops.md, reports/layout.md)
+
+- vco_csr3: 960 MHz +-10 % covered at all 45 PVT corners (worst ss/-40/1.71, +13.04 %) and in all 30
+  Monte Carlo runs (worst +42.19 %), schematic with the wiring estimate; RC-extracted at the CI corners
+  it passes at tt and ff/-40 and misses at ss/125 (+7.60 %).
+- div48 divides by 48 over the VCO's whole range, schematic and extracted.
+- Every block and the three whole loops are DRC-clean (drc(full)) and LVS-matched (netgen).
+- Power passes for all three loops at the CI corners (0.91..1.23 mW against 3 mW). Loop C locks at tt and
+  ff/-40 in 1.40 us, spur -45.4 dBc at tt; loop B's drawn area (0.0206 mm2) is under 0.025 mm2.
+- No rival meets every row, so there is no winner yet: `spec/unmet.tcl` lists what is not met or not built.
 
 ## Two commands on a fresh machine
 
@@ -36,46 +41,35 @@ The charge pump's bias and the loop-C filter use `res_high_po_0p69`, the kit's f
 (0.69 um) variant of res_high_po.
 Every package named in the brief is served here; none is substituted.
 
-`make help` lists the other targets. `make test` first runs every simulation the tests need, all
-at once (`JOBS` wide, longest first; tests/run.tcl plans them by sourcing the tests in plan mode),
-then the tests read the results; `make` (the main job) runs the same benches and writes every
-report whose data they produce (spec-check, ranking, layout, loops, jitter). The long forms (all 45
-PVT corners, 30-run Monte Carlo, the loops with the 2 us jitter record and three seeds) are
-`make benches-long`; their reports are committed. Generated files go to `build/` (git-ignored).
-`JOBS=N` limits parallel ngspice processes (default: the core count; each runs one thread). Verdicts come from
-counts (simulated time, periods, iterations); the 3600 s wall-clock limit per deck is a backstop only: a run that
-hits it stops the bench with an error naming the deck, never a FAIL row.
-Every deck without a noise analysis runs with ngspice's KLU solver (set by `bench::deck`): the same
-timepoints, iterations and figures as the default solver, about 1.1x faster; `make ci-time` measures
-where a loop deck's time goes (solver, step, saved vectors, the trnoise breakpoints) side by side
-(`reports/ci_time.md`).
+`make help` lists the other targets. `make test` plans every simulation the tests need and runs them
+at once (`JOBS=N` ngspice processes, one thread each), then the tests read the results. Generated
+files go to `build/` (git-ignored). A deck's 3600 s wall-clock limit is only a backstop: hitting it
+stops the bench with an error, never a FAIL row; verdicts come from counts (simulated time, periods).
 
-## Unmet figures, the strict check, releases
+## Rerun one bench
 
-Everything not met or not built is a row of ONE list, `spec/unmet.tcl`, of two kinds: a figure
-(row, dut, corners, last value, reason) and an item of the brief (`spec/items.tcl`: a cell, view,
-bench, fault or port, with its release and the test that proves it built). `.ci/run` prints both at
-the end of every run, with the wall and CPU time. The strict check (`make strict`, the last tests in
-`tests/test_9_check.tcl`) fails on a FAIL or missing figure that is not listed, on a listed figure
-that now passes, on a listed item whose proof test passed, and on an unlisted item whose proof did
-not pass. A proof test that fails while its item is listed is reported `listed`, neither passed nor
-failed (a planted fault the design cannot show yet, say); unlisted, it fails. `make release`
-refuses while the list holds a row of either kind.
+    tclsh blocks/vco_csr3/bench.tcl ci -corners tt_27_1.80      # VCO tuning at one corner
+    tclsh blocks/div48/bench.tcl ci                              # divider at the top and bottom of the range
+    tclsh benches/loops/bench.tcl ci -loops loop_c -corners tt_27_1.80   # one loop, one corner (needs make vco)
+    NOPLAN=1 tclsh tests/run.tcl tests/test_3_vco.tcl             # one test file
+    make vco-long | make loops-long                              # long forms, committed to reports/long/
 
-Each row is judged in its own conditions (`spec/spec.tcl`, field `at`; the table heads
-`reports/spec-check.md`): tuning at every PVT corner and a 30-run Monte Carlo, bandwidth at every
-sign-off corner, jitter from a 2 us locked record with three seeds, lock over a 2 us window. A CI
-figure taken in shorter conditions is a screen under its own name (`jitter_0.4us`, `lock_1us`),
-printed, never judged as the row. The rows' long-form figures are committed in `reports/long/`
-(`make benches-long`, `tcl/longform.tcl`) with the sha256 of every netlist and deck template they
-ran; when one changes, those figures are stale and must be listed until the long form is re-run.
-Every figure records what its deck applied (process, temperature, supply, record, seeds);
-`tcl/conditions.tcl` (`make conditions`) holds it against `spec/spec.tcl` and `spec/corners.tcl`.
-The supply row is a condition, not a measurement: every deck applies its corner's supply and the
-check reads it from the deck (reading an ideal bench source back could not fail).
-Planted-fault runs are recorded under their own device name (`loop_a+sw_x10`) and never reach the
-spec check or the ranking. The strict test also fails when the committed reports/spec-check.md or
-reports/ranking.md differ from what this run's data gives (`make report` rewrites them).
+## The one list, the strict check, releases
+
+`spec/unmet.tcl` holds every figure not met (row, dut, corners, last value, reason) and every item of
+the brief not built or not shown (`spec/items.tcl` names each item's release and the test that proves
+it). `.ci/run` prints it after every run. The strict check (`make strict`, `tests/test_9_check.tcl`)
+fails on an unlisted FAIL or missing figure, a listed figure that passes, a listed item whose proof
+passed and an unlisted item whose proof did not; a proof test that fails while its item is listed
+reports `listed`. `make release` refuses while the list holds a row.
+
+Each row is judged in its own conditions (`spec/spec.tcl`, field `at`, printed at the head of
+`reports/spec-check.md`): tuning at 45 PVT corners and 30 Monte Carlo runs, bandwidth at every sign-off
+corner, jitter over a 2 us record with three seeds, lock over a 2 us window. A CI figure taken in
+shorter conditions is a screen (`jitter_0.4us`, `lock_1us`), never the row. Long-form figures live in
+`reports/long/` with the sha256 of the netlists they ran; a changed netlist makes them stale.
+`tcl/conditions.tcl` checks the corner, temperature, supply, record and seeds each figure's deck
+applied. The supply row is a condition checked in every deck, not a measurement.
 
 ## Layout of the repository
 
@@ -92,34 +86,7 @@ reports/ranking.md differ from what this run's data gives (`make report` rewrite
 - `docs/refs/` the thesis and course notes, copied unchanged by `make refs`; cited by file and line
 - `reports/` generated reports, committed; `reports/long/` the long-form figures with their netlists' sha256
 
-## Status (see the reports for every figure; what is not met is in spec/unmet.tcl)
+## CI
 
-- Release 1 (calculator, sizing, milestone-1 review and freeze): landed.
-- Release 2 (schematic): the second VCO (vco_stage x3, 16x starver mirror, filtered bias; blocks/vco_csr3/NOTES.md),
-  div48, and the three loops closed at transistor level. One transient per loop and CI corner gives
-  lock, spur, power, jitter (trnoise on throughout) and, at typical, bandwidth (reports/loops.md,
-  reports/jitter.md). The VCO's phase-noise FoM and the loops' jitter row are not met yet.
-- Release 3 (layout): vco_csr3 (second design), div48, the seven loop blocks and the three whole
-  loops are drawn in Magic Tcl from their netlists, DRC-clean on drc(full) and LVS-matched (netgen),
-  with guard-ring and common-centroid MIM rule scripts and layout faults (reports/layout.md,
-  blocks/*/LAYOUT.md, reports/layout_loop_*.png). RC extraction without the double-counted coupling
-  C (tcl/pexcheck.tcl: RC vs C within 0.02 % per node). The RC-extracted VCO re-simulated at the CI
-  corners; the loops are not yet re-simulated from their extracted tops. The ranking uses the drawn
-  VCO + detector + filter bounding box (reports/ranking.md).
-- Jitter budget and the static-phase-error finding: reports/jitter_budget.md, reports/phase_error.md (make jitter-budget).
-- Loops re-sized to the second VCO with the calculator first (reports/sizing.md: measured KVCO per corner,
-  the 10 MHz nb pole, loop C's sampling delay): mssf S1 1.68/3.36 um (tau1 12 ns), rcfilt R1 56.2 k, C1 8.16 pF
-  (32 MIM units). At transistor level (reports/loops.md) loop C locks at tt and ff/-40 (1.40 us; spur -45.4 /
-  -40.0 dBc, bandwidth 1.92 MHz at tt); the type-I loops A and B lock at no CI corner (under-damped at the
-  centred band: 4.3 / 4.6 MHz with 5.3 / 7.6 dB peaking at tt). The second VCO's KVCO spread (62..277 MHz/V
-  over the corners, 4.5:1) is the limit the calculator names; every unmet row is in spec/unmet.tcl with its figure.
-- VCO long form (reports/long/, reports/vco.md): 960 MHz +-10 % covered at all 45 PVT corners (worst
-  ss/-40/1.71, +13.04 %) and in all 30 Monte Carlo runs (worst +42.19 %), schematic with the wiring estimate.
-  One band rule (vco::op_rule) gives the 960 MHz band, Vcont and KVCO to the tuning report, the loops, the
-  noise sizing and the budget.
-- Benches: loop decks start in a stated state (divider just after its output rose, loop C's PFD reset); trnoise
-  decks run with a pid set by their seed, so a loop run is reproducible.
-- `./.ci/run` on clean clones of 0482bcd (2026-12-17), two at once: on 6 cores (JOBS=6) 155 passed, 0 failed
-  in 1012 s (16.9 min) and 74.6 CPU-minutes; pinned to 2 cores (JOBS=2) 155 passed, 0 failed in 2375 s
-  (39.6 min) and 73.8 CPU-minutes. Four proof tests print "listed" (their items are in the list).
-  The list holds 30 rows (spec/unmet.tcl: 15 figures, 15 items of the brief), so `make release` refuses.
+`./.ci/run` on clean clones of 0482bcd: 155 passed, 0 failed on 6 cores in 1012 s (74.6 CPU-minutes)
+and pinned to 2 cores in 2375 s (73.8 CPU-minutes); the list holds 15 figures and 15 items.
