@@ -166,7 +166,7 @@ figures not met:
   bw      loop_b    signoff                      limit >= 2     last no value at tt (not locked; its phase step reads 4.60 MHz, 7.4 dB peaking); the other 44 sign-off corners need the long form
           why: follows the lock row; the loops' long form (every sign-off corner) is not run (item loops_long)
   bw      loop_c    signoff                      limit >= 2     last 1.919 MHz at tt (phase step, no peaking); the other 44 sign-off corners need the long form
-          why: sized for PM >= 45 deg at the fast corner, the 4.5:1 KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)
+          why: sized for PM >= 45 deg at the fast corner, the KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)
   jitter  loop_a    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)
           why: the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)
   jitter  loop_b    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)
@@ -174,11 +174,11 @@ figures not met:
   jitter  loop_c    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (the integral path still settling over the record)
           why: the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)
   lock    loop_a    ci                           limit <= 2     last no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run
-          why: the type-I loop is under-damped at the second VCO's 4.5:1 KVCO spread (issue 19, reports/sizing.md)
+          why: the type-I loop gain follows KVCO, 78..270 MHz/V (3.5:1) at the 960 MHz band over the 45 corners, under-damped at the fast end (issue 19, reports/vco.md)
   lock    loop_b    ci                           limit <= 2     last no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run
-          why: the type-I loop is under-damped at the second VCO's 4.5:1 KVCO spread and the single switch adds hold ripple (issue 19, reports/sizing.md)
+          why: the type-I loop gain follows KVCO, 78..270 MHz/V (3.5:1) over the 45 corners, and the single switch adds hold ripple (issue 19, reports/vco.md)
   lock    loop_c    ss_125_1.71                  limit <= 2     last no lock within the 2.0 us window after the step: mean output 970.03 MHz over the record (tt and ff-40 lock in 1.40 us)
-          why: 0.78 MHz of bandwidth at the slow corners where KVCO is 62..76 MHz/V (issue 19, reports/sizing.md)
+          why: the calculator's loop C has 0.78 MHz at the slow corners, where KVCO is lowest (reports/sizing.md; its KVCO inputs predate the one band rule, issue 20)
   spur    loop_a    ci                           limit <= -40   last no value: no locked record at any CI corner
           why: follows the lock row (issue 20)
   spur    loop_b    ci                           limit <= -40   last no value: no locked record at any CI corner
