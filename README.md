@@ -88,5 +88,5 @@ applied. The supply row is a condition checked in every deck, not a measurement.
 
 ## CI
 
-`./.ci/run` on clean clones of 0482bcd: 155 passed, 0 failed on 6 cores in 1012 s (74.6 CPU-minutes)
-and pinned to 2 cores in 2375 s (73.8 CPU-minutes); the list holds 15 figures and 15 items.
+`./.ci/run` on a clean clone of 93f9253, 8 cores: 155 passed, 0 failed in 962 s (73.1 CPU-minutes);
+0482bcd pinned to 2 cores: 2375 s (73.8 CPU-minutes). The list holds 15 figures and 15 items.
