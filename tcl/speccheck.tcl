@@ -326,6 +326,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts $f "## Conditions each row is judged in\n"
         puts -nonewline $f [speccheck::conditions_text]
         puts -nonewline $f [speccheck::report $res $keys]
+        # every reported figure beside its independent cross-check (tcl/xcheck.tcl; the tests write build/xcheck)
+        source [file join $root tcl xcheck.tcl]
+        puts $f "\n## Cross-checks\n\nEach reported figure measured a second, independent way (tests/test_8*; tcl/xcheck.tcl): agreement within"
+        puts $f "the stated tolerance, and the errors that tolerance catches (x2, /2, sign, and the named alternatives).\n"
+        puts -nonewline $f [xcheck::table]
         puts $f "\n$summary; [llength [dict get $st listed]] of them listed in spec/unmet.tcl\n"
         puts $f "```\n[string trimright [speccheck::print_unmet $keys {} $uitems]]\n```"
         close $f
