@@ -26,7 +26,7 @@ proc verdict_of {dir req row} {
 test "spec table has the 8 rows of the brief, each with brief figure and limit" {
     assert {[llength $spec::rows] == 8}
     foreach id {supply tuning bw spur lock jitter power area} { spec::row $id }
-    foreach r $spec::rows { foreach k {id quantity unit op brief limit reason release cond} { assert {[dict exists $r $k]} "row [dict get $r id] lacks $k" } }
+    foreach r $spec::rows { foreach k {id quantity unit res op brief limit reason release cond} { assert {[dict exists $r $k]} "row [dict get $r id] lacks $k" } }
 }
 test "make spec prints 8 rows with the brief's figure" {
     set out [exec tclsh $root/spec/print.tcl]
