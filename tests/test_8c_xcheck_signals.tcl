@@ -25,8 +25,8 @@ namespace eval x8c {
     variable n 48
     variable lag 5e-9        ;# fb behind ref (a locked XOR loop's divider lags by a fraction of a period)
     variable vc 0.9
-    # 10-90 % edge of the synthetic out: the VCO's buffered out driving div48 measured 27 ps rising,
-    # 22 ps falling (tt, band code 8, Vcont 0.9 V: 1.48 GHz; the buffer's edge, not the ring's)
+    # 10-90 % edge of the synthetic out, about the VCO's buffered out driving div48 (tt, Vcont 0.9 V):
+    # measured 30 ps rising, 27 ps falling at 1.04 GHz (band code 2), 27 / 22 ps at 1.48 GHz (code 8)
     variable edge 25e-12
     variable tstep 5p        ;# the PM record's step: 0.003 dB from the 1 ps record at -60 dBc
     variable seed 21         ;# jitter offsets: Tcl's srand seed

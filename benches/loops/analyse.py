@@ -48,9 +48,10 @@ SPEC = None  # optional file for the spectrum around the carrier (--spec)
 def spur(t, v, t0, nref, fref, n, osr=256):
     """coherent spectrum of v over nref reference periods from t0; returns the worst sideband, dBc.
     osr samples per carrier period (4.07 ps at 960 MHz): the clock's harmonics osr-1 and osr+1 fold
-    onto the carrier and add their sidebands (index (osr+-1) beta) to its own; at osr = 32 (32.6 ps,
-    longer than the buffered out's 22-27 ps edges) a synthetic PM clock with 25 ps edges read
-    -28.2 / -41.9 / -56.9 dBc for -30 / -45 / -60 dBc, at osr >= 128 within 0.01 dB
+    onto the carrier and add their sidebands (index (osr+-1) beta) to its own, in or out of phase with
+    it as the carrier sits against the sampling grid; at osr = 32 (32.6 ps, about the buffered out's
+    27-31 ps edges) a synthetic PM clock with 25 ps edges read -28.2 / -41.9 / -56.9 dBc for -30 / -45 /
+    -60 dBc, and -32.3 / -49.1 / -64.2 with its carrier 50 ps later; at osr >= 128 within 0.01 dB
     (tests/test_8c_xcheck_signals.tcl)"""
     T = nref / fref
     npts = int(nref * n * osr)
