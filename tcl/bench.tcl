@@ -68,13 +68,17 @@ proc bench::rel {path} {
     expr {[string first "$root/" $path] == 0 ? [string range $path [string length "$root/"] end] : $path}
 }
 proc bench::_slurp {f} { if {![file exists $f]} { return "" }; set c [open $f]; set t [read $c]; close $c; return $t }
-# What a run's result depends on: the deck's text and the text of every netlist it .includes.
+# What a run's result depends on: the deck's text, every netlist it .includes and every analysis script it runs.
 proc bench::stamp {deck {text ""}} {
     if {$text eq ""} { set text [_slurp $deck] }
     set s $text
     foreach {m inc} [regexp -all -inline -line -nocase {^\.include\s+(\S+)} $text] {
         if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $deck] $inc] }
         append s "\n=== $inc\n" [_slurp $inc]
+    }
+    # the analysis scripts a deck runs (shell python3 .../x.py): a changed script changes the result
+    foreach py [lsort -unique [regexp -all -inline {/\S+\.py\M} $text]] {
+        if {[file isfile $py]} { append s "\n=== $py\n" [_slurp $py] }
     }
     return $s
 }
