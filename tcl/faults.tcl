@@ -31,3 +31,26 @@ proc fault::set_param {in out inst param value} {
     if {$n != 1} { error "fault: instance $inst found $n times in $in" }
     return [_write $out [join $lines \n]]
 }
+# Reconnect instance `inst`: each of its nodes named in `map` (a dict old -> new, applied at once, so
+# {up dn dn up} swaps two nodes) is replaced; the instance name, its subcircuit and its parameters stay.
+# Fails unless the instance is found once and the map changes at least one of its nodes.
+proc fault::rewire {in out inst map} {
+    set lines [split [_read $in] \n]; set n 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {![string equal -nocase [lindex $l 0] $inst]} continue
+        set toks [regexp -all -inline {\S+} $l]
+        set last [expr {[llength $toks]-1}]
+        while {$last > 0 && [string first = [lindex $toks $last]] >= 0} { incr last -1 }
+        set new [lindex $toks 0]; set changed 0
+        for {set k 1} {$k < $last} {incr k} {
+            set t [lindex $toks $k]
+            if {[dict exists $map $t]} { set t [dict get $map $t]; incr changed }
+            lappend new $t
+        }
+        if {!$changed} { error "fault: instance $inst has none of the nodes [dict keys $map]" }
+        lset lines $i "[join [concat $new [lrange $toks $last end]] { }]  \$ PLANTED FAULT: nodes [join [lmap {a b} $map {string cat $a->$b}] {, }]"; incr n
+    }
+    if {$n != 1} { error "fault: instance $inst found $n times in $in" }
+    return [_write $out [join $lines \n]]
+}
