@@ -8,7 +8,8 @@
 #   loops A, B (type I): a reference leading more -> a higher settled Vcont, at the slope KPD (eq. 3.5).
 # Planted faults (generated from the loop netlists into build/faults/): A, B the XOR's fb input taken
 # from fbb (an inverted input; a plain swap of the XOR's two inputs is symmetric and changes nothing);
-# C the PFD's UP and DN outputs swapped. Cost: three decks, about 60 CPU-seconds (50 ps step).
+# C the PFD's UP and DN outputs swapped. Cost: three ngspice decks, 50 CPU-seconds at tt (measured: A 14.8,
+# B 17.7, C 17.2 s), and the sizing's Tcl (rivals A, B, C: about 5 s).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl faults.tcl]
@@ -61,14 +62,14 @@ proc t8f::sense_c {samples segs ks} {
     list $ok [join $txt "; "]
 }
 # Loops A, B: the settled level rises with the reference's lead when KVCO > 0 (falls when KVCO < 0).
-# Returns {ok slope V/rad, text}; a level not settled is an error, not a verdict.
+# Returns {ok slope(V/rad) level1 level2 text}; a level not settled is an error, not a verdict.
 proc t8f::sense_ab {samples segs ks} {
     variable settle
     set lv [sense::levels $samples $segs]
     foreach l $lv { if {abs([dict get $l last]) > $settle} { error "not settled: Vcont moved [format %.2f [expr {[dict get $l last]*1e3}]] mV in the last period at [dict get $l phi] deg" } }
     lassign $lv l1 l2
     set slope [expr {([dict get $l2 level]-[dict get $l1 level])/(([dict get $l2 phi]-[dict get $l1 phi])*acos(-1)/180.0)}]
-    list [expr {$slope*$ks > 0}] $slope [format "Vcont %.4f V at %+.0f deg, %.4f V at %+.0f deg: %+.3f V/rad" \
+    list [expr {$slope*$ks > 0}] $slope [dict get $l1 level] [dict get $l2 level] [format "Vcont %.4f V at %+.0f deg, %.4f V at %+.0f deg: %+.3f V/rad" \
         [dict get $l1 level] [dict get $l1 phi] [dict get $l2 level] [dict get $l2 phi] $slope]
 }
 # the sizing's figures (calc/sizing_lib.tcl, what reports/sizing.md prints), computed once per rival
@@ -127,11 +128,13 @@ foreach {loop L name} {loop_a A "XOR + MSSF" loop_b B "XOR + SSF"} {
     test "detector sense, $loop ($name): a reference leading more settles Vcont higher, at KPD of eq. 3.5 (cross-check, 30 %)" [string map [list @LOOP@ $loop @L@ $L] {
         lassign [t8f::run @LOOP@] j s
         set ks [t8f::kvco_sign]
-        lassign [t8f::sense_ab [dict get $s good] [dict get $j segs] $ks] ok slope txt
+        lassign [t8f::sense_ab [dict get $s good] [dict get $j segs] $ks] ok slope v1 v2 txt
         set vdd [dict get [corners::parse $t8f::corner] vdd]
         puts -nonewline [format "(%s; plain XOR average VDD/pi %.3f V/rad) " $txt [expr {$vdd/acos(-1)}]]
         assert {$ok} "the design fails the sense check: $txt"
         set per [dict get [t8f::sizing @L@] corners per $t8f::corner]
+        # the two phases must hold the reported KPD's Vcont between their levels (benches/phase/sense.tcl segments)
+        assert {($v1-[dict get $per vcont])*($v2-[dict get $per vcont]) < 0} "the levels [format %.3f $v1] and [format %.3f $v2] V do not straddle the reported Vcont [dict get $per vcont] V: move the phases of sense::segments"
         xcheck::assert_ok [xcheck::check sense_[string tolower @L@]_kpd "@LOOP@: KPD, dVcont/dphase at Vcont [dict get $per vcont] V (tt)" \
             [dict get $per kpd] $slope rel $t8f::tol_ab -unit V/rad \
             -method "XOR + filter alone at transistor level, ideal 20 MHz ref and fb (benches/phase/sense.tcl): settled Vcont at two phases" \
@@ -139,7 +142,7 @@ foreach {loop L name} {loop_a A "XOR + MSSF" loop_b B "XOR + SSF"} {
     }]
     test "detector sense, $loop planted fault: the XOR's fb input inverted (taken from fbb) fails the sense check (Vcont falls as the lead grows)" [string map [list @LOOP@ $loop] {
         lassign [t8f::run @LOOP@] j s
-        lassign [t8f::sense_ab [dict get $s fault] [dict get $j segs] [t8f::kvco_sign]] ok slope txt
+        lassign [t8f::sense_ab [dict get $s fault] [dict get $j segs] [t8f::kvco_sign]] ok slope v1 v2 txt
         puts -nonewline "(fault: $txt) "
         assert {!$ok} "the fault passes the sense check: $txt"
     }]

@@ -12,22 +12,23 @@
 # Planted faults generated from the loop netlists (build/faults/): the XOR's fb input taken from fbb
 # (A, B) and the PFD's UP and DN outputs swapped (C).
 #   tclsh benches/phase/sense.tcl ?-loops L? ?-variants {good fault}? ?-phases {deg ..}? ?-corner C?
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. .. tcl bench.tcl]
-source [file join $here .. .. tcl faults.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tcl bench.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tcl faults.tcl]
 namespace eval sense {
     variable here [file dirname [file normalize [info script]]]
     variable tref 50e-9
     variable t0 10e-9              ;# first reference rising edge (after the operating point at t = 0)
-    # time step: 50 ps (measured at tt: loop_a's level at 90 deg 1.0332 V against 1.0324 V at 10 ps, loop_c's
-    # steps the same to 0.2 mV; 10 ps costs 1.7x the CPU)
+    # time step: 50 ps. Measured at tt against 10 ps (same decks): slope A 0.5767 / 0.5753 V/rad, B 0.7590 /
+    # 0.7585 V/rad, loop_c's rates +12.657 / +12.660 and -13.032 / -13.048 mV per period; 10 ps costs 2.4..3.2x the CPU
+    # (A 14.8 / 35.3 s, B 17.7 / 56.6 s, C 17.2 / 42.2 s)
     variable tstep 50p
     # the phase segments of each loop's run, {phi_deg periods ..}, reference leading by phi (negative: lagging)
     #   loop_c: +20 deg then -20 deg, 6 periods each: Vcont's rate over the last 4 of each
     #   loop_a, loop_b: two phases whose settled Vcont straddles the sizing's tt Vcont (1.00 V,
     #   reports/sizing.md), so that the slope between them is KPD there; the level of each is the
-    #   last sample of its segment (the first segment starts from v0, the second from the first's level)
-    variable segments {loop_a {80 6 92 6} loop_b {88 8 98 9} loop_c {20 6 -20 6}}
+    #   last sample of its segment (the first segment starts from v0, the second from the first's level;
+    #   enough periods that the design and its fault move less than 0.3 mV in the last one)
+    variable segments {loop_a {80 7 92 6} loop_b {88 9 98 9} loop_c {20 6 -20 6}}
     variable v0 {loop_a 0.9 loop_b 0.9 loop_c 0.9}   ;# filter start voltage, V
     # the filter's state nodes inside a variant's instance set to v0 at the start (with its Vcont)
     variable icnodes {loop_a {xf.va} loop_b {} loop_c {xf.nz}}
@@ -104,7 +105,7 @@ proc sense::job {loop corner {variants {good fault}}} {
             append fb " $t [expr {$lv ? "@VDD@" : 0}]"; append fbb " $t [expr {$lv ? 0 : "@VDD@"}]"
         }
     }
-    set segtxt [join [lmap {phi np} $segs {format "the reference leads fb by %+.1f deg (dt %+.4f ns) for %d periods" $phi [expr {$phi/360.0*$tref*1e9}] $np}] ", then "]
+    set segtxt [join [lmap {phi np} $segs {format "the reference %s fb by %.1f deg (dt %+.4f ns) for %d periods" [expr {$phi < 0 ? "lags" : "leads"}] [expr {abs($phi)}] [expr {$phi/360.0*$tref*1e9}] $np}] ", then "]
     set deck [file join $bench::root build phase sense $corner $loop tb_sense.sp]
     bench::deck [file join $sense::here tb_sense.sp] $deck $corner [dict create loop $loop variants [join $variants {, }] \
         segments $segtxt includes $inc duts $duts instances $inst v0 $vv ic [join $ic " "] save [join $save " "] \

@@ -3,7 +3,8 @@
 * the same stimuli, each with its own Vcont node (vcont_<variant>).
 * Bench stimuli (ideal sources, not part of the design): Vdd; Vref, the 20 MHz reference; Vfb / Vfbb, the
 * divider's output fb and its complement fbb (50 % duty, 100 ps edges), rising dt after the reference
-* (negative: before it): @SEGMENTS@; Cvc_*, the VCO's Vcont gate (~20 fF).
+* (negative: before it): @SEGMENTS@.
+* Cvc_<variant>: the VCO's Vcont gate (~20 fF), a bench load.
 * The filter's nodes start at @V0@ V; Vcont is sampled once a period, 0.5 ns before the earliest rising edge of any period.
 @MODEL_LINES@
 @INCLUDES@
