@@ -51,12 +51,15 @@ proc lb::readnet {file blk} {
     if {!$in} { error "lb::readnet: no .subckt $blk in $file" }
     return [dict create pins $pins devs $devs]
 }
-# one schematic MOS as n equal parallel units no wider than wmaxf (netgen adds parallel widths)
+# one schematic MOS as n equal parallel units no wider than wmaxf (netgen adds parallel widths),
+# each unit's width on the 10 nm grid: the kit's generator draws a device centred on its origin,
+# so an odd number of 5 nm steps puts its edges off the grid and Magic widens it by one step
+# (cp re-sized, W 11.25 as 2 x 5.625: drawn 2 x 5.63, found by LVS with exact MOS W)
 proc lb::units {d wmaxf} {
     set w [dict get $d params w]; set l [dict get $d params l]
     lassign [dict get $d nets] nd ng ns nb
     set n [expr {int(ceil(double($w)/$wmaxf - 1e-9))}]
-    while {abs(round(200.0*$w/$n) - 200.0*$w/$n) > 1e-6} { incr n }
+    while {abs(round(100.0*$w/$n) - 100.0*$w/$n) > 1e-6} { incr n }
     set gen [dict get $d model]
     if {$n <= 1} { return [list [list [dict get $d name] $gen [list w $w l $l] [list $nd $ng $ns]]] }
     set r {}
@@ -373,7 +376,7 @@ proc lb::draw {blk args} {
 }
 
 # ---------------------------------------------------------------- outside Magic (tclsh, with tcl/signoff.tcl)
-# LVS as signoff::lvs, but the schematic's fixed-width resistors (res_high_po_0p69 ...) are written
+# LVS as signoff::lvs (same netgen setup), but the schematic's fixed-width resistors (res_high_po_0p69 ...) are written
 # as the generic device with its width, as signoff::extract writes the layout's (same kit model:
 # libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice); the mapped copy is
 # build/layout/BLK/BLK_sch.spice. Same result dict as signoff::lvs. schfile: another schematic
@@ -387,7 +390,7 @@ proc lb::lvs {blk {mag ""} {schfile ""}} {
     if {$schfile eq ""} { set schfile [file join $root blocks $blk $blk.spice] }
     set sch [signoff::wr [file join $d ${blk}_sch.spice] [signoff::generic_res [signoff::rd $schfile]]]
     set rep [file join [file dirname $mag] ${cell}_lvs.report]
-    set setup [file join [signoff::pdk] libs.tech netgen sky130A_setup.tcl]
+    set setup [signoff::netgen_setup]
     catch {exec netgen -batch lvs [list $lay $blk] [list $sch $blk] $setup $rep < /dev/null >& [file rootname $rep].log}
     set t [signoff::rd $rep]
     set unique [regexp {Circuits match uniquely} $t]

@@ -4,6 +4,7 @@
 #   signoff::drc  BLK ?mag?      -> dict count N rules {message ...} (kit deck, drc(full), own session)
 #   signoff::extract BLK ?mag?   -> LVS netlist build/layout/BLK/BLK_lvs.spice (own session)
 #   signoff::lvs  BLK ?mag?      -> dict pass 0|1 match "..." property_errors 0|1 report file
+#                                   (netgen, the kit's setup with exact MOS W/L: signoff::netgen_setup)
 #   signoff::pex  BLK ?RC|C|RCraw? -> build/layout/BLK/BLK_pex.spice (RC) / BLK_pexc.spice (C only),
 #                                   same .subckt name and pins as blocks/BLK/BLK.spice
 #   signoff::area BLK ?mag?      -> dict um2 .. mm2 .. w .. h ..
@@ -14,6 +15,7 @@ package require Tcl 8.6
 namespace eval signoff {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable rc_ignore {vdd vss}   ;# nets extracted without a resistance network (see signoff::pex)
+    variable mos_tol 1e-6          ;# LVS: relative W and L tolerance of a transistor (see signoff::netgen_setup)
 }
 proc signoff::pdk {} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} { error "signoff: PDK_ROOT has no sky130A" }
@@ -112,6 +114,25 @@ proc signoff::extract {blk {mag ""}} {
     set t [string map [list ${cell}_flat $blk] $t]
     return [wr [file join $md ${cell}_lvs.spice] $t]
 }
+# netgen's setup for LVS: the kit's sky130A_setup.tcl, then every transistor's W and L
+# tolerance set to mos_tol (relative). The kit's 1 % passes a transistor one 5 nm grid step too
+# wide whenever it is wider than 0.5 um (xor_pd's 6 um output nfet at 6.005 um: 0.08 %); the
+# drawn devices match their netlists exactly (every block and loop), so any difference is an
+# error. The kit's tolerances of all other devices stay. Written to build/layout/netgen/.
+proc signoff::netgen_setup {} {
+    variable mos_tol
+    set f [file join [dir netgen] sky130A_setup_lvs.tcl]
+    set t "# written by tcl/signoff.tcl (signoff::netgen_setup): the kit's setup, MOS W/L tolerance $mos_tol\n"
+    append t "source [list [file join [pdk] libs.tech netgen sky130A_setup.tcl]]\n"
+    append t [string map [list @T@ $mos_tol] {foreach c {1 2} {
+    foreach dev [cells list -all -circuit$c] {
+        if {[regexp {^sky130_fd_pr__(special_)?[np]fet_} $dev]} { property "-circuit$c $dev" tolerance {w @T@} {l @T@} }
+    }
+}
+}]
+    if {![file exists $f] || [rd $f] ne $t} { wr $f $t }
+    return $f
+}
 proc signoff::lvs {blk {mag ""}} {
     variable root
     set d [dir $blk]
@@ -120,7 +141,7 @@ proc signoff::lvs {blk {mag ""}} {
     set lay [extract $blk $mag]
     set sch [schematic $blk]
     set rep [file join [file dirname $mag] ${cell}_lvs.report]
-    set setup [file join [pdk] libs.tech netgen sky130A_setup.tcl]
+    set setup [netgen_setup]
     catch {exec netgen -batch lvs [list $lay $blk] [list $sch $blk] $setup $rep < /dev/null >& [file rootname $rep].log}
     set t [rd $rep]
     set unique [regexp {Circuits match uniquely} $t]
