@@ -1,9 +1,13 @@
 # Guard-ring rule check on a sky130 GDS, run by KLayout in batch (called from guardring_check.tcl):
-#   klayout -b -r guardring_check.py -rd gds=FILE -rd cell=TOP
+#   klayout -b -r guardring_check.py -rd gds=FILE -rd cell=TOP ?-rd gap=UM?
 # Rules (sky130 GDS layers):
 #   ring   : a tap polygon (p: tap & psdm outside nwell; n: tap & nsdm inside nwell) with a hole
-#            (a closed loop), contacted along its whole length: no stretch of more than ~1.2 um
-#            without licon, none without mcon, and metal1 over its whole centre line.
+#            (a closed loop), contacted along its whole length, and metal1 over its whole centre
+#            line. Contacted, exactly: every point of the ring lies within GAP/2 of a licon cut
+#            on the ring, in x and in y (the cuts sized by GAP/2, square corners), and likewise
+#            of an mcon cut. Along a straight side this is: neighbouring cuts at most GAP apart
+#            edge to edge (a gap of GAP passes, GAP + 1 dbu fails; GAP an even number of dbu), and no point across the ring
+#            farther than GAP/2 from the cut row.
 #   G1     : every nfet gate (poly & diff outside nwell) lies in the hole of a p ring whose hole
 #            holds no n-well (a ring dedicated to the nfets)
 #   G2     : every pfet gate (poly & diff inside nwell) lies in the hole of an n ring
@@ -11,12 +15,16 @@
 # Prints "RING kind ..." lines, "FAIL rule: reason" lines and a last line "RESULT PASS|FAIL".
 import klayout.db as db
 
+# the contact gap limit (um); -rd gap=X overrides it
+GAP = float(gap) if 'gap' in globals() and gap else 1.2
+
 L = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
          mcon=(67, 44), met1=(68, 20), nsdm=(93, 44), psdm=(94, 20))
 ly = db.Layout()
 ly.read(gds)
 top = ly.cell(cell) if cell else ly.top_cell()
 um = lambda x: int(round(x / ly.dbu))
+print("RULE contact gap %.3f um (cuts sized by %d dbu of %.4f um)" % (GAP, um(GAP) // 2, ly.dbu))
 R = {}
 for k, (l, d) in L.items():
     li = ly.find_layer(l, d)
@@ -40,9 +48,11 @@ for kind, taps in (('p', (R['tap'] & R['psdm']) - R['nwell']), ('n', (R['tap'] &
         hole = hull - pr
         ok = True
         for c in ('licon', 'mcon'):
-            bare = pr - (R[c] & pr).sized(um(0.6))
+            bare = pr - (R[c] & pr).sized(um(GAP) // 2)
             if not bare.is_empty():
-                fails.append("ring: %s not contacted (%s gap) %s" % (kind, c, where)); ok = False
+                b = bare.bbox()
+                fails.append("ring: %s not contacted: %s contact gap over %.3f um at (%.3f,%.3f)-(%.3f,%.3f), %s" % (
+                    kind, c, GAP, b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu, where)); ok = False
         bare = pr.sized(-um(0.2)) - R['met1']
         if not bare.is_empty():
             fails.append("ring: %s metal1 not continuous over the ring %s" % (kind, where)); ok = False
