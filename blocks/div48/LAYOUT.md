@@ -37,11 +37,13 @@ each step runs in its own Magic session (DRC is never run in the extraction sess
 |---|---|
 | bounding box | 67.200 × 10.430 µm = **700.9 µm²** |
 | DRC, Magic `drc(full)`, whole cell | **0 errors** ("No errors found.") |
-| LVS, netgen + `sky130A_setup.tcl` vs `div48.spice` | `Final result: Circuits match uniquely.`, no "Property errors" line; 103 devices / 59 nets each side; pin lists equivalent |
+| LVS, netgen + `sky130A_setup.tcl` (MOS W/L exact, `signoff::netgen_setup`) vs `div48.spice` | `Final result: Circuits match uniquely.`, no "Property errors" line; 103 devices / 59 nets each side; pin lists equivalent |
 | PEX netlist | `build/layout/div48/div48_pex.spice`, `.subckt div48 vdd vss clk out outb`; 315 R, 377 C (cthresh 0), total 245.3 fF, no negative C |
 
 LVS notes:
-- `sky130A_setup.tcl` compares W and L with a 1 % tolerance. It deletes as/ad/ps/pd/nf/mult
+- `sky130A_setup.tcl` compares W and L with a 1 % tolerance; `signoff::netgen_setup` sources
+  it and sets the transistors' W and L tolerance to 1e-6 (exact: a 5 nm step on a 6 um device
+  is 0.08 %, which the 1 % passed; div48 matches exactly). The kit's setup deletes as/ad/ps/pd/nf/mult
   from the comparison, so junction parameters are not compared. The extracted ad/as/pd/ps
   happen to equal the netlist's anyway (for example w=1: ad=0.29, pd=2.58), because the
   generator's diffusion length is 0.29 µm. The netlist was not changed.
