@@ -163,9 +163,14 @@ foreach id [dict keys $t8b::cells] {
 }
 
 # ---------------------------------------------------------------- guard rings
+# the rule on the good VCO layout (one KLayout run for the tests below)
+proc t8b::grc_good {} {
+    variable grc_good
+    if {![info exists grc_good]} { set grc_good [grc::check [file rootname [drawn vco_csr3]].gds] }
+    return $grc_good
+}
 test "vco_csr3 guard rings G2: the n-tap ring around the pfets removed -> fails on G2 only; cut open -> the open ring and G2" {
-    set m [t8b::drawn vco_csr3]
-    assert {[dict get [grc::check [file rootname $m].gds] pass]} "good layout fails the rule"
+    assert {[dict get [t8b::grc_good] pass]} "good layout fails the rule: [dict get [t8b::grc_good] fails]"
     set v [signoff::ring_removed vco_csr3 nring_p]
     set r [grc::check [file rootname $v].gds]
     set f [dict get $r fails]
@@ -177,7 +182,7 @@ test "vco_csr3 guard rings G2: the n-tap ring around the pfets removed -> fails 
     assert {[llength $f] == 2 && [lsearch -glob $f {ring: open n tap structure*}] >= 0 && [lsearch -glob $f {G2: * pfet gate(s) not inside*}] >= 0} "n ring cut open: $f"
 }
 test "vco_csr3 guard rings G3: the outer p ring around everything removed -> fails on G3 only (the inner rings still hold G1, G2)" {
-    set m [t8b::drawn vco_csr3]
+    assert {[dict get [t8b::grc_good] pass]} "good layout fails the rule: [dict get [t8b::grc_good] fails]"
     set v [signoff::ring_removed vco_csr3 pring_core]
     set r [grc::check [file rootname $v].gds]
     set f [dict get $r fails]
@@ -196,7 +201,7 @@ proc t8b::ring_gds {which gap} {
 }
 test "guard-ring contact gap: licon, then mcon, cuts the rule's limit + 5 nm apart fail naming that contact gap; at the limit they pass" {
     set g [dict get [t8b::techfile] grid]
-    set lim [dict get [grc::check [file rootname [t8b::drawn vco_csr3]].gds] gap]
+    set lim [dict get [t8b::grc_good] gap]
     puts -nonewline "(limit $lim um, guardring_check.py's own) "
     foreach c {licon mcon} {
         set r [grc::check [t8b::ring_gds $c $lim] ring_gap]
