@@ -71,19 +71,26 @@ proc vco::sweep_text {corner bits vconts {ibias 0}} {
     }
     return $t
 }
-proc vco::job {corner netlist tag vconts {cwire ""}} {
-    variable here; variable cload
+# The tuning deck's substitutions but the sweep: netlist, divider load, wiring estimate, band sources.
+proc vco::tb_subs {netlist cwire} {
+    variable cload
     if {$cwire eq ""} { set cwire $vco::cwire }
     set bits [bandpins $netlist]
     set src ""; foreach b $bits { append src "Vb_$b $b 0 0\n" }
-    set f [open $netlist]; set ibias [regexp -nocase -line {^XMPD\s} [read $f]]; close $f
     set cw "* wiring estimate per ring node: none (-cwire 0)"
     if {$cwire ne "0"} {
         set cw "* wiring estimate per ring node (bench-only capacitors, not part of the block)"
         foreach n {n1 n2 n3} { append cw "\nCw_$n xdut.$n 0 $cwire" }
     }
+    return [dict create netlist $netlist cload $cload cwire $cw bandsrc $src bandpins $bits]
+}
+proc vco::job {corner netlist tag vconts {cwire ""}} {
+    variable here
+    if {$cwire eq ""} { set cwire $vco::cwire }
+    set bits [bandpins $netlist]
+    set f [open $netlist]; set ibias [regexp -nocase -line {^XMPD\s} [read $f]]; close $f
     set deck [file join $bench::root build vco $tag $corner tb_tuning.sp]
-    set subs [dict create netlist $netlist cload $cload cwire $cw bandsrc $src bandpins $bits sweep [sweep_text $corner $bits $vconts $ibias]]
+    set subs [dict merge [tb_subs $netlist $cwire] [dict create sweep [sweep_text $corner $bits $vconts $ibias]]]
     bench::deck [file join $here tb_tuning.sp] $deck $corner $subs
     # required measures: every band at every Vcont inside the valid range (outside: plot only)
     set keys vsup
@@ -91,6 +98,38 @@ proc vco::job {corner netlist tag vconts {cwire ""}} {
         foreach vc $vconts { if {$vc >= $vco::vc_lo && $vc <= $vco::vc_hi} { lappend keys f_${c}_$vc p_${c}_$vc } }
     }
     return [dict create name $tag/$corner bench vco_tuning corner $corner deck $deck keys $keys nbands [expr {1<<[llength $bits]}] vconts $vconts cwire $cwire]
+}
+# The tuning deck at chosen points, frequency by counting periods (the cross-checks, tests/test_8e_xcheck_vco.tcl):
+# points {{label band vcont fest} ..}; each point one transient from the operating point (as the
+# tuning sweep), f_<label> = nper / (time of nper periods from the 2nd rising edge), fa_/fb_ the
+# same over the first and the second half of those periods (drift check), f6_ over the tuning sweep's
+# window (6 periods from the 2nd rising edge).
+#   vco::point_job corner netlist tag name points nper ?cwire? -> job (keys f_ fa_ fb_ f6_ per label)
+proc vco::point_job {corner netlist tag name points nper {cwire ""}} {
+    variable here
+    if {$nper % 2} { error "vco::point_job: nper must be even ($nper)" }
+    set vdd [dict get [corners::parse $corner] vdd]; set th [expr {$vdd/2}]
+    set bits [bandpins $netlist]
+    set t ""; set keys {}; set h [expr {$nper/2}]
+    foreach p $points {
+        lassign $p lab band vc fest
+        foreach {b v} [band_levels $bits $band $vdd] { append t "alter vb_$b dc=$v\n" }
+        # stop: nper+2 periods at the expected frequency, 10 % and 5 ns more; too few edges leave a
+        # measure empty (a FAIL), never a shorter count
+        set tstop [expr {(($nper+2)/double($fest))*1.1 + 5e-9}]
+        append t "alter vc dc=$vc\ntran 10p [format %.4g $tstop]\n"
+        append t "meas tran tn trig v(out) val=$th rise=2 targ v(out) val=$th rise=[expr {2+$nper}]\n"
+        append t "meas tran ta trig v(out) val=$th rise=2 targ v(out) val=$th rise=[expr {2+$h}]\n"
+        append t "meas tran tb trig v(out) val=$th rise=[expr {2+$h}] targ v(out) val=$th rise=[expr {2+$nper}]\n"
+        # the tuning sweep's own window (6 periods from the 2nd rising edge), for comparison
+        append t "meas tran t6 trig v(out) val=$th rise=2 targ v(out) val=$th rise=8\n"
+        append t "let f = $nper/tn\nlet fa = $h/ta\nlet fb = $h/tb\nlet f6 = 6/t6\n"
+        foreach k {f fa fb f6} { append t "echo \"$k $lab\" \$&$k >> @MEAS@\n"; lappend keys ${k}_$lab }
+        append t "destroy all\n"
+    }
+    set deck [file join $bench::root build vco $tag $name $corner tb_tuning.sp]
+    bench::deck [file join $here tb_tuning.sp] $deck $corner [dict merge [tb_subs $netlist $cwire] [dict create sweep $t]]
+    return [dict create name $tag/$name/$corner bench vco_points corner $corner deck $deck keys $keys]
 }
 # From measured values: per band curve, coverage (+-x % around fc), KVCO and power at fc.
 proc vco::analyse {vals nbands vconts} {
