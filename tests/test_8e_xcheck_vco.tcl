@@ -173,6 +173,12 @@ test "xcheck: tuning coverage at the CI corner with the least margin, direct run
 # ~100 bins of +-1.8 dB each is ~1 dB/dec). Tolerance 1.5 dB: the window mean's scatter (~0.3 dB) and
 # a +-3 dB/dec residual slope over the window (+-0.9 dB at its mean); it catches sigma x2 (6 dB) and
 # P x2 (3 dB).
+# Measured (2 us record, tt): the check disagrees by 6.1 dB. The one noise source on the bias node nb
+# (common to the 48 nfet starvers, low-passed by nb's decoupling) makes FM noise correlated over many
+# periods: sigma(2T)/sigma(T) = 1.86, L(f) at -39 dB/dec over 5..20 MHz, 73 % of sigma(1 ns)^2. The
+# bench's diagnostics (jit::main ci -bias 0|pb|nb): FoM from sigma(1 ns) / from L(f) -160.4 / -160.8 dB
+# with both bias sources off (the check agrees, 0.4 dB), -159.6 / -160.7 with pb's alone, -154.5 /
+# -159.1 with nb's alone, -154.3 / -160.5 with both (the CI run).
 proc xv::pn_rows {file} {
     if {![file exists $file]} { error "no $file: the free-running deck writes L(f) there" }
     set rows {}; set ch [open $file]
