@@ -29,6 +29,8 @@ namespace eval items {
          proof "planted fault (b): MSSF C2 cut to 0.1 pF fails loop_a's jitter row where it is tightest; the unfaulted loop passes it"}
         {id spe_loop_a release 2 kind bench what "loop A's static phase error against eq. 3.4 at the CI corners"
          proof "loops: loop_a's static phase error at every CI corner lies between eq. 3.4 (sized tau1) and 180 Vcont/VDD"}
+        {id xcheck_fom release 2 kind check what "the free-running VCO's FoM from sigma(1 ns) cross-checked against L(f) in its white-FM region"
+         proof "xcheck: free-running VCO FoM, sigma(1 ns) against L(f) in its -20 dB/dec region"}
         {id layout_vco release 3 kind cell what "vco_csr3 layout, DRC and LVS clean"
          proof "vco_csr3 layout: LVS against blocks/vco_csr3/vco_csr3.spice matches uniquely with no property errors"}
         {id layout_loops release 3 kind cell what "the three loops laid out whole, DRC and LVS clean at the top"

@@ -72,6 +72,9 @@ namespace eval unmet {
         {item spe_loop_a
          measured "not shown: loop A has no locked record at any CI corner"
          reason "follows loop A's lock row; 41 vs 27 deg against eq. 3.4 open (issue 20 item 6, reports/phase_error.md)"}
+        {item xcheck_fom
+         measured "FoM -154.3 dB from sigma(1 ns) against -160.5 dB from L(f) in its -20 dB/dec window (90..362 MHz): 6.1 dB apart, tolerance 1.5 dB"
+         reason "sigma(1 ns) carries the bias node nb's correlated FM (73 % of sigma^2; L falls -39 dB/dec at 5..20 MHz), so the white-FM formula does not hold (tests/test_8e_xcheck_vco.tcl)"}
         {item pex_corners
          measured "one nominal extraction (Magic style ngspice()) re-simulated at every CI corner"
          reason "the tech's hrhc/lrlc extraction styles are not yet paired with the slow/fast PVT corners (tcl/signoff.tcl, reports/layout.md)"}
