@@ -45,7 +45,7 @@ namespace eval unmet {
          measured "no lock within the 2.0 us window after the step: mean output 970.03 MHz over the record (tt and ff-40 lock in 1.40 us)"
          reason "the calculator's loop C has 0.78 MHz at the slow corners, where KVCO is lowest (reports/sizing.md; its KVCO inputs predate the one band rule, issue 20)"}
         {row spur dut loop_c corners {ss_125_1.71 ff_-40_1.89}
-         measured "ss125: no value (not locked); ff-40: -39.97 dBc (tt -45.40 dBc passes)"
+         measured "ss125: no value (not locked); ff-40: -38.81 dBc (tt -44.79 dBc passes; coherent FFT at 256 samples per carrier period)"
          reason "the pump's reference-edge charge reaches Vcont at KVCO 277 MHz/V with a one-unit C2 (issue 19, reports/loops.md)"}
         {row bw dut loop_c corners signoff
          measured "1.919 MHz at tt (phase step, no peaking); the other 44 sign-off corners need the long form"

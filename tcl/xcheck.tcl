@@ -42,6 +42,7 @@ proc xcheck::check {id figure reported independent kind tol args} {
         if {![string is double -strict $v]} { error "xcheck $id: $k is not a number: '$v'" }
     }
     set d [dev $kind $reported $independent]
+    if {$d < 1e-9} { set d 0.0 }
     set pass [expr {$d <= $tol}]
     set caught {}; set missed {}
     foreach {lab v} [errors $kind $reported [dict get $o -alts]] {
