@@ -11,6 +11,8 @@ Edges: rising crossings of v(out) at Vdd/2, linear interpolation between simulat
   fout_mhz   mean frequency over the record
   vc_drift   Vcont at the end of the record minus its start (mV): lock check
   pn5/pn10   phase noise L(f) at 5 and 10 MHz offset, dBc/Hz, Welch PSD of the TIE phase sequence
+  tie_lf_ps  rms TIE integrated from that L(f) over its bins (lf_fmin_mhz .. f0/2); tie_lf1_ps the same
+             estimator with one Hann segment over the whole record (cross-checks of tie_ps)
   --free: acc_exp  fitted exponent of the accumulated jitter sigma(delay) ~ delay^exp
           sig_1ns / sig_100ns  accumulated jitter at 1 ns and 100 ns delay (ps)
 --series writes the TIE sequence (t_us tie_ps), --pn the phase-noise estimate, --acc sigma(delay).
@@ -82,6 +84,14 @@ def main():
     for fo in (5e6, 10e6):
         i = np.argmin(np.abs(f - fo))
         out("pn%d %.5g" % (int(fo / 1e6), L[i]))
+    # the rms TIE integrated from this L(f) estimate, first bin (f0/nper) .. f0/2 (Parseval: the
+    # cross-check of tie_ps; what lies below the first bin is not in it), and from the same
+    # estimator over one segment of the whole record (first bin 1/record)
+    out("tie_lf_ps %.6g" % (1e12 * np.sqrt(np.sum(2 * 10 ** (L / 10)) * f0 / nper) / (2 * np.pi * f0)))
+    out("lf_fmin_mhz %.6g" % (1e-6 * f0 / nper))
+    w1 = np.hanning(len(phi))
+    S1 = 2 * np.abs(np.fft.rfft((phi - phi.mean()) * w1)) ** 2 / (f0 * np.sum(w1 ** 2))
+    out("tie_lf1_ps %.6g" % (1e12 * np.sqrt(np.sum(S1[1:]) * f0 / len(phi)) / (2 * np.pi * f0)))
     if a.pn:
         np.savetxt(a.pn, np.column_stack([f, L]), fmt="%.6e")
     if a.free:

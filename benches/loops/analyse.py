@@ -12,6 +12,17 @@ Input: ngspice wrdata file (single time scale): time v(ref) v(fb) v(vcont) v(out
               Blackman-Harris window (leakage far below the -40 dBc limit)
   bw_mhz      closed-loop -3 dB bandwidth from the reference phase-step response
               (impulse response sampled once per reference period -> |H(e^jwT)|)
+Cross-check keys (issue 21; the figures above are unchanged by them):
+  lock_f_us, lock_p_us  the lock criterion's frequency and phase parts apart; lock_first_us its first
+              entry; lock_env_us (--env-band) the phase-error envelope estimate
+  sb_lo_k, sb_hi_k  each sideband at k fREF (dBc) of the spur FFT (max of the line's bin and its two
+              neighbours, as spur_dbc); sbbin_lo_k .. the line's own bin; sbnear_lo_k .. the mean power of
+              the bins 2 and 3 away from it (the noise beside the line); vrip_k  Vcont's amplitude at k fREF (V)
+  iblk_NAME   mean supply current of each block (--iblk a:b:..: sense-source columns 5..) over the power window
+  hstep_db_i  the step response's |H| at --hf's frequencies; step_end the normalised step at the record's end
+--fm (VCO alone, Vcont modulated by tones, tb_fm): fm_k_i the fine path's gain (Hz/V) at each tone
+--pm (reference phase-modulated by tones): pm_hdb_i, pm_deg_i  |H| and phase at each tone from the
+              divider edges (least squares); pm_ref_i the reference edges read back the same way (1)
 --capture (tb_lock from a preset start, constant reference):
   locked        1 if, over the last --nlast reference periods, every divider period is within
                 --ftol of the reference and the phase stays within --ptol of its mean; else 0
@@ -65,8 +76,104 @@ def spur(t, v, t0, nref, fref, n, osr=32):
     for k in range(1, 6):
         for s in (-1, 1):
             b = kc + s * k * nref
-            worst = max(worst, 20*np.log10(max(X[b-1:b+2].max(), 1e-30) / c))
+            SIDEBANDS[(k, s)] = 20*np.log10(max(X[b-1:b+2].max(), 1e-30) / c)
+            worst = max(worst, SIDEBANDS[(k, s)])
+            # the line's own bin, and the level of the bins 2 and 3 away from it (noise beside the line)
+            SIDEBANDS[("bin", k, s)] = 20*np.log10(max(X[b], 1e-30) / c)
+            SIDEBANDS[("near", k, s)] = 10*np.log10(np.mean(X[[b-3, b-2, b+2, b+3]] ** 2) / c ** 2)
     return worst
+
+SIDEBANDS = {}  # (k, -1|+1) -> dBc of the last spur() call (the cross-check prints them per k)
+
+def ripple(t, v, t0, nref, fref, kmax=5, osr=256):
+    """peak amplitude of v's harmonics k fREF (k = 1..kmax), coherent FFT over nref reference periods
+    from t0, 4-term Blackman-Harris window (a bin-centred tone of amplitude A reads A exactly)"""
+    T = nref / fref
+    npts = int(nref * osr)
+    tu = t0 + np.arange(npts) * (T / npts)
+    if tu[-1] > t[-1]:
+        return None
+    w = bh4(npts)
+    x = np.interp(tu, t, v)
+    X = np.fft.rfft((x - x.mean()) * w)
+    return [2 * np.abs(X[k * nref]) / w.sum() for k in range(1, kmax + 1)]
+
+def block_currents(t, d, names, t0, t1):
+    """mean of each block's supply current (columns 5.. of the wave) over t0..t1, trapezoidal on the
+    simulator's own time points (the power figure is ngspice's avg of i(vdd) over the same window)"""
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[m], [t1]])
+    for j, n in enumerate(names):
+        i = d[:, 5 + j]
+        ii = np.concatenate([[np.interp(t0, t, i)], i[m], [np.interp(t1, t, i)]])
+        print("iblk_%s %.9g" % (n, np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (t1 - t0)))
+
+def fm_gain(a, t, vout, th):
+    """VCO alone, Vcont = V0 + sum of tones (--fm f A ..: Hz, V): the fine path's gain at each tone from
+    the output edges (least squares of the edge times on a constant, the period and each tone's sine and
+    cosine from --tspur): frequency deviation / tone amplitude, fm_k_i in Hz/V (fm_deg_i its phase)"""
+    tones = [(a.fm[i], a.fm[i + 1]) for i in range(0, len(a.fm), 2)]
+    e = rising(t, vout, th)
+    e = e[(e >= a.tspur) & (e < a.tend)]
+    if len(e) < 100:
+        print("# too few VCO edges for the FM gain", file=sys.stderr); return
+    j = np.arange(len(e)) - len(e) // 2
+    cols = [np.ones_like(e), j.astype(float)]
+    for f, _ in tones:
+        cols += [np.sin(2 * np.pi * f * e), np.cos(2 * np.pi * f * e)]
+    A = np.column_stack(cols)
+    c, *_ = np.linalg.lstsq(A, e, rcond=None)
+    fo = 1.0 / c[1]
+    # phase excursion phi = 2 pi fo x (x: edge time excursion, s); frequency deviation = phi f
+    for i, (f, amp) in enumerate(tones):
+        x = complex(c[2 + 2 * i], c[3 + 2 * i])
+        print("fm_f_%d %.6g" % (i + 1, f))
+        print("fm_k_%d %.6g" % (i + 1, 2 * np.pi * fo * abs(x) * f / amp))
+        print("fm_deg_%d %.4g" % (i + 1, np.degrees(np.angle(x))))
+    print("fm_fout_mhz %.8g" % (fo / 1e6))
+    print("fm_resid_ps %.4g" % (1e12 * np.std(e - A @ c)))
+
+def pm_fit(a, t, vref, vfb, th):
+    """reference phase modulated by tones (--pm f A ...: frequency Hz, amplitude s of the reference edge
+    time, from --pm-t0 with the envelope ramped in over --pm-ramp): least squares of the divider edge
+    time error on a constant, a ramp and each tone's sine and cosine over --pm-fit0..--tend;
+    |H| at each tone = divider edge amplitude / reference edge amplitude (pm_hdb_i, dB; pm_deg_i its phase)"""
+    Tr = 1.0 / a.fref1
+    tones = [(a.pm[i], a.pm[i + 1]) for i in range(0, len(a.pm), 2)]
+    tf = rising(t, vfb, th)
+    e = tf[(tf >= a.pm_fit0) & (tf < a.tend)]
+    if len(e) < 8:
+        print("# too few divider edges in the PM window", file=sys.stderr); return
+    tk = np.round(e / Tr) * Tr                  # the unmodulated reference edge each divider edge follows
+    x = e - tk
+    cols = [np.ones_like(tk), (tk - tk.mean()) / Tr]
+    for f, _ in tones:
+        w = 2 * np.pi * f * (tk - a.pm_t0)
+        cols += [np.sin(w), np.cos(w)]
+    A = np.column_stack(cols)
+    c, *_ = np.linalg.lstsq(A, x, rcond=None)
+    r = x - A @ c
+    for i, (f, amp) in enumerate(tones):
+        s, co = c[2 + 2 * i], c[3 + 2 * i]
+        # reference: amp sin(w); divider: s sin(w) + co cos(w) = Re((s - j co)... ) -> H = (s + j co)/amp
+        h = complex(s, co) / amp
+        print("pm_f_%d %.6g" % (i + 1, f))
+        print("pm_hdb_%d %.5g" % (i + 1, 20 * np.log10(abs(h))))
+        print("pm_deg_%d %.4g" % (i + 1, np.degrees(np.angle(h))))
+    print("pm_resid_ps %.4g" % (1e12 * np.sqrt(np.mean(r ** 2))))
+    print("pm_ramp_ppm %.4g" % (1e6 * c[1]))
+    print("pm_nedges %d" % len(e))
+    # the reference's own edges through the same fit: the stimulus read back (amplitude 1, 0 deg)
+    tr = rising(t, vref, th)
+    er = tr[(tr >= a.pm_fit0) & (tr < a.tend)]
+    tkr = np.round(er / Tr) * Tr
+    cr = [np.ones_like(tkr), (tkr - tkr.mean()) / Tr]
+    for f, _ in tones:
+        w = 2 * np.pi * f * (tkr - a.pm_t0)
+        cr += [np.sin(w), np.cos(w)]
+    cc, *_ = np.linalg.lstsq(np.column_stack(cr), er - tkr, rcond=None)
+    for i, (f, amp) in enumerate(tones):
+        print("pm_ref_%d %.5g" % (i + 1, abs(complex(cc[2 + 2 * i], cc[3 + 2 * i])) / amp))
 
 def falling(t, v, th):
     i = np.nonzero((v[:-1] >= th) & (v[1:] < th))[0]
@@ -161,10 +268,21 @@ def main():
                     help="columns 6, 7 are the XOR output and S1's gate p1 (loop A): time S1's window")
     ap.add_argument("--capture", action="store_true", help="acquisition from a preset start (tb_lock)")
     ap.add_argument("--nlast", type=int, default=10, help="capture: reference periods judged at the end")
+    ap.add_argument("--iblk", default="", help="names (':' separated) of the block supply currents in columns 5.. (sense sources)")
+    ap.add_argument("--hf", default="", help="frequencies (Hz, ':' separated) at which to print the step response's |H|")
+    ap.add_argument("--env-band", type=float, default=0.0,
+                    help="lock: phase-error envelope band, fraction of T_ref (0: no envelope estimate)")
+    ap.add_argument("--fm", type=float, nargs="*", default=None, help="VCO FM gain run: f1 A1 f2 A2 .. (Hz, V)")
+    ap.add_argument("--pm", type=float, nargs="*", default=None, help="reference PM run: f1 A1 f2 A2 .. (Hz, s)")
+    ap.add_argument("--pm-t0", type=float, default=0.0, help="PM: time the tones' phase counts from")
+    ap.add_argument("--pm-fit0", type=float, default=0.0, help="PM: start of the least-squares window")
     a = ap.parse_args()
     global OUT, SPEC
     OUT, SPEC = a.out, a.spec
     d = np.loadtxt(a.wave, skiprows=1)
+    if a.fm:
+        fm_gain(a, d[:, 0], d[:, 1], a.vdd / 2)
+        return
     if a.floor:
         t, vout = d[:, 0], d[:, 4]
         eo = rising(t, vout, a.vdd / 2)
@@ -182,6 +300,9 @@ def main():
     if a.capture:
         capture(a, t, vref, vfb, vc, vout, th)
         return
+    if a.pm:
+        pm_fit(a, t, vref, vfb, th)
+        return
     if a.trace:
         tg = np.linspace(t[0], t[-1], 3000)
         np.savetxt(a.trace, np.column_stack([tg * 1e6, np.interp(tg, t, vc)]), fmt="%.5g")
@@ -189,6 +310,8 @@ def main():
     Tr = 1.0 / a.fref1
     # --- lock after the frequency step (window: tstep .. end of the locked record)
     tsettle_end = a.tspur + a.nspur * Tr
+    if a.iblk:   # the power figure's window, locked or not
+        block_currents(t, d, a.iblk.split(":"), a.tspur, tsettle_end)
     fb = tf[(tf > a.tstep) & (tf <= tsettle_end)]
     if len(fb) < 10:
         print("# too few divider edges after the step: loop not running", file=sys.stderr); return
@@ -217,6 +340,24 @@ def main():
         last_bad = np.nonzero(bad)[0]
         tl = fbp[last_bad[-1] + 1] if len(last_bad) else fbp[0]
         print("lock_us %.6g" % ((tl - a.tstep) * 1e6))
+        # the two parts of the criterion apart (cross-check): the last edge failing each
+        for key, b in (("lock_f_us", fbad), ("lock_p_us", pbad)):
+            nb = np.nonzero(b)[0]
+            print("%s %.6g" % (key, ((fbp[nb[-1] + 1] if len(nb) else fbp[0]) - a.tstep) * 1e6))
+        # the criterion's first entry (what a first-for-last error would report)
+        print("lock_first_us %.6g" % ((fbp[np.nonzero(~bad)[0][0]] - a.tstep) * 1e6))
+    # phase-error envelope: the upper envelope of |divider - reference edge time - its final value|,
+    # taken as the running maximum from each edge to the end of the window; the estimate is the time
+    # after the step from which it stays inside +-env_band T_ref
+    if a.env_band > 0 and len(ph) > 10:
+        err = np.abs(ph - final)
+        env = np.maximum.accumulate(err[::-1])[::-1]
+        inside = np.nonzero(env <= a.env_band)[0]
+        if len(inside):
+            print("lock_env_us %.6g" % ((fbp[inside[0]] - a.tstep) * 1e6))
+        if a.trace:
+            np.savetxt(a.trace + ".perr", np.column_stack([(fbp - a.tstep) * 1e6, (ph - final) * Tr * 1e12,
+                                                           ferr[ok] * 1e6]), fmt="%.6g")
     # --- locked record: static phase error, Vcont, spur (only if locked before it starts)
     rec = (fbp >= a.tspur) & (fbp < tsettle_end)
     if tl is None or tl > a.tspur:
@@ -229,6 +370,16 @@ def main():
         s = spur(t, vout, t0, a.nspur, a.fref1, a.n)
         if s is not None:
             print("spur_dbc %.6g" % s)
+            # per sideband (cross-check: the FM prediction from the Vcont ripple, per k and side)
+            for key, v in SIDEBANDS.items():
+                if len(key) == 2:
+                    print("sb_%s_%d %.6g" % ("lo" if key[1] < 0 else "hi", key[0], v))
+                else:
+                    print("sb%s_%s_%d %.6g" % (key[0], "lo" if key[2] < 0 else "hi", key[1], v))
+            vk = ripple(t, vc, t0, a.nspur, a.fref1)
+            if vk is not None:
+                for k, v in enumerate(vk, 1):
+                    print("vrip_%d %.6g" % (k, v))
         print("fout_mhz %.6g" % (a.n / np.mean(np.diff(fbp[rec])) / 1e6))
         if a.s1 and d.shape[1] >= 7:
             s1_window(t, d[:, 5], d[:, 6], fbp[rec], th)
@@ -255,6 +406,13 @@ def main():
                 print("# |H| stays above -3 dB up to fREF/2", file=sys.stderr)
                 print("bw_mhz %.6g" % (0.5 / Tr / 1e6))
             print("peak_db %.4g" % (20*np.log10(H.max())))
+            # |H| at named frequencies, the same sum and normalisation (the PM run's tones)
+            h0 = np.abs(np.sum(h * np.exp(-2j*np.pi*f[0]*Tr*np.arange(len(h)))))
+            for i, fi in enumerate([float(x) for x in a.hf.split(":") if x]):
+                hv = np.abs(np.sum(h * np.exp(-2j*np.pi*fi*Tr*np.arange(len(h))))) / h0
+                print("hstep_db_%d %.5g" % (i + 1, 20*np.log10(hv)))
+            print("step_end %.5g" % post[-1])     # normalised step response at the record's end (1: settled)
+            print("step_n %d" % len(h))
 
 if __name__ == "__main__":
     main()

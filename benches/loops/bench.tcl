@@ -59,6 +59,10 @@ namespace eval loops {
     variable floor_max -60.0           ;# the spur pipeline must show leakage 20 dB below the -40 dBc limit
     variable tie_floor_max 0.5         ;# ps: the jitter method's floor (noiseless record) a tenth of the 5 ps row
     variable loops {loop_a loop_b loop_c}
+    # lock cross-check: the phase-error envelope's band, fraction of T_ref. The frequency criterion's
+    # 0.1 % (ftol) as a phase excursion at the spec's 2 MHz bandwidth: a phase error moving at the loop's
+    # own rate (2 pi bw) holds the frequency within ftol while it stays inside ftol / (2 pi bw) = 80 ps
+    variable env_band [expr {1e-3*$f1/(2*acos(-1)*2e6)}]
 }
 # PWL of the reference: f0 until tstep, then f1; after tphase every edge later by dphi.
 # loop: the loop it is for (its settle_min, if any, lengthens the settle after a step).
@@ -84,6 +88,14 @@ proc loops::schedule {{phase 1} {loop ""} {lag 0.0}} {
     for {set t $ts} {$t < $tend + $T1} {set t [expr {$t + $T1}]} {
         lappend edges [list [expr {$t >= $tphase - 1e-12 ? $t + $dphi : $t}] $T1]
     }
+    set pwl [pwl $edges]
+    return [dict create pwl $pwl tstep $ts tspur $tspur tphase $tphase tend $tend dphi $dphi \
+                text [format "%.2f MHz (last edge before the start at %.3f ns) until %.3f us, then %.0f MHz (step %.1f %%); locked record %.3f..%.3f us; reference edges delayed %.3f ns from %.3f us; end %.3f us" \
+                          [expr {$f0/1e6}] [expr {$toff*1e9}] [expr {$ts*1e6}] [expr {$f1/1e6}] [expr {100.0*($f1-$f0)/$f0}] [expr {$tspur*1e6}] [expr {$tphase*1e6}] [expr {$dphi*1e9}] [expr {$tphase*1e6}] [expr {$tend*1e6}]]]
+}
+# the reference PWL from its rising edges {{t T} ..}: high for T/2 after each edge
+proc loops::pwl {edges} {
+    variable trise
     set pwl ""; set k 0
     foreach e $edges {
         if {[incr k] % 4 == 0} { append pwl "\n+" }
@@ -96,9 +108,7 @@ proc loops::schedule {{phase 1} {loop ""} {lag 0.0}} {
         }
         append pwl [format " %.6e 0 %.6e @VDD@ %.6e @VDD@ %.6e 0" $t [expr {$t+$trise}] [expr {$t+$h}] [expr {$t+$h+$trise}]]
     }
-    return [dict create pwl $pwl tstep $ts tspur $tspur tphase $tphase tend $tend dphi $dphi \
-                text [format "%.2f MHz (last edge before the start at %.3f ns) until %.3f us, then %.0f MHz (step %.1f %%); locked record %.3f..%.3f us; reference edges delayed %.3f ns from %.3f us; end %.3f us" \
-                          [expr {$f0/1e6}] [expr {$toff*1e9}] [expr {$ts*1e6}] [expr {$f1/1e6}] [expr {100.0*($f1-$f0)/$f0}] [expr {$tspur*1e6}] [expr {$tphase*1e6}] [expr {$dphi*1e9}] [expr {$tphase*1e6}] [expr {$tend*1e6}]]]
+    return $pwl
 }
 # Band for this corner: vco::operating_point (blocks/vco_csr3/bench.tcl), the one band rule: among the
 # bands whose measured curve holds both ends of the step (48 f0 and 48 f1 = fc = 960 MHz), the one whose
@@ -172,40 +182,118 @@ proc loops::state_ic {loop vdd} {
 # Vcont near the XOR's average, VDD x phase / pi (the start estimate; the loop settles the rest
 # before the step); the PFD loop locks at zero phase.
 proc loops::lag_for {loop vc vdd} { expr {$loop eq "loop_c" ? 0.0 : 0.5*$vc/$vdd} }
-proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5}} {
+# A bench-only copy of a loop netlist with a 0 V sense source in each block's supply pin (the same
+# subcircuit, the same devices): one run gives each block's mean supply current beside i(vdd), for the
+# power cross-check. The signed-off netlist blocks/<loop>/<loop>.spice is not changed.
+# Returns {copy {instance ..}} (the blocks with a vdd pin, in netlist order).
+proc loops::sense_net {loopnet} {
+    set out "* BENCH-ONLY copy of [bench::rel $loopnet] (benches/loops/bench.tcl loops::sense_net): a 0 V sense\n"
+    append out "* source Vs<inst> between vdd and each block's supply pin, for the blocks' supply currents.\n"
+    set names {}; set srcs ""
+    foreach line [split [string trimright [bench::_slurp $loopnet] \n] \n] {
+        if {[regexp -nocase {^\.ends} $line]} { append out $srcs }
+        if {[regexp {^(X\S+)\s+(.*)$} $line -> inst rest]} {
+            set toks [regexp -all -inline {\S+} $rest]
+            set pins [lrange $toks 0 end-1]
+            set i [lsearch -exact $pins vdd]
+            if {$i >= 0} {
+                set n [string tolower $inst]
+                lappend names $n
+                append srcs "Vs$n vdd vdd_$n 0\n"
+                set line "$inst [join [lreplace $pins $i $i vdd_$n] { }] [lindex $toks end]"
+            }
+        }
+        append out $line\n
+    }
+    set f [file join $bench::root build loops sense [file tail $loopnet]]
+    file mkdir [file dirname $f]
+    if {[bench::_slurp $f] ne $out} { set ch [open $f w]; puts -nonewline $ch $out; close $ch }
+    return [list $f $names]
+}
+# Reference phase modulation (the bandwidth cross-check): tones {f A ..} (Hz, s of edge time) on
+# the reference edges from t = 0, their amplitude ramped in (raised cosine) over pm_ramp; the loop
+# started locked at 48 f1; the fit window pm_fit0..pm_tend. Tones at whole cycles of the window.
+namespace eval loops {
+    variable pm_ramp 0.25e-6
+    variable pm_fit0 0.5e-6
+    variable pm_tend 1.7e-6
+    # 1.2 us window: 0.833 MHz (1 cycle, in the peaking region, bw/2.3) and 1.667 MHz (2 cycles, near the
+    # 1.9 MHz bw); each 2 % of a reference period (1 ns), together inside the phase step's 5 % (the same
+    # linear range). Measured on a 2.05 us run (tones 0.667 and 2 MHz): the fitted |H| moved by 0.05 dB or
+    # less between windows starting 0.5 and 0.6 us (residual 6 ps), by 0.17 dB from 0.4 us (the start's
+    # settling: residual 17 ps)
+    variable pm_tones [list [expr {1/($pm_tend-$pm_fit0)}] 1e-9 [expr {2/($pm_tend-$pm_fit0)}] 1e-9]
+}
+proc loops::pm_edges {tend} {
+    variable f1; variable pm_ramp; variable pm_tones
+    set T [expr {1.0/$f1}]; set edges {}
+    for {set k 0} {$k*$T < $tend + $T} {incr k} {
+        set t [expr {$k*$T}]; set d 0.0
+        set env [expr {$t >= $pm_ramp ? 1.0 : 0.5 - 0.5*cos(acos(-1)*$t/$pm_ramp)}]
+        foreach {f a} $pm_tones { set d [expr {$d + $env*$a*sin(2*acos(-1)*$f*$t)}] }
+        lappend edges [list [expr {$t + $d}] $T]
+    }
+    return $edges
+}
+proc loops::job {loop corner div tag {vnet ""} {phase 1} {override {}} {seed 5} {pm 0}} {
     variable here; variable nspur
     if {$vnet ne ""} { dict set override vco_csr3 $vnet }
     set inc [includes $override]
     set vnet [dict get $inc vco_csr3]
     set vdd [dict get [corners::parse $corner] vdd]
     set bits [vco::bandpins $vnet]
-    lassign [band_for $corner] band vc0
-    set s [schedule $phase $loop [lag_for $loop $vc0 $vdd]]
+    lassign [band_for $corner] band vc0 vc1
+    if {$pm} {
+        # the PM run starts locked at 48 f1 (no step), the reference modulated from t = 0
+        set vc0 $vc1
+        set pwl [pwl [pm_edges $loops::pm_tend]]
+        set s [dict create pwl $pwl tstep 0.0 tspur $loops::pm_fit0 tphase $loops::pm_tend tend $loops::pm_tend dphi 0.0 \
+                   text [format "%.0f MHz from t = 0, edges phase-modulated by tones {f (Hz) amplitude (s)} {%s} (raised-cosine ramp over %.2f us); fit window %.2f..%.2f us" \
+                             [expr {$loops::f1/1e6}] $loops::pm_tones [expr {$loops::pm_ramp*1e6}] [expr {$loops::pm_fit0*1e6}] [expr {$loops::pm_tend*1e6}]]]
+    } else {
+        set s [schedule $phase $loop [lag_for $loop $vc0 $vdd]]
+    }
     set src [vco::band_sources $bits $band $vdd]
-    set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0 [vco::bias_ic $vnet $corner $band $vc0 xl.xvco][state_ic $loop $vdd]"
+    # the supply preset on the VCO's own supply net: the sense copy leaves vdd with voltage sources only,
+    # where KLU cannot hold an .ic
+    set ics "v(vcont)=$vc0 v(xl.xvco.n1)=0 [vco::bias_ic $vnet $corner $band $vc0 xl.xvco xl.vdd_xvco][state_ic $loop $vdd]"
     switch -- $loop { loop_a { append ics " v(xl.xf.va)=$vc0" } loop_c { append ics " v(xl.xf.nz)=$vc0" } }
     set divnote "transistor-level div48"
     set incl ""; dict for {b f} $inc { append incl ".include $f\n" }
-    set dir [file join $bench::root build loops $tag $loop $corner [expr {$seed == 5 ? "" : "s$seed"}]]
+    set dir [file join $bench::root build loops $tag $loop $corner [expr {$pm ? "pm" : ($seed == 5 ? "" : "s$seed")}]]
     set deck [file join $dir tb_loop.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-    set args [format "--vdd %s --fref1 %s --tstep %.6e --tspur %.6e --nspur %d --tphase %.6e --dphi %.6e --tend %.6e" \
-                  $vdd $loops::f1 [dict get $s tstep] [dict get $s tspur] $nspur [dict get $s tphase] [dict get $s dphi] [dict get $s tend]]
+    # the loop through its bench-only sense copy: each block's supply current in columns 5.. of the wave
+    lassign [sense_net [file join $bench::root blocks $loop $loop.spice]] loopnet blks
+    set isense [join [lmap b $blks {format "v.xl.vs%s#branch" $b}] " "]
+    if {$pm} {
+        set args [format "--vdd %s --fref1 %s --tend %.6e --pm %s --pm-t0 0 --pm-fit0 %.6e" $vdd $loops::f1 [dict get $s tend] $loops::pm_tones [dict get $s tspur]]
+    } else {
+        set args [format "--vdd %s --fref1 %s --tstep %.6e --tspur %.6e --nspur %d --tphase %.6e --dphi %.6e --tend %.6e" \
+                      $vdd $loops::f1 [dict get $s tstep] [dict get $s tspur] $nspur [dict get $s tphase] [dict get $s dphi] [dict get $s tend]]
+        # cross-check keys: the step response's |H| at the PM run's tones, the phase-error envelope
+        append args [format " --hf %s --env-band %s" [join [lmap {f a} $loops::pm_tones {set f}] :] $loops::env_band]
+    }
+    # (':' separates a list: ngspice's shell command splits its line at commas)
+    append args " --iblk [join $blks :]"
     # jitter over the locked record (the spur's record): least-squares ideal clock, columns out / vcont
     set jargs [format "--vdd %s --t0 %.6e --t1 %.6e --col-out 4 --col-vc 3 --series %s --pn %s" $vdd [dict get $s tspur] [dict get $s tphase] \
                    [file join $dir tie.txt] [file join $dir pn.txt]]
     lassign [noise_for $corner $vnet] sz fc
-    set noise [expr {$loops::noise ? [jit::noise_lines $sz xl.xvco $fc] : "* noise sources off (-noise 0: a method check, not a design result)"}]
+    set noise [expr {$loops::noise && !$pm ? [jit::noise_lines $sz xl.xvco $fc] : "* noise sources off (-noise 0 or the PM run: a method check, not a design result)"}]
     # the VCO tuning summary (band, Vcont) includes the wiring estimate on the ring nodes: so does the loop
     if {$vnet eq [file join $bench::root blocks vco_csr3 vco_csr3.spice]} { append noise "\n[vco::wire_lines xl.xvco]" }
-    bench::deck [file join $here tb_loop.sp] $deck $corner [dict create includes $incl loop $loop loopnet [file join $bench::root blocks $loop $loop.spice] \
+    bench::deck [file join $here tb_loop.sp] $deck $corner [dict create includes $incl loop $loop loopnet $loopnet \
+        sensenote "Power: the loop through a bench-only copy of its netlist with a 0 V source in each block's supply ([join $blks {, }]); the signed-off netlist is unchanged" \
+        sensesave " $isense" sensewr " $isense" \
         divnote $divnote schedule [dict get $s text] refpwl [dict get $s pwl] bandsrc $src bandpins $bits ics $ics \
         noise $noise sizing [jit::sizing_text $sz $fc] nseed $seed tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max jargs $jargs \
         tstop [format %.6e [expr {[dict get $s tend] + 5e-9}]] tp0 [format %.6e [dict get $s tspur]] tp1 [format %.6e [dict get $s tphase]] \
         wave [file join $dir wave.txt] python $py args "$args --trace [file join $dir trace.txt] --spec [file join $dir spectrum.txt]" rmwave [rmwave [file join $dir wave.txt]]]
-    return [dict create name $tag/$loop/$corner/s$seed bench $loop corner $corner deck $deck seed $seed \
+    set keys [expr {$pm ? {pm_hdb_1 pm_hdb_2 power} : [concat {power lock_us spur_dbc spe_deg vcont_lock tie_ps fout_mhz} [expr {$phase ? "bw_mhz" : ""}]]}]
+    return [dict create name $tag/$loop/$corner/[expr {$pm ? "pm" : "s$seed"}] bench [expr {$pm ? "$loop/pm" : $loop}] corner $corner deck $deck seed $seed \
                 tstep [dict get $s tstep] tspur [dict get $s tspur] tphase [dict get $s tphase] \
-                keys [concat {power lock_us spur_dbc spe_deg vcont_lock tie_ps fout_mhz} [expr {$phase ? "bw_mhz" : ""}]] loop $loop band $band vc0 $vc0 div $div \
+                keys $keys loop $loop band $band vc0 $vc0 div $div blocks $blks \
                 phase $phase override $override]
 }
 # The spur method's floor: the same pipeline on the VCO at constant Vcont (no loop).
@@ -231,6 +319,33 @@ proc loops::floor_job {corner tag {vnet ""}} {
         tstop [format %.6e [expr {0.1e-6 + ($loops::nspur + 1)/$loops::f1}]] nspur $loops::nspur \
         wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]
+}
+# The VCO's fine-path gain at the reference harmonics (the spur cross-check): VCO + divider at the
+# 960 MHz point of the lock band, Vcont modulated by fm_amp at fm_low (below the bias poles: the tuning
+# curve's slope read the same way) and at k fREF, k = 1..5; 0.5 us record after 0.1 us, no noise.
+namespace eval loops { variable fm_amp 1e-3; variable fm_low 2e6; variable fm_rec 0.5e-6 }
+proc loops::fm_job {corner tag {vnet ""}} {
+    variable here; variable fm_amp; variable fm_low; variable fm_rec; variable f1
+    if {$vnet eq ""} { set vnet [file join $bench::root blocks vco_csr3 vco_csr3.spice] }
+    set vnet [file normalize $vnet]
+    set vdd [dict get [corners::parse $corner] vdd]
+    set bits [vco::bandpins $vnet]
+    lassign [band_for $corner] band - vc0
+    set tones [list $fm_low $fm_amp]
+    foreach k {1 2 3 4 5} { lappend tones [expr {$k*$f1}] $fm_amp }
+    set src ""; set n vcont; set i 0
+    foreach {f a} $tones { append src [format "Vfm%d %s fm%d sin(0 %g %g)\n" $i $n $i $a $f]; set n fm$i; incr i }
+    append src "Vc $n 0 $vc0"
+    set wire [expr {$vnet eq [file normalize [file join $bench::root blocks vco_csr3 vco_csr3.spice]] ? [vco::wire_lines xvco] : "* extracted VCO: its own wiring"}]
+    set dir [file join $bench::root build loops $tag fm $corner]
+    set deck [file join $dir tb_fm.sp]
+    set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    bench::deck [file join $here tb_fm.sp] $deck $corner [dict create vconet $vnet vcsrc $src bandsrc [vco::band_sources $bits $band $vdd] bandpins $bits \
+        biasic [vco::bias_ic $vnet $corner $band $vc0 xvco] wire $wire tones "Vcont $vc0 V, band $band, tones {f (Hz) amplitude (V)} {$tones}" \
+        tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max tstop [format %.6e [expr {0.1e-6 + $fm_rec}]] fm $tones \
+        wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
+    return [dict create name $tag/fm/$corner bench vco_fm corner $corner deck $deck band $band vc0 $vc0 tones $tones \
+                keys [concat [lmap i {1 2 3 4 5 6} {set _ fm_k_$i}] fm_fout_mhz]]
 }
 # the schedule as loaded: every loops::main starts from it (a -locked or long run changes it)
 namespace eval loops { variable sched0 [list f0 $f0 tstep $tstep tsettle $tsettle nspur $nspur nphase $nphase] }

@@ -5,6 +5,7 @@
 * tuning bench found for 960 MHz at this corner (calibration's job, release 4); the .ic preset
 * Vcont near the expected value and kick the ring off its metastable point (held during the operating point).
 * Divider: @DIVNOTE@
+* @SENSENOTE@
 * Noise (bench elements, on throughout): trnoise current sources on the VCO's ring nodes by
 * hierarchical name, sized from .noise of one stage (benches/jitter/noise_size.tcl): @SIZING@
 * Seed fixed: same seed, same noise, same result (ngspice 45 seeds trnoise from its pid only:
@@ -20,7 +21,7 @@ Vref ref 0 pwl(@REFPWL@)
 @BANDSRC@
 Xl vdd 0 ref @BANDPINS@ out fb vcont @LOOP@
 @NOISE@.ic @ICS@
-.save v(ref) v(fb) v(vcont) v(out) i(vdd)
+.save v(ref) v(fb) v(vcont) v(out) i(vdd)@SENSESAVE@
 .control
 set noaskquit
 set num_threads=1
@@ -33,7 +34,7 @@ echo "power" $&p > @MEAS@
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata @WAVE@ v(ref) v(fb) v(vcont) v(out)
+wrdata @WAVE@ v(ref) v(fb) v(vcont) v(out)@SENSEWR@
 shell @PYTHON@ @ROOT@/benches/loops/analyse.py @WAVE@ @ARGS@ --out @MEAS@
 shell @PYTHON@ @ROOT@/benches/jitter/jitter.py @WAVE@ @JARGS@ --out @MEAS@
 * waves are large: deleted unless the bench ran with KEEP_WAVES=1
