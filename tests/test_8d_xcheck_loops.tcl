@@ -63,12 +63,13 @@ proc xl::run1 {job} {
 # 10 MHz range, so K at k fREF is measured (tb_fm: Vcont tones of 1 mV at 2 MHz and k fREF, the gain
 # read from the VCO's edge times) and the prediction uses the tuning slope times the measured roll-off.
 test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from the measured Vcont ripple (loop_c, tt)" {
-    set rep [xl::reported spur]
+    # (the extra deck first: in the suite's plan pass it is planned beside the loops' CI decks)
     set c $xl::corner
+    set fm [xl::run1 [loops::fm_job $c loops_xcheck]]
+    set rep [xl::reported spur]
     lassign [loops::band_for $c] band
     set vcl [xl::val vcont_lock]
     set kdc [xl::slope [loops::band_curve $c $band] $vcl]
-    set fm [xl::run1 [loops::fm_job $c loops_xcheck]]
     # the method's premise: at 2 MHz (below the bias poles) the edge-read gain is the tuning curve's slope
     set k0 [dict get $fm fm_k_1]
     puts -nonewline "(fine-path gain at [format %.0f [expr {$loops::fm_low/1e6}]] MHz [format %.1f [expr {$k0/1e6}]] MHz/V, tuning slope at [format %.3f $vcl] V [format %.1f [expr {$kdc/1e6}]] MHz/V) "
@@ -140,9 +141,9 @@ test "xcheck loops: jitter - TIE against the rms integrated from the record's ph
 # 4-period averaging window (0.2 us) plus one reference period (edge quantisation).
 test "xcheck loops: lock time - the frequency criterion against the phase-error envelope's entry into +-80 ps (loop_c, tt)" {
     set rep [xl::reported lock]
-    set env [xl::val lock_env_us]
+    set tenv [xl::val lock_env_us]
     puts -nonewline "(frequency part [format %.3f [xl::val lock_f_us]] us, phase part (1 %) [format %.3f [xl::val lock_p_us]] us, first entry [format %.3f [xl::val lock_first_us]] us) "
-    set r [xcheck::check loop_c_lock "lock time (loop_c, tt)" $rep $env abs 0.25 -unit us \
+    set r [xcheck::check loop_c_lock "lock time (loop_c, tt)" $rep $tenv abs 0.25 -unit us \
                -method [format "phase-error envelope (running max of |divider - reference edge - final|) inside +-%.0f ps" [expr {$loops::env_band/$loops::f1*1e12}]] \
                -alts [list "first entry for last exit" [xl::val lock_first_us]]]
     xcheck::assert_ok $r
@@ -160,14 +161,18 @@ test "xcheck loops: power - i(vdd) x VDD against the sum of the blocks' supply c
     foreach b $blks { set i [xl::val iblk_$b]; set sum [expr {$sum + $i}]; lappend parts "$b [format %.1f [expr {$i*1e6}]] uA" }
     set ind [expr {$sum*$vdd*1e3}]
     foreach b $blks { lappend share "$b [format %.1f [expr {100.0*[xl::val iblk_$b]/$sum}]] %" }
-    # the smallest block's current left out: what a block missing from the sum would give
-    set small [lindex [lsort -real -index 1 [lmap b $blks {list $b [xl::val iblk_$b]}]] 0]
-    set big [lindex [lsort -real -decreasing -index 1 [lmap b $blks {list $b [xl::val iblk_$b]}]] 0]
+    # a block missing from the sum: each block whose share is above twice the tolerance is an error the
+    # check must catch; the others are named in the note
+    set alts {}; set small {}
+    foreach b $blks {
+        set sh [expr {[xl::val iblk_$b]/$sum}]
+        if {$sh > 0.01} { lappend alts "without $b" [expr {$rep*(1 - $sh)}] } else { lappend small [format "%s %.2f %%" $b [expr {100*$sh}]] }
+    }
+    lappend alts "at VDD 1.71 V (another corner's supply)" [expr {$rep*1.71/$vdd}]
     puts -nonewline "([join $parts {, }]; [join $share {, }]) "
     set r [xcheck::check loop_c_power "power (loop_c, tt)" $rep $ind rel 0.005 -unit mW \
                -method "sum of the blocks' mean supply currents x VDD (0 V sense sources in a bench copy of the netlist)" \
-               -alts [list "without [lindex $big 0]" [expr {$rep - [lindex $big 1]*$vdd*1e3}] "at VDD 1.71 V" [expr {$rep*1.71/$vdd}]] \
-               -note "smallest block [lindex $small 0] [format %.2f [expr {100.0*[lindex $small 1]/$sum}]] % of the total: below the tolerance"]
+               -alts $alts -note [expr {[llength $small] ? "blocks under 1 % of the total (not caught if missing): [join $small {, }]" : ""}]]
     xcheck::assert_ok $r
 }
 
@@ -194,9 +199,27 @@ proc xl::fit2 {f1 h1 f2 h2} {
     set a [expr {1 + 2*$z*$z}]
     return [list $fn $z [expr {$fn*sqrt($a + sqrt($a*$a + 1))}] [expr {sqrt($be)}]]
 }
+# the phase-step arithmetic of analyse.py (8 samples of the step response, |H| normalised at 10 kHz,
+# first frequency below -3 dB) applied to a type-II loop's exact step response: what the figure's
+# record length does to a loop of known bandwidth
+proc xl::stepbw {fn z n T} {
+    set wn [expr {2*acos(-1)*$fn}]; set wd [expr {$wn*sqrt(1 - $z*$z)}]
+    set prev 0.0; set h {}
+    for {set k 0} {$k < $n} {incr k} {
+        set t [expr {$k*$T}]
+        set y [expr {1 - exp(-$z*$wn*$t)*(cos($wd*$t) - $z*$wn/$wd*sin($wd*$t))}]
+        lappend h [expr {$y - $prev}]; set prev $y
+    }
+    set mag {{f} { upvar h h T T; set re 0.0; set im 0.0; set k 0
+        foreach x $h { set p [expr {-2*acos(-1)*$f*$T*$k}]; set re [expr {$re + $x*cos($p)}]; set im [expr {$im + $x*sin($p)}]; incr k }
+        expr {hypot($re, $im)} }}
+    set h0 [apply $mag 1e4]
+    for {set f 1e4} {$f < 0.5/$T} {set f [expr {$f + 5e3}]} { if {[apply $mag $f]/$h0 < sqrt(0.5)} { return [list $f $prev] } }
+    return [list [expr {0.5/$T}] $prev]
+}
 test "xcheck loops: bandwidth - |H| of the phase-step figure against sinusoidal reference PM at two tones (loop_c, tt)" {
-    set rep [xl::reported bw]
     set pm [xl::run1 [loops::job $xl::loop $xl::corner transistor loops_pm "" 0 {} 5 1]]
+    set rep [xl::reported bw]
     foreach i {1 2} { assert {abs([dict get $pm pm_ref_$i] - 1) < 0.01} "the PM run reads its own reference tone $i back as [dict get $pm pm_ref_$i]" }
     set fails {}
     foreach i {1 2} {
@@ -211,9 +234,13 @@ test "xcheck loops: bandwidth - |H| of the phase-step figure against sinusoidal 
     puts -nonewline [format "(PM: %.2f dB at %.3f MHz, %.2f dB at %.3f MHz, phase %.1f/%.1f deg; step figure %.2f/%.2f dB, step at its end %.3f; type-II fit fn %.2f MHz zeta %.2f: -3 dB at %.2f MHz, |H| at the reported %.3f MHz %.2f dB) " \
                          [dict get $pm pm_hdb_1] [expr {[dict get $pm pm_f_1]/1e6}] [dict get $pm pm_hdb_2] [expr {[dict get $pm pm_f_2]/1e6}] [dict get $pm pm_deg_1] [dict get $pm pm_deg_2] \
                          [xl::val hstep_db_1] [xl::val hstep_db_2] [xl::val step_end] [expr {$fn/1e6}] $z [expr {$bw2/1e6}] $rep $hb]
+    # the mechanism when they differ: the same loop through the step figure's arithmetic (its record)
+    lassign [xl::stepbw $fn $z $loops::nphase [expr {1.0/$loops::f1}]] sbw send
+    puts -nonewline [format "(that loop through the step figure's %d-sample arithmetic: %.2f MHz, its step at the record's end %.3f) " $loops::nphase [expr {$sbw/1e6}] $send]
     set r [xcheck::check loop_c_bw "bandwidth (loop_c, tt)" $rep [expr {$bw2/1e6}] rel 0.10 -unit MHz \
                -method "-3 dB point of the type-II closed loop through the two PM tones' |H|" \
-               -note [format "|H| of that loop at the reported bw: %.2f dB (-3.01 by definition)" $hb]]
+               -note [format "|H| of that loop at the reported bw: %.2f dB (-3.01 by definition); the same loop through the step figure's %d-sample record: %.2f MHz (step %.2f at the record's end; measured %.2f)" \
+                          $hb $loops::nphase [expr {$sbw/1e6}] $send [xl::val step_end]]]
     if {[catch {xcheck::assert_ok $r} m]} { lappend fails $m }
     if {[llength $fails]} { error [join $fails "; "] }
 }

@@ -320,8 +320,8 @@ proc loops::floor_job {corner tag {vnet ""}} {
         wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/floor/$corner bench spur_floor corner $corner deck $deck keys {floor_dbc fout_mhz tfloor_tie_ps}]
 }
-# The VCO's fine-path gain at the reference harmonics (the spur cross-check): VCO + divider at the
-# 960 MHz point of the lock band, Vcont modulated by fm_amp at fm_low (below the bias poles: the tuning
+# The VCO's fine-path gain at the reference harmonics (the spur cross-check): the VCO (tuning bench load)
+# at the 960 MHz point of the lock band, Vcont modulated by fm_amp at fm_low (below the bias poles: the tuning
 # curve's slope read the same way) and at k fREF, k = 1..5; 0.5 us record after 0.1 us, no noise.
 namespace eval loops { variable fm_amp 1e-3; variable fm_low 2e6; variable fm_rec 0.5e-6 }
 proc loops::fm_job {corner tag {vnet ""}} {
@@ -341,7 +341,7 @@ proc loops::fm_job {corner tag {vnet ""}} {
     set deck [file join $dir tb_fm.sp]
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     bench::deck [file join $here tb_fm.sp] $deck $corner [dict create vconet $vnet vcsrc $src bandsrc [vco::band_sources $bits $band $vdd] bandpins $bits \
-        biasic [vco::bias_ic $vnet $corner $band $vc0 xvco] wire $wire tones "Vcont $vc0 V, band $band, tones {f (Hz) amplitude (V)} {$tones}" \
+        biasic [vco::bias_ic $vnet $corner $band $vc0 xvco] wire $wire cload $vco::cload tones "Vcont $vc0 V, band $band, tones {f (Hz) amplitude (V)} {$tones}" \
         tranopt $loops::tranopt tstep $loops::tran_step tmax $loops::tran_max tstop [format %.6e [expr {0.1e-6 + $fm_rec}]] fm $tones \
         wave [file join $dir wave.txt] python $py rmwave [rmwave [file join $dir wave.txt]]]
     return [dict create name $tag/fm/$corner bench vco_fm corner $corner deck $deck band $band vc0 $vc0 tones $tones \

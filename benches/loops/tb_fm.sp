@@ -1,18 +1,17 @@
 * tb_fm: the VCO's fine-path gain at the reference harmonics (the spur cross-check's KVCO at k fREF).
-* vco_csr3 + div48 (as in the loops, the divider its load) at the loops' band, Vcont = the 960 MHz
-* point + small tones (ideal bench sources in series, bench stimulus): @TONES@
+* vco_csr3 alone at the loops' band with the tuning bench's output load (the curves the DC slope comes
+* from), Vcont = the 960 MHz point + small tones (ideal bench sources in series, bench stimulus): @TONES@
 * No noise source. The gain at each tone is read from the VCO's output edges (analyse.py --fm: least
 * squares of the edge times), from 0.1 us (bias preset at its operating point, vdd too).
 @MODEL_LINES@
 @TRANOPT@
 .include @VCONET@
-.include @ROOT@/blocks/div48/div48.spice
 .temp @TEMP@
 Vdd vdd 0 @VDD@
 @VCSRC@
 @BANDSRC@
 Xvco vdd 0 vcont @BANDPINS@ out vco_csr3
-Xdiv vdd 0 out fb fbb div48
+Cload out 0 @CLOAD@
 @WIRE@.ic v(xvco.n1)=0 @BIASIC@
 .save v(out) v(vcont)
 .control
