@@ -92,12 +92,19 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
     set fmax [lindex [lsort -real -decreasing -index 2 $fft] 0]
     set fmin [lindex [lsort -real -increasing -index 2 $fft] 0]
     assert {abs([lindex $fmax 2] - $rep) < 0.01} "the recorded spur $rep dBc is not the largest sideband of the run ([lindex $fmax 2])"
-    set pdc1 [xl::db [expr {$kdc*[xl::val vrip_[lindex $pmax 0]]/(2.0*[lindex $pmax 0]*$f1)}]]
-    set r [xcheck::check loop_c_spur "spur (loop_c, tt; FFT line k=[lindex $fmax 0] [lindex $fmax 1])" $rep [lindex $pmax 1] db 3.0 -unit dBc \
-               -method "narrow-band FM 20log(K Vk/(2k fREF)), k=[lindex $pmax 0]: Vk from the FFT of v(vcont) over the record, K the tuning slope [format %.0f [expr {$kdc/1e6}]] MHz/V x the fine path's measured gain at k fREF (tb_fm)" \
-               -alts [list "min for max (k=[lindex $fmin 0] [lindex $fmin 1])" [lindex $fmin 2]] \
-               -note [format "FM with the DC slope (no pole) %.1f dBc; the k=%d lines' own bins %.1f/%.1f dBc, the bins beside them %.1f/%.1f dBc (ring noise on); the other sideband %.1f dBc is within 3 dB of the max and cannot be told from it" \
-                          $pdc1 [lindex $pmax 0] [xl::val sbbin_lo_1] [xl::val sbbin_hi_1] [xl::val sbnear_lo_1] [xl::val sbnear_hi_1] [expr {[lindex $fmax 1] eq "lo" ? [xl::val sb_hi_[lindex $fmax 0]] : [xl::val sb_lo_[lindex $fmax 0]]}]]]
+    lassign $pmax kp pv
+    lassign $fmax kf sf vf
+    set pdc1 [xl::db [expr {$kdc*[xl::val vrip_$kp]/(2.0*$kp*$f1)}]]
+    # min for max, and the other sideband of the reported line where the tolerance can tell them apart
+    set other [xl::val sb_[expr {$sf eq "lo" ? "hi" : "lo"}]_$kf]
+    set alts [list "min for max (k=[lindex $fmin 0] [lindex $fmin 1])" [lindex $fmin 2]]
+    set note [format "FM with the DC slope alone (no pole) %.1f dBc; the k=%d line's own bins %.1f/%.1f dBc (lo/hi), the bins 2-3 away %.1f/%.1f dBc (ring noise on)" \
+                  $pdc1 $kf [xl::val sbbin_lo_$kf] [xl::val sbbin_hi_$kf] [xl::val sbnear_lo_$kf] [xl::val sbnear_hi_$kf]]
+    if {abs([xl::val sbbin_${sf}_$kf] - $vf) > 0.01} { append note "; the reported value is a neighbour bin of the line, not its own" }
+    if {abs($other - $pv) > 3.0} { lappend alts "the other sideband (k=$kf)" $other } else { append note [format "; the other sideband %.1f dBc lies within the tolerance of the prediction: not told apart" $other] }
+    set r [xcheck::check loop_c_spur "spur (loop_c, tt; FFT line k=$kf $sf)" $rep $pv db 3.0 -unit dBc \
+               -method "narrow-band FM 20log(K Vk/(2k fREF)), k=$kp: Vk from the FFT of v(vcont) over the record, K the tuning slope [format %.0f [expr {$kdc/1e6}]] MHz/V x the fine path's measured gain at k fREF (tb_fm)" \
+               -alts $alts -note $note]
     xcheck::assert_ok $r
 }
 
