@@ -100,7 +100,6 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
     set alts [list "min for max (k=[lindex $fmin 0] [lindex $fmin 1])" [lindex $fmin 2]]
     set note [format "FM with the DC slope alone (no pole) %.1f dBc; the k=%d line's own bins %.1f/%.1f dBc (lo/hi), the bins 2-3 away %.1f/%.1f dBc (ring noise on)" \
                   $pdc1 $kf [xl::val sbbin_lo_$kf] [xl::val sbbin_hi_$kf] [xl::val sbnear_lo_$kf] [xl::val sbnear_hi_$kf]]
-    if {abs([xl::val sbbin_${sf}_$kf] - $vf) > 0.01} { append note "; the reported value is a neighbour bin of the line, not its own" }
     if {abs($other - $pv) > 3.0} { lappend alts "the other sideband (k=$kf)" $other } else { append note [format "; the other sideband %.1f dBc lies within the tolerance of the prediction: not told apart" $other] }
     set r [xcheck::check loop_c_spur "spur (loop_c, tt; FFT line k=$kf $sf)" $rep $pv db 3.0 -unit dBc \
                -method "narrow-band FM 20log(K Vk/(2k fREF)), k=$kp: Vk from the FFT of v(vcont) over the record, K the tuning slope [format %.0f [expr {$kdc/1e6}]] MHz/V x the fine path's measured gain at k fREF (tb_fm)" \

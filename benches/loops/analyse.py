@@ -9,7 +9,8 @@ Input: ngspice wrdata file (single time scale): time v(ref) v(fb) v(vcont) v(out
   vcont_lock  mean Vcont over the locked record
   spur_dbc    largest sideband at k*fREF (k=1..5) around the carrier, coherent FFT of v(out)
               over a whole number of reference periods, uniformly resampled, 4-term
-              Blackman-Harris window (leakage far below the -40 dBc limit)
+              Blackman-Harris window (leakage far below the -40 dBc limit); each line read in its own
+              bin (with the ring's noise on, the bin holds the line plus the noise in one bin width)
   bw_mhz      closed-loop -3 dB bandwidth from the reference phase-step response
               (impulse response sampled once per reference period -> |H(e^jwT)|)
 Cross-check keys (issue 21; the figures above are unchanged by them):
@@ -82,7 +83,10 @@ def spur(t, v, t0, nref, fref, n, osr=256):
     for k in range(1, 6):
         for s in (-1, 1):
             b = kc + s * k * nref
-            SIDEBANDS[(k, s)] = 20*np.log10(max(X[b-1:b+2].max(), 1e-30) / c)
+            # the line's own bin: the record holds whole reference periods, so a k fREF line sits on bin b
+            # (the bins beside it carry the ring's noise: with noise on, their max read a 20 MHz "spur"
+            # of -45.4 dBc at tt whose own bins were -53.7/-50.9 dBc, tests/test_8d_xcheck_loops.tcl)
+            SIDEBANDS[(k, s)] = 20*np.log10(max(X[b], 1e-30) / c)
             worst = max(worst, SIDEBANDS[(k, s)])
             # the line's own bin, and the level of the bins 2 and 3 away from it (noise beside the line)
             SIDEBANDS[("bin", k, s)] = 20*np.log10(max(X[b], 1e-30) / c)

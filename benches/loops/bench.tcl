@@ -34,7 +34,11 @@ namespace eval loops {
     # filter it was still 0.08 % off (960.79 MHz over the record) 1.0 us after the step, the calculator's
     # linear model says 1.42 us. Its record starts at least this long after the step (the type-I loops
     # have no integrator tail).
-    variable settle_min {loop_c 1.6e-6}
+    # at 1.6 us after the step loop_c's output still averaged 959.785 MHz over the record (-224 ppm: the
+    # phase error ringing +-70 ps with a 0.39 us decay), so TIE to an exact 960 MHz clock read 33.6 ps
+    # against 21.4 ps to the least-squares clock (tests/test_8d_xcheck_loops.tcl); from 2.0 us the drift
+    # is under ~85 ppm
+    variable settle_min {loop_c 2.0e-6}
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form nspur_long (2 us, the jitter row's record)
     variable nspur_long 40
@@ -53,8 +57,9 @@ namespace eval loops {
     variable tran_step 10p
     variable tran_max 10p
     variable dphi_frac 0.05            ;# reference phase step: 5 % of a period (18 deg)
-    variable nphase 8                  ;# periods observed after the phase step (0.4 us: the step response of a 2..5 MHz loop
-                                       ;# settles within ~0.2 us; long form 16)
+    variable nphase 16                 ;# periods observed after the phase step (0.8 us): over 8 periods loop_c's step response
+                                       ;# still stood at 1.20 (peaking, zero tail) and the figure read 1.92 MHz where reference
+                                       ;# phase modulation at two tones gave 2.37 MHz (tests/test_8d_xcheck_loops.tcl)
     variable trise 100e-12
     variable floor_max -60.0           ;# the spur pipeline must show leakage 20 dB below the -40 dBc limit
     variable tie_floor_max 0.5         ;# ps: the jitter method's floor (noiseless record) a tenth of the 5 ps row

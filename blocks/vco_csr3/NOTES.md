@@ -172,3 +172,19 @@ from `uic` falls into an irregular low-current mode: the divider bench's edge co
 instead of 48, while the same deck started from its operating point gives 47.9994. Inside the
 window the divider bench (bottom case now at Vcont 0.5 V) divides by exactly 48. A power-up
 sequence that holds Vcont in the window (or a start-up kick) is needed; open on issue 11.
+
+## Cross-checks (issue 21, tests/test_8e_xcheck_vco.tcl)
+- KVCO: the one band rule's chord (0.9..1.3 V) against a +-10 mV Vcont step at the operating point,
+  100-period counts: tt 191.2 vs 198.8 MHz/V (3.8 %, tolerance 13.1 % = the slope's spread over the
+  segment, measured); ff/-40/1.89 277.0 vs 280.0 MHz/V (1.1 %, tolerance 9.1 %).
+- Coverage at ss/125/1.71: direct runs at the reported band edges (band 0 at 0.5 V, band 15 at 1.3 V)
+  give +17.64 % against the reported +17.63 %.
+- FoM: -154.3 dB from sigma(1 ns) against -160.5 dB from L(f) in its -20 dB/dec window (90..362 MHz):
+  listed (spec/unmet.tcl, xcheck_fom). The bias node nb's single noise source (common to the 48 nfet
+  starvers, low-passed by nb's decoupling) gives FM noise correlated over many periods: sigma(2T)/sigma(T)
+  = 1.86 (white FM 1.41), L falls -39 dB/dec at 5..20 MHz; with the bias sources off the two agree
+  (-160.4 / -160.8 dB). The sigma(1 ns) figure is not a white-FM FoM.
+- The tuning deck's 6-period window reads before the bias nodes settle: at tt, band 3, 0.996 V it reads
+  960.76 MHz, settled (after ~50 periods) 956.52 MHz (-0.44 %; ss/125 band 0 +0.5 %); nb sits ~0.8 mV
+  above its settled value in that window. The 960 MHz Vcont of the one band rule is ~20 mV low; the
+  KVCO cross-check carries the window term (0.87 %) in its tolerance.
