@@ -7,7 +7,7 @@
 #   (e) an item of spec/items.tcl that is not listed has no passing proof test in this run.
 # `make release` refuses while this list holds a row of either kind.
 # Two kinds of row:
-#   figure: {row R dut D corners C measured M reason Y}: C a list of corners, or ci / signoff / mcN
+#   figure: {row R dut D corners C ?except E? measured M reason Y}: C a list of corners, or ci / signoff / mcN; E corners of C that pass
 #   item:   {item I measured M reason Y}: an item of spec/items.tcl (its release and proof are there)
 # measured: the last or best figure, with where it came from; reason: one sentence and a pointer.
 # Figures: `make test` on a clean clone of main, 2026-12-17 (build/results, reports/spec-check.md),

@@ -136,7 +136,9 @@ proc speccheck::unmet_keys {{file ""}} {
         }
         foreach k {row dut corners measured reason} { if {![dict exists $r $k]} { error "unmet: a row lacks '$k': $r" } }
         if {[dict get $r row] ni [spec::ids]} { error "unmet: unknown spec row '[dict get $r row]'" }
-        foreach c [expand [dict get $r corners]] { dict set keys "[dict get $r row]|[dict get $r dut]|$c" $r }
+        # except: corners of the set that pass (e.g. the CI corner of a sign-off row measured so far)
+        set ex [expr {[dict exists $r except] ? [dict get $r except] : {}}]
+        foreach c [expand [dict get $r corners]] { if {$c ni $ex} { dict set keys "[dict get $r row]|[dict get $r dut]|$c" $r } }
     }
     return $keys
 }
@@ -198,7 +200,9 @@ proc speccheck::print_unmet {keys {res ""} {uitems ""}} {
     append out "figures not met:\n"
     foreach r $rows {
         set lim [spec::fmt_limit [spec::row [dict get $r row]] limit]
-        append out [format "  %-7s %-9s %-28s limit %-8s last %s\n" [dict get $r row] [dict get $r dut] [join [dict get $r corners] ,] $lim [dict get $r measured]]
+        set cl [join [dict get $r corners] ,]
+        if {[dict exists $r except]} { append cl " but [join [dict get $r except] ,]" }
+        append out [format "  %-7s %-9s %-28s limit %-8s last %s\n" [dict get $r row] [dict get $r dut] $cl $lim [dict get $r measured]]
         # this run's value beside each corner of a short corner list
         set cs [expand [dict get $r corners]]
         if {[llength $cs] <= 6} {

@@ -63,8 +63,8 @@ proc xcheck::check {id figure reported independent kind tol args} {
 proc xcheck::assert_ok {r} {
     lassign [dict get $r line] id figure rep method ind devs tols caught
     puts -nonewline "($figure: $rep vs $ind by $method, off by $devs, tolerance $tols; catches $caught) "
-    if {[llength [dict get $r missed]]} { error "xcheck $id: the tolerance $tols would pass [join [dict get $r missed] {, }] against $ind" }
     if {![dict get $r pass]} { error "xcheck $id: $figure reported $rep, $method gives $ind: off by $devs, tolerance $tols" }
+    if {[llength [dict get $r missed]]} { error "xcheck $id: the tolerance $tols would pass [join [dict get $r missed] {, }] against $ind" }
 }
 # The lines recorded (build/xcheck/*.tsv), sorted by id: for the report.
 proc xcheck::lines {{d ""}} {

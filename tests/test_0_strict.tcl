@@ -43,6 +43,12 @@ test "strict check: a listed row that now passes fails CI (the list must shrink)
     assert {$rc == 1} $out
     assert {[regexp -line {^STRICT: \(b\) jitter loop_a tt_27_1.80: 2.5 PASSES} $out]} $out
 }
+test "strict check: a listed row's corners named in its except field may pass; its other corners stay listed" {
+    set keys [speccheck::unmet_keys $cases/unmet/lists_jitter_except.tcl]
+    assert {![dict exists $keys jitter|loop_a|tt_27_1.80] && [dict exists $keys jitter|loop_a|ss_125_1.71]} [dict keys $keys]
+    lassign [strict_run $cases/speccheck/conforming $cases/unmet/lists_jitter_except.tcl] rc out
+    assert {![regexp {STRICT: \(b\) jitter loop_a tt_27_1.80} $out]} $out
+}
 test "strict check: a listed row that no bench measures and nothing requires fails CI" {
     lassign [strict_run $cases/speccheck/conforming $cases/unmet/lists_unmeasured.tcl] rc out
     assert {$rc == 1} $out

@@ -34,6 +34,15 @@ proc xl::val {key} {
     return [dict get $v $key]
 }
 proc xl::db {x} { expr {20.0*log10($x)} }
+# a key of the spur's own run (noise off, from the locked point: loops::spur_job)
+proc xl::sval {key} {
+    variable loop; variable corner
+    set s [dict get $::xl::sum $loop $corner]
+    if {![dict exists $s spurrun]} { error "no noise-off spur run of $loop at $corner in the CI summary" }
+    set v [dict get $s spurrun values]
+    if {![dict exists $v $key]} { error "the spur run of $loop at $corner printed no $key ([dict get $s spurrun cause])" }
+    return [dict get $v $key]
+}
 
 test "xcheck loops: the CI run of loop_c at tt (cached) is locked and carries the cross-check keys" {
     set ::xl::sum [loops::main ci]
@@ -57,7 +66,8 @@ proc xl::run1 {job} {
 }
 
 # 1. Spur. The reported spur is the largest sideband at k fREF (k = 1..5, both sides) of the coherent FFT of
-# v(out) over the locked record. Narrow-band FM: a Vcont ripple of amplitude Vk at k fREF makes sidebands
+# v(out) over the noise-off locked record (loops::spur_job: the noisy record's bins held the ring's noise,
+# -41 dBc beside the lines at tt). Narrow-band FM: a Vcont ripple of amplitude Vk at k fREF makes sidebands
 # K Vk / (2 k fREF) with K the VCO's gain at that frequency. K at DC is the lock band's tuning-curve slope
 # at the locked Vcont; the fine path (Vcont -> MVC -> pb, and the decoupled nb leg) has poles in the
 # 10 MHz range, so K at k fREF is measured (tb_fm: Vcont tones of 1 mV at 2 MHz and k fREF, the gain
@@ -68,7 +78,7 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
     set fm [xl::run1 [loops::fm_job $c loops_xcheck]]
     set rep [xl::reported spur]
     lassign [loops::band_for $c] band
-    set vcl [xl::val vcont_lock]
+    set vcl [xl::sval vcont_lock]
     set kdc [xl::slope [loops::band_curve $c $band] $vcl]
     # the method's premise: at 2 MHz (below the bias poles) the edge-read gain is the tuning curve's slope
     set k0 [dict get $fm fm_k_1]
@@ -77,14 +87,14 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
     set f1 $loops::f1
     set pred {}; set fft {}; set tab ""
     foreach k {1 2 3 4 5} {
-        set vk [xl::val vrip_$k]
+        set vk [xl::sval vrip_$k]
         set att [expr {[dict get $fm fm_k_[expr {$k+1}]]/$k0}]
         set pdc [xl::db [expr {$kdc*$vk/(2.0*$k*$f1)}]]
         set p [expr {$pdc + [xl::db $att]}]
         lappend pred [list $k $p]
-        foreach sd {lo hi} { lappend fft [list $k $sd [xl::val sb_${sd}_$k] [xl::val sbbin_${sd}_$k] [xl::val sbnear_${sd}_$k]] }
+        foreach sd {lo hi} { lappend fft [list $k $sd [xl::sval sb_${sd}_$k] [xl::sval sbbin_${sd}_$k] [xl::sval sbnear_${sd}_$k]] }
         append tab [format "k=%d: Vk %.3f mV, gain %.1f dB, FM %.1f dBc (DC slope %.1f); FFT lo %.1f hi %.1f (own bin %.1f/%.1f, beside %.1f/%.1f); " $k [expr {$vk*1e3}] [xl::db $att] $p $pdc \
-                        [xl::val sb_lo_$k] [xl::val sb_hi_$k] [xl::val sbbin_lo_$k] [xl::val sbbin_hi_$k] [xl::val sbnear_lo_$k] [xl::val sbnear_hi_$k]]
+                        [xl::sval sb_lo_$k] [xl::sval sb_hi_$k] [xl::sval sbbin_lo_$k] [xl::sval sbbin_hi_$k] [xl::sval sbnear_lo_$k] [xl::sval sbnear_hi_$k]]
     }
     puts -nonewline "($tab) "
     # the reported figure is the max over k and sides: against the largest predicted line
@@ -94,12 +104,12 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
     assert {abs([lindex $fmax 2] - $rep) < 0.01} "the recorded spur $rep dBc is not the largest sideband of the run ([lindex $fmax 2])"
     lassign $pmax kp pv
     lassign $fmax kf sf vf
-    set pdc1 [xl::db [expr {$kdc*[xl::val vrip_$kp]/(2.0*$kp*$f1)}]]
+    set pdc1 [xl::db [expr {$kdc*[xl::sval vrip_$kp]/(2.0*$kp*$f1)}]]
     # min for max, and the other sideband of the reported line where the tolerance can tell them apart
-    set other [xl::val sb_[expr {$sf eq "lo" ? "hi" : "lo"}]_$kf]
+    set other [xl::sval sb_[expr {$sf eq "lo" ? "hi" : "lo"}]_$kf]
     set alts [list "min for max (k=[lindex $fmin 0] [lindex $fmin 1])" [lindex $fmin 2]]
-    set note [format "FM with the DC slope alone (no pole) %.1f dBc; the k=%d line's own bins %.1f/%.1f dBc (lo/hi), the bins 2-3 away %.1f/%.1f dBc (ring noise on)" \
-                  $pdc1 $kf [xl::val sbbin_lo_$kf] [xl::val sbbin_hi_$kf] [xl::val sbnear_lo_$kf] [xl::val sbnear_hi_$kf]]
+    set note [format "FM with the DC slope alone (no pole) %.1f dBc; the k=%d line's own bins %.1f/%.1f dBc (lo/hi), the bins 2-3 away %.1f/%.1f dBc (noise off)" \
+                  $pdc1 $kf [xl::sval sbbin_lo_$kf] [xl::sval sbbin_hi_$kf] [xl::sval sbnear_lo_$kf] [xl::sval sbnear_hi_$kf]]
     if {abs($other - $pv) > 3.0} { lappend alts "the other sideband (k=$kf)" $other } else { append note [format "; the other sideband %.1f dBc lies within the tolerance of the prediction: not told apart" $other] }
     set r [xcheck::check loop_c_spur "spur (loop_c, tt; FFT line k=$kf $sf)" $rep $pv db 3.0 -unit dBc \
                -method "narrow-band FM 20log(K Vk/(2k fREF)), k=$kp: Vk from the FFT of v(vcont) over the record, K the tuning slope [format %.0f [expr {$kdc/1e6}]] MHz/V x the fine path's measured gain at k fREF (tb_fm)" \
@@ -113,6 +123,9 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
 # loop_c's CI screen at tt has no value (mean output not within 0.1 MHz of 960 over the 0.4 us record):
 # REPORTED is the figure the row would carry, tie_ps of the same run. A frequency offset df over the
 # record ramps tie960: tie960^2 = tie^2 + (df/f T std(k))^2 exactly (the least-squares clock removes the ramp).
+# The offset is not a loop still settling: with the record 1.6 us after the step it was -224 ppm, with it
+# 2.0 us after -304 ppm. It is the locked loop's in-band phase wander (a 2.3 MHz loop, a 0.4 us record): the
+# least-squares clock takes it for a frequency error and removes it from the jitter.
 test "xcheck loops: jitter - TIE (least-squares clock) against TIE to an exact 960 MHz clock on the locked record (loop_c, tt)" {
     set tie [xl::val tie_ps]; set t960 [xl::val tie960_ps]
     set fo [xl::val fout_mhz]; set n [xl::val nedges]

@@ -34,11 +34,8 @@ namespace eval loops {
     # filter it was still 0.08 % off (960.79 MHz over the record) 1.0 us after the step, the calculator's
     # linear model says 1.42 us. Its record starts at least this long after the step (the type-I loops
     # have no integrator tail).
-    # at 1.6 us after the step loop_c's output still averaged 959.785 MHz over the record (-224 ppm: the
-    # phase error ringing +-70 ps with a 0.39 us decay), so TIE to an exact 960 MHz clock read 33.6 ps
-    # against 21.4 ps to the least-squares clock (tests/test_8d_xcheck_loops.tcl); from 2.0 us the drift
-    # is under ~85 ppm
-    variable settle_min {loop_c 2.0e-6}
+    variable settle_min {loop_c 1.6e-6}
+    variable spur_settle 0.4e-6        ;# the spur's noise-off record starts this long after a locked start (loops::spur_job)
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form nspur_long (2 us, the jitter row's record)
     variable nspur_long 40
@@ -352,6 +349,19 @@ proc loops::fm_job {corner tag {vnet ""}} {
     return [dict create name $tag/fm/$corner bench vco_fm corner $corner deck $deck band $band vc0 $vc0 tones $tones \
                 keys [concat [lmap i {1 2 3 4 5 6} {set _ fm_k_$i}] fm_fout_mhz]]
 }
+# The spur's own run: the loop started at its locked point (reference at 20 MHz from t = 0, Vcont and the
+# filter preset to the 960 MHz value, as -locked), every noise source off, the locked record spur_settle
+# later. With the ring's noise on, the bins around each k fREF line held -41 dBc at tt over the 0.4 us
+# record (2.5 MHz bins), 18 dB above the line narrow-band FM predicts from the Vcont ripple: the noisy
+# record cannot read a reference spur below about -40 dBc (tests/test_8d_xcheck_loops.tcl).
+proc loops::spur_job {loop corner tag vnet override} {
+    set keep [list $::loops::f0 $::loops::tstep $::loops::tsettle $::loops::noise]
+    set ::loops::f0 $::loops::f1; set ::loops::tstep 0.0; set ::loops::tsettle $::loops::spur_settle; set ::loops::noise 0
+    try {
+        set j [job $loop $corner transistor ${tag}_spur $vnet 0 $override 5]
+    } finally { lassign $keep ::loops::f0 ::loops::tstep ::loops::tsettle ::loops::noise }
+    return $j
+}
 # the schedule as loaded: every loops::main starts from it (a -locked or long run changes it)
 namespace eval loops { variable sched0 [list f0 $f0 tstep $tstep tsettle $tsettle nspur $nspur nphase $nphase] }
 proc loops::main {argv} {
@@ -424,6 +434,19 @@ proc loops::main {argv} {
         set sf [file join $bench::root build loops loops_$mode summary.tcl]
         if {[file exists $sf]} { source $sf }
     }
+    # the spur row: a noise-off run from the locked point for each loop and corner whose noisy run locked
+    set spurres {}
+    if {$loops::noise} {
+        set sj {}
+        foreach j $jobs {
+            if {[dict get $j seed] != [lindex $seeds 0] || [dict get $res [dict get $j name] status] ne "PASS"} continue
+            lappend sj [spur_job [dict get $j loop] [dict get $j corner] $tag [dict get $opt -vco] [dict get $opt -override]]
+        }
+        if {[llength $sj]} {
+            set sres [bench::run $sj]
+            foreach x $sj { dict set spurres [dict get $x loop]|[dict get $x corner] [dict merge $x [dict get $sres [dict get $x name]]] }
+        }
+    }
     set rf [bench::rowsfile $tag]; bench::reset $tag
     if {!$loops::noise || [dict exists $opt -tmax]} { set rf [file join $bench::root build loops $tag rows.tsv]; file delete -force $rf }
     set summary {}
@@ -461,8 +484,23 @@ proc loops::main {argv} {
         } else {
             if {$first} {
                 bench::record $rf $lockid $l $c [dict get $v lock_us] $note $cdl
-                if {$floor ne "" && $floor < $loops::floor_max} {
-                    bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; method floor [format %.1f $floor] dBc" $cd
+                set sk [dict get $j loop]|$c
+                if {[dict exists $spurres $sk]} {
+                    # the noise-off locked run's record, its own conditions
+                    set sr [dict get $spurres $sk]
+                    set cds [format "%s record=%.4g seeds=1" [bench::conds [dict get $sr deck]] [expr {[dict get $sr tphase] - [dict get $sr tspur]}]]
+                    set snote [format "noise-off record %.2f..%.2f us from the locked point" [expr {[dict get $sr tspur]*1e6}] [expr {[dict get $sr tphase]*1e6}]]
+                    if {[dict get $sr status] ne "PASS"} {
+                        bench::record $rf spur $l $c "" "$snote: [dict get $sr cause]" $cds
+                    } elseif {$floor ne "" && $floor < $loops::floor_max} {
+                        bench::record $rf spur $l $c [dict get $sr values spur_dbc] "$note; $snote; method floor [format %.1f $floor] dBc" $cds
+                    } else {
+                        bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cds
+                    }
+                } elseif {!$loops::noise && $floor ne "" && $floor < $loops::floor_max} {
+                    bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; noise off; method floor [format %.1f $floor] dBc" $cd
+                } elseif {$floor ne "" && $floor < $loops::floor_max} {
+                    bench::record $rf spur $l $c "" "no noise-off spur run" $cd
                 } else {
                     bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cd
                 }
@@ -477,6 +515,11 @@ proc loops::main {argv} {
         dict set jcd $l|$c $cd
         dict set summary $l $c s$sd [dict merge [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]]
         if {$first} { dict set summary $l $c [dict merge [dict get $summary $l $c] [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]] }
+        if {$first && [dict exists $spurres [dict get $j loop]|$c]} {
+            set sr [dict get $spurres [dict get $j loop]|$c]
+            dict set summary $l $c spurrun [dict create status [dict get $sr status] cause [dict get $sr cause] values [dict get $sr values] deck [dict get $sr deck]]
+            puts [format "  %-7s %-13s     spur from the noise-off locked record: %s" $l $c [expr {[dict get $sr status] eq "PASS" ? [format "%.1f dBc (f %.4f MHz, Vc %.3f V)" [dict get $sr values spur_dbc] [dict get $sr values fout_mhz] [dict get $sr values vcont_lock]] : [dict get $sr cause]}]]
+        }
         puts [format "  %-7s %-13s s%-2d %s" $l $c $sd [expr {[dict get $r status] eq "PASS" ? [format "lock %.3f us spur %.1f dBc bw %s MHz P %.3f mW spe %.1f deg Vc %.3f V TIE %.2f ps f %.4f MHz" [dict get $v lock_us] [dict get $v spur_dbc] [expr {[dict exists $v bw_mhz] ? [format %.2f [dict get $v bw_mhz]] : "-"}] [expr {[dict get $v power]*1e3}] [dict get $v spe_deg] [dict get $v vcont_lock] [dict get $v tie_ps] [dict get $v fout_mhz]] : [dict get $r cause]}]]
     }
     # the jitter row: the worst seed (a seed with no value makes the row "no value")

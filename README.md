@@ -54,6 +54,22 @@ stops the bench with an error, never a FAIL row; verdicts come from counts (simu
     NOPLAN=1 tclsh tests/run.tcl tests/test_3_vco.tcl             # one test file
     make vco-long | make loops-long                              # long forms, committed to reports/long/
 
+## Gates and cross-checks
+
+Every gate has a case one step past its limit that must fail and one at the limit that must pass:
+each spec row at its resolution (`res` in `spec/spec.tcl`; both sides of the supply window, the supply
+a deck applies, the record and seeds a row is judged from: `tests/test_1b_spec_edges.tcl`); the DRC
+rules the faults cut (met2.2, capm.2a, poly.2, diff/tap.3, 5 nm under the kit's value), the guard-ring
+rules G1-G3 and its 1.2 um contact gap, the MIM centroid rule at one pitch +-5 nm, and LVS (open,
+short, a transistor 5 nm off in W or L: netgen compares W and L exactly, `signoff::netgen_setup`):
+`tests/test_8b_layout_edges.tcl`.
+Every reported figure is measured a second, independent way (`tcl/xcheck.tcl`; tests `test_8c`..`test_8f`),
+printed with its tolerance and the errors that tolerance catches (x2, /2, sign, min for max, a swapped
+edge) in the table "Cross-checks" of `reports/spec-check.md`: spur and jitter on synthetic signals of known
+level and on loop C locked at tt, KVCO, coverage, FoM, bandwidth, lock time, power, area and the
+detectors' sense. Factor-2 errors planted in copies of the spur, jitter, KVCO, coverage and FoM
+arithmetic fail their checks. A check that disagrees is an item of `spec/unmet.tcl` with its mechanism.
+
 ## The one list, the strict check, releases
 
 `spec/unmet.tcl` holds every figure not met (row, dut, corners, last value, reason) and every item of
