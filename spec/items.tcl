@@ -31,6 +31,8 @@ namespace eval items {
          proof "loops: loop_a's static phase error at every CI corner lies between eq. 3.4 (sized tau1) and 180 Vcont/VDD"}
         {id xcheck_fom release 2 kind check what "the free-running VCO's FoM from sigma(1 ns) cross-checked against L(f) in its white-FM region"
          proof "xcheck: free-running VCO FoM, sigma(1 ns) against L(f) in its -20 dB/dec region"}
+        {id xcheck_tie960 release 2 kind check what "the locked loop's TIE (least-squares clock) cross-checked against TIE to an exact 960 MHz clock over the same record"
+         proof "xcheck loops: jitter - TIE (least-squares clock) against TIE to an exact 960 MHz clock on the locked record (loop_c, tt)"}
         {id layout_vco release 3 kind cell what "vco_csr3 layout, DRC and LVS clean"
          proof "vco_csr3 layout: LVS against blocks/vco_csr3/vco_csr3.spice matches uniquely with no property errors"}
         {id layout_loops release 3 kind cell what "the three loops laid out whole, DRC and LVS clean at the top"

@@ -24,7 +24,7 @@ namespace eval unmet {
          measured "no value: no locked record at any CI corner"
          reason "follows the lock row (issue 20)"}
         {row bw dut loop_a corners signoff
-         measured "no value at tt (not locked; its phase step reads 4.29 MHz, 5.3 dB peaking); the other 44 sign-off corners need the long form"
+         measured "no value at tt (not locked: no quiet run); the other 44 sign-off corners need the long form"
          reason "follows the lock row; the loops' long form (every sign-off corner) is not run (issue 20, item loops_long)"}
         {row jitter dut loop_a corners ci
          measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)"
@@ -36,7 +36,7 @@ namespace eval unmet {
          measured "no value: no locked record at any CI corner"
          reason "follows the lock row; the single-switch hold ripple (calc +9.2 dBc, reports/sizing.md)"}
         {row bw dut loop_b corners signoff
-         measured "no value at tt (not locked; its phase step reads 4.60 MHz, 7.4 dB peaking); the other 44 sign-off corners need the long form"
+         measured "no value at tt (not locked: no quiet run); the other 44 sign-off corners need the long form"
          reason "follows the lock row; the loops' long form (every sign-off corner) is not run (item loops_long)"}
         {row jitter dut loop_b corners ci
          measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)"
@@ -44,12 +44,12 @@ namespace eval unmet {
         {row lock dut loop_c corners {ss_125_1.71}
          measured "no lock within the 2.0 us window after the step: mean output 970.03 MHz over the record (tt and ff-40 lock in 1.40 us)"
          reason "the calculator's loop C has 0.78 MHz at the slow corners, where KVCO is lowest (reports/sizing.md; its KVCO inputs predate the one band rule, issue 20)"}
-        {row spur dut loop_c corners {ss_125_1.71 ff_-40_1.89}
-         measured "ss125: no value (not locked); ff-40: -38.81 dBc (tt -44.79 dBc passes; coherent FFT at 256 samples per carrier period)"
-         reason "the pump's reference-edge charge reaches Vcont at KVCO 277 MHz/V with a one-unit C2 (issue 19, reports/loops.md)"}
-        {row bw dut loop_c corners signoff
-         measured "1.919 MHz at tt (phase step, no peaking); the other 44 sign-off corners need the long form"
-         reason "sized for PM >= 45 deg at the fast corner, the KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)"}
+        {row spur dut loop_c corners {ss_125_1.71}
+         measured "no value: loop C does not lock at ss/125 (tt -67.2 and ff-40 -55.8 dBc pass, the quiet run)"
+         reason "follows the lock row at ss/125 (reports/loops.md)"}
+        {row bw dut loop_c corners signoff except {tt_27_1.80}
+         measured "2.27 MHz at tt passes (quiet run's phase step over 16 periods; reference phase modulation gives 2.37 MHz); the other 44 sign-off corners need the long form"
+         reason "the loops' long form (every sign-off corner) is not run (item loops_long)"}
         {row jitter dut loop_c corners ci
          measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (the integral path still settling over the record)"
          reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
@@ -75,6 +75,9 @@ namespace eval unmet {
         {item xcheck_fom
          measured "FoM -154.3 dB from sigma(1 ns) against -160.5 dB from L(f) in its -20 dB/dec window (90..362 MHz): 6.1 dB apart, tolerance 1.5 dB"
          reason "sigma(1 ns) carries the bias node nb's correlated FM (73 % of sigma^2; L falls -39 dB/dec at 5..20 MHz), so the white-FM formula does not hold (tests/test_8e_xcheck_vco.tcl)"}
+        {item xcheck_tie960
+         measured "loop C at tt, 0.4 us CI record: 21.40 ps to the least-squares clock against 33.55 ps to an exact 960 MHz clock (36 % apart, tolerance 10 %); mean output 959.785 MHz (-224 ppm)"
+         reason "the least-squares clock takes the locked loop's in-band phase wander over a 0.4 us record for a frequency error (-224 ppm with the record 1.6 us after the step, -304 ppm at 2.0 us: not settling) and removes it from the jitter (tests/test_8d_xcheck_loops.tcl)"}
         {item pex_corners
          measured "one nominal extraction (Magic style ngspice()) re-simulated at every CI corner"
          reason "the tech's hrhc/lrlc extraction styles are not yet paired with the slow/fast PVT corners (tcl/signoff.tcl, reports/layout.md)"}

@@ -34,13 +34,13 @@ proc xl::val {key} {
     return [dict get $v $key]
 }
 proc xl::db {x} { expr {20.0*log10($x)} }
-# a key of the spur's own run (noise off, from the locked point: loops::spur_job)
+# a key of the quiet run (noise off, from the locked point: loops::quiet_job): spur and bandwidth
 proc xl::sval {key} {
     variable loop; variable corner
     set s [dict get $::xl::sum $loop $corner]
-    if {![dict exists $s spurrun]} { error "no noise-off spur run of $loop at $corner in the CI summary" }
-    set v [dict get $s spurrun values]
-    if {![dict exists $v $key]} { error "the spur run of $loop at $corner printed no $key ([dict get $s spurrun cause])" }
+    if {![dict exists $s quiet]} { error "no quiet run of $loop at $corner in the CI summary" }
+    set v [dict get $s quiet values]
+    if {![dict exists $v $key]} { error "the quiet run of $loop at $corner printed no $key ([dict get $s quiet cause])" }
     return [dict get $v $key]
 }
 
@@ -48,7 +48,8 @@ test "xcheck loops: the CI run of loop_c at tt (cached) is locked and carries th
     set ::xl::sum [loops::main ci]
     set s [dict get $::xl::sum $xl::loop $xl::corner]
     assert {[dict get $s status] eq "PASS"} "loop_c at tt: [dict get $s cause]"
-    foreach k {sb_lo_1 sb_hi_1 vrip_1 iblk_xvco lock_f_us lock_env_us hstep_db_1 tie960_ps} { xl::val $k }
+    foreach k {iblk_xvco lock_f_us lock_env_us tie960_ps} { xl::val $k }
+    foreach k {sb_lo_1 sb_hi_1 vrip_1 hstep_db_1 step_end bw_mhz} { xl::sval $k }
 }
 # slope of a tuning curve {{vcont f} ..} on the segment holding vc (Hz/V)
 proc xl::slope {curve vc} {
@@ -66,7 +67,7 @@ proc xl::run1 {job} {
 }
 
 # 1. Spur. The reported spur is the largest sideband at k fREF (k = 1..5, both sides) of the coherent FFT of
-# v(out) over the noise-off locked record (loops::spur_job: the noisy record's bins held the ring's noise,
+# v(out) over the quiet run's locked record (loops::quiet_job: the noisy record's bins held the ring's noise,
 # -41 dBc beside the lines at tt). Narrow-band FM: a Vcont ripple of amplitude Vk at k fREF makes sidebands
 # K Vk / (2 k fREF) with K the VCO's gain at that frequency. K at DC is the lock band's tuning-curve slope
 # at the locked Vcont; the fine path (Vcont -> MVC -> pb, and the decoupled nb leg) has poles in the
@@ -243,23 +244,23 @@ test "xcheck loops: bandwidth - |H| of the phase-step figure against sinusoidal 
     set fails {}
     foreach i {1 2} {
         set f [dict get $pm pm_f_$i]
-        set r [xcheck::check loop_c_bw_h$i [format "|H| at %.3f MHz of the phase-step figure (loop_c, tt)" [expr {$f/1e6}]] [xl::val hstep_db_$i] [dict get $pm pm_hdb_$i] db 1.5 -unit dB \
+        set r [xcheck::check loop_c_bw_h$i [format "|H| at %.3f MHz of the phase-step figure (loop_c, tt)" [expr {$f/1e6}]] [xl::sval hstep_db_$i] [dict get $pm pm_hdb_$i] db 1.5 -unit dB \
                    -method [format "reference phase modulated at %.3f MHz (1 ns), divider edge phase by least squares (noise off, started locked)" [expr {$f/1e6}]] \
-                   -note [format "step response at the record's end %.3f (normalised; 1 = settled)" [xl::val step_end]]]
+                   -note [format "step response at the record's end %.3f (normalised; 1 = settled)" [xl::sval step_end]]]
         if {[catch {xcheck::assert_ok $r} m]} { lappend fails $m }
     }
     lassign [xl::fit2 [dict get $pm pm_f_1] [dict get $pm pm_hdb_1] [dict get $pm pm_f_2] [dict get $pm pm_hdb_2]] fn z bw2 err
     set hb [xl::h2 [expr {$rep*1e6}] $fn $z]
     puts -nonewline [format "(PM: %.2f dB at %.3f MHz, %.2f dB at %.3f MHz, phase %.1f/%.1f deg; step figure %.2f/%.2f dB, step at its end %.3f; type-II fit fn %.2f MHz zeta %.2f: -3 dB at %.2f MHz, |H| at the reported %.3f MHz %.2f dB) " \
                          [dict get $pm pm_hdb_1] [expr {[dict get $pm pm_f_1]/1e6}] [dict get $pm pm_hdb_2] [expr {[dict get $pm pm_f_2]/1e6}] [dict get $pm pm_deg_1] [dict get $pm pm_deg_2] \
-                         [xl::val hstep_db_1] [xl::val hstep_db_2] [xl::val step_end] [expr {$fn/1e6}] $z [expr {$bw2/1e6}] $rep $hb]
+                         [xl::sval hstep_db_1] [xl::sval hstep_db_2] [xl::sval step_end] [expr {$fn/1e6}] $z [expr {$bw2/1e6}] $rep $hb]
     # the mechanism when they differ: the same loop through the step figure's arithmetic (its record)
     lassign [xl::stepbw $fn $z $loops::nphase [expr {1.0/$loops::f1}]] sbw send
     puts -nonewline [format "(that loop through the step figure's %d-sample arithmetic: %.2f MHz, its step at the record's end %.3f) " $loops::nphase [expr {$sbw/1e6}] $send]
     set r [xcheck::check loop_c_bw "bandwidth (loop_c, tt)" $rep [expr {$bw2/1e6}] rel 0.10 -unit MHz \
                -method "-3 dB point of the type-II closed loop through the two PM tones' |H|" \
                -note [format "|H| of that loop at the reported bw: %.2f dB (-3.01 by definition); the same loop through the step figure's %d-sample record: %.2f MHz (step %.2f at the record's end; measured %.2f)" \
-                          $hb $loops::nphase [expr {$sbw/1e6}] $send [xl::val step_end]]]
+                          $hb $loops::nphase [expr {$sbw/1e6}] $send [xl::sval step_end]]]
     if {[catch {xcheck::assert_ok $r} m]} { lappend fails $m }
     if {[llength $fails]} { error [join $fails "; "] }
 }

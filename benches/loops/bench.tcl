@@ -35,7 +35,10 @@ namespace eval loops {
     # linear model says 1.42 us. Its record starts at least this long after the step (the type-I loops
     # have no integrator tail).
     variable settle_min {loop_c 1.6e-6}
-    variable spur_settle 0.4e-6        ;# the spur's noise-off record starts this long after a locked start (loops::spur_job)
+    # the quiet run (loops::quiet_job: noise off, from the locked point) records its spur this long after
+    # its start; loop C's integrator tail (R1 C1 0.46 us) needs longer: from 0.4 us its tt record still
+    # drifted (+327 ppm) with a 3.6 mV ripple at 20 MHz (-43.7 dBc) and at ff it had not locked
+    variable quiet_settle {loop_c 1.2e-6 default 0.4e-6}
     variable nspur 8                   ;# locked record: 8 reference periods (0.4 us, 2.5 MHz bins; spurs 8 bins out) in the short
                                        ;# form, for spur and jitter; long form nspur_long (2 us, the jitter row's record)
     variable nspur_long 40
@@ -349,16 +352,20 @@ proc loops::fm_job {corner tag {vnet ""}} {
     return [dict create name $tag/fm/$corner bench vco_fm corner $corner deck $deck band $band vc0 $vc0 tones $tones \
                 keys [concat [lmap i {1 2 3 4 5 6} {set _ fm_k_$i}] fm_fout_mhz]]
 }
-# The spur's own run: the loop started at its locked point (reference at 20 MHz from t = 0, Vcont and the
-# filter preset to the 960 MHz value, as -locked), every noise source off, the locked record spur_settle
-# later. With the ring's noise on, the bins around each k fREF line held -41 dBc at tt over the 0.4 us
-# record (2.5 MHz bins), 18 dB above the line narrow-band FM predicts from the Vcont ripple: the noisy
-# record cannot read a reference spur below about -40 dBc (tests/test_8d_xcheck_loops.tcl).
-proc loops::spur_job {loop corner tag vnet override} {
+# The quiet run: the loop started at its locked point (reference at 20 MHz from t = 0, Vcont and the filter
+# preset to the 960 MHz value, as -locked), every noise source off; the spur over a locked record
+# quiet_settle later, then (phase 1) the reference phase step and its 16 periods (bandwidth). With the ring's
+# noise on, the bins around each k fREF line held -41 dBc at tt over the 0.4 us record (2.5 MHz bins), 18 dB
+# above the line narrow-band FM predicts from the Vcont ripple, and the phase-step figure of loop C read
+# 1.92 MHz over 8 periods, 2.02 over 16, 2.34 over 16 from 0.4 us later, where reference phase modulation gave
+# 2.37 MHz (tests/test_8d_xcheck_loops.tcl): spur and bandwidth are read without the noise.
+proc loops::quiet_job {loop corner tag vnet override phase} {
+    set qs $::loops::quiet_settle
     set keep [list $::loops::f0 $::loops::tstep $::loops::tsettle $::loops::noise]
-    set ::loops::f0 $::loops::f1; set ::loops::tstep 0.0; set ::loops::tsettle $::loops::spur_settle; set ::loops::noise 0
+    set ::loops::f0 $::loops::f1; set ::loops::tstep 0.0; set ::loops::noise 0
+    set ::loops::tsettle [expr {[dict exists $qs $loop] ? [dict get $qs $loop] : [dict get $qs default]}]
     try {
-        set j [job $loop $corner transistor ${tag}_spur $vnet 0 $override 5]
+        set j [job $loop $corner transistor ${tag}_quiet $vnet $phase $override 5]
     } finally { lassign $keep ::loops::f0 ::loops::tstep ::loops::tsettle ::loops::noise }
     return $j
 }
@@ -415,7 +422,9 @@ proc loops::main {argv} {
         # extra seeds only where the jitter row is judged (the CI corners)
         set sds [expr {$c in [corners::ci] ? $seeds : [lindex $seeds 0]}]
         foreach sd $sds {
-            lappend jobs [dict merge [job $l $c transistor $tag [dict get $opt -vco] $ph [dict get $opt -override] $sd] [dict create nseeds [llength $sds]]]
+            # with the noise on, the phase step (bandwidth) runs in the quiet run, not in this one
+            set phm [expr {$loops::noise ? 0 : $ph}]
+            lappend jobs [dict merge [job $l $c transistor $tag [dict get $opt -vco] $phm [dict get $opt -override] $sd] [dict create nseeds [llength $sds] wantbw $ph]]
         }
     }
     set all $jobs
@@ -434,17 +443,17 @@ proc loops::main {argv} {
         set sf [file join $bench::root build loops loops_$mode summary.tcl]
         if {[file exists $sf]} { source $sf }
     }
-    # the spur row: a noise-off run from the locked point for each loop and corner whose noisy run locked
-    set spurres {}
+    # spur and bandwidth rows: a quiet run from the locked point for each loop and corner whose noisy run locked
+    set quietres {}
     if {$loops::noise} {
         set sj {}
         foreach j $jobs {
             if {[dict get $j seed] != [lindex $seeds 0] || [dict get $res [dict get $j name] status] ne "PASS"} continue
-            lappend sj [spur_job [dict get $j loop] [dict get $j corner] $tag [dict get $opt -vco] [dict get $opt -override]]
+            lappend sj [quiet_job [dict get $j loop] [dict get $j corner] $tag [dict get $opt -vco] [dict get $opt -override] [dict get $j wantbw]]
         }
         if {[llength $sj]} {
             set sres [bench::run $sj]
-            foreach x $sj { dict set spurres [dict get $x loop]|[dict get $x corner] [dict merge $x [dict get $sres [dict get $x name]]] }
+            foreach x $sj { dict set quietres [dict get $x loop]|[dict get $x corner] [dict merge $x [dict get $sres [dict get $x name]]] }
         }
     }
     set rf [bench::rowsfile $tag]; bench::reset $tag
@@ -471,7 +480,7 @@ proc loops::main {argv} {
             # a run whose analysis found no lock still measured what does not need one (power); every
             # other row records the cause
             if {$first} {
-                foreach {row key scale} [concat [list $lockid lock_us 1] {spur spur_dbc 1 power power 1e3} [expr {[dict get $j phase] ? "bw bw_mhz 1" : ""}]] {
+                foreach {row key scale} [concat [list $lockid lock_us 1] {spur spur_dbc 1 power power 1e3} [expr {[dict get $j wantbw] ? "bw bw_mhz 1" : ""}]] {
                     set cdx [expr {$row eq $lockid ? $cdl : $cd}]
                     if {$row eq "power" && [dict exists $v $key]} {
                         bench::record $rf $row $l $c [expr {[dict get $v $key]*$scale}] "$note; [dict get $r cause]" $cdx
@@ -485,11 +494,11 @@ proc loops::main {argv} {
             if {$first} {
                 bench::record $rf $lockid $l $c [dict get $v lock_us] $note $cdl
                 set sk [dict get $j loop]|$c
-                if {[dict exists $spurres $sk]} {
+                if {[dict exists $quietres $sk]} {
                     # the noise-off locked run's record, its own conditions
-                    set sr [dict get $spurres $sk]
+                    set sr [dict get $quietres $sk]
                     set cds [format "%s record=%.4g seeds=1" [bench::conds [dict get $sr deck]] [expr {[dict get $sr tphase] - [dict get $sr tspur]}]]
-                    set snote [format "noise-off record %.2f..%.2f us from the locked point" [expr {[dict get $sr tspur]*1e6}] [expr {[dict get $sr tphase]*1e6}]]
+                    set snote [format "quiet run (noise off) from the locked point, record %.2f..%.2f us" [expr {[dict get $sr tspur]*1e6}] [expr {[dict get $sr tphase]*1e6}]]
                     if {[dict get $sr status] ne "PASS"} {
                         bench::record $rf spur $l $c "" "$snote: [dict get $sr cause]" $cds
                     } elseif {$floor ne "" && $floor < $loops::floor_max} {
@@ -500,12 +509,22 @@ proc loops::main {argv} {
                 } elseif {!$loops::noise && $floor ne "" && $floor < $loops::floor_max} {
                     bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; noise off; method floor [format %.1f $floor] dBc" $cd
                 } elseif {$floor ne "" && $floor < $loops::floor_max} {
-                    bench::record $rf spur $l $c "" "no noise-off spur run" $cd
+                    bench::record $rf spur $l $c "" "no quiet run" $cd
                 } else {
                     bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cd
                 }
                 bench::record $rf power $l $c [expr {[dict get $v power]*1e3}] $note $cd
-                if {[dict get $j phase]} { bench::record $rf bw $l $c [dict get $v bw_mhz] $note $cd }
+                if {[dict get $j wantbw]} {
+                    if {[dict exists $quietres $sk]} {
+                        set sr [dict get $quietres $sk]
+                        set cds [format "%s record=%.4g seeds=1" [bench::conds [dict get $sr deck]] [expr {[dict get $sr tphase] - [dict get $sr tspur]}]]
+                        set qn [format "quiet run (noise off): phase step at %.2f us, %d periods" [expr {[dict get $sr tphase]*1e6}] $loops::nphase]
+                        if {[dict get $sr status] eq "PASS" && [dict exists $sr values bw_mhz]} {
+                            bench::record $rf bw $l $c [dict get $sr values bw_mhz] "$note; $qn" $cds
+                        } else { bench::record $rf bw $l $c "" "$qn: [dict get $sr cause]" $cds }
+                    } elseif {!$loops::noise} { bench::record $rf bw $l $c [dict get $v bw_mhz] "$note; noise off" $cd
+                    } else { bench::record $rf bw $l $c "" "no quiet run" $cd }
+                }
             }
             # jitter only from a locked record: the mean output frequency at 960 MHz
             if {abs([dict get $v fout_mhz] - 960.0) > 0.1} {
@@ -515,10 +534,11 @@ proc loops::main {argv} {
         dict set jcd $l|$c $cd
         dict set summary $l $c s$sd [dict merge [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]]
         if {$first} { dict set summary $l $c [dict merge [dict get $summary $l $c] [dict remove $j keys] [dict create status [dict get $r status] cause [dict get $r cause] values $v]] }
-        if {$first && [dict exists $spurres [dict get $j loop]|$c]} {
-            set sr [dict get $spurres [dict get $j loop]|$c]
-            dict set summary $l $c spurrun [dict create status [dict get $sr status] cause [dict get $sr cause] values [dict get $sr values] deck [dict get $sr deck]]
-            puts [format "  %-7s %-13s     spur from the noise-off locked record: %s" $l $c [expr {[dict get $sr status] eq "PASS" ? [format "%.1f dBc (f %.4f MHz, Vc %.3f V)" [dict get $sr values spur_dbc] [dict get $sr values fout_mhz] [dict get $sr values vcont_lock]] : [dict get $sr cause]}]]
+        if {$first && [dict exists $quietres [dict get $j loop]|$c]} {
+            set sr [dict get $quietres [dict get $j loop]|$c]
+            dict set summary $l $c quiet [dict create status [dict get $sr status] cause [dict get $sr cause] values [dict get $sr values] deck [dict get $sr deck]]
+            set qv [dict get $sr values]
+            puts [format "  %-7s %-13s     quiet run (noise off, from the locked point): %s" $l $c [expr {[dict get $sr status] eq "PASS" ? [format "spur %.1f dBc bw %s MHz (f %.4f MHz, Vc %.3f V)" [dict get $qv spur_dbc] [expr {[dict exists $qv bw_mhz] ? [format %.2f [dict get $qv bw_mhz]] : "-"}] [dict get $qv fout_mhz] [dict get $qv vcont_lock]] : [dict get $sr cause]}]]
         }
         puts [format "  %-7s %-13s s%-2d %s" $l $c $sd [expr {[dict get $r status] eq "PASS" ? [format "lock %.3f us spur %.1f dBc bw %s MHz P %.3f mW spe %.1f deg Vc %.3f V TIE %.2f ps f %.4f MHz" [dict get $v lock_us] [dict get $v spur_dbc] [expr {[dict exists $v bw_mhz] ? [format %.2f [dict get $v bw_mhz]] : "-"}] [expr {[dict get $v power]*1e3}] [dict get $v spe_deg] [dict get $v vcont_lock] [dict get $v tie_ps] [dict get $v fout_mhz]] : [dict get $r cause]}]]
     }

@@ -24,9 +24,10 @@ w [format "Each run: reference %.2f MHz, then a %+.1f %% step to %.0f MHz at %.2
        [expr {$loops::f0/1e6}] [expr {100.0*($loops::f1-$loops::f0)/$loops::f0}] [expr {$loops::f1/1e6}] [expr {$loops::tstep*1e6}]]
 w "divided frequency, averaged over 4 reference periods, within 0.1 % of the reference and phase within 1 % of a period of its final"
 w "value, to the end of the record), a locked record of whole reference periods (spur: coherent"
-w "FFT of the VCO output, 4-term Blackman-Harris window; static phase error; power = average supply"
+w "FFT of the VCO output, 4-term Blackman-Harris window, each line in its own bin, from a second run with every noise source off"
+w "started at the locked point (the noisy record's bins hold the ring's noise near -41 dBc); static phase error; power = average supply"
 w "power of VCO + divider + detector + filter), then a reference phase step of 5 % of a period"
-w "(closed-loop bandwidth from the sampled step response). Transistor-level divider throughout.\n"
+w "(closed-loop bandwidth from the sampled step response, in the quiet run). Transistor-level divider throughout.\n"
 set any 0
 foreach tag $tags {
     set f [file join $bench::root build loops $tag summary.tcl]
@@ -47,6 +48,9 @@ foreach tag $tags {
             if {[dict get $j status] ne "PASS"} { w "| $l | $c | [dict get $j band] | FAIL: [dict get $j cause] |||||||"; continue }
             set g {}; foreach k {lock_us spur_dbc tie_ps bw_mhz power spe_deg vcont_lock} { lappend g [expr {[dict exists $v $k] ? [dict get $v $k] : ""}] }
             lassign $g lk sp tj bw pw spe vc
+            # spur and bandwidth come from the quiet run (noise off, from the locked point: loops::quiet_job)
+            set sp [expr {[dict exists $j quiet values spur_dbc] ? [dict get $j quiet values spur_dbc] : ""}]
+            set bw [expr {[dict exists $j quiet values bw_mhz] ? [dict get $j quiet values bw_mhz] : ""}]
             w "| $l | $c | [dict get $j band] | [cell lock $lk] | [cell spur $sp] | [cell jitter $tj] | [cell bw $bw] | [cell power [expr {$pw eq "" ? "" : $pw*1e3}]] | [expr {$spe eq "" ? "-" : [format %.1f $spe]}] | [expr {$vc eq "" ? "-" : [format %.3f $vc]}] |"
         }
     }
@@ -58,7 +62,9 @@ foreach tag $tags {
     foreach l {loop_a loop_b loop_c} col {blue red black} {
         set d [file join $bench::root build loops $tag $l tt_27_1.80]
         if {[file exists $d/trace.txt]} { lappend tr "'$d/trace.txt' with lines lc rgb '$col' title '$l'" }
-        if {[file exists $d/spectrum.txt]} { lappend sp "'$d/spectrum.txt' with lines lc rgb '$col' title '$l'" }
+        set ds [file join $bench::root build loops ${tag}_quiet $l tt_27_1.80]
+        if {[file exists $ds/spectrum.txt]} { lappend sp "'$ds/spectrum.txt' with lines lc rgb '$col' title '$l (noise off)'" }
+        if {[file exists $d/spectrum.txt]} { lappend sp "'$d/spectrum.txt' with lines lc rgb 'gray' title '$l (ring noise on)'" }
     }
     if {[llength $tr]} {
         puts $g "set terminal pngcairo size 900,450 font 'sans,10' noenhanced\nset output '[file join $rdir loops_${tag}_vcont.png]'"

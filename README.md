@@ -16,7 +16,8 @@ All drive one three-stage current-starved ring VCO (`blocks/vco_csr3`) and a div
 - div48 divides by 48 over the VCO's whole range, schematic and extracted.
 - Every block and the three whole loops are DRC-clean (drc(full)) and LVS-matched (netgen).
 - Power passes for all three loops at the CI corners (0.91..1.23 mW against 3 mW). Loop C locks at tt and
-  ff/-40 in 1.40 us, spur -45.4 dBc at tt; loop B's drawn area (0.0206 mm2) is under 0.025 mm2.
+  ff/-40 in 1.40 us; its reference spur (read in a noise-off run from the locked point) is -67.2 dBc at tt and
+  -55.8 dBc at ff/-40, its bandwidth 2.27 MHz at tt; loop B's drawn area (0.0206 mm2) is under 0.025 mm2.
 - No rival meets every row, so there is no winner yet: `spec/unmet.tcl` lists what is not met or not built.
 
 ## Two commands on a fresh machine
