@@ -224,7 +224,7 @@ test "xcheck signals: a factor 2 planted in a copy of analyse.py (sideband ampli
     set src [file join $::root benches loops analyse.py]
     set exp [x8c::sideband 1 [dict get $j beta]]
     set ok [x8c::runpy [x8c::copy $src ok] $w [dict get $j args]]
-    set bad [x8c::runpy [x8c::copy $src x2 "max(X\[b-1:b+2\].max(), 1e-30) / c" "max(2 * X\[b-1:b+2\].max(), 1e-30) / c"] $w [dict get $j args]]
+    set bad [x8c::runpy [x8c::copy $src x2 "SIDEBANDS\[(k, s)\] = 20*np.log10(max(X\[b\], 1e-30) / c)" "SIDEBANDS\[(k, s)\] = 20*np.log10(max(2 * X\[b\], 1e-30) / c)"] $w [dict get $j args]]
     set r0 [x8c::planted_check spur_plant_ok "spur_dbc, unplanted copy" [dict get $ok spur_dbc] $exp db 0.5]
     set r1 [x8c::planted_check spur_plant_x2 "spur_dbc, sideband x2 planted" [dict get $bad spur_dbc] $exp db 0.5]
     puts -nonewline [format "(unplanted %.3f dBc, planted %.3f dBc, expected %.3f) " [dict get $ok spur_dbc] [dict get $bad spur_dbc] $exp]

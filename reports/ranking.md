@@ -9,7 +9,7 @@ reports/spec-check.md. A loop that fails any row is ranked below every loop that
 |---|---|---|---|---|---|---|---|---|
 | 1 | loop_b | XOR + single sampling switch (type-I) | 0.02063 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@45 corners, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89 | - | bw (1.262), spur (9.248) |
 | 2 | loop_a | XOR + master-slave sampling filter (type-I) | 0.03038 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@45 corners, spur@tt_27_1.80, spur@ss_125_1.71, spur@ff_-40_1.89, lock@tt_27_1.80, lock@ss_125_1.71, lock@ff_-40_1.89, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | bw (1.179) |
-| 3 | loop_c | PFD + charge pump + 2nd-order RC (type-II) | 0.03779 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@45 corners, spur@ss_125_1.71, spur@ff_-40_1.89, lock@ss_125_1.71, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | bw (0.7757), jitter (5.719) |
+| 3 | loop_c | PFD + charge pump + 2nd-order RC (type-II) | 0.03779 | layout | FAILS | tuning@ss_125_1.71 (vco_pex), bw@44 corners, spur@ss_125_1.71, lock@ss_125_1.71, jitter@tt_27_1.80, jitter@ss_125_1.71, jitter@ff_-40_1.89, area@layout | - | bw (0.7757), jitter (5.719) |
 
 ## Drawn layout areas (bounding boxes, tcl/signoff.tcl)
 
@@ -38,4 +38,4 @@ the loop is drawn, else the hand estimate.
 |---|---|---|---|---|---|---|---|---|
 | loop_b | - | -2.401 (vco_pex ss_125_1.71) | - + 45 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 2.01 (ff_-40_1.89) | 0.004372 (layout) |
 | loop_a | - | -2.401 (vco_pex ss_125_1.71) | - + 45 with no value | - + 3 with no value | - + 3 with no value | - + 3 with no value | 1.774 (ff_-40_1.89) | -0.005383 (layout) |
-| loop_c | - | -2.401 (vco_pex ss_125_1.71) | -0.08096 (tt_27_1.80) + 44 with no value | -0.0259 (ff_-40_1.89) + 1 with no value | 0.5998 (tt_27_1.80) + 1 with no value | - + 3 with no value | 1.835 (ff_-40_1.89) | -0.01279 (layout) |
+| loop_c | - | -2.401 (vco_pex ss_125_1.71) | 0.2739 (tt_27_1.80) + 44 with no value | 15.75 (ff_-40_1.89) + 1 with no value | 0.5998 (tt_27_1.80) + 1 with no value | - + 3 with no value | 1.835 (ff_-40_1.89) | -0.01279 (layout) |

@@ -38,7 +38,7 @@ A screen (row_0.4us) is a figure taken in shorter conditions than its row states
 | lock_1us | ff_-40_1.89 | <= 2 | no value: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) | - | screen FAIL | CI run (loops_ci.rows.tsv); 1 us record, 1 seed |
 | jitter_0.4us | tt_27_1.80 | <= 5 | no value: seed 5: loop_a @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/tt_27_1.80/tb_loop.log) (mean output 959.987 MHz over the record, TIE 85.7 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | jitter_0.4us | ss_125_1.71 | <= 5 | no value: seed 5: loop_a @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ss_125_1.71/tb_loop.log) (mean output 959.293 MHz over the record, TIE 25.1 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
-| jitter_0.4us | ff_-40_1.89 | <= 5 | no value: seed 5: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) (mean output 959.598 MHz over the record, TIE 93.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| jitter_0.4us | ff_-40_1.89 | <= 5 | no value: seed 5: loop_a @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_a/ff_-40_1.89/tb_loop.log) (mean output 959.596 MHz over the record, TIE 94.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | tt_27_1.80 | <= 3 | 1.116 | 1.884 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | ss_125_1.71 | <= 3 | 1.02 | 1.98 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | ff_-40_1.89 | <= 3 | 1.226 | 1.774 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
@@ -59,9 +59,9 @@ A screen (row_0.4us) is a figure taken in shorter conditions than its row states
 | lock_1us | tt_27_1.80 | <= 2 | no value: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) | - | screen FAIL | CI run (loops_ci.rows.tsv); 1 us record, 1 seed |
 | lock_1us | ss_125_1.71 | <= 2 | no value: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) | - | screen FAIL | CI run (loops_ci.rows.tsv); 1 us record, 1 seed |
 | lock_1us | ff_-40_1.89 | <= 2 | no value: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) | - | screen FAIL | CI run (loops_ci.rows.tsv); 1 us record, 1 seed |
-| jitter_0.4us | tt_27_1.80 | <= 5 | no value: seed 5: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) (mean output 959.421 MHz over the record, TIE 113.8 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| jitter_0.4us | tt_27_1.80 | <= 5 | no value: seed 5: loop_b @ tt_27_1.80: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/tt_27_1.80/tb_loop.log) (mean output 959.420 MHz over the record, TIE 113.8 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | jitter_0.4us | ss_125_1.71 | <= 5 | no value: seed 5: loop_b @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ss_125_1.71/tb_loop.log) (mean output 959.960 MHz over the record, TIE 27.6 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
-| jitter_0.4us | ff_-40_1.89 | <= 5 | no value: seed 5: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) (mean output 960.096 MHz over the record, TIE 141.0 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| jitter_0.4us | ff_-40_1.89 | <= 5 | no value: seed 5: loop_b @ ff_-40_1.89: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_b/ff_-40_1.89/tb_loop.log) (mean output 960.096 MHz over the record, TIE 141.2 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | tt_27_1.80 | <= 3 | 0.9466 | 2.053 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | ss_125_1.71 | <= 3 | 0.9135 | 2.086 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | ff_-40_1.89 | <= 3 | 0.9901 | 2.01 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
@@ -75,16 +75,16 @@ A screen (row_0.4us) is a figure taken in shorter conditions than its row states
 
 | row | corner | limit | measured | margin | verdict | from |
 |---|---|---|---|---|---|---|
-| bw | tt_27_1.80 | >= 2 | 1.919 | -0.08096 | FAIL (listed unmet) | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
-| spur | tt_27_1.80 | <= -40 | -45.4 | 5.405 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| bw | tt_27_1.80 | >= 2 | 2.274 | 0.2739 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| spur | tt_27_1.80 | <= -40 | -67.24 | 27.24 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | spur | ss_125_1.71 | <= -40 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
-| spur | ff_-40_1.89 | <= -40 | -39.97 | -0.0259 | FAIL (listed unmet) | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| spur | ff_-40_1.89 | <= -40 | -55.75 | 15.75 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | lock | tt_27_1.80 | <= 2 | 1.4 | 0.5998 | PASS | CI run (loops_ci.rows.tsv); 2 us record, 1 seed |
 | lock | ss_125_1.71 | <= 2 | no value: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) | - | FAIL (listed unmet) | CI run (loops_ci.rows.tsv); 2 us record, 1 seed |
 | lock | ff_-40_1.89 | <= 2 | 1.4 | 0.5998 | PASS | CI run (loops_ci.rows.tsv); 2 us record, 1 seed |
-| jitter_0.4us | tt_27_1.80 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.78552 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| jitter_0.4us | tt_27_1.80 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.78525 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | jitter_0.4us | ss_125_1.71 | <= 5 | no value: seed 5: loop_c @ ss_125_1.71: measure returned nothing: lock_us, spur_dbc, spe_deg, vcont_lock (log build/loops/loops_ci/loop_c/ss_125_1.71/tb_loop.log) (mean output 970.029 MHz over the record, TIE 40.5 ps) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
-| jitter_0.4us | ff_-40_1.89 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.65515 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
+| jitter_0.4us | ff_-40_1.89 | <= 5 | no value: seed 5: not locked over the jitter record (mean 959.65698 MHz) (0.40 us locked record, seeds 5, worst of 1) | - | screen FAIL | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | tt_27_1.80 | <= 3 | 1.108 | 1.892 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | ss_125_1.71 | <= 3 | 1.079 | 1.921 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
 | power | ff_-40_1.89 | <= 3 | 1.165 | 1.835 | PASS | CI run (loops_ci.rows.tsv); 0.4 us record, 1 seed |
@@ -152,21 +152,57 @@ A screen (row_0.4us) is a figure taken in shorter conditions than its row states
 | tuning | ss_125_1.71 | >= 10 | 7.599 | -2.401 | FAIL (listed unmet) | CI run (vco_pex.rows.tsv) |
 | tuning | ff_-40_1.89 | >= 10 | 45.74 | 35.74 | PASS | CI run (vco_pex.rows.tsv) |
 
-spec check: 255 lines, 162 failing (147 not measured); 162 of them listed in spec/unmet.tcl
+## Cross-checks
+
+Each reported figure measured a second, independent way (tests/test_8*; tcl/xcheck.tcl): agreement within
+the stated tolerance, and the errors that tolerance catches (x2, /2, sign, and the named alternatives).
+
+| check | figure | reported | independent method | independent | off by | tolerance | would catch | verdict |
+|---|---|---|---|---|---|---|---|---|
+| area_div48 | div48 bounding box (Magic) | 700.9 um2 | GDS top-cell box over the drawn layers, klayout.db | 700.9 um2 | 0 % | 0.5 % | x2, /2, sign, internal units read as 0.01 um (x4) | agrees (raw GDS box with the implants 706.9 um2 (+0.86 %: psdm/nsdm up to 0.090 um past the paint)) |
+| area_loop_a | loop_a area row (VCO + detector + filter box) | 0.03038 mm2 | union of the GDS instances but div48, drawn layers, klayout.db | 0.03038 mm2 | 0.000783 % | 0.5 % | x2, /2, sign, div48 included, whole loop cell | agrees (reported from layout_area.rows.tsv) |
+| area_loop_b | loop_b area row (VCO + detector + filter box) | 0.02063 mm2 | union of the GDS instances but div48, drawn layers, klayout.db | 0.02063 mm2 | 0.000862 % | 0.5 % | x2, /2, sign, div48 included, whole loop cell | agrees (reported from layout_area.rows.tsv) |
+| area_loop_c | loop_c area row (VCO + detector + filter box) | 0.03779 mm2 | union of the GDS instances but div48, drawn layers, klayout.db | 0.03779 mm2 | 0.00105 % | 0.5 % | x2, /2, sign, div48 included, whole loop cell | agrees (reported from layout_area.rows.tsv) |
+| area_vco_csr3 | vco_csr3 bounding box (Magic) | 8079 um2 | GDS top-cell box over the drawn layers, klayout.db | 8079 um2 | 0 % | 0.5 % | x2, /2, sign, internal units read as 0.01 um (x4) | agrees (raw GDS box with the implants 8128.4 um2 (+0.61 %: psdm/nsdm up to 0.125 um past the paint)) |
+| fom_free_vco | FoM of the free-running VCO, tt_27_1.80 | -154.3 dB | L(f) in its -20 dB/dec window, FoM = L - 20 log10(f0/df) + 10 log10(P/1 mW) | -160.5 dB | 6.13 dB | 1.5 dB | x2 (+6.02 dB), P x2 (+3.01 dB), P /2 (-3.01 dB) | DISAGREES (record 2.0 us, L(f) bins 2.00 MHz; L slope 5..20 MHz -39.1 dB/dec (7 bins, FoM there -145.5 dB); sigma(2T)/sigma(T) = 1.86 (white FM 1.41): white share of sigma(1 ns)^2 27 %, white part alone FoM -160.0 dB; -20 dB/dec window 90.5..362.0 MHz: slope -21.9 dB/dec, 135 bins) |
+| kvco_ff_-40_1.89 | KVCO at 960 MHz, ff_-40_1.89 | 277 MHz/V | slope of a +-10 mV Vcont step at V_op, 100-period counts (tuning deck) | 280 MHz/V | 1.07 % | 9.13 % | x2, /2, sign, band 1, band 3 | agrees (band 2, V_op 1.111 V, segment 0.9..1.3 V; f' at 0.91 / V_op / 1.29 V: 285.5 / 280.0 / 262.5 MHz/V (curvature over the segment 8.2 %); chord 278.6 MHz/V from 100-period counts, 277.0 from the 6-period windows (window term 0.59 %); resolution 0.33 %) |
+| kvco_tt_27_1.80 | KVCO at 960 MHz, tt_27_1.80 | 191.2 MHz/V | slope of a +-10 mV Vcont step at V_op, 100-period counts (tuning deck) | 198.8 MHz/V | 3.81 % | 13.1 % | x2, /2, sign, band 2, band 4 | agrees (band 3, V_op 0.996 V, segment 0.9..1.3 V; f' at 0.91 / V_op / 1.29 V: 200.8 / 198.8 / 177.5 MHz/V (curvature over the segment 11.7 %); chord 192.9 MHz/V from 100-period counts, 191.2 from the 6-period windows (window term 0.87 %); resolution 0.46 %) |
+| loop_c_bw | bandwidth (loop_c, tt) | 2.274 MHz | -3 dB point of the type-II closed loop through the two PM tones' |H| | 2.368 MHz | 3.98 % | 10 % | x2, /2, sign | agrees (|H| of that loop at the reported bw: -2.70 dB (-3.01 by definition); the same loop through the step figure's 16-sample record: 2.38 MHz (step 1.02 at the record's end; measured 1.07)) |
+| loop_c_bw_h1 | |H| at 0.833 MHz of the phase-step figure (loop_c, tt) | 1.06 dB | reference phase modulated at 0.833 MHz (1 ns), divider edge phase by least squares (noise off, started locked) | 1.735 dB | 0.675 dB | 1.5 dB | x2 (+6.02 dB), /2 (-6.02 dB) | agrees (step response at the record's end 1.065 (normalised; 1 = settled)) |
+| loop_c_bw_h2 | |H| at 1.667 MHz of the phase-step figure (loop_c, tt) | -1.04 dB | reference phase modulated at 1.667 MHz (1 ns), divider edge phase by least squares (noise off, started locked) | -0.5178 dB | 0.5219 dB | 1.5 dB | x2 (+6.02 dB), /2 (-6.02 dB) | agrees (step response at the record's end 1.065 (normalised; 1 = settled)) |
+| loop_c_jitter_lf | jitter (TIE rms, loop_c, tt, 0.4 us CI record) | 21.4 ps | rms integrated from L(f), one Hann segment over the record (1/record .. f0/2) | 18.39 ps | 16.4 % | 20 % | x2, /2, sign | agrees (jitter.py's Welch L(f) (4 segments, first bin 10 MHz, above the 1.9 MHz loop bandwidth) integrates to 8.3 ps: it misses the in-band noise) |
+| loop_c_jitter_tie960 | jitter (TIE rms, loop_c, tt, 0.4 us CI record; the screen has no value: not locked in frequency) | 21.4 ps | TIE against an exact 960 MHz clock over the same record (tie960) | 33.55 ps | 36.2 % | 10 % | x2, /2, sign | DISAGREES (mean output 959.7853 MHz (-224 ppm): the offset's ramp adds 25.8 ps rms; the loop is still settling (phase error ringing about its final value 1.6..2.0 us after the step)) |
+| loop_c_lock | lock time (loop_c, tt) | 1.4 us | phase-error envelope (running max of |divider - reference edge - final|) inside +-80 ps | 1.5 us | 0.09995 us | 0.25 us | x2, /2, sign, first entry for last exit | agrees |
+| loop_c_power | power (loop_c, tt) | 1.108 mW | sum of the blocks' mean supply currents x VDD (0 V sense sources in a bench copy of the netlist) | 1.108 mW | 3.61e-05 % | 0.5 % | x2, /2, sign, without xvco, without xdiv, without xcp, at VDD 1.71 V (another corner's supply) | agrees (blocks under 1 % of the total (not caught if missing): xpfd 0.54 %) |
+| loop_c_spur | spur (loop_c, tt; FFT line k=1 hi) | -67.24 dBc | narrow-band FM 20log(K Vk/(2k fREF)), k=1: Vk from the FFT of v(vcont) over the record, K the tuning slope 191 MHz/V x the fine path's measured gain at k fREF (tb_fm) | -67.81 dBc | 0.5708 dB | 3 dB | x2 (+6.02 dB), /2 (-6.02 dB), min for max (k=5 lo) | agrees (FM with the DC slope alone (no pole) -58.8 dBc; the k=1 line's own bins -67.2/-67.2 dBc (lo/hi), the bins 2-3 away -82.5/-82.5 dBc (noise off); the other sideband -67.2 dBc lies within the tolerance of the prediction: not told apart) |
+| sense_a_kpd | loop_a: KPD, dVcont/dphase at Vcont 1.00 V (tt) | 0.7003 V/rad | XOR + filter alone at transistor level, ideal 20 MHz ref and fb (benches/phase/sense.tcl): settled Vcont at two phases | 0.5767 V/rad | 21.4 % | 30 % | x2, /2, sign | agrees (reported: eq. 3.5 with the sized tau (reports/sizing.md); it leaves out the XOR's droop and the switch's asymmetric conduction (reports/phase_error.md)) |
+| sense_b_kpd | loop_b: KPD, dVcont/dphase at Vcont 1.00 V (tt) | 0.7647 V/rad | XOR + filter alone at transistor level, ideal 20 MHz ref and fb (benches/phase/sense.tcl): settled Vcont at two phases | 0.759 V/rad | 0.755 % | 30 % | x2, /2, sign | agrees (reported: eq. 3.5 with the sized tau (reports/sizing.md); it leaves out the XOR's droop and the switch's asymmetric conduction (reports/phase_error.md)) |
+| sense_c_lag | loop_c: dVcont/dt, reference lagging by 20 deg (tt) | -0.2642 V/us | PFD + CP + rcfilt alone at transistor level, ideal 20 MHz ref and fb (benches/phase/sense.tcl): Vcont over 4 periods | -0.2606 V/us | 1.38 % | 15 % | x2, /2, sign | agrees (reported: ICP 40 uA x phase/360 / (C1 + C2 = 8.410 pF), reports/sizing.md) |
+| sense_c_lead | loop_c: dVcont/dt, reference leading by 20 deg (tt) | 0.2642 V/us | PFD + CP + rcfilt alone at transistor level, ideal 20 MHz ref and fb (benches/phase/sense.tcl): Vcont over 4 periods | 0.2531 V/us | 4.38 % | 15 % | x2, /2, sign | agrees (reported: ICP 40 uA x phase/360 / (C1 + C2 = 8.410 pF), reports/sizing.md) |
+| spur_pm_k1_30dbc | spur_dbc (analyse.py), synthetic PM at 1 fREF | -30 dBc | 20 log10(J1/J0), beta 0.063214, Bessel series | -30 dBc | 0.0015 dB | 0.5 dB | x2 (+6.02 dB), /2 (-6.02 dB), 10 log10 for 20 log10, both sidebands summed (+3.01 dB), second sideband J2/J0 | agrees (25 ps edges, pm_k1_30dbc) |
+| spur_pm_k1_45dbc | spur_dbc (analyse.py), synthetic PM at 1 fREF | -45 dBc | 20 log10(J1/J0), beta 0.0112466, Bessel series | -45 dBc | 0.0026 dB | 0.5 dB | x2 (+6.02 dB), /2 (-6.02 dB), 10 log10 for 20 log10, both sidebands summed (+3.01 dB), second sideband J2/J0 | agrees (25 ps edges, pm_k1_45dbc) |
+| spur_pm_k1_60dbc | spur_dbc (analyse.py), synthetic PM at 1 fREF | -60 dBc | 20 log10(J1/J0), beta 0.002, Bessel series | -60 dBc | 0.0026 dB | 0.5 dB | x2 (+6.02 dB), /2 (-6.02 dB), 10 log10 for 20 log10, both sidebands summed (+3.01 dB), second sideband J2/J0 | agrees (25 ps edges, pm_k1_60dbc) |
+| spur_pm_k2_45dbc | spur_dbc (analyse.py), synthetic PM at 2 fREF | -45 dBc | 20 log10(J1/J0), beta 0.0112466, Bessel series | -45 dBc | 0.0026 dB | 0.5 dB | x2 (+6.02 dB), /2 (-6.02 dB), 10 log10 for 20 log10, both sidebands summed (+3.01 dB), second sideband J2/J0 | agrees (25 ps edges, pm_k2_45dbc) |
+| tie960_synth | tie960_ps (jitter.py), synthetic edges | 2.907 ps | rms of the offsets about their mean, Tcl | 2.907 ps | 7.74e-05 % | 2 % | x2, /2, sign, ideal clock through the end edges (tie_ends_ps), period jitter (per_ps) | agrees (384 edges; least-squares rms 2.887 ps) |
+| tie_from_pn_synth | rms TIE from L(f) (jitter.py --pn), synthetic edges | 2.97 ps | rms of the offsets about their least-squares line, Tcl | 2.887 ps | 2.89 % | 5 % | x2, /2, sign, L(f) read as S_phi (3.01 dB low), single sideband counted twice (3.01 dB high) | agrees (48 bins of 10 MHz to f0/2; Welch spread 1.7 % (1 sd)) |
+| tie_synth | tie_ps (jitter.py), synthetic edges | 2.887 ps | rms of the offsets about their least-squares line, Tcl | 2.887 ps | 8.59e-05 % | 2 % | x2, /2, sign, ideal clock through the end edges (tie_ends_ps), period jitter (per_ps) | agrees (384 edges, seed 21) |
+| tuning_cover | tuning coverage, ss_125_1.71 | 17.63 % | direct 100-period runs at the reported band edges | 17.64 % | 0.01146 % | 0.3 % | x2, /2, sign, the other side (max for min) | agrees (ss_125_1.71: low edge band 0 Vcont 0.5 V: 453.429 MHz reported, 451.102 counted (6-period window 453.429); high edge band 15 Vcont 1.3 V: 1129.230 reported, 1129.340 counted (window 1129.230); binding edge: hi) |
+
+spec check: 255 lines, 160 failing (147 not measured); 160 of them listed in spec/unmet.tcl
 
 ```
-unmet (spec/unmet.tcl): 30 rows: 15 figures (162 lines), 15 items of the brief not built or not shown
+unmet (spec/unmet.tcl): 32 rows: 15 figures (160 lines), 17 items of the brief not built or not shown
 figures not met:
   area    loop_a    layout                       limit <= 0.025 last 0.03038 mm2 (drawn VCO + detector + filter bounding box)
           why: the MSSF's 8 pF C1 (14778 um2) beside the 8079 um2 VCO (issue 20 item 2, reports/layout.md)
   area    loop_c    layout                       limit <= 0.025 last 0.03779 mm2 (drawn VCO + detector + filter bounding box)
           why: the 8.16 pF C1 (13230 um2) and the charge pump (6876 um2) beside the VCO (reports/sizing.md, reports/layout.md)
-  bw      loop_a    signoff                      limit >= 2     last no value at tt (not locked; its phase step reads 4.29 MHz, 5.3 dB peaking); the other 44 sign-off corners need the long form
+  bw      loop_a    signoff                      limit >= 2     last no value at tt (not locked: no quiet run); the other 44 sign-off corners need the long form
           why: follows the lock row; the loops' long form (every sign-off corner) is not run (issue 20, item loops_long)
-  bw      loop_b    signoff                      limit >= 2     last no value at tt (not locked; its phase step reads 4.60 MHz, 7.4 dB peaking); the other 44 sign-off corners need the long form
+  bw      loop_b    signoff                      limit >= 2     last no value at tt (not locked: no quiet run); the other 44 sign-off corners need the long form
           why: follows the lock row; the loops' long form (every sign-off corner) is not run (item loops_long)
-  bw      loop_c    signoff                      limit >= 2     last 1.919 MHz at tt (phase step, no peaking); the other 44 sign-off corners need the long form
-          why: sized for PM >= 45 deg at the fast corner, the KVCO spread leaves less than 2 MHz at tt (issue 19, reports/sizing.md)
+  bw      loop_c    signoff but tt_27_1.80       limit >= 2     last 2.27 MHz at tt passes (quiet run's phase step over 16 periods; reference phase modulation gives 2.37 MHz); the other 44 sign-off corners need the long form
+          why: the loops' long form (every sign-off corner) is not run (item loops_long)
   jitter  loop_a    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)
           why: the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)
   jitter  loop_b    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)
@@ -183,8 +219,8 @@ figures not met:
           why: follows the lock row (issue 20)
   spur    loop_b    ci                           limit <= -40   last no value: no locked record at any CI corner
           why: follows the lock row; the single-switch hold ripple (calc +9.2 dBc, reports/sizing.md)
-  spur    loop_c    ss_125_1.71,ff_-40_1.89      limit <= -40   last ss125: no value (not locked); ff-40: -39.97 dBc (tt -45.40 dBc passes)
-          why: the pump's reference-edge charge reaches Vcont at KVCO 277 MHz/V with a one-unit C2 (issue 19, reports/loops.md)
+  spur    loop_c    ss_125_1.71                  limit <= -40   last no value: loop C does not lock at ss/125 (tt -67.2 and ff-40 -55.8 dBc pass, the quiet run)
+          why: follows the lock row at ss/125 (reports/loops.md)
   tuning  vco_pex   ss_125_1.71                  limit >= 10    last +7.60 % (RC-extracted VCO, top 1033 MHz; schematic +17.6 %)
           why: the extracted ring is 8-25 % slower than the schematic and the top bands miss 1056 MHz at ss/125 (issue 19, reports/layout.md)
 items not built or not shown:
@@ -204,6 +240,14 @@ items not built or not shown:
           proof: test "loops: loop_a's static phase error at every CI corner lies between eq. 3.4 (sized tau1) and 180 Vcont/VDD"
           best:  not shown: loop A has no locked record at any CI corner
           why:   follows loop A's lock row; 41 vs 27 deg against eq. 3.4 open (issue 20 item 6, reports/phase_error.md)
+  xcheck_fom         release 2  check  the free-running VCO's FoM from sigma(1 ns) cross-checked against L(f) in its white-FM region
+          proof: test "xcheck: free-running VCO FoM, sigma(1 ns) against L(f) in its -20 dB/dec region"
+          best:  FoM -154.3 dB from sigma(1 ns) against -160.5 dB from L(f) in its -20 dB/dec window (90..362 MHz): 6.1 dB apart, tolerance 1.5 dB
+          why:   sigma(1 ns) carries the bias node nb's correlated FM (73 % of sigma^2; L falls -39 dB/dec at 5..20 MHz), so the white-FM formula does not hold (tests/test_8e_xcheck_vco.tcl)
+  xcheck_tie960      release 2  check  the locked loop's TIE (least-squares clock) cross-checked against TIE to an exact 960 MHz clock over the same record
+          proof: test "xcheck loops: jitter - TIE (least-squares clock) against TIE to an exact 960 MHz clock on the locked record (loop_c, tt)"
+          best:  loop C at tt, 0.4 us CI record: 21.40 ps to the least-squares clock against 33.55 ps to an exact 960 MHz clock (36 % apart, tolerance 10 %); mean output 959.785 MHz (-224 ppm)
+          why:   the least-squares clock takes the locked loop's in-band phase wander over a 0.4 us record for a frequency error (-224 ppm with the record 1.6 us after the step, -304 ppm at 2.0 us: not settling) and removes it from the jitter (tests/test_8d_xcheck_loops.tcl)
   pex_corners        release 3  view   RC extraction at the kit's process corners, each PVT corner re-simulated with its paired extraction (today one nominal extraction serves every corner)
           proof: test "pex: every PVT corner re-simulated with its paired extraction corner"
           best:  one nominal extraction (Magic style ngspice()) re-simulated at every CI corner
