@@ -93,9 +93,9 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
         set pdc [xl::db [expr {$kdc*$vk/(2.0*$k*$f1)}]]
         set p [expr {$pdc + [xl::db $att]}]
         lappend pred [list $k $p]
-        foreach sd {lo hi} { lappend fft [list $k $sd [xl::sval sb_${sd}_$k] [xl::sval sbbin_${sd}_$k] [xl::sval sbnear_${sd}_$k]] }
+        foreach sd {lo hi} { lappend fft [list $k $sd [xl::sval sb_${sd}_$k] [xl::sval sbnear_${sd}_$k]] }
         append tab [format "k=%d: Vk %.3f mV, gain %.1f dB, FM %.1f dBc (DC slope %.1f); FFT lo %.1f hi %.1f (own bin %.1f/%.1f, beside %.1f/%.1f); " $k [expr {$vk*1e3}] [xl::db $att] $p $pdc \
-                        [xl::sval sb_lo_$k] [xl::sval sb_hi_$k] [xl::sval sbbin_lo_$k] [xl::sval sbbin_hi_$k] [xl::sval sbnear_lo_$k] [xl::sval sbnear_hi_$k]]
+                        [xl::sval sb_lo_$k] [xl::sval sb_hi_$k] [xl::sval sb_lo_$k] [xl::sval sb_hi_$k] [xl::sval sbnear_lo_$k] [xl::sval sbnear_hi_$k]]
     }
     puts -nonewline "($tab) "
     # the reported figure is the max over k and sides: against the largest predicted line
@@ -110,7 +110,7 @@ test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from 
     set other [xl::sval sb_[expr {$sf eq "lo" ? "hi" : "lo"}]_$kf]
     set alts [list "min for max (k=[lindex $fmin 0] [lindex $fmin 1])" [lindex $fmin 2]]
     set note [format "FM with the DC slope alone (no pole) %.1f dBc; the k=%d line's own bins %.1f/%.1f dBc (lo/hi), the bins 2-3 away %.1f/%.1f dBc (noise off)" \
-                  $pdc1 $kf [xl::sval sbbin_lo_$kf] [xl::sval sbbin_hi_$kf] [xl::sval sbnear_lo_$kf] [xl::sval sbnear_hi_$kf]]
+                  $pdc1 $kf [xl::sval sb_lo_$kf] [xl::sval sb_hi_$kf] [xl::sval sbnear_lo_$kf] [xl::sval sbnear_hi_$kf]]
     if {abs($other - $pv) > 3.0} { lappend alts "the other sideband (k=$kf)" $other } else { append note [format "; the other sideband %.1f dBc lies within the tolerance of the prediction: not told apart" $other] }
     set r [xcheck::check loop_c_spur "spur (loop_c, tt; FFT line k=$kf $sf)" $rep $pv db 3.0 -unit dBc \
                -method "narrow-band FM 20log(K Vk/(2k fREF)), k=$kp: Vk from the FFT of v(vcont) over the record, K the tuning slope [format %.0f [expr {$kdc/1e6}]] MHz/V x the fine path's measured gain at k fREF (tb_fm)" \

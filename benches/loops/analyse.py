@@ -16,8 +16,8 @@ Input: ngspice wrdata file (single time scale): time v(ref) v(fb) v(vcont) v(out
 Cross-check keys (issue 21; the figures above are unchanged by them):
   lock_f_us, lock_p_us  the lock criterion's frequency and phase parts apart; lock_first_us its first
               entry; lock_env_us (--env-band) the phase-error envelope estimate
-  sb_lo_k, sb_hi_k  each sideband at k fREF (dBc) of the spur FFT (max of the line's bin and its two
-              neighbours, as spur_dbc); sbbin_lo_k .. the line's own bin; sbnear_lo_k .. the mean power of
+  sb_lo_k, sb_hi_k  each sideband at k fREF (dBc) of the spur FFT (the line's own bin, as spur_dbc);
+              sbnear_lo_k .. the mean power of
               the bins 2 and 3 away from it (the noise beside the line); vrip_k  Vcont's amplitude at k fREF (V)
   iblk_NAME   mean supply current of each block (--iblk a:b:..: sense-source columns 5..) over the power window
   hstep_db_i  the step response's |H| at --hf's frequencies; step_end the normalised step at the record's end
@@ -57,6 +57,16 @@ def bh4(n):
 
 SPEC = None  # optional file for the spectrum around the carrier (--spec)
 
+def coherent(t, v, t0, T, npts):
+    """v resampled uniformly at npts points over T from t0, mean removed, times the 4-term Blackman-Harris
+    window: its rfft and the window's sum (None if the record ends before t0 + T)"""
+    tu = t0 + np.arange(npts) * (T / npts)
+    if tu[-1] > t[-1]:
+        return None
+    w = bh4(npts)
+    x = np.interp(tu, t, v)
+    return np.fft.rfft((x - x.mean()) * w), w.sum()
+
 def spur(t, v, t0, nref, fref, n, osr=256):
     """coherent spectrum of v over nref reference periods from t0; returns the worst sideband, dBc.
     osr samples per carrier period (4.07 ps at 960 MHz): the clock's harmonics osr-1 and osr+1 fold
@@ -65,14 +75,10 @@ def spur(t, v, t0, nref, fref, n, osr=256):
     27-31 ps edges) a synthetic PM clock with 25 ps edges read -28.2 / -41.9 / -56.9 dBc for -30 / -45 /
     -60 dBc, and -32.3 / -49.1 / -64.2 with its carrier 50 ps later; at osr >= 128 within 0.01 dB
     (tests/test_8c_xcheck_signals.tcl)"""
-    T = nref / fref
-    npts = int(nref * n * osr)
-    tu = t0 + np.arange(npts) * (T / npts)
-    if tu[-1] > t[-1]:
+    r = coherent(t, v, t0, nref / fref, int(nref * n * osr))
+    if r is None:
         return None
-    x = np.interp(tu, t, v)
-    x = x - x.mean()
-    X = np.abs(np.fft.rfft(x * bh4(npts)))
+    X = np.abs(r[0])
     kc = nref * n                    # carrier bin: N fREF with bin width fREF/nref
     c = X[kc-2:kc+3].max()
     if SPEC:
@@ -88,8 +94,7 @@ def spur(t, v, t0, nref, fref, n, osr=256):
             # of -45.4 dBc at tt whose own bins were -53.7/-50.9 dBc, tests/test_8d_xcheck_loops.tcl)
             SIDEBANDS[(k, s)] = 20*np.log10(max(X[b], 1e-30) / c)
             worst = max(worst, SIDEBANDS[(k, s)])
-            # the line's own bin, and the level of the bins 2 and 3 away from it (noise beside the line)
-            SIDEBANDS[("bin", k, s)] = 20*np.log10(max(X[b], 1e-30) / c)
+            # the level of the bins 2 and 3 away from the line (noise beside it)
             SIDEBANDS[("near", k, s)] = 10*np.log10(np.mean(X[[b-3, b-2, b+2, b+3]] ** 2) / c ** 2)
     return worst
 
@@ -98,15 +103,11 @@ SIDEBANDS = {}  # (k, -1|+1) -> dBc of the last spur() call (the cross-check pri
 def ripple(t, v, t0, nref, fref, kmax=5, osr=256):
     """peak amplitude of v's harmonics k fREF (k = 1..kmax), coherent FFT over nref reference periods
     from t0, 4-term Blackman-Harris window (a bin-centred tone of amplitude A reads A exactly)"""
-    T = nref / fref
-    npts = int(nref * osr)
-    tu = t0 + np.arange(npts) * (T / npts)
-    if tu[-1] > t[-1]:
+    r = coherent(t, v, t0, nref / fref, int(nref * osr))
+    if r is None:
         return None
-    w = bh4(npts)
-    x = np.interp(tu, t, v)
-    X = np.fft.rfft((x - x.mean()) * w)
-    return [2 * np.abs(X[k * nref]) / w.sum() for k in range(1, kmax + 1)]
+    X, ws = r
+    return [2 * np.abs(X[k * nref]) / ws for k in range(1, kmax + 1)]
 
 def block_currents(t, d, names, t0, t1):
     """mean of each block's supply current (columns 5.. of the wave) over t0..t1, trapezoidal on the
@@ -143,26 +144,33 @@ def fm_gain(a, t, vout, th):
     print("fm_fout_mhz %.8g" % (fo / 1e6))
     print("fm_resid_ps %.4g" % (1e12 * np.std(e - A @ c)))
 
-def pm_fit(a, t, vref, vfb, th):
-    """reference phase modulated by tones (--pm f A ...: frequency Hz, amplitude s of the reference edge
-    time, from --pm-t0 with the envelope ramped in over --pm-ramp): least squares of the divider edge
-    time error on a constant, a ramp and each tone's sine and cosine over --pm-fit0..--tend;
-    |H| at each tone = divider edge amplitude / reference edge amplitude (pm_hdb_i, dB; pm_deg_i its phase)"""
+def pm_edges_fit(a, edges, tones):
+    """the edges in --pm-fit0..--tend against the unmodulated reference grid: least squares of their time
+    error on a constant, a ramp and each tone's sine and cosine (phase from --pm-t0).
+    Returns (number of edges, coefficients, residual) or None when fewer than 8 edges"""
     Tr = 1.0 / a.fref1
-    tones = [(a.pm[i], a.pm[i + 1]) for i in range(0, len(a.pm), 2)]
-    tf = rising(t, vfb, th)
-    e = tf[(tf >= a.pm_fit0) & (tf < a.tend)]
+    e = edges[(edges >= a.pm_fit0) & (edges < a.tend)]
     if len(e) < 8:
-        print("# too few divider edges in the PM window", file=sys.stderr); return
-    tk = np.round(e / Tr) * Tr                  # the unmodulated reference edge each divider edge follows
-    x = e - tk
+        return None
+    tk = np.round(e / Tr) * Tr                  # the unmodulated reference edge each edge follows
     cols = [np.ones_like(tk), (tk - tk.mean()) / Tr]
     for f, _ in tones:
         w = 2 * np.pi * f * (tk - a.pm_t0)
         cols += [np.sin(w), np.cos(w)]
     A = np.column_stack(cols)
-    c, *_ = np.linalg.lstsq(A, x, rcond=None)
-    r = x - A @ c
+    c, *_ = np.linalg.lstsq(A, e - tk, rcond=None)
+    return len(e), c, (e - tk) - A @ c
+
+def pm_fit(a, t, vref, vfb, th):
+    """reference phase modulated by tones (--pm f A ...: frequency Hz, amplitude s of the reference edge
+    time, from --pm-t0 with the envelope ramped in over --pm-ramp): least squares of the divider edge
+    time error on a constant, a ramp and each tone's sine and cosine over --pm-fit0..--tend;
+    |H| at each tone = divider edge amplitude / reference edge amplitude (pm_hdb_i, dB; pm_deg_i its phase)"""
+    tones = [(a.pm[i], a.pm[i + 1]) for i in range(0, len(a.pm), 2)]
+    fit = pm_edges_fit(a, rising(t, vfb, th), tones)
+    if fit is None:
+        print("# too few divider edges in the PM window", file=sys.stderr); return
+    n, c, r = fit
     for i, (f, amp) in enumerate(tones):
         s, co = c[2 + 2 * i], c[3 + 2 * i]
         # reference: amp sin(w); divider: s sin(w) + co cos(w) = Re((s - j co)... ) -> H = (s + j co)/amp
@@ -172,16 +180,12 @@ def pm_fit(a, t, vref, vfb, th):
         print("pm_deg_%d %.4g" % (i + 1, np.degrees(np.angle(h))))
     print("pm_resid_ps %.4g" % (1e12 * np.sqrt(np.mean(r ** 2))))
     print("pm_ramp_ppm %.4g" % (1e6 * c[1]))
-    print("pm_nedges %d" % len(e))
+    print("pm_nedges %d" % n)
     # the reference's own edges through the same fit: the stimulus read back (amplitude 1, 0 deg)
-    tr = rising(t, vref, th)
-    er = tr[(tr >= a.pm_fit0) & (tr < a.tend)]
-    tkr = np.round(er / Tr) * Tr
-    cr = [np.ones_like(tkr), (tkr - tkr.mean()) / Tr]
-    for f, _ in tones:
-        w = 2 * np.pi * f * (tkr - a.pm_t0)
-        cr += [np.sin(w), np.cos(w)]
-    cc, *_ = np.linalg.lstsq(np.column_stack(cr), er - tkr, rcond=None)
+    fit = pm_edges_fit(a, rising(t, vref, th), tones)
+    if fit is None:
+        print("# too few reference edges in the PM window", file=sys.stderr); return
+    cc = fit[1]
     for i, (f, amp) in enumerate(tones):
         print("pm_ref_%d %.5g" % (i + 1, abs(complex(cc[2 + 2 * i], cc[3 + 2 * i])) / amp))
 

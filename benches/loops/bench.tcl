@@ -493,37 +493,24 @@ proc loops::main {argv} {
         } else {
             if {$first} {
                 bench::record $rf $lockid $l $c [dict get $v lock_us] $note $cdl
-                set sk [dict get $j loop]|$c
-                if {[dict exists $quietres $sk]} {
-                    # the noise-off locked run's record, its own conditions
-                    set sr [dict get $quietres $sk]
-                    set cds [format "%s record=%.4g seeds=1" [bench::conds [dict get $sr deck]] [expr {[dict get $sr tphase] - [dict get $sr tspur]}]]
-                    set snote [format "quiet run (noise off) from the locked point, record %.2f..%.2f us" [expr {[dict get $sr tspur]*1e6}] [expr {[dict get $sr tphase]*1e6}]]
-                    if {[dict get $sr status] ne "PASS"} {
-                        bench::record $rf spur $l $c "" "$snote: [dict get $sr cause]" $cds
-                    } elseif {$floor ne "" && $floor < $loops::floor_max} {
-                        bench::record $rf spur $l $c [dict get $sr values spur_dbc] "$note; $snote; method floor [format %.1f $floor] dBc" $cds
-                    } else {
-                        bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cds
-                    }
-                } elseif {!$loops::noise && $floor ne "" && $floor < $loops::floor_max} {
-                    bench::record $rf spur $l $c [dict get $v spur_dbc] "$note; noise off; method floor [format %.1f $floor] dBc" $cd
+                # spur and bandwidth: from the quiet run (noise on: loops::quiet_job, one per locked loop and
+                # corner); a noise-off run (-noise 0) carries them itself
+                set sr [expr {$loops::noise ? [dict get $quietres [dict get $j loop]|$c] : [dict merge $j $r]}]
+                set cds [format "%s record=%.4g seeds=1" [bench::conds [dict get $sr deck]] [expr {[dict get $sr tphase] - [dict get $sr tspur]}]]
+                set qn [format "quiet run (noise off) from the locked point, record %.2f..%.2f us" [expr {[dict get $sr tspur]*1e6}] [expr {[dict get $sr tphase]*1e6}]]
+                if {[dict get $sr status] ne "PASS"} {
+                    bench::record $rf spur $l $c "" "$qn: [dict get $sr cause]" $cds
                 } elseif {$floor ne "" && $floor < $loops::floor_max} {
-                    bench::record $rf spur $l $c "" "no quiet run" $cd
+                    bench::record $rf spur $l $c [dict get $sr values spur_dbc] "$note; $qn; method floor [format %.1f $floor] dBc" $cds
                 } else {
-                    bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cd
+                    bench::record $rf spur $l $c "" "spur method floor [expr {$floor eq "" ? "not measured" : [format "%.1f dBc" $floor]}] not below $loops::floor_max dBc: spur figure meaningless" $cds
                 }
                 bench::record $rf power $l $c [expr {[dict get $v power]*1e3}] $note $cd
                 if {[dict get $j wantbw]} {
-                    if {[dict exists $quietres $sk]} {
-                        set sr [dict get $quietres $sk]
-                        set cds [format "%s record=%.4g seeds=1" [bench::conds [dict get $sr deck]] [expr {[dict get $sr tphase] - [dict get $sr tspur]}]]
-                        set qn [format "quiet run (noise off): phase step at %.2f us, %d periods" [expr {[dict get $sr tphase]*1e6}] $loops::nphase]
-                        if {[dict get $sr status] eq "PASS" && [dict exists $sr values bw_mhz]} {
-                            bench::record $rf bw $l $c [dict get $sr values bw_mhz] "$note; $qn" $cds
-                        } else { bench::record $rf bw $l $c "" "$qn: [dict get $sr cause]" $cds }
-                    } elseif {!$loops::noise} { bench::record $rf bw $l $c [dict get $v bw_mhz] "$note; noise off" $cd
-                    } else { bench::record $rf bw $l $c "" "no quiet run" $cd }
+                    set qn [format "quiet run (noise off): phase step at %.2f us, %d periods" [expr {[dict get $sr tphase]*1e6}] $loops::nphase]
+                    if {[dict get $sr status] eq "PASS" && [dict exists $sr values bw_mhz]} {
+                        bench::record $rf bw $l $c [dict get $sr values bw_mhz] "$note; $qn" $cds
+                    } else { bench::record $rf bw $l $c "" "$qn: [dict get $sr cause]" $cds }
                 }
             }
             # jitter only from a locked record: the mean output frequency at 960 MHz
