@@ -51,7 +51,7 @@ namespace eval unmet {
          measured "2.27 MHz at tt passes (quiet run's phase step over 16 periods; reference phase modulation gives 2.37 MHz); the other 44 sign-off corners need the long form"
          reason "the loops' long form (every sign-off corner) is not run (item loops_long)"}
         {row jitter dut loop_c corners ci
-         measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (the integral path still settling over the record)"
+         measured "no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (mean output 959.785 MHz at tt, 959.657 at ff-40 over the 0.4 us record: in-band phase wander, item xcheck_tie960)"
          reason "the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)"}
         {row area dut loop_a corners {layout}
          measured "0.03038 mm2 (drawn VCO + detector + filter bounding box)"

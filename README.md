@@ -105,5 +105,5 @@ applied. The supply row is a condition checked in every deck, not a measurement.
 
 ## CI
 
-`./.ci/run` on a clean clone of 72908ca, 8 cores: 1910 s of wall time, 123.6 CPU-minutes (this tree adds the
-reports that run wrote and a planted-copy pattern fixed after it). The list holds 15 figures and 17 items.
+`./.ci/run` on a clean clone of 4590673, 8 cores: 210 passed, 0 failed in 1823 s (121.2 CPU-minutes).
+The list holds 15 figures and 17 items.
