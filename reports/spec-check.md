@@ -207,7 +207,7 @@ figures not met:
           why: the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)
   jitter  loop_b    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (not locked)
           why: the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)
-  jitter  loop_c    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (the integral path still settling over the record)
+  jitter  loop_c    ci                           limit <= 5     last no figure in the row's conditions (2 us, three seeds): the CI screen jitter_0.4us has no value (mean output 959.785 MHz at tt, 959.657 at ff-40 over the 0.4 us record: in-band phase wander, item xcheck_tie960)
           why: the loops' long form is not run and the VCO's bias flicker sets the locked jitter (issues 19 and 20)
   lock    loop_a    ci                           limit <= 2     last no figure in the row's conditions: the CI screen lock_1us (1.0 us window) shows no lock at tt, ss125, ff-40; the long form is not run
           why: the type-I loop gain follows KVCO, 78..270 MHz/V (3.5:1) at the 960 MHz band over the 45 corners, under-damped at the fast end (issue 19, reports/vco.md)
