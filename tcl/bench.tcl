@@ -215,6 +215,12 @@ proc bench::run {jobs args} {
     if {[llength $hung]} { error "bench: [llength $hung] run(s) stopped by the wall-clock backstop ([dict get $opt -timeout] s; a machine or solver hang, not a design verdict): [join $hung {; }]" }
     return $results
 }
+# One job run (or read from its cache): its values; a FAIL is an error naming the cause.
+proc bench::values {job args} {
+    set r [dict get [run [list $job] {*}$args] [dict get $job name]]
+    if {[dict get $r status] ne "PASS"} { error [dict get $r cause] }
+    return [dict get $r values]
+}
 proc bench::_collect {ch} {
     variable state
     lassign $state($ch) j t0 out

@@ -158,16 +158,11 @@ proc x8c::tie_job {} {
                 wave $wave pn [file join $d pn.txt] jargs [jargs $vdd $s $d]]
 }
 # a job's result: PASS or an error naming the cause
-proc x8c::result {j} {
-    set r [dict get [bench::run [list $j] -quiet 1] [dict get $j name]]
-    if {[dict get $r status] ne "PASS"} { error [dict get $r cause] }
-    return [dict get $r values]
-}
 # the job's wave: kept by its deck; run again if it is gone (a cleaned build keeps no stale .done)
 proc x8c::wave {j} {
     if {![file exists [dict get $j wave]]} {
         file delete -force [file rootname [dict get $j deck]].done
-        result $j
+        bench::values $j -quiet 1
     }
     if {![file exists [dict get $j wave]]} { error "no wave [dict get $j wave]" }
     return [dict get $j wave]
@@ -206,7 +201,7 @@ foreach c $x8c::pm_cases {
     test "xcheck signals: spur_dbc of analyse.py on a synthetic PM clock, first sideband $dbc dBc at $k x fREF (20 log10 J1/J0), within 0.5 dB" \
         [string map [list @D@ $dbc @K@ $k] {
         set j [x8c::pm_job @D@ @K@]
-        set v [x8c::result $j]
+        set v [bench::values $j -quiet 1]
         set b [dict get $j beta]
         set exp [x8c::sideband 1 $b]
         assert {abs($exp - (@D@)) < 1e-6} "beta [dict get $j beta] gives $exp dBc"
@@ -235,7 +230,7 @@ test "xcheck signals: a factor 2 planted in a copy of analyse.py (sideband ampli
 # ---- jitter ----
 test "xcheck signals: tie_ps of jitter.py on a synthetic clock with fixed-seed edge offsets (rms about the least-squares line from the offsets), within 2 %" {
     set j [x8c::tie_job]
-    set v [x8c::result $j]
+    set v [bench::values $j -quiet 1]
     set e [x8c::tie_expected]
     assert {[dict get $v nedges] == [dict get $e nedges] && [dict get $e nedges] >= 100} "edges: jitter.py [dict get $v nedges], expected [dict get $e nedges]"
     set r [xcheck::check tie_synth "tie_ps (jitter.py), synthetic edges" [dict get $v tie_ps] [dict get $e tie_ps] rel 0.02 -unit ps \
@@ -246,7 +241,7 @@ test "xcheck signals: tie_ps of jitter.py on a synthetic clock with fixed-seed e
 }
 test "xcheck signals: tie960_ps of jitter.py on the same record (the clock at exactly 960 MHz) within 2 % of the offsets' rms about their mean" {
     set j [x8c::tie_job]
-    set v [x8c::result $j]
+    set v [bench::values $j -quiet 1]
     set e [x8c::tie_expected]
     set r [xcheck::check tie960_synth "tie960_ps (jitter.py), synthetic edges" [dict get $v tie960_ps] [dict get $e tie960_ps] rel 0.02 -unit ps \
                -method "rms of the offsets about their mean, Tcl" \
@@ -261,7 +256,7 @@ test "xcheck signals: tie960_ps of jitter.py on the same record (the clock at ex
 # 5 % is three standard deviations, and still catches x2 and /2
 test "xcheck signals: the rms TIE integrated from jitter.py's L(f) (S_phi = 2 x 10^(L/10) over f, sigma_t = sqrt(int)/(2 pi f0)) within 5 % (Parseval)" {
     set j [x8c::tie_job]
-    x8c::result $j
+    bench::values $j -quiet 1
     set e [x8c::tie_expected]
     set f {}; set l {}
     foreach line [split [string trim [bench::_slurp [dict get $j pn]]] \n] { lassign $line a b; lappend f $a; lappend l $b }

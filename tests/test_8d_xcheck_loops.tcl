@@ -59,12 +59,6 @@ proc xl::slope {curve vc} {
     }
     error "Vcont $vc outside the tuning curve $curve"
 }
-# run one extra deck (cached like every bench) and return its values; a FAIL is an error naming the cause
-proc xl::run1 {job} {
-    set r [dict get [bench::run [list $job]] [dict get $job name]]
-    if {[dict get $r status] ne "PASS"} { error "[dict get $job bench] at [dict get $job corner]: [dict get $r cause]" }
-    return [dict get $r values]
-}
 
 # 1. Spur. The reported spur is the largest sideband at k fREF (k = 1..5, both sides) of the coherent FFT of
 # v(out) over the quiet run's locked record (loops::quiet_job: the noisy record's bins held the ring's noise,
@@ -76,7 +70,7 @@ proc xl::run1 {job} {
 test "xcheck loops: spur - the FFT's reference spur against narrow-band FM from the measured Vcont ripple (loop_c, tt)" {
     # (the extra deck first: in the suite's plan pass it is planned beside the loops' CI decks)
     set c $xl::corner
-    set fm [xl::run1 [loops::fm_job $c loops_xcheck]]
+    set fm [bench::values [loops::fm_job $c loops_xcheck]]
     set rep [xl::reported spur]
     lassign [loops::band_for $c] band
     set vcl [xl::sval vcont_lock]
@@ -238,7 +232,7 @@ proc xl::stepbw {fn z n T} {
     return [list [expr {0.5/$T}] $prev]
 }
 test "xcheck loops: bandwidth - |H| of the phase-step figure against sinusoidal reference PM at two tones (loop_c, tt)" {
-    set pm [xl::run1 [loops::job $xl::loop $xl::corner transistor loops_pm "" 0 {} 5 1]]
+    set pm [bench::values [loops::job $xl::loop $xl::corner transistor loops_pm "" 0 {} 5 1]]
     set rep [xl::reported bw]
     foreach i {1 2} { assert {abs([dict get $pm pm_ref_$i] - 1) < 0.01} "the PM run reads its own reference tone $i back as [dict get $pm pm_ref_$i]" }
     set fails {}

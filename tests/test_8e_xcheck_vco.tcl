@@ -39,11 +39,6 @@ proc xv::fat {pts vc} {
     }
     error "xv: Vcont $vc outside the curve"
 }
-proc xv::run1 {job} {
-    set r [dict get [bench::run [list $job]] [dict get $job name]]
-    if {[dict get $r status] ne "PASS"} { error [dict get $r cause] }
-    return [dict get $r values]
-}
 proc xv::mhz {f} { format %.3f [expr {$f/1e6}] }
 
 # KVCO: the op_rule segment slope (a chord over 0.4 V of the curve) against the slope of a +-10 mV
@@ -66,7 +61,7 @@ proc xv::kvco {c} {
     foreach {lab vc} [list a0 $v0 a1 [expr {$v0+2*$dv}] m [expr {$vop-$dv}] p [expr {$vop+$dv}] b0 [expr {$v1-2*$dv}] b1 $v1] {
         lappend pl [list $lab $b [format %.4f $vc] [fat $pts $vc]]
     }
-    set v [run1 [vco::point_job $c [netlist] xcheck kvco $pl $nper]]
+    set v [bench::values [vco::point_job $c [netlist] xcheck kvco $pl $nper]]
     foreach q $pl { set x([lindex $q 0]) [lindex $q 2] }
     set sl {{a b} {upvar v v x x; expr {([dict get $v f_$b]-[dict get $v f_$a])/($x($b)-$x($a))}}}
     set ka [apply $sl a0 a1]; set kop [apply $sl m p]; set kb [apply $sl b0 b1]
@@ -149,7 +144,7 @@ test "xcheck: tuning coverage at the CI corner with the least margin, direct run
     set past [expr {$bind eq "hi" ? $fhi + 1e-3*$fc : $flo - 1e-3*$fc}]
     assert {![apply $in $past]} "$c: [xv::mhz $past] MHz, 0.1 % past the binding edge, is reachable: the coverage is not the largest"
     # direct runs at the two edges
-    set v [xv::run1 [vco::point_job $c [xv::netlist] xcheck cover [list $elo $ehi] $xv::nper]]
+    set v [bench::values [vco::point_job $c [xv::netlist] xcheck cover [list $elo $ehi] $xv::nper]]
     set dlo [dict get $v f_lo]; set dhi [dict get $v f_hi]
     set ind [expr {100.0*min($dhi/$fc - 1, 1 - $dlo/$fc)}]
     set other [expr {100.0*max($hi/$fc - 1, 1 - $lo/$fc)}]
